@@ -1,0 +1,45 @@
+# AURT build
+
+PDK_ROOT ?= /opt/pdk
+KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+PYTHON ?= python3
+
+export PDK_ROOT
+
+.PHONY: rtl logic clean
+
+rtl: build/rtl/aurt_ctrl.sp
+
+build/rtl/aurt_ctrl.json build/rtl/aurt_ctrl.v &: rtl/aurt_ctrl.sv scripts/synth_ctrl.tcl
+	mkdir -p build/rtl
+	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -c scripts/synth_ctrl.tcl
+
+build/rtl/aurt_ctrl.sp: build/rtl/aurt_ctrl.json scripts/netlist_to_spice.py
+	$(PYTHON) scripts/netlist_to_spice.py $< $@ --top aurt_ctrl --cells $(KIT_SPICE)
+
+logic: rtl
+	$(PYTHON) bench/logic.py
+
+clean:
+	rm -rf build/rtl build/logic
+
+.PHONY: netlists benches test signoff
+
+netlists: netlist/aurt_array.sp
+
+netlist/aurt_array.sp: scripts/gen_array.py
+	$(PYTHON) scripts/gen_array.py $@
+
+benches: netlists
+	$(PYTHON) scripts/gen_benches.py bench
+
+test:
+	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
+	$(PYTHON) -m pytest -q
+
+signoff: rtl netlists
+	@for config in signoff/*.toml; do \
+	    case $$config in *.limits.toml) continue ;; esac; \
+	    echo "signoff run $$config"; \
+	    signoff run $$config || exit 1; \
+	done

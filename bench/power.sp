@@ -1,0 +1,196 @@
+AURT power bench (written by scripts/gen_benches.py)
+
+.include $ROOT/netlist/aurt_macro.sp
+.include $ROOT/build/rtl/aurt_ctrl.sp
+
+* supplies, ramped so that every latch starts from a real power-up
+vvdd vdd 0 pwl(0 0 2n {vdd})
+vvdda vdda 0 pwl(0 0 2n {vdd})
+vvddio vddio 0 pwl(0 0 2n {vdd})
+
+* inputs through kit buffers
+vclk clk_src 0 pwl(0n 0 20.000n 0 20.150n {vdd} 30.000n {vdd} 30.150n 0 40.000n 0 40.150n {vdd} 50.000n {vdd} 50.150n 0 60.000n 0 60.150n {vdd} 70.000n {vdd} 70.150n 0 80.000n 0 80.150n {vdd} 90.000n {vdd} 90.150n 0 100.000n 0 100.150n {vdd} 110.000n {vdd} 110.150n 0 120.000n 0 120.150n {vdd} 130.000n {vdd} 130.150n 0 140.000n 0 140.150n {vdd} 150.000n {vdd} 150.150n 0 160.000n 0 160.150n {vdd} 170.000n {vdd} 170.150n 0 180.000n 0 180.150n {vdd} 190.000n {vdd} 190.150n 0 200.000n 0 200.150n {vdd} 210.000n {vdd} 210.150n 0 220.000n 0 220.150n {vdd} 230.000n {vdd} 230.150n 0 240.000n 0 240.150n {vdd} 250.000n {vdd} 250.150n 0 260.000n 0 260.150n {vdd} 270.000n {vdd} 270.150n 0 280.000n 0 280.150n {vdd} 290.000n {vdd} 290.150n 0 300.000n 0 300.150n {vdd} 310.000n {vdd} 310.150n 0 320.000n 0 320.150n {vdd} 330.000n {vdd} 330.150n 0 340.000n 0 340.150n {vdd} 350.000n {vdd} 350.150n 0 360.000n 0 360.150n {vdd} 370.000n {vdd} 370.150n 0)
+xbclk clk_src 0 0 vddio vddio clk sky130_fd_sc_hd__buf_2
+vcsn csn_src 0 pwl(0.000n {vdd} 55.000n {vdd} 55.150n 0)
+xbcsn csn_src 0 0 vddio vddio csn sky130_fd_sc_hd__buf_2
+vwen wen_src 0 pwl(0.000n {vdd} 55.000n {vdd} 55.150n 0 75.000n 0 75.150n {vdd} 95.000n {vdd} 95.150n 0 115.000n 0 115.150n {vdd} 135.000n {vdd} 135.150n 0 155.000n 0 155.150n {vdd} 175.000n {vdd} 175.150n 0 195.000n 0 195.150n {vdd} 215.000n {vdd} 215.150n 0 235.000n 0 235.150n {vdd} 255.000n {vdd} 255.150n 0 275.000n 0 275.150n {vdd} 295.000n {vdd} 295.150n 0 315.000n 0 315.150n {vdd} 335.000n {vdd} 335.150n 0 355.000n 0 355.150n {vdd})
+xbwen wen_src 0 0 vddio vddio wen sky130_fd_sc_hd__buf_2
+va0 a0_src 0 pwl(0.000n 0 55.000n 0 55.150n {vdd} 95.000n {vdd} 95.150n 0 135.000n 0 135.150n {vdd} 175.000n {vdd} 175.150n 0 215.000n 0 215.150n {vdd} 255.000n {vdd} 255.150n 0 295.000n 0 295.150n {vdd} 335.000n {vdd} 335.150n 0)
+xba0 a0_src 0 0 vddio vddio a0 sky130_fd_sc_hd__buf_2
+va1 a1_src 0 pwl(0.000n 0 55.000n 0 55.150n {vdd} 95.000n {vdd} 95.150n 0 175.000n 0 175.150n {vdd} 255.000n {vdd} 255.150n 0 335.000n 0 335.150n {vdd})
+xba1 a1_src 0 0 vddio vddio a1 sky130_fd_sc_hd__buf_2
+va2 a2_src 0 pwl(0.000n 0 55.000n 0 55.150n {vdd} 135.000n {vdd} 135.150n 0 175.000n 0 175.150n {vdd} 215.000n {vdd} 215.150n 0 295.000n 0 295.150n {vdd} 335.000n {vdd} 335.150n 0)
+xba2 a2_src 0 0 vddio vddio a2 sky130_fd_sc_hd__buf_2
+va3 a3_src 0 pwl(0.000n 0 95.000n 0 95.150n {vdd} 135.000n {vdd} 135.150n 0 215.000n 0 215.150n {vdd} 255.000n {vdd} 255.150n 0 335.000n 0 335.150n {vdd})
+xba3 a3_src 0 0 vddio vddio a3 sky130_fd_sc_hd__buf_2
+va4 a4_src 0 pwl(0.000n 0 95.000n 0 95.150n {vdd} 175.000n {vdd} 175.150n 0 215.000n 0 215.150n {vdd} 295.000n {vdd} 295.150n 0 335.000n 0 335.150n {vdd})
+xba4 a4_src 0 0 vddio vddio a4 sky130_fd_sc_hd__buf_2
+va5 a5_src 0 pwl(0.000n 0 135.000n 0 135.150n {vdd} 175.000n {vdd} 175.150n 0 255.000n 0 255.150n {vdd} 295.000n {vdd} 295.150n 0)
+xba5 a5_src 0 0 vddio vddio a5 sky130_fd_sc_hd__buf_2
+vd0 d0_src 0 pwl(0.000n 0 55.000n 0 55.150n {vdd} 75.000n {vdd} 75.150n 0 135.000n 0 135.150n {vdd} 155.000n {vdd} 155.150n 0 215.000n 0 215.150n {vdd} 235.000n {vdd} 235.150n 0 295.000n 0 295.150n {vdd} 315.000n {vdd} 315.150n 0)
+xbd0 d0_src 0 0 vddio vddio d0 sky130_fd_sc_hd__buf_2
+vd1 d1_src 0 pwl(0.000n 0 95.000n 0 95.150n {vdd} 115.000n {vdd} 115.150n 0 135.000n 0 135.150n {vdd} 155.000n {vdd} 155.150n 0 255.000n 0 255.150n {vdd} 275.000n {vdd} 275.150n 0 295.000n 0 295.150n {vdd} 315.000n {vdd} 315.150n 0)
+xbd1 d1_src 0 0 vddio vddio d1 sky130_fd_sc_hd__buf_2
+vd2 d2_src 0 pwl(0.000n 0 55.000n 0 55.150n {vdd} 75.000n {vdd} 75.150n 0 175.000n 0 175.150n {vdd} 195.000n {vdd} 195.150n 0 215.000n 0 215.150n {vdd} 235.000n {vdd} 235.150n 0 335.000n 0 335.150n {vdd} 355.000n {vdd} 355.150n 0)
+xbd2 d2_src 0 0 vddio vddio d2 sky130_fd_sc_hd__buf_2
+vd3 d3_src 0 pwl(0.000n 0 95.000n 0 95.150n {vdd} 115.000n {vdd} 115.150n 0 175.000n 0 175.150n {vdd} 195.000n {vdd} 195.150n 0 255.000n 0 255.150n {vdd} 275.000n {vdd} 275.150n 0 335.000n 0 335.150n {vdd} 355.000n {vdd} 355.150n 0)
+xbd3 d3_src 0 0 vddio vddio d3 sky130_fd_sc_hd__buf_2
+
+* macro
+xmacro clk csn wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd vdda 0 aurt_macro
+
+* outputs into a kit flop and 5 fF each
+xload0 0 q0 0 0 vddio vddio qload0 sky130_fd_sc_hd__dfxtp_1
+cload0 q0 0 5f
+xload1 0 q1 0 0 vddio vddio qload1 sky130_fd_sc_hd__dfxtp_1
+cload1 q1 0 5f
+xload2 0 q2 0 0 vddio vddio qload2 sky130_fd_sc_hd__dfxtp_1
+cload2 q2 0 5f
+xload3 0 q3 0 0 vddio vddio qload3 sky130_fd_sc_hd__dfxtp_1
+cload3 q3 0 5f
+
+.control
+set num_threads=1
+save vdd q0 q1 q2 q3 i(vvdd) i(vvdda)
+option klu bypass=1
+tran 0.1n 382.0n 0 1n uic
+let supply = v(vdd)[length(v(vdd)) - 1]
+meas tran core_a avg i(vvdd) from=99.000n to=379.000n
+meas tran array_a avg i(vvdda) from=99.000n to=379.000n
+let power = -(core_a + array_a) * supply * 1e6
+echo "power_uw = $&power"
+let share = -array_a * supply * 1e6
+echo "array_supply_uw = $&share"
+* check the data of the last reads
+let errors = 0
+meas tran q3_0 find v(q0) at=99.500n
+if q3_0 lt supply / 2
+let errors = errors + 1
+end
+meas tran q3_1 find v(q1) at=99.500n
+if q3_1 gt supply / 2
+let errors = errors + 1
+end
+meas tran q3_2 find v(q2) at=99.500n
+if q3_2 lt supply / 2
+let errors = errors + 1
+end
+meas tran q3_3 find v(q3) at=99.500n
+if q3_3 gt supply / 2
+let errors = errors + 1
+end
+meas tran q5_0 find v(q0) at=139.500n
+if q5_0 gt supply / 2
+let errors = errors + 1
+end
+meas tran q5_1 find v(q1) at=139.500n
+if q5_1 lt supply / 2
+let errors = errors + 1
+end
+meas tran q5_2 find v(q2) at=139.500n
+if q5_2 gt supply / 2
+let errors = errors + 1
+end
+meas tran q5_3 find v(q3) at=139.500n
+if q5_3 lt supply / 2
+let errors = errors + 1
+end
+meas tran q7_0 find v(q0) at=179.500n
+if q7_0 lt supply / 2
+let errors = errors + 1
+end
+meas tran q7_1 find v(q1) at=179.500n
+if q7_1 lt supply / 2
+let errors = errors + 1
+end
+meas tran q7_2 find v(q2) at=179.500n
+if q7_2 gt supply / 2
+let errors = errors + 1
+end
+meas tran q7_3 find v(q3) at=179.500n
+if q7_3 gt supply / 2
+let errors = errors + 1
+end
+meas tran q9_0 find v(q0) at=219.500n
+if q9_0 gt supply / 2
+let errors = errors + 1
+end
+meas tran q9_1 find v(q1) at=219.500n
+if q9_1 gt supply / 2
+let errors = errors + 1
+end
+meas tran q9_2 find v(q2) at=219.500n
+if q9_2 lt supply / 2
+let errors = errors + 1
+end
+meas tran q9_3 find v(q3) at=219.500n
+if q9_3 lt supply / 2
+let errors = errors + 1
+end
+meas tran q11_0 find v(q0) at=259.500n
+if q11_0 lt supply / 2
+let errors = errors + 1
+end
+meas tran q11_1 find v(q1) at=259.500n
+if q11_1 gt supply / 2
+let errors = errors + 1
+end
+meas tran q11_2 find v(q2) at=259.500n
+if q11_2 lt supply / 2
+let errors = errors + 1
+end
+meas tran q11_3 find v(q3) at=259.500n
+if q11_3 gt supply / 2
+let errors = errors + 1
+end
+meas tran q13_0 find v(q0) at=299.500n
+if q13_0 gt supply / 2
+let errors = errors + 1
+end
+meas tran q13_1 find v(q1) at=299.500n
+if q13_1 lt supply / 2
+let errors = errors + 1
+end
+meas tran q13_2 find v(q2) at=299.500n
+if q13_2 gt supply / 2
+let errors = errors + 1
+end
+meas tran q13_3 find v(q3) at=299.500n
+if q13_3 lt supply / 2
+let errors = errors + 1
+end
+meas tran q15_0 find v(q0) at=339.500n
+if q15_0 lt supply / 2
+let errors = errors + 1
+end
+meas tran q15_1 find v(q1) at=339.500n
+if q15_1 lt supply / 2
+let errors = errors + 1
+end
+meas tran q15_2 find v(q2) at=339.500n
+if q15_2 gt supply / 2
+let errors = errors + 1
+end
+meas tran q15_3 find v(q3) at=339.500n
+if q15_3 gt supply / 2
+let errors = errors + 1
+end
+meas tran q17_0 find v(q0) at=379.500n
+if q17_0 gt supply / 2
+let errors = errors + 1
+end
+meas tran q17_1 find v(q1) at=379.500n
+if q17_1 gt supply / 2
+let errors = errors + 1
+end
+meas tran q17_2 find v(q2) at=379.500n
+if q17_2 lt supply / 2
+let errors = errors + 1
+end
+meas tran q17_3 find v(q3) at=379.500n
+if q17_3 lt supply / 2
+let errors = errors + 1
+end
+echo "read_errors = $&errors"
+.endc
+.end

@@ -1,0 +1,121 @@
+Design review
+=============
+
+The plan was read against the requirements by reviewers who had no part in it. Each
+finding below was shown with a concrete failing case, and the plan was changed before
+design work started. The last column names the bench or row that now shows the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The accessed bitline also carries the mux, the data line and a latch node, about
+       30 fF in all, while a bare replica bitline carries 15 fF. The replica then trips
+       at half the intended differential, 75 to 95 mV at ss and sf 1.55 V.
+     - high
+     - The replica bitline carries an on transmission gate, a copy of the data line, an
+       idle write driver and a dummy sense amplifier input.
+     - read bench (rows vdiff, vdiff_largest, goal vdiff_ratio); the planted fault
+       ``replica_without_path_load``
+   * - R2
+     - A replica wordline that drives only its own cells rises far faster than a real
+       wordline, so the replica trips while the accessed bitline has fallen 30 to 60 mV.
+     - high
+     - rwl comes from a copy of the wordline driver loaded by a dummy row, so that it
+       carries the load of 16 cells.
+     - read bench prints ``rwl_after_clk_ns`` and ``wordline_after_clk_ns``
+   * - R3
+     - With the wordline reset taken from trip, an early rwl also ends the wordline
+       early, and at ff 1.95 V the wordline never finishes rising.
+     - high
+     - The wordline is reset from sae at the far end of its wire.
+     - read bench, ``margin_wordline_fall_after_sae_ps``
+   * - R4
+     - A sense amplifier with sae as its only control fights the write driver through
+       the write, or lets q take the written data, and data lines left low by a write
+       give a false differential on the next read.
+     - high
+     - The sense amplifier takes pre_n and rd. Data lines and latch nodes are precharged
+       while pre_n is low, the isolation is open only in reads before sae, and the
+       output latch changes only while sae is high.
+     - pattern bench (each word is read just after a write of the opposite data); power
+   * - R5
+     - acc rising one gate after clk leads the row address by 0.35 to 0.8 ns, so the
+       previous row's wordline pulses.
+     - high
+     - acc waits for a delayed clock that trails the address flops, and passes through a
+       copy of the slowest predecode path inside the decoder.
+     - read bench, ``margin_enable_after_predecode_ps``; pattern bench
+   * - R6
+     - Replica cells with no write path power up at random. With half of them right the
+       differential doubles, and with none right sae never fires.
+     - high
+     - The far node of every replica cell is tied to vdda, so each holds 0 toward the
+       replica bitline from power-up.
+     - every macro bench starts from a supply ramp with no initial conditions
+   * - R7
+     - Flops that load only while CSN is low stay unknown through deselected cycles, so
+       the reset test fails and the outputs float.
+     - medium
+     - Every address, data and write-enable flop loads on every edge, and the access
+       strobes are gated by the held select.
+     - row logic_reset
+   * - R8
+     - With k = 4 the ideal differential spans 181 to 256 mV, and a 15% skew of the rwl
+       lead against the sae gates spreads it to 136 to 314 mV, a ratio of 2.3.
+     - high
+     - k = 2, and the lead is built from copies of the trip-to-sae gates with their load.
+     - goal vdiff_ratio; read bench prints ``lead_minus_trip_to_sae_ps``
+   * - R9
+     - A cell with 30 to 60 uA of read current needs access devices whose gates put 45 to
+       65 fF on a wordline budgeted at 15 to 25 fF.
+     - medium
+     - The wordline is budgeted at its real load, and the read current at 60 to 100 uA.
+     - read bench prints ``wordline_rise_ps``
+   * - R10
+     - One pattern run costs 20 to 60 CPU minutes and the SNM row starts ngspice 1,000
+       times, so CI does not fit in 30 minutes.
+     - high
+     - The pattern bench saves only the nodes it checks and uses a coarse print step. Its
+       CPU time at each corner is recorded in the README.
+     - README, CPU time table
+   * - S1
+     - A select flop that is cleared while clk is low has its clear released by the very
+       edge that must load it, so acc may stay low or rise late. ANDing a plain select
+       flop with clk instead lets the old select through at a deselected edge after a
+       write, so a wordline and wr pulse while the address changes.
+     - high
+     - The select is held in a latch that is transparent while clk is low, and acc, rd
+       and wr are gated by that latch, clk and clk delayed past the flops' clock-to-Q.
+     - pattern bench (deselected cycles with a conflicting write on the pins); logic
+       bench; ``bench/ctrl_timing.sp``
+   * - S2
+     - If the upper predecode were miswired so that rows 4 to 15 fell on rows 0 to 3, a
+       checkerboard written and read back whole still reads without error, because
+       every aliased row holds the same word. Crossed data bits pass the same way.
+     - high
+     - The pattern bench writes the checkerboard, then reads each word and writes its
+       inverse at once, then reads all words, and ends with the words 0011, 0101, 1010
+       and 1100.
+     - pattern bench, rows pattern_typical, pattern and pattern_low
+   * - S3
+     - The specification sets the access time on the extracted slice within the full
+       macro, but the only configuration of the plan is of kind models and reads the
+       schematic macro.
+     - high
+     - Not built yet. A configuration of kind analog for aurt_slice, whose read bench
+       places the extracted slice in the macro, is listed as pending.
+     - ``signoff/pending``
+   * - S4
+     - The macro benches use the control as synthesised, but routing adds buffers and
+       skew. A late row address behind acc would pulse the wrong wordline.
+     - medium
+     - Not built yet. The routed control netlist with its wire loads is to replace the
+       synthesised one in the macro benches, and is listed as pending.
+     - ``signoff/pending``

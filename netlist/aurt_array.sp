@@ -1,0 +1,314 @@
+* AURT 16x16 bit-cell array (written by scripts/gen_array.py)
+
+.subckt aurt_array bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vss
+
+* cells, row r column c
+xc0_0 bl0 blb0 wl0 vdda vss aurt_bitcell
+xc0_1 bl1 blb1 wl0 vdda vss aurt_bitcell
+xc0_2 bl2 blb2 wl0 vdda vss aurt_bitcell
+xc0_3 bl3 blb3 wl0 vdda vss aurt_bitcell
+xc0_4 bl4 blb4 wl0 vdda vss aurt_bitcell
+xc0_5 bl5 blb5 wl0 vdda vss aurt_bitcell
+xc0_6 bl6 blb6 wl0 vdda vss aurt_bitcell
+xc0_7 bl7 blb7 wl0 vdda vss aurt_bitcell
+xc0_8 bl8 blb8 wl0 vdda vss aurt_bitcell
+xc0_9 bl9 blb9 wl0 vdda vss aurt_bitcell
+xc0_10 bl10 blb10 wl0 vdda vss aurt_bitcell
+xc0_11 bl11 blb11 wl0 vdda vss aurt_bitcell
+xc0_12 bl12 blb12 wl0 vdda vss aurt_bitcell
+xc0_13 bl13 blb13 wl0 vdda vss aurt_bitcell
+xc0_14 bl14 blb14 wl0 vdda vss aurt_bitcell
+xc0_15 bl15 blb15 wl0 vdda vss aurt_bitcell
+xc1_0 bl0 blb0 wl1 vdda vss aurt_bitcell
+xc1_1 bl1 blb1 wl1 vdda vss aurt_bitcell
+xc1_2 bl2 blb2 wl1 vdda vss aurt_bitcell
+xc1_3 bl3 blb3 wl1 vdda vss aurt_bitcell
+xc1_4 bl4 blb4 wl1 vdda vss aurt_bitcell
+xc1_5 bl5 blb5 wl1 vdda vss aurt_bitcell
+xc1_6 bl6 blb6 wl1 vdda vss aurt_bitcell
+xc1_7 bl7 blb7 wl1 vdda vss aurt_bitcell
+xc1_8 bl8 blb8 wl1 vdda vss aurt_bitcell
+xc1_9 bl9 blb9 wl1 vdda vss aurt_bitcell
+xc1_10 bl10 blb10 wl1 vdda vss aurt_bitcell
+xc1_11 bl11 blb11 wl1 vdda vss aurt_bitcell
+xc1_12 bl12 blb12 wl1 vdda vss aurt_bitcell
+xc1_13 bl13 blb13 wl1 vdda vss aurt_bitcell
+xc1_14 bl14 blb14 wl1 vdda vss aurt_bitcell
+xc1_15 bl15 blb15 wl1 vdda vss aurt_bitcell
+xc2_0 bl0 blb0 wl2 vdda vss aurt_bitcell
+xc2_1 bl1 blb1 wl2 vdda vss aurt_bitcell
+xc2_2 bl2 blb2 wl2 vdda vss aurt_bitcell
+xc2_3 bl3 blb3 wl2 vdda vss aurt_bitcell
+xc2_4 bl4 blb4 wl2 vdda vss aurt_bitcell
+xc2_5 bl5 blb5 wl2 vdda vss aurt_bitcell
+xc2_6 bl6 blb6 wl2 vdda vss aurt_bitcell
+xc2_7 bl7 blb7 wl2 vdda vss aurt_bitcell
+xc2_8 bl8 blb8 wl2 vdda vss aurt_bitcell
+xc2_9 bl9 blb9 wl2 vdda vss aurt_bitcell
+xc2_10 bl10 blb10 wl2 vdda vss aurt_bitcell
+xc2_11 bl11 blb11 wl2 vdda vss aurt_bitcell
+xc2_12 bl12 blb12 wl2 vdda vss aurt_bitcell
+xc2_13 bl13 blb13 wl2 vdda vss aurt_bitcell
+xc2_14 bl14 blb14 wl2 vdda vss aurt_bitcell
+xc2_15 bl15 blb15 wl2 vdda vss aurt_bitcell
+xc3_0 bl0 blb0 wl3 vdda vss aurt_bitcell
+xc3_1 bl1 blb1 wl3 vdda vss aurt_bitcell
+xc3_2 bl2 blb2 wl3 vdda vss aurt_bitcell
+xc3_3 bl3 blb3 wl3 vdda vss aurt_bitcell
+xc3_4 bl4 blb4 wl3 vdda vss aurt_bitcell
+xc3_5 bl5 blb5 wl3 vdda vss aurt_bitcell
+xc3_6 bl6 blb6 wl3 vdda vss aurt_bitcell
+xc3_7 bl7 blb7 wl3 vdda vss aurt_bitcell
+xc3_8 bl8 blb8 wl3 vdda vss aurt_bitcell
+xc3_9 bl9 blb9 wl3 vdda vss aurt_bitcell
+xc3_10 bl10 blb10 wl3 vdda vss aurt_bitcell
+xc3_11 bl11 blb11 wl3 vdda vss aurt_bitcell
+xc3_12 bl12 blb12 wl3 vdda vss aurt_bitcell
+xc3_13 bl13 blb13 wl3 vdda vss aurt_bitcell
+xc3_14 bl14 blb14 wl3 vdda vss aurt_bitcell
+xc3_15 bl15 blb15 wl3 vdda vss aurt_bitcell
+xc4_0 bl0 blb0 wl4 vdda vss aurt_bitcell
+xc4_1 bl1 blb1 wl4 vdda vss aurt_bitcell
+xc4_2 bl2 blb2 wl4 vdda vss aurt_bitcell
+xc4_3 bl3 blb3 wl4 vdda vss aurt_bitcell
+xc4_4 bl4 blb4 wl4 vdda vss aurt_bitcell
+xc4_5 bl5 blb5 wl4 vdda vss aurt_bitcell
+xc4_6 bl6 blb6 wl4 vdda vss aurt_bitcell
+xc4_7 bl7 blb7 wl4 vdda vss aurt_bitcell
+xc4_8 bl8 blb8 wl4 vdda vss aurt_bitcell
+xc4_9 bl9 blb9 wl4 vdda vss aurt_bitcell
+xc4_10 bl10 blb10 wl4 vdda vss aurt_bitcell
+xc4_11 bl11 blb11 wl4 vdda vss aurt_bitcell
+xc4_12 bl12 blb12 wl4 vdda vss aurt_bitcell
+xc4_13 bl13 blb13 wl4 vdda vss aurt_bitcell
+xc4_14 bl14 blb14 wl4 vdda vss aurt_bitcell
+xc4_15 bl15 blb15 wl4 vdda vss aurt_bitcell
+xc5_0 bl0 blb0 wl5 vdda vss aurt_bitcell
+xc5_1 bl1 blb1 wl5 vdda vss aurt_bitcell
+xc5_2 bl2 blb2 wl5 vdda vss aurt_bitcell
+xc5_3 bl3 blb3 wl5 vdda vss aurt_bitcell
+xc5_4 bl4 blb4 wl5 vdda vss aurt_bitcell
+xc5_5 bl5 blb5 wl5 vdda vss aurt_bitcell
+xc5_6 bl6 blb6 wl5 vdda vss aurt_bitcell
+xc5_7 bl7 blb7 wl5 vdda vss aurt_bitcell
+xc5_8 bl8 blb8 wl5 vdda vss aurt_bitcell
+xc5_9 bl9 blb9 wl5 vdda vss aurt_bitcell
+xc5_10 bl10 blb10 wl5 vdda vss aurt_bitcell
+xc5_11 bl11 blb11 wl5 vdda vss aurt_bitcell
+xc5_12 bl12 blb12 wl5 vdda vss aurt_bitcell
+xc5_13 bl13 blb13 wl5 vdda vss aurt_bitcell
+xc5_14 bl14 blb14 wl5 vdda vss aurt_bitcell
+xc5_15 bl15 blb15 wl5 vdda vss aurt_bitcell
+xc6_0 bl0 blb0 wl6 vdda vss aurt_bitcell
+xc6_1 bl1 blb1 wl6 vdda vss aurt_bitcell
+xc6_2 bl2 blb2 wl6 vdda vss aurt_bitcell
+xc6_3 bl3 blb3 wl6 vdda vss aurt_bitcell
+xc6_4 bl4 blb4 wl6 vdda vss aurt_bitcell
+xc6_5 bl5 blb5 wl6 vdda vss aurt_bitcell
+xc6_6 bl6 blb6 wl6 vdda vss aurt_bitcell
+xc6_7 bl7 blb7 wl6 vdda vss aurt_bitcell
+xc6_8 bl8 blb8 wl6 vdda vss aurt_bitcell
+xc6_9 bl9 blb9 wl6 vdda vss aurt_bitcell
+xc6_10 bl10 blb10 wl6 vdda vss aurt_bitcell
+xc6_11 bl11 blb11 wl6 vdda vss aurt_bitcell
+xc6_12 bl12 blb12 wl6 vdda vss aurt_bitcell
+xc6_13 bl13 blb13 wl6 vdda vss aurt_bitcell
+xc6_14 bl14 blb14 wl6 vdda vss aurt_bitcell
+xc6_15 bl15 blb15 wl6 vdda vss aurt_bitcell
+xc7_0 bl0 blb0 wl7 vdda vss aurt_bitcell
+xc7_1 bl1 blb1 wl7 vdda vss aurt_bitcell
+xc7_2 bl2 blb2 wl7 vdda vss aurt_bitcell
+xc7_3 bl3 blb3 wl7 vdda vss aurt_bitcell
+xc7_4 bl4 blb4 wl7 vdda vss aurt_bitcell
+xc7_5 bl5 blb5 wl7 vdda vss aurt_bitcell
+xc7_6 bl6 blb6 wl7 vdda vss aurt_bitcell
+xc7_7 bl7 blb7 wl7 vdda vss aurt_bitcell
+xc7_8 bl8 blb8 wl7 vdda vss aurt_bitcell
+xc7_9 bl9 blb9 wl7 vdda vss aurt_bitcell
+xc7_10 bl10 blb10 wl7 vdda vss aurt_bitcell
+xc7_11 bl11 blb11 wl7 vdda vss aurt_bitcell
+xc7_12 bl12 blb12 wl7 vdda vss aurt_bitcell
+xc7_13 bl13 blb13 wl7 vdda vss aurt_bitcell
+xc7_14 bl14 blb14 wl7 vdda vss aurt_bitcell
+xc7_15 bl15 blb15 wl7 vdda vss aurt_bitcell
+xc8_0 bl0 blb0 wl8 vdda vss aurt_bitcell
+xc8_1 bl1 blb1 wl8 vdda vss aurt_bitcell
+xc8_2 bl2 blb2 wl8 vdda vss aurt_bitcell
+xc8_3 bl3 blb3 wl8 vdda vss aurt_bitcell
+xc8_4 bl4 blb4 wl8 vdda vss aurt_bitcell
+xc8_5 bl5 blb5 wl8 vdda vss aurt_bitcell
+xc8_6 bl6 blb6 wl8 vdda vss aurt_bitcell
+xc8_7 bl7 blb7 wl8 vdda vss aurt_bitcell
+xc8_8 bl8 blb8 wl8 vdda vss aurt_bitcell
+xc8_9 bl9 blb9 wl8 vdda vss aurt_bitcell
+xc8_10 bl10 blb10 wl8 vdda vss aurt_bitcell
+xc8_11 bl11 blb11 wl8 vdda vss aurt_bitcell
+xc8_12 bl12 blb12 wl8 vdda vss aurt_bitcell
+xc8_13 bl13 blb13 wl8 vdda vss aurt_bitcell
+xc8_14 bl14 blb14 wl8 vdda vss aurt_bitcell
+xc8_15 bl15 blb15 wl8 vdda vss aurt_bitcell
+xc9_0 bl0 blb0 wl9 vdda vss aurt_bitcell
+xc9_1 bl1 blb1 wl9 vdda vss aurt_bitcell
+xc9_2 bl2 blb2 wl9 vdda vss aurt_bitcell
+xc9_3 bl3 blb3 wl9 vdda vss aurt_bitcell
+xc9_4 bl4 blb4 wl9 vdda vss aurt_bitcell
+xc9_5 bl5 blb5 wl9 vdda vss aurt_bitcell
+xc9_6 bl6 blb6 wl9 vdda vss aurt_bitcell
+xc9_7 bl7 blb7 wl9 vdda vss aurt_bitcell
+xc9_8 bl8 blb8 wl9 vdda vss aurt_bitcell
+xc9_9 bl9 blb9 wl9 vdda vss aurt_bitcell
+xc9_10 bl10 blb10 wl9 vdda vss aurt_bitcell
+xc9_11 bl11 blb11 wl9 vdda vss aurt_bitcell
+xc9_12 bl12 blb12 wl9 vdda vss aurt_bitcell
+xc9_13 bl13 blb13 wl9 vdda vss aurt_bitcell
+xc9_14 bl14 blb14 wl9 vdda vss aurt_bitcell
+xc9_15 bl15 blb15 wl9 vdda vss aurt_bitcell
+xc10_0 bl0 blb0 wl10 vdda vss aurt_bitcell
+xc10_1 bl1 blb1 wl10 vdda vss aurt_bitcell
+xc10_2 bl2 blb2 wl10 vdda vss aurt_bitcell
+xc10_3 bl3 blb3 wl10 vdda vss aurt_bitcell
+xc10_4 bl4 blb4 wl10 vdda vss aurt_bitcell
+xc10_5 bl5 blb5 wl10 vdda vss aurt_bitcell
+xc10_6 bl6 blb6 wl10 vdda vss aurt_bitcell
+xc10_7 bl7 blb7 wl10 vdda vss aurt_bitcell
+xc10_8 bl8 blb8 wl10 vdda vss aurt_bitcell
+xc10_9 bl9 blb9 wl10 vdda vss aurt_bitcell
+xc10_10 bl10 blb10 wl10 vdda vss aurt_bitcell
+xc10_11 bl11 blb11 wl10 vdda vss aurt_bitcell
+xc10_12 bl12 blb12 wl10 vdda vss aurt_bitcell
+xc10_13 bl13 blb13 wl10 vdda vss aurt_bitcell
+xc10_14 bl14 blb14 wl10 vdda vss aurt_bitcell
+xc10_15 bl15 blb15 wl10 vdda vss aurt_bitcell
+xc11_0 bl0 blb0 wl11 vdda vss aurt_bitcell
+xc11_1 bl1 blb1 wl11 vdda vss aurt_bitcell
+xc11_2 bl2 blb2 wl11 vdda vss aurt_bitcell
+xc11_3 bl3 blb3 wl11 vdda vss aurt_bitcell
+xc11_4 bl4 blb4 wl11 vdda vss aurt_bitcell
+xc11_5 bl5 blb5 wl11 vdda vss aurt_bitcell
+xc11_6 bl6 blb6 wl11 vdda vss aurt_bitcell
+xc11_7 bl7 blb7 wl11 vdda vss aurt_bitcell
+xc11_8 bl8 blb8 wl11 vdda vss aurt_bitcell
+xc11_9 bl9 blb9 wl11 vdda vss aurt_bitcell
+xc11_10 bl10 blb10 wl11 vdda vss aurt_bitcell
+xc11_11 bl11 blb11 wl11 vdda vss aurt_bitcell
+xc11_12 bl12 blb12 wl11 vdda vss aurt_bitcell
+xc11_13 bl13 blb13 wl11 vdda vss aurt_bitcell
+xc11_14 bl14 blb14 wl11 vdda vss aurt_bitcell
+xc11_15 bl15 blb15 wl11 vdda vss aurt_bitcell
+xc12_0 bl0 blb0 wl12 vdda vss aurt_bitcell
+xc12_1 bl1 blb1 wl12 vdda vss aurt_bitcell
+xc12_2 bl2 blb2 wl12 vdda vss aurt_bitcell
+xc12_3 bl3 blb3 wl12 vdda vss aurt_bitcell
+xc12_4 bl4 blb4 wl12 vdda vss aurt_bitcell
+xc12_5 bl5 blb5 wl12 vdda vss aurt_bitcell
+xc12_6 bl6 blb6 wl12 vdda vss aurt_bitcell
+xc12_7 bl7 blb7 wl12 vdda vss aurt_bitcell
+xc12_8 bl8 blb8 wl12 vdda vss aurt_bitcell
+xc12_9 bl9 blb9 wl12 vdda vss aurt_bitcell
+xc12_10 bl10 blb10 wl12 vdda vss aurt_bitcell
+xc12_11 bl11 blb11 wl12 vdda vss aurt_bitcell
+xc12_12 bl12 blb12 wl12 vdda vss aurt_bitcell
+xc12_13 bl13 blb13 wl12 vdda vss aurt_bitcell
+xc12_14 bl14 blb14 wl12 vdda vss aurt_bitcell
+xc12_15 bl15 blb15 wl12 vdda vss aurt_bitcell
+xc13_0 bl0 blb0 wl13 vdda vss aurt_bitcell
+xc13_1 bl1 blb1 wl13 vdda vss aurt_bitcell
+xc13_2 bl2 blb2 wl13 vdda vss aurt_bitcell
+xc13_3 bl3 blb3 wl13 vdda vss aurt_bitcell
+xc13_4 bl4 blb4 wl13 vdda vss aurt_bitcell
+xc13_5 bl5 blb5 wl13 vdda vss aurt_bitcell
+xc13_6 bl6 blb6 wl13 vdda vss aurt_bitcell
+xc13_7 bl7 blb7 wl13 vdda vss aurt_bitcell
+xc13_8 bl8 blb8 wl13 vdda vss aurt_bitcell
+xc13_9 bl9 blb9 wl13 vdda vss aurt_bitcell
+xc13_10 bl10 blb10 wl13 vdda vss aurt_bitcell
+xc13_11 bl11 blb11 wl13 vdda vss aurt_bitcell
+xc13_12 bl12 blb12 wl13 vdda vss aurt_bitcell
+xc13_13 bl13 blb13 wl13 vdda vss aurt_bitcell
+xc13_14 bl14 blb14 wl13 vdda vss aurt_bitcell
+xc13_15 bl15 blb15 wl13 vdda vss aurt_bitcell
+xc14_0 bl0 blb0 wl14 vdda vss aurt_bitcell
+xc14_1 bl1 blb1 wl14 vdda vss aurt_bitcell
+xc14_2 bl2 blb2 wl14 vdda vss aurt_bitcell
+xc14_3 bl3 blb3 wl14 vdda vss aurt_bitcell
+xc14_4 bl4 blb4 wl14 vdda vss aurt_bitcell
+xc14_5 bl5 blb5 wl14 vdda vss aurt_bitcell
+xc14_6 bl6 blb6 wl14 vdda vss aurt_bitcell
+xc14_7 bl7 blb7 wl14 vdda vss aurt_bitcell
+xc14_8 bl8 blb8 wl14 vdda vss aurt_bitcell
+xc14_9 bl9 blb9 wl14 vdda vss aurt_bitcell
+xc14_10 bl10 blb10 wl14 vdda vss aurt_bitcell
+xc14_11 bl11 blb11 wl14 vdda vss aurt_bitcell
+xc14_12 bl12 blb12 wl14 vdda vss aurt_bitcell
+xc14_13 bl13 blb13 wl14 vdda vss aurt_bitcell
+xc14_14 bl14 blb14 wl14 vdda vss aurt_bitcell
+xc14_15 bl15 blb15 wl14 vdda vss aurt_bitcell
+xc15_0 bl0 blb0 wl15 vdda vss aurt_bitcell
+xc15_1 bl1 blb1 wl15 vdda vss aurt_bitcell
+xc15_2 bl2 blb2 wl15 vdda vss aurt_bitcell
+xc15_3 bl3 blb3 wl15 vdda vss aurt_bitcell
+xc15_4 bl4 blb4 wl15 vdda vss aurt_bitcell
+xc15_5 bl5 blb5 wl15 vdda vss aurt_bitcell
+xc15_6 bl6 blb6 wl15 vdda vss aurt_bitcell
+xc15_7 bl7 blb7 wl15 vdda vss aurt_bitcell
+xc15_8 bl8 blb8 wl15 vdda vss aurt_bitcell
+xc15_9 bl9 blb9 wl15 vdda vss aurt_bitcell
+xc15_10 bl10 blb10 wl15 vdda vss aurt_bitcell
+xc15_11 bl11 blb11 wl15 vdda vss aurt_bitcell
+xc15_12 bl12 blb12 wl15 vdda vss aurt_bitcell
+xc15_13 bl13 blb13 wl15 vdda vss aurt_bitcell
+xc15_14 bl14 blb14 wl15 vdda vss aurt_bitcell
+xc15_15 bl15 blb15 wl15 vdda vss aurt_bitcell
+
+* bitline wire, 16 rows of 3.6 um met1 at 0.14 fF/um
+cbl0 bl0 vss 8f
+cblb0 blb0 vss 8f
+cbl1 bl1 vss 8f
+cblb1 blb1 vss 8f
+cbl2 bl2 vss 8f
+cblb2 blb2 vss 8f
+cbl3 bl3 vss 8f
+cblb3 blb3 vss 8f
+cbl4 bl4 vss 8f
+cblb4 blb4 vss 8f
+cbl5 bl5 vss 8f
+cblb5 blb5 vss 8f
+cbl6 bl6 vss 8f
+cblb6 blb6 vss 8f
+cbl7 bl7 vss 8f
+cblb7 blb7 vss 8f
+cbl8 bl8 vss 8f
+cblb8 blb8 vss 8f
+cbl9 bl9 vss 8f
+cblb9 blb9 vss 8f
+cbl10 bl10 vss 8f
+cblb10 blb10 vss 8f
+cbl11 bl11 vss 8f
+cblb11 blb11 vss 8f
+cbl12 bl12 vss 8f
+cblb12 blb12 vss 8f
+cbl13 bl13 vss 8f
+cblb13 blb13 vss 8f
+cbl14 bl14 vss 8f
+cblb14 blb14 vss 8f
+cbl15 bl15 vss 8f
+cblb15 blb15 vss 8f
+
+* wordline wire, 16 columns of 2.6 um met1 strapping the poly gates
+cwl0 wl0 vss 7f
+cwl1 wl1 vss 7f
+cwl2 wl2 vss 7f
+cwl3 wl3 vss 7f
+cwl4 wl4 vss 7f
+cwl5 wl5 vss 7f
+cwl6 wl6 vss 7f
+cwl7 wl7 vss 7f
+cwl8 wl8 vss 7f
+cwl9 wl9 vss 7f
+cwl10 wl10 vss 7f
+cwl11 wl11 vss 7f
+cwl12 wl12 vss 7f
+cwl13 wl13 vss 7f
+cwl14 wl14 vss 7f
+cwl15 wl15 vss 7f
+.ends aurt_array

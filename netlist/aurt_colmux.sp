@@ -1,0 +1,49 @@
+* AURT 4:1 column mux
+
+.subckt aurt_colmux bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 dl dlb vdd vss
+* Every gate is a transmission gate. The PMOS carries the read current near vdd, where
+* the NMOS is nearly off, and the NMOS finishes a write below the PMOS threshold. Both
+* are kept narrow because the junctions of all four columns hang on the data line.
+* Columns 0 and 1, and 2 and 3, share their data-line diffusion, so each device gets
+* half of a contacted area and perimeter on that side.
+
+* column 0
+* 0.42 um NMOS pulls a bitline to 10% of vdd in 1 ns at sf 1.55 V with the write driver
+xn0 bl0 cs0 dl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+* 0.84 um PMOS keeps the data line within tens of mV of the bitline during a read
+xp0 bl0 csb0 dl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
+* same as xn0
+xnb0 blb0 cs0 dlb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+* same as xp0
+xpb0 blb0 csb0 dlb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
+
+* column 1
+* same as column 0
+xn1 bl1 cs1 dl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+* same as column 0
+xp1 bl1 csb1 dl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
+* same as column 0
+xnb1 blb1 cs1 dlb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+* same as column 0
+xpb1 blb1 csb1 dlb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
+
+* column 2
+* same as column 0
+xn2 bl2 cs2 dl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+* same as column 0
+xp2 bl2 csb2 dl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
+* same as column 0
+xnb2 blb2 cs2 dlb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+* same as column 0
+xpb2 blb2 csb2 dlb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
+
+* column 3
+* same as column 0
+xn3 bl3 cs3 dl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+* same as column 0
+xp3 bl3 csb3 dl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
+* same as column 0
+xnb3 blb3 cs3 dlb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.061 pd=1.42 ps=0.71
+* same as column 0
+xpb3 blb3 csb3 dlb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
+.ends aurt_colmux

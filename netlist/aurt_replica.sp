@@ -1,0 +1,118 @@
+* AURT replica column
+
+* replica cell, far node tied high so it always holds 0 toward rbl
+.subckt aurt_replica_cell rbl rblb rwl vdda vss
+xpgl rbl rwl q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.061 as=0.118 pd=0.71 ps=1.40
+xpgr rblb rwl vdda vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.061 as=0.118 pd=0.71 ps=1.40
+xpdl q vdda vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xpdr vdda q vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xpul q vdda vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.061 as=0.061 pd=0.71 ps=0.71
+xpur vdda q vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.061 as=0.061 pd=0.71 ps=0.71
+.ends aurt_replica_cell
+
+.subckt aurt_replica rwl pre_n trip vdd vdda vss
+
+* driven cells, k = 2
+xdrv0 rbl rblb rwl vdda vss aurt_replica_cell
+xdrv1 rbl rblb rwl vdda vss aurt_replica_cell
+
+* load cells, wordlines held off
+xload0 rbl rblb vss vdda vss aurt_replica_cell
+xload1 rbl rblb vss vdda vss aurt_replica_cell
+xload2 rbl rblb vss vdda vss aurt_replica_cell
+xload3 rbl rblb vss vdda vss aurt_replica_cell
+xload4 rbl rblb vss vdda vss aurt_replica_cell
+xload5 rbl rblb vss vdda vss aurt_replica_cell
+xload6 rbl rblb vss vdda vss aurt_replica_cell
+xload7 rbl rblb vss vdda vss aurt_replica_cell
+xload8 rbl rblb vss vdda vss aurt_replica_cell
+xload9 rbl rblb vss vdda vss aurt_replica_cell
+xload10 rbl rblb vss vdda vss aurt_replica_cell
+xload11 rbl rblb vss vdda vss aurt_replica_cell
+xload12 rbl rblb vss vdda vss aurt_replica_cell
+xload13 rbl rblb vss vdda vss aurt_replica_cell
+
+* bitline wire, as an array bitline
+crbl rbl vss 8f
+crblb rblb vss 8f
+
+* precharge, as an array column
+xpre rbl rblb pre_n vdd aurt_precharge
+
+* accessed path copy: an on mux gate, the data lines and an idle write driver
+* The other three gates of the mux are off and face precharged stubs, as in a bit.
+xmux rbl vdd vdd vdd rblb vdd vdd vdd vdd vss vss vss vss vdd vdd vdd rdl rdlb vdd vss aurt_colmux
+cdl rdl vss 4f
+cdlb rdlb vss 4f
+xwrite vss vss rdl rdlb vdd vss aurt_write
+
+* sense amplifier input copy, in its read state (isolation on, tail off)
+xpdl rdl pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpdlb rdlb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpdeq rdl pre_n rdlb vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xird rdl vss rim vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xisa rim vss rsa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xirdb rdlb vss rimb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xisab rimb vss rsab vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpsa rsa pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpsab rsab pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xpseq rsa pre_n rsab vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xna rsa rsab rtail vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xnab rsab rsa rtail vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xpa rsa rsab vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpab rsab rsa vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xtail rtail vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xba_n ra rsa vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xba_p ra rsa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xbab_n rab rsab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xbab_p rab rsab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* trip inverter on the data line copy
+* A PMOS-isolated latch node cannot fall below a threshold voltage, so the trip is taken
+* ahead of the isolation. The wide pull-up sets the threshold near vdd/2.
+xtripn trip rdl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtripp trip rdl vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+.ends aurt_replica_cell
+
+.subckt aurt_replica rwl pre_n trip vdd vdda vss
+
+* driven cells, k = 2
+xdrv0 rbl rblb rwl vdda vss aurt_replica_cell
+xdrv1 rbl rblb rwl vdda vss aurt_replica_cell
+
+* load cells, wordlines held off
+xload0 rbl rblb vss vdda vss aurt_replica_cell
+xload1 rbl rblb vss vdda vss aurt_replica_cell
+xload2 rbl rblb vss vdda vss aurt_replica_cell
+xload3 rbl rblb vss vdda vss aurt_replica_cell
+xload4 rbl rblb vss vdda vss aurt_replica_cell
+xload5 rbl rblb vss vdda vss aurt_replica_cell
+xload6 rbl rblb vss vdda vss aurt_replica_cell
+xload7 rbl rblb vss vdda vss aurt_replica_cell
+xload8 rbl rblb vss vdda vss aurt_replica_cell
+xload9 rbl rblb vss vdda vss aurt_replica_cell
+xload10 rbl rblb vss vdda vss aurt_replica_cell
+xload11 rbl rblb vss vdda vss aurt_replica_cell
+xload12 rbl rblb vss vdda vss aurt_replica_cell
+xload13 rbl rblb vss vdda vss aurt_replica_cell
+
+* bitline wire, as an array bitline
+crbl rbl vss 8f
+crblb rblb vss 8f
+
+* precharge, as an array column
+xpre rbl rblb pre_n vdd aurt_precharge
+
+* accessed path copy: an on mux gate, the data line and a sense input node
+* The other three gates of the mux are off and face precharged stubs, as in a bit.
+xmux rbl vdd vdd vdd rblb vdd vdd vdd vdd vss vss vss vss vdd vdd vdd rdl rdlb vdd vss aurt_colmux
+cdl rdl vss 5f
+cdlb rdlb vss 5f
+xwrite vss vss rdl rdlb vdd vss aurt_write
+xsense rdl rdlb vss pre_n vdd rq vdd vss aurt_sense
+
+* trip inverter
+* wide pull-up puts the threshold just above vdd/2, and small gates add about 2 fF to rbl
+xtripn trip rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xtripp trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+.ends aurt_replica

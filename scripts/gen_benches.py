@@ -1,0 +1,416 @@
+#!/usr/bin/env python3
+"""Macro bench writer: stimulus, loads and checks for the read, pattern and power decks."""
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+PERIOD_NS = 20.0
+FIRST_EDGE_NS = 20.0
+SETUP_NS = 5.0
+EDGE_NS = 0.15
+WORDS = 64
+
+
+@dataclass
+class Cycle:
+    select: bool
+    write: bool
+    address: int
+    data: int
+    expect: int | None = None
+
+
+def word_bits(value):
+    return [(value >> bit) & 1 for bit in range(4)]
+
+
+def checkerboard(address):
+    row, column = address >> 2, address & 3
+    return 0b1111 if (row + column) % 2 else 0b0000
+
+
+def edge_ns(index):
+    return FIRST_EDGE_NS + PERIOD_NS * index
+
+
+def pwl(levels, times):
+    """Piecewise-linear source text from (time, level) changes, levels 0 or 1."""
+    if len(levels) != len(times) or not levels:
+        raise ValueError("one level is needed for each time")
+    if any(level not in (0, 1) for level in levels):
+        raise ValueError(f"levels must be 0 or 1, got {levels}")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise ValueError("times must rise")
+    points = [(0.0, levels[0])]
+    for time, level in zip(times[1:], levels[1:]):
+        if level != points[-1][1]:
+            points.append((time, points[-1][1]))
+            points.append((time + EDGE_NS, level))
+    text = []
+    for time, level in points:
+        text.append(f"{time:.3f}n {'{vdd}' if level else '0'}")
+    return "pwl(" + " ".join(text) + ")"
+
+
+def input_waves(cycles):
+    """Per-pin levels, changed SETUP_NS before each rising edge."""
+    times = [0.0] + [edge_ns(i) - SETUP_NS for i in range(len(cycles))]
+    idle = Cycle(False, False, 0, 0)
+    waves = {}
+    sequence = [idle] + list(cycles)
+    waves["csn"] = [0 if c.select else 1 for c in sequence]
+    waves["wen"] = [0 if c.write else 1 for c in sequence]
+    for bit in range(6):
+        waves[f"a{bit}"] = [(c.address >> bit) & 1 for c in sequence]
+    for bit in range(4):
+        waves[f"d{bit}"] = [(c.data >> bit) & 1 for c in sequence]
+    return times, waves
+
+
+def clock_wave(count):
+    points = ["0n 0"]
+    for i in range(count):
+        rise = edge_ns(i)
+        fall = rise + PERIOD_NS / 2
+        points.append(f"{rise:.3f}n 0 {rise + EDGE_NS:.3f}n {{vdd}}")
+        points.append(f"{fall:.3f}n {{vdd}} {fall + EDGE_NS:.3f}n 0")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def deck_head(title, cycles):
+    times, waves = input_waves(cycles)
+    lines = [title, ""]
+    lines.append(".include $ROOT/netlist/aurt_macro.sp")
+    lines.append(".include $ROOT/build/rtl/aurt_ctrl.sp")
+    lines.append("")
+    lines.append("* supplies, ramped so that every latch starts from a real power-up")
+    lines.append("vvdd vdd 0 pwl(0 0 2n {vdd})")
+    lines.append("vvdda vdda 0 pwl(0 0 2n {vdd})")
+    lines.append("vvddio vddio 0 pwl(0 0 2n {vdd})")
+    lines.append("")
+    lines.append("* inputs through kit buffers")
+    lines.append(f"vclk clk_src 0 {clock_wave(len(cycles))}")
+    lines.append("xbclk clk_src 0 0 vddio vddio clk sky130_fd_sc_hd__buf_2")
+    for pin, levels in waves.items():
+        lines.append(f"v{pin} {pin}_src 0 {pwl(levels, times)}")
+        lines.append(f"xb{pin} {pin}_src 0 0 vddio vddio {pin} sky130_fd_sc_hd__buf_2")
+    lines.append("")
+    lines.append("* macro")
+    pins = "clk csn wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3"
+    lines.append(f"xmacro {pins} vdd vdda 0 aurt_macro")
+    lines.append("")
+    lines.append("* outputs into a kit flop and 5 fF each")
+    for bit in range(4):
+        lines.append(f"xload{bit} 0 q{bit} 0 0 vddio vddio qload{bit} sky130_fd_sc_hd__dfxtp_1")
+        lines.append(f"cload{bit} q{bit} 0 5f")
+    lines.append("")
+    return lines
+
+
+def tran_line(cycles, extra_ns=2.0):
+    """Transient over every cycle, with KLU and device bypass to shorten the run."""
+    stop = edge_ns(len(cycles)) + extra_ns
+    return f"option klu bypass=1\ntran 0.1n {stop:.1f}n 0 1n uic"
+
+
+def pattern_cycles():
+    """Checkerboard, read-and-invert, inverse, then crossed-bit words."""
+    cycles = []
+    for address in range(WORDS):
+        cycles.append(Cycle(True, True, address, checkerboard(address)))
+        # deselected cycle after some writes, with a conflicting write on the pins
+        if address % 8 == 7:
+            cycles.append(Cycle(False, False, (address + 5) % WORDS, 0b1111 ^ checkerboard((address + 5) % WORDS)))
+            cycles[-1].write = True
+    for address in range(WORDS):
+        cycles.append(Cycle(True, False, address, 0, checkerboard(address)))
+        cycles.append(Cycle(True, True, address, 0b1111 ^ checkerboard(address)))
+    for address in range(WORDS):
+        cycles.append(Cycle(True, False, address, 0, 0b1111 ^ checkerboard(address)))
+    words = {5: 0b0011, 22: 0b0101, 41: 0b1010, 63: 0b1100}
+    for address, value in words.items():
+        cycles.append(Cycle(True, True, address, value))
+    cycles.append(Cycle(False, True, 5, 0b1111))
+    for address, value in words.items():
+        cycles.append(Cycle(True, False, address, 0, value))
+    return cycles
+
+
+def pattern_deck():
+    cycles = pattern_cycles()
+    lines = deck_head("AURT pattern bench (written by scripts/gen_benches.py)", cycles)
+    lines.append(".control")
+    lines.append("set num_threads=1")
+    lines.append("save clk q0 q1 q2 q3 vdd")
+    lines.append(tran_line(cycles))
+    lines.append("let half = v(vdd)[length(v(vdd)) - 1] / 2")
+    lines.append("let errors = 0")
+    lines.append("let reads = 0")
+    lines.append("")
+    lines.append("* sample q just before the next rising edge")
+    for index, cycle in enumerate(cycles):
+        if cycle.expect is None:
+            continue
+        sample = edge_ns(index) + PERIOD_NS - 0.5
+        for bit, value in enumerate(word_bits(cycle.expect)):
+            name = f"q{index}_{bit}"
+            lines.append(f"meas tran {name} find v(q{bit}) at={sample:.3f}n")
+            check = "lt" if value else "gt"
+            lines.append(f"if {name} {check} half")
+            lines.append("let errors = errors + 1")
+            lines.append("end")
+        lines.append("let reads = reads + 1")
+    lines.append('echo "errors = $&errors"')
+    lines.append('echo "reads = $&reads"')
+    lines.append("rusage time")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def address_of(row, column):
+    return (row << 2) | column
+
+
+def read_cycles():
+    """Far row reads of 0 and 1 with the rest of each column holding the opposite."""
+    cycles = [Cycle(False, False, 0, 0), Cycle(False, False, 0, 0)]
+    for row in range(15):
+        cycles.append(Cycle(True, True, address_of(row, 3), 0b1111))
+    for row in range(15):
+        cycles.append(Cycle(True, True, address_of(row, 2), 0b0000))
+    cycles.append(Cycle(True, True, address_of(15, 3), 0b0000))
+    cycles.append(Cycle(True, True, address_of(15, 2), 0b1111))
+    for value in (1, 0, 1, 0, 1):
+        column = 2 if value else 3
+        cycles.append(Cycle(True, False, address_of(15, column), 0, 0b1111 * value))
+    return cycles
+
+
+def sense_path(bit):
+    """Hierarchical name of a bit's sense amplifier in the macro."""
+    return "xmacro.xslice.xbit.xsense" if bit == 0 else f"xmacro.xbit{bit}.xsense"
+
+
+def meas_time(name, node, direction, after_ns, level="half"):
+    return f"meas tran {name} when v({node})=$&{level} {direction}=1 td={after_ns:.3f}n"
+
+
+def read_deck():
+    cycles = read_cycles()
+    lines = deck_head("AURT read bench (written by scripts/gen_benches.py)", cycles)
+    nodes = ["clk", "q0", "q1", "q2", "q3", "vdd", "xmacro.pre_n", "xmacro.rwl", "xmacro.wl15",
+             "xmacro.wl3", "xmacro.wl4", "xmacro.trip", "xmacro.sae", "xmacro.wr",
+             "xmacro.xdec.wen", "xmacro.xdec.pa0", "xmacro.xdec.pa3", "xmacro.xdec.pb0",
+             "xmacro.xdec.pb1"]
+    nodes += [f"xmacro.bl{4 * bit + column}" for bit in range(4) for column in (2, 3)]
+    nodes += [f"xmacro.blb{4 * bit + column}" for bit in range(4) for column in (2, 3)]
+    nodes += [f"{sense_path(bit)}.{side}" for bit in range(4) for side in ("sa", "sab")]
+    lines.append(".control")
+    lines.append("set num_threads=1")
+    lines.append("save " + " ".join(nodes))
+    lines.append(tran_line(cycles))
+    lines.append("let half = v(vdd)[length(v(vdd)) - 1] / 2")
+    lines.append("let low10 = half * 0.2")
+    lines.append("let high90 = half * 1.8")
+    lines.append("")
+
+    lines.append("* wordline enable behind the predecode, row 3 to row 4")
+    index = next(i for i, c in enumerate(cycles) if c.select and c.address == address_of(4, 3))
+    edge = edge_ns(index)
+    lines.append(meas_time("en_on", "xmacro.xdec.wen", "rise", edge))
+    for node, direction in (("pa0", "rise"), ("pa3", "fall"), ("pb1", "rise"), ("pb0", "fall")):
+        lines.append(meas_time(f"pre_{node}", f"xmacro.xdec.{node}", direction, edge))
+    lines.append("let settled = max(max(pre_pa0, pre_pa3), max(pre_pb1, pre_pb0))")
+    lines.append("let margin = (en_on - settled) * 1e12")
+    lines.append('echo "margin_enable_after_predecode_ps = $&margin"')
+    lines.append("")
+
+    lines.append("* write cycle, row 15: write driver and wordline off before precharge")
+    index = next(i for i, c in enumerate(cycles) if c.write and c.address == address_of(15, 2))
+    edge = edge_ns(index)
+    lines.append(meas_time("w_wr_off", "xmacro.wr", "fall", edge))
+    lines.append(meas_time("w_wl_off", "xmacro.wl15", "fall", edge))
+    lines.append(meas_time("w_pre_on", "xmacro.pre_n", "fall", edge))
+    lines.append("let margin = (w_pre_on - w_wr_off) * 1e12")
+    lines.append('echo "margin_precharge_after_write_driver_ps = $&margin"')
+    lines.append("let margin = (w_pre_on - w_wl_off) * 1e12")
+    lines.append('echo "margin_precharge_after_wordline_ps = $&margin"')
+    lines.append("")
+
+    first_timed = next(i for i, c in enumerate(cycles) if not c.write and c.select) + 1
+    for index in range(first_timed, len(cycles)):
+        cycle = cycles[index]
+        edge = edge_ns(index)
+        column = cycle.address & 3
+        tag = f"r{index}"
+        lines.append(f"* read {cycle.expect:04b}, row 15, column {column}")
+        lines.append(meas_time(f"{tag}_clk", "clk", "rise", edge - 1))
+        lines.append(meas_time(f"{tag}_pre", "xmacro.pre_n", "rise", edge - 1))
+        lines.append(meas_time(f"{tag}_rwl", "xmacro.rwl", "rise", edge))
+        lines.append(meas_time(f"{tag}_wl", "xmacro.wl15", "rise", edge))
+        lines.append(meas_time(f"{tag}_wl10", "xmacro.wl15", "rise", edge, "low10"))
+        lines.append(meas_time(f"{tag}_wl90", "xmacro.wl15", "rise", edge, "high90"))
+        lines.append(meas_time(f"{tag}_trip", "xmacro.trip", "rise", edge))
+        lines.append(meas_time(f"{tag}_sae", "xmacro.sae", "rise", edge))
+        lines.append(meas_time(f"{tag}_wloff", "xmacro.wl15", "fall", edge))
+        lines.append(meas_time(f"{tag}_saeoff", "xmacro.sae", "fall", edge))
+        lines.append(meas_time(f"{tag}_preon", "xmacro.pre_n", "fall", edge))
+        for bit in range(4):
+            direction = "rise" if cycle.expect else "fall"
+            lines.append(meas_time(f"{tag}_q{bit}", f"q{bit}", direction, edge))
+            lines.append(f"let access = ({tag}_q{bit} - {tag}_clk) * 1e9")
+            lines.append('echo "access_ns = $&access"')
+            bitline = f"xmacro.bl{4 * bit + column}"
+            complement = f"xmacro.blb{4 * bit + column}"
+            lines.append(f"meas tran {tag}_bl{bit} find v({bitline}) at=$&{tag}_sae")
+            lines.append(f"meas tran {tag}_blb{bit} find v({complement}) at=$&{tag}_sae")
+            if cycle.expect:
+                lines.append(f"let vdiff = ({tag}_bl{bit} - {tag}_blb{bit}) * 1e3")
+            else:
+                lines.append(f"let vdiff = ({tag}_blb{bit} - {tag}_bl{bit}) * 1e3")
+            lines.append('echo "vdiff_mv = $&vdiff"')
+            latch = sense_path(bit)
+            lines.append(f"meas tran {tag}_sa{bit} find v({latch}.sa) at=$&{tag}_sae")
+            lines.append(f"meas tran {tag}_sab{bit} find v({latch}.sab) at=$&{tag}_sae")
+            if cycle.expect:
+                lines.append(f"let latch = ({tag}_sa{bit} - {tag}_sab{bit}) * 1e3")
+            else:
+                lines.append(f"let latch = ({tag}_sab{bit} - {tag}_sa{bit}) * 1e3")
+            lines.append('echo "latch_mv = $&latch"')
+        lines.append(f"let margin = ({tag}_wl - {tag}_pre) * 1e12")
+        lines.append('echo "margin_wordline_after_precharge_off_ps = $&margin"')
+        lines.append(f"let margin = ({tag}_rwl - {tag}_pre) * 1e12")
+        lines.append('echo "margin_rwl_after_precharge_off_ps = $&margin"')
+        lines.append(f"let lead = ({tag}_wl - {tag}_rwl) * 1e12")
+        lines.append(f"let tripsae = ({tag}_sae - {tag}_trip) * 1e12")
+        lines.append("let margin = lead - tripsae")
+        lines.append('echo "lead_minus_trip_to_sae_ps = $&margin"')
+        lines.append(f"let margin = ({tag}_wloff - {tag}_sae) * 1e12")
+        lines.append('echo "margin_wordline_fall_after_sae_ps = $&margin"')
+        lines.append(f"let margin = ({tag}_preon - {tag}_wloff) * 1e12")
+        lines.append('echo "margin_precharge_after_wordline_ps = $&margin"')
+        lines.append(f"let margin = ({tag}_preon - {tag}_saeoff) * 1e12")
+        lines.append('echo "margin_precharge_after_sae_ps = $&margin"')
+        lines.append(f"let rise = ({tag}_wl90 - {tag}_wl10) * 1e12")
+        lines.append('echo "wordline_rise_ps = $&rise"')
+        lines.append(f"let when = ({tag}_rwl - {tag}_clk) * 1e9")
+        lines.append('echo "rwl_after_clk_ns = $&when"')
+        lines.append(f"let when = ({tag}_wl - {tag}_clk) * 1e9")
+        lines.append('echo "wordline_after_clk_ns = $&when"')
+        lines.append("")
+    lines.append("rusage time")
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def power_cycles():
+    """Alternating writes and reads of changing data, two warm-up cycles first."""
+    cycles = [Cycle(False, False, 0, 0), Cycle(False, False, 0, 0)]
+    for step in range(8):
+        address = (step * 21 + 7) % WORDS
+        value = (0b0101, 0b1010, 0b0011, 0b1100)[step % 4]
+        cycles.append(Cycle(True, True, address, value))
+        cycles.append(Cycle(True, False, address, 0, value))
+    return cycles
+
+
+POWER_WARMUP = 4
+
+
+def power_deck():
+    cycles = power_cycles()
+    lines = deck_head("AURT power bench (written by scripts/gen_benches.py)", cycles)
+    start = edge_ns(POWER_WARMUP) - 1.0
+    stop = edge_ns(len(cycles)) - 1.0
+    lines.append(".control")
+    lines.append("set num_threads=1")
+    lines.append("save vdd q0 q1 q2 q3 i(vvdd) i(vvdda)")
+    lines.append(tran_line(cycles))
+    lines.append("let supply = v(vdd)[length(v(vdd)) - 1]")
+    lines.append(f"meas tran core_a avg i(vvdd) from={start:.3f}n to={stop:.3f}n")
+    lines.append(f"meas tran array_a avg i(vvdda) from={start:.3f}n to={stop:.3f}n")
+    lines.append("let power = -(core_a + array_a) * supply * 1e6")
+    lines.append('echo "power_uw = $&power"')
+    lines.append("let share = -array_a * supply * 1e6")
+    lines.append('echo "array_supply_uw = $&share"')
+    lines.append("* check the data of the last reads")
+    lines.append("let errors = 0")
+    for index, cycle in enumerate(cycles):
+        if cycle.expect is None:
+            continue
+        sample = edge_ns(index) + PERIOD_NS - 0.5
+        for bit, value in enumerate(word_bits(cycle.expect)):
+            name = f"q{index}_{bit}"
+            lines.append(f"meas tran {name} find v(q{bit}) at={sample:.3f}n")
+            lines.append(f"if {name} {'lt' if value else 'gt'} supply / 2")
+            lines.append("let errors = errors + 1")
+            lines.append("end")
+    lines.append('echo "read_errors = $&errors"')
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def leakage_deck():
+    """Array standby: cells hold the checkerboard, bitlines precharged, wordlines held low."""
+    lines = ["AURT standby array leakage bench (written by scripts/gen_benches.py)", ""]
+    for block in ("bitcell", "array", "precharge", "decoder"):
+        lines.append(f".include $ROOT/netlist/aurt_{block}.sp")
+    lines.append("")
+    lines.append("* supplies; the precharge has its own so that the bitline current is seen")
+    lines.append("vvdd vdd 0 {vdd}")
+    lines.append("vvdda vdda 0 {vdd}")
+    lines.append("vvpre vpre 0 {vdd}")
+    lines.append("")
+    lines.append("* standby controls through kit buffers: precharge on, no access")
+    lines.append("xbpre 0 0 0 vdd vdd pre_n sky130_fd_sc_hd__buf_2")
+    lines.append("xbacc 0 0 0 vdd vdd acc sky130_fd_sc_hd__buf_2")
+    lines.append("xboff 0 0 0 vdd vdd wl_off sky130_fd_sc_hd__buf_2")
+    for bit in range(4):
+        lines.append(f"xbra{bit} 0 0 0 vdd vdd ra{bit} sky130_fd_sc_hd__buf_2")
+    lines.append("")
+    lines.append("* array with its precharge and row decoder")
+    bitlines = " ".join(f"bl{c}" for c in range(16)) + " " + " ".join(f"blb{c}" for c in range(16))
+    wordlines = " ".join(f"wl{r}" for r in range(16))
+    lines.append(f"xarray {bitlines} {wordlines} vdda 0 aurt_array")
+    for column in range(16):
+        lines.append(f"xpre{column} bl{column} blb{column} pre_n vpre aurt_precharge")
+    lines.append(f"xdec ra0 ra1 ra2 ra3 acc wl_off rwl {wordlines} vdd 0 aurt_decoder")
+    lines.append("")
+    lines.append("* start in the checkerboard with the wordline drivers off")
+    for row in range(16):
+        for column in range(16):
+            value = (row + column) % 2
+            lines.append(f".ic v(xarray.xc{row}_{column}.q)={'{vdd}' if value else '0'} "
+                         f"v(xarray.xc{row}_{column}.qb)={'0' if value else '{vdd}'}")
+    lines.append(".ic " + " ".join(f"v(xdec.wln{r})={{vdd}}" for r in range(16)) + " v(xdec.rwln)={vdd}")
+    lines.append(".ic " + " ".join(f"v(bl{c})={{vdd}} v(blb{c})={{vdd}}" for c in range(16)))
+    lines.append("")
+    lines.append(".control")
+    lines.append("set num_threads=1")
+    lines.append("save i(vvdda) i(vvpre) vdd")
+    lines.append("tran 1n 220n 0 2n uic")
+    lines.append("meas tran array_a avg i(vvdda) from=200n to=220n")
+    lines.append("meas tran bitline_a avg i(vvpre) from=200n to=220n")
+    lines.append("let leak = -(array_a + bitline_a) * 1e9")
+    lines.append('echo "array_na = $&leak"')
+    lines.append("let leak = -bitline_a * 1e9")
+    lines.append('echo "bitline_na = $&leak"')
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def main(folder):
+    folder = Path(folder)
+    decks = (("pattern.sp", pattern_deck()), ("read.sp", read_deck()), ("power.sp", power_deck()),
+             ("leakage.sp", leakage_deck()))
+    for name, text in decks:
+        (folder / name).write_text(text)
+        print(f"wrote {folder / name}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1] if len(sys.argv) > 1 else "bench")

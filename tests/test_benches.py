@@ -1,0 +1,123 @@
+"""Macro bench writer: stimulus timing, expected data and committed decks."""
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+
+import gen_benches as benches  # noqa: E402
+
+
+def replay(cycles):
+    """Run the cycles through a plain 64-word memory and return the read mismatches."""
+    memory = {}
+    mismatches = []
+    for index, cycle in enumerate(cycles):
+        if not cycle.select:
+            continue
+        if cycle.write:
+            memory[cycle.address] = cycle.data
+        elif memory.get(cycle.address) != cycle.expect:
+            mismatches.append(index)
+    return mismatches
+
+
+def test_checkerboard_words():
+    print("checking the physical checkerboard mapping")
+    for address in range(64):
+        row, column = address >> 2, address & 3
+        word = benches.checkerboard(address)
+        for bit in range(4):
+            cell = (row + 4 * bit + column) % 2
+            assert (word >> bit) & 1 == cell
+
+
+def test_pattern_expectations_follow_a_memory():
+    cycles = benches.pattern_cycles()
+    print(f"replaying {len(cycles)} pattern cycles")
+    assert replay(cycles) == []
+    reads = [c for c in cycles if c.select and not c.write]
+    assert len(reads) == 64 + 64 + 4
+    assert any(not c.select and c.write for c in cycles)
+
+
+def test_pattern_catches_aliased_rows():
+    print("replaying the pattern on a memory whose upper row bits are lost")
+    cycles = benches.pattern_cycles()
+    memory = {}
+    errors = 0
+    for cycle in cycles:
+        if not cycle.select:
+            continue
+        alias = cycle.address & 0b001111
+        if cycle.write:
+            memory[alias] = cycle.data
+        elif memory.get(alias) != cycle.expect:
+            errors += 1
+    assert errors > 0
+
+
+def test_pattern_catches_crossed_bits():
+    print("replaying the pattern with data bits 0 and 1 crossed")
+    cycles = benches.pattern_cycles()
+    memory = {}
+    errors = 0
+    for cycle in cycles:
+        if not cycle.select:
+            continue
+        value = cycle.data
+        crossed = (value & 0b1100) | ((value & 1) << 1) | ((value >> 1) & 1)
+        if cycle.write:
+            memory[cycle.address] = crossed
+        elif memory.get(cycle.address) != cycle.expect:
+            errors += 1
+    assert errors > 0
+
+
+def test_read_cycles_set_the_opposite_background():
+    cycles = benches.read_cycles()
+    assert replay(cycles) == []
+    background = {c.address: c.data for c in cycles if c.select and c.write}
+    for column, value in ((3, 0b0000), (2, 0b1111)):
+        assert background[benches.address_of(15, column)] == value
+        for row in range(15):
+            assert background[benches.address_of(row, column)] == 0b1111 ^ value
+
+
+@pytest.mark.parametrize("levels, expected", [
+    ([0, 1], "pwl(0.000n 0 15.000n 0 15.150n {vdd})"),
+    ([1, 0], "pwl(0.000n {vdd} 15.000n {vdd} 15.150n 0)"),
+])
+def test_pwl_edges_in_both_directions(levels, expected):
+    assert benches.pwl(levels, [0.0, 15.0]) == expected
+
+
+def test_pwl_holds_a_level_without_edges():
+    assert benches.pwl([1, 1, 1], [0.0, 15.0, 35.0]) == "pwl(0.000n {vdd})"
+
+
+@pytest.mark.parametrize("levels, times", [
+    ([0, 2], [0.0, 15.0]),
+    ([0, 1], [0.0]),
+    ([0, 1], [15.0, 15.0]),
+    ([], []),
+])
+def test_pwl_refuses_garbled_input(levels, times):
+    with pytest.raises(ValueError):
+        benches.pwl(levels, times)
+
+
+def test_clock_edges():
+    text = benches.clock_wave(2)
+    assert "20.000n 0 20.150n {vdd}" in text
+    assert "30.000n {vdd} 30.150n 0" in text
+    assert "40.000n 0 40.150n {vdd}" in text
+
+
+def test_committed_decks_match_the_writer(tmp_path):
+    print("writing the decks afresh and comparing them with bench/")
+    benches.main(tmp_path)
+    for deck in ("pattern.sp", "read.sp", "power.sp", "leakage.sp"):
+        assert (tmp_path / deck).read_text() == (ROOT / "bench" / deck).read_text(), deck
