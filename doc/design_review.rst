@@ -70,7 +70,7 @@ design work started. The last column names the bench or row that now shows the c
      - With k = 4 the ideal differential spans 181 to 256 mV, and a 15% skew of the rwl
        lead against the sae gates spreads it to 136 to 314 mV, a ratio of 2.3.
      - high
-     - k = 2, and the lead is built from copies of the trip-to-sae gates with their load.
+     - k = 2, and the lead is built from copies of the sae gates with their load.
      - goal vdiff_ratio; read bench prints ``lead_minus_trip_to_sae_ps``
    * - R9
      - A cell with 30 to 60 uA of read current needs access devices whose gates put 45 to

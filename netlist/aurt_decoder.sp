@@ -85,12 +85,11 @@ xaccl0 accd vdd vss aurt_dec_load
 xaccl1 accd vdd vss aurt_dec_load
 cacc accd vss 8f
 
-* replica lead, a copy of trip to sae with its load
-* rwl leaves this far ahead of the wordlines, so the trip and sae gate delays drop out of the
-* bitline differential. The first inverter stands in for the slow edge at the trip inverter.
-xleadslow accd leadslow vdd vss aurt_dec_inv wn=0.42 wp=0.84
-xleadtrip leadslow leadtrip vdd vss aurt_dec_inv wn=0.42 wp=1.26
-xleadn leadtrip vdd leadn vdd vss aurt_dec_nand2 wn=2.0 wp=2.0
+* replica lead, a copy of the sae gates with their load
+* rwl leaves this far ahead of the wordlines. The trip inverter is left out of the copy on
+* purpose: its delay adds about 100 mV to the latch input, which a read right after a
+* write of 1 needs at sf.
+xleadn accd vdd leadn vdd vss aurt_dec_nand2 wn=2.0 wp=2.0
 xleadi leadn lead vdd vss aurt_dec_inv wn=4.0 wp=8.0
 xleadl0 lead vdd vss aurt_dec_saeload
 xleadl1 lead vdd vss aurt_dec_saeload

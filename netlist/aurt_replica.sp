@@ -72,47 +72,4 @@ xbab_p rab rsab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 
 * ahead of the isolation. The wide pull-up sets the threshold near vdd/2.
 xtripn trip rdl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtripp trip rdl vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
-.ends aurt_replica_cell
-
-.subckt aurt_replica rwl pre_n trip vdd vdda vss
-
-* driven cells, k = 2
-xdrv0 rbl rblb rwl vdda vss aurt_replica_cell
-xdrv1 rbl rblb rwl vdda vss aurt_replica_cell
-
-* load cells, wordlines held off
-xload0 rbl rblb vss vdda vss aurt_replica_cell
-xload1 rbl rblb vss vdda vss aurt_replica_cell
-xload2 rbl rblb vss vdda vss aurt_replica_cell
-xload3 rbl rblb vss vdda vss aurt_replica_cell
-xload4 rbl rblb vss vdda vss aurt_replica_cell
-xload5 rbl rblb vss vdda vss aurt_replica_cell
-xload6 rbl rblb vss vdda vss aurt_replica_cell
-xload7 rbl rblb vss vdda vss aurt_replica_cell
-xload8 rbl rblb vss vdda vss aurt_replica_cell
-xload9 rbl rblb vss vdda vss aurt_replica_cell
-xload10 rbl rblb vss vdda vss aurt_replica_cell
-xload11 rbl rblb vss vdda vss aurt_replica_cell
-xload12 rbl rblb vss vdda vss aurt_replica_cell
-xload13 rbl rblb vss vdda vss aurt_replica_cell
-
-* bitline wire, as an array bitline
-crbl rbl vss 8f
-crblb rblb vss 8f
-
-* precharge, as an array column
-xpre rbl rblb pre_n vdd aurt_precharge
-
-* accessed path copy: an on mux gate, the data line and a sense input node
-* The other three gates of the mux are off and face precharged stubs, as in a bit.
-xmux rbl vdd vdd vdd rblb vdd vdd vdd vdd vss vss vss vss vdd vdd vdd rdl rdlb vdd vss aurt_colmux
-cdl rdl vss 5f
-cdlb rdlb vss 5f
-xwrite vss vss rdl rdlb vdd vss aurt_write
-xsense rdl rdlb vss pre_n vdd rq vdd vss aurt_sense
-
-* trip inverter
-* wide pull-up puts the threshold just above vdd/2, and small gates add about 2 fF to rbl
-xtripn trip rbl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtripp trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 .ends aurt_replica
