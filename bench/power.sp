@@ -61,136 +61,146 @@ let power = -(core_a + array_a) * supply * 1e6
 echo "power_uw = $&power"
 let share = -array_a * supply * 1e6
 echo "array_supply_uw = $&share"
-* check the data of the last reads
+let half = supply / 2
 let errors = 0
+let reads = 0
+* sample q just before the next rising edge
 meas tran q3_0 find v(q0) at=99.500n
-if q3_0 lt supply / 2
+if q3_0 lt half
 let errors = errors + 1
 end
 meas tran q3_1 find v(q1) at=99.500n
-if q3_1 gt supply / 2
+if q3_1 gt half
 let errors = errors + 1
 end
 meas tran q3_2 find v(q2) at=99.500n
-if q3_2 lt supply / 2
+if q3_2 lt half
 let errors = errors + 1
 end
 meas tran q3_3 find v(q3) at=99.500n
-if q3_3 gt supply / 2
+if q3_3 gt half
 let errors = errors + 1
 end
+let reads = reads + 1
 meas tran q5_0 find v(q0) at=139.500n
-if q5_0 gt supply / 2
+if q5_0 gt half
 let errors = errors + 1
 end
 meas tran q5_1 find v(q1) at=139.500n
-if q5_1 lt supply / 2
+if q5_1 lt half
 let errors = errors + 1
 end
 meas tran q5_2 find v(q2) at=139.500n
-if q5_2 gt supply / 2
+if q5_2 gt half
 let errors = errors + 1
 end
 meas tran q5_3 find v(q3) at=139.500n
-if q5_3 lt supply / 2
+if q5_3 lt half
 let errors = errors + 1
 end
+let reads = reads + 1
 meas tran q7_0 find v(q0) at=179.500n
-if q7_0 lt supply / 2
+if q7_0 lt half
 let errors = errors + 1
 end
 meas tran q7_1 find v(q1) at=179.500n
-if q7_1 lt supply / 2
+if q7_1 lt half
 let errors = errors + 1
 end
 meas tran q7_2 find v(q2) at=179.500n
-if q7_2 gt supply / 2
+if q7_2 gt half
 let errors = errors + 1
 end
 meas tran q7_3 find v(q3) at=179.500n
-if q7_3 gt supply / 2
+if q7_3 gt half
 let errors = errors + 1
 end
+let reads = reads + 1
 meas tran q9_0 find v(q0) at=219.500n
-if q9_0 gt supply / 2
+if q9_0 gt half
 let errors = errors + 1
 end
 meas tran q9_1 find v(q1) at=219.500n
-if q9_1 gt supply / 2
+if q9_1 gt half
 let errors = errors + 1
 end
 meas tran q9_2 find v(q2) at=219.500n
-if q9_2 lt supply / 2
+if q9_2 lt half
 let errors = errors + 1
 end
 meas tran q9_3 find v(q3) at=219.500n
-if q9_3 lt supply / 2
+if q9_3 lt half
 let errors = errors + 1
 end
+let reads = reads + 1
 meas tran q11_0 find v(q0) at=259.500n
-if q11_0 lt supply / 2
+if q11_0 lt half
 let errors = errors + 1
 end
 meas tran q11_1 find v(q1) at=259.500n
-if q11_1 gt supply / 2
+if q11_1 gt half
 let errors = errors + 1
 end
 meas tran q11_2 find v(q2) at=259.500n
-if q11_2 lt supply / 2
+if q11_2 lt half
 let errors = errors + 1
 end
 meas tran q11_3 find v(q3) at=259.500n
-if q11_3 gt supply / 2
+if q11_3 gt half
 let errors = errors + 1
 end
+let reads = reads + 1
 meas tran q13_0 find v(q0) at=299.500n
-if q13_0 gt supply / 2
+if q13_0 gt half
 let errors = errors + 1
 end
 meas tran q13_1 find v(q1) at=299.500n
-if q13_1 lt supply / 2
+if q13_1 lt half
 let errors = errors + 1
 end
 meas tran q13_2 find v(q2) at=299.500n
-if q13_2 gt supply / 2
+if q13_2 gt half
 let errors = errors + 1
 end
 meas tran q13_3 find v(q3) at=299.500n
-if q13_3 lt supply / 2
+if q13_3 lt half
 let errors = errors + 1
 end
+let reads = reads + 1
 meas tran q15_0 find v(q0) at=339.500n
-if q15_0 lt supply / 2
+if q15_0 lt half
 let errors = errors + 1
 end
 meas tran q15_1 find v(q1) at=339.500n
-if q15_1 lt supply / 2
+if q15_1 lt half
 let errors = errors + 1
 end
 meas tran q15_2 find v(q2) at=339.500n
-if q15_2 gt supply / 2
+if q15_2 gt half
 let errors = errors + 1
 end
 meas tran q15_3 find v(q3) at=339.500n
-if q15_3 gt supply / 2
+if q15_3 gt half
 let errors = errors + 1
 end
+let reads = reads + 1
 meas tran q17_0 find v(q0) at=379.500n
-if q17_0 gt supply / 2
+if q17_0 gt half
 let errors = errors + 1
 end
 meas tran q17_1 find v(q1) at=379.500n
-if q17_1 gt supply / 2
+if q17_1 gt half
 let errors = errors + 1
 end
 meas tran q17_2 find v(q2) at=379.500n
-if q17_2 lt supply / 2
+if q17_2 lt half
 let errors = errors + 1
 end
 meas tran q17_3 find v(q3) at=379.500n
-if q17_3 lt supply / 2
+if q17_3 lt half
 let errors = errors + 1
 end
+let reads = reads + 1
 echo "read_errors = $&errors"
 .endc
 .end

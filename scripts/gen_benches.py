@@ -113,6 +113,23 @@ def tran_line(cycles, extra_ns=2.0):
     return f"option klu bypass=1\ntran 0.1n {stop:.1f}n 0 1n uic"
 
 
+def data_checks(cycles):
+    """Control lines that count the q bits of every read that differ from the expected word."""
+    lines = ["let errors = 0", "let reads = 0", "* sample q just before the next rising edge"]
+    for index, cycle in enumerate(cycles):
+        if cycle.expect is None:
+            continue
+        sample = edge_ns(index) + PERIOD_NS - 0.5
+        for bit, value in enumerate(word_bits(cycle.expect)):
+            name = f"q{index}_{bit}"
+            lines.append(f"meas tran {name} find v(q{bit}) at={sample:.3f}n")
+            lines.append(f"if {name} {'lt' if value else 'gt'} half")
+            lines.append("let errors = errors + 1")
+            lines.append("end")
+        lines.append("let reads = reads + 1")
+    return lines
+
+
 def pattern_cycles():
     """Checkerboard, read-and-invert, inverse, then crossed-bit words."""
     cycles = []
@@ -144,22 +161,8 @@ def pattern_deck():
     lines.append("save clk q0 q1 q2 q3 vdd")
     lines.append(tran_line(cycles))
     lines.append("let half = v(vdd)[length(v(vdd)) - 1] / 2")
-    lines.append("let errors = 0")
-    lines.append("let reads = 0")
     lines.append("")
-    lines.append("* sample q just before the next rising edge")
-    for index, cycle in enumerate(cycles):
-        if cycle.expect is None:
-            continue
-        sample = edge_ns(index) + PERIOD_NS - 0.5
-        for bit, value in enumerate(word_bits(cycle.expect)):
-            name = f"q{index}_{bit}"
-            lines.append(f"meas tran {name} find v(q{bit}) at={sample:.3f}n")
-            check = "lt" if value else "gt"
-            lines.append(f"if {name} {check} half")
-            lines.append("let errors = errors + 1")
-            lines.append("end")
-        lines.append("let reads = reads + 1")
+    lines += data_checks(cycles)
     lines.append('echo "errors = $&errors"')
     lines.append('echo "reads = $&reads"')
     lines.append("rusage time")
@@ -335,18 +338,8 @@ def power_deck():
     lines.append('echo "power_uw = $&power"')
     lines.append("let share = -array_a * supply * 1e6")
     lines.append('echo "array_supply_uw = $&share"')
-    lines.append("* check the data of the last reads")
-    lines.append("let errors = 0")
-    for index, cycle in enumerate(cycles):
-        if cycle.expect is None:
-            continue
-        sample = edge_ns(index) + PERIOD_NS - 0.5
-        for bit, value in enumerate(word_bits(cycle.expect)):
-            name = f"q{index}_{bit}"
-            lines.append(f"meas tran {name} find v(q{bit}) at={sample:.3f}n")
-            lines.append(f"if {name} {'lt' if value else 'gt'} supply / 2")
-            lines.append("let errors = errors + 1")
-            lines.append("end")
+    lines.append("let half = supply / 2")
+    lines += data_checks(cycles)
     lines.append('echo "read_errors = $&errors"')
     lines.append(".endc")
     lines.append(".end")

@@ -10,16 +10,17 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import gen_benches as benches  # noqa: E402
 
 
-def replay(cycles):
-    """Run the cycles through a plain 64-word memory and return the read mismatches."""
+def replay(cycles, address_map=lambda address: address, data_map=lambda value: value):
+    """Run the cycles through a 64-word memory, optionally miswired, and return the read mismatches."""
     memory = {}
     mismatches = []
     for index, cycle in enumerate(cycles):
         if not cycle.select:
             continue
+        address = address_map(cycle.address)
         if cycle.write:
-            memory[cycle.address] = cycle.data
-        elif memory.get(cycle.address) != cycle.expect:
+            memory[address] = data_map(cycle.data)
+        elif memory.get(address) != cycle.expect:
             mismatches.append(index)
     return mismatches
 
@@ -45,35 +46,16 @@ def test_pattern_expectations_follow_a_memory():
 
 def test_pattern_catches_aliased_rows():
     print("replaying the pattern on a memory whose upper row bits are lost")
-    cycles = benches.pattern_cycles()
-    memory = {}
-    errors = 0
-    for cycle in cycles:
-        if not cycle.select:
-            continue
-        alias = cycle.address & 0b001111
-        if cycle.write:
-            memory[alias] = cycle.data
-        elif memory.get(alias) != cycle.expect:
-            errors += 1
-    assert errors > 0
+    assert replay(benches.pattern_cycles(), address_map=lambda address: address & 0b001111)
 
 
 def test_pattern_catches_crossed_bits():
     print("replaying the pattern with data bits 0 and 1 crossed")
-    cycles = benches.pattern_cycles()
-    memory = {}
-    errors = 0
-    for cycle in cycles:
-        if not cycle.select:
-            continue
-        value = cycle.data
-        crossed = (value & 0b1100) | ((value & 1) << 1) | ((value >> 1) & 1)
-        if cycle.write:
-            memory[cycle.address] = crossed
-        elif memory.get(cycle.address) != cycle.expect:
-            errors += 1
-    assert errors > 0
+
+    def crossed(value):
+        return (value & 0b1100) | ((value & 1) << 1) | ((value >> 1) & 1)
+
+    assert replay(benches.pattern_cycles(), data_map=crossed)
 
 
 def test_read_cycles_set_the_opposite_background():
