@@ -37,9 +37,12 @@ test:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
 	$(PYTHON) -m pytest -q
 
+# Each macro simulation holds about 2.5 GB, so seven at once stay inside 24 GB.
+SIGNOFF_JOBS ?= 7
+
 signoff: rtl netlists
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "signoff run $$config"; \
-	    signoff run $$config || exit 1; \
+	    signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
