@@ -21,8 +21,8 @@ design work started. The last column names the bench or row that now shows the c
      - high
      - The replica bitline carries an on transmission gate, a copy of the data line, an
        idle write driver and a dummy sense amplifier input.
-     - read bench (rows vdiff, vdiff_largest, goal vdiff_ratio); the planted fault
-       ``replica_without_path_load``
+     - read bench (rows vdiff, vdiff_largest, latch_input, goal vdiff_ratio); the
+       planted fault ``replica_without_path_load`` fails latch_input
    * - R2
      - A replica wordline that drives only its own cells rises far faster than a real
        wordline, so the replica trips while the accessed bitline has fallen 30 to 60 mV.

@@ -1,0 +1,148 @@
+# AURT
+
+AURT is a 64-word by 4-bit synchronous single-port 6T SRAM macro on SKY130 (sky130_fd_pr
+1.8 V devices, ordinary logic rules) for a low-power microcontroller. A rising clock edge
+with CSN low starts an access. The high half of the clock is the access and the low half
+the precharge, and the sense latch holds Q until the next read. The macro runs at 50 MHz
+from 1.55 to 1.95 V and 0 to 70 C.
+
+Sense enable and the end of the read wordline come from a capacitance-ratioed replica
+bitline instead of an inverter chain. A replica column carries the load of the whole
+accessed path, and two of its cells, fixed at 0, discharge it twice as fast as a cell
+discharges an accessed bitline. When its data line crosses a trip inverter's threshold,
+custom gates fire sense enable (sae), and the wordline is reset from sae. The replica
+wordline leaves the decoder ahead of the array wordlines by a copy of the sae gates and
+their load, so that their delay drops out of the bitline differential ("Design Validation of
+Single Port SRAM Compiler", section 4.2.2). The trip inverter's own delay is left
+uncompensated on purpose, because the sense latch follows the bitline through the mux
+and its isolation devices and needs the extra signal.
+
+## Block diagram
+
+```
+ clk csn wen a[5:0] d[3:0]
+   |
+ [aurt_ctrl]  SystemVerilog on sky130_fd_sc_hd: flops, select latch, phases
+   | ra[3:0] cs/csb[3:0] din[3:0] acc rd wr pre_n
+   v
+ [aurt_decoder] --wl[15:0]--> [aurt_array 16x16] <--bl/blb[15:0]--> 4 x [aurt_bit]
+   |  rwl (dummy row load)                                              | per bit: 4 x aurt_precharge,
+   v                                                                    | aurt_colmux, aurt_sense, aurt_write
+ [aurt_replica] --trip--> [aurt_selftime] --sae--> bits                 v
+                                      \--wl_off--> decoder            q[3:0]
+ aurt_slice = aurt_bit of bit 0 + aurt_replica
+```
+
+Address bits a[5:2] select the row and a[1:0] the column. Bit i of a word is stored in
+column 4i + a[1:0]. A cell stores its value on the node at the bl side.
+
+## Results
+
+The table below is from one run of `.ci/run` in a clean clone, which ran `signoff run
+signoff/aurt.toml` in 57 minutes on 8 cores. Every figure comes from the schematic
+(hand-written netlists with junction areas and estimated wire loads, and the control as
+synthesised onto kit cells) simulated in ngspice. Nothing has been drawn or extracted yet.
+The latch-input row was added after that run, and its figure is the least `latch_mv`
+printed by the same read runs.
+
+| Row | Limit | Result | Where | Status |
+|---|---|---|---|---|
+| pattern_typical, checkerboard and inverse at tt | 0 bits | 0 bits | tt | met |
+| pattern, every corner | 0 bits | 0 bits | tt, ss, ff, sf, fs | met |
+| access_time, clock to Q | at most 6 ns | 3.71 ns | ss, 1.55 V, 0 C | met |
+| vdiff, smallest bitline differential at sae | at least 100 mV | 961 mV | fs, 1.55 V | met |
+| vdiff_largest | at most 1950 mV | 1363 mV | ss, 1.95 V | met |
+| vdiff_ratio, largest over smallest | at most 2.0 | 1.42 | all corners and supplies | met |
+| offset_sigma, 100 mismatch samples | at most 10 mV | 4.86 mV | tt | met |
+| read_snm, worst of 200 samples a corner | at least 80 mV | 349 mV | sf, 1.55 V | met |
+| write_margin, reported only | none | 403 to 619 mV | fs to sf, 1.55 V | reported |
+| power, alternating read and write at 50 MHz | at most 150 uW | 218 uW | tt, 1.8 V | missed, pending |
+| leakage, standby array (stretch) | at most 100 nA | 11.0 nA | ff, 70 C | met |
+| pattern_low, 1.45 V (stretch) | 0 bits | 0 bits | ss, 0 C | met |
+| logic_bench and logic_reset | 0 | 0 and 0 | Icarus, RTL and gate netlist | met |
+| read_failure and model_agreement | 1e-6 and 15% | not built | | pending |
+| flow_violations and flow slacks | 0 and 0 ns | not built | | pending |
+| latch_input, the project's own row | at least 150 mV | 229 mV | sf, 1.55 V | met |
+| order_* (seven cycle ordering rows), the project's own | at least 0 ps | 204 ps and more | ff, 1.95 V | met |
+
+The smallest ordering margin is the precharge turning on 204 ps after a write wordline
+falls, at ff and 1.95 V.
+
+## Setting up and running
+
+On a fresh machine two commands do all the set-up and work. The first runs the tests,
+the second builds everything from source and runs the sign-off on every configuration
+under `signoff/`:
+
+```
+make test
+make signoff
+```
+
+`.ci/run` checks for the tools, installs the Python packages (numpy, scipy, pytest) and
+runs these two commands, then prints `signoff/pending`. The tools it expects on the
+machine are ngspice, Yosys, Icarus Verilog and `signoff`.
+
+`signoff` is the project's sign-off tool (`signoff help` describes it). Its last line is
+the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
+that failed is listed in `signoff/pending`. That file holds one row for each figure of the
+specification not yet met, with its best figure and reason, and one row for each part not
+built yet (keys without a colon). A row once met fails the run when it is missed again.
+
+While you work on one bench, run it alone at one corner:
+
+```
+make rtl
+signoff sim signoff/aurt.toml read --corner tt --samples 0
+```
+
+## Benches
+
+| Bench | Kind | What it does | Rows |
+|---|---|---|---|
+| pattern | macro deck | writes the checkerboard to all 64 words with deselected cycles carrying a conflicting write on the pins, reads each word and writes its inverse at once, reads all words, then writes and reads 0011, 0101, 1010 and 1100; prints `errors` | pattern_typical, pattern, pattern_low |
+| read | macro deck | writes the rest of columns 2 and 3 with the opposite data, then reads 0 and 1 alternately from row 15; prints access time, the bitline and latch differentials at sae, and the cycle ordering margins | access_time, vdiff, vdiff_largest, order_* |
+| power | macro deck | alternating writes and reads of changing data, supply current averaged over 14 cycles after warm-up | power |
+| leakage | array deck | array with its precharge and row decoder in standby, checkerboard held, current into vdda and the bitline precharge supply after 200 ns | leakage |
+| snm | command | butterfly curves and write sweep of the bit cell, one mismatch sample a run | read_snm, write_margin |
+| offset | command | sense amplifier input differential searched from both sides in one ngspice run a sample | offset_sigma |
+| logic | command | Icarus testbench around a reference model, and a reset test, on the RTL and the gate netlist | logic_bench, logic_reset |
+
+The macro decks are written by `scripts/gen_benches.py` (`make benches`), and a test
+checks that the committed decks equal its output. Block benches that no row reads
+(`bench/sense.sp`, `bench/write.sp`, `bench/precharge.sp`, `bench/ctrl_timing.sp`) are
+run with `signoff sim` from a scratch configuration while a block is designed.
+
+## Simulation time
+
+One pattern run simulates 5.5 us of the whole macro (about 3,300 transistors) and is the
+longest bench. KLU and device bypass (`option klu bypass=1`) brought it from 56 minutes
+to about 23 minutes of one thread at tt. Looser tolerances (reltol 2e-3, trtol 12) were
+faster but gave wrong read data, and Gear integration was slower, so neither is used.
+Each macro simulation holds about 2.5 GB, so `make signoff` runs at most seven at once
+(`SIGNOFF_JOBS`).
+
+| Pattern run | CPU seconds | Run with |
+|---|---|---|
+| tt, 1.8 V, 25 C | 1501 | six other simulations |
+| ss, 1.55 V, 0 C | 1585 | six other simulations |
+| ff, 1.95 V, 70 C | 1578 | six other simulations |
+| sf, 1.55 V, 0 C | 1555 | six other simulations |
+| fs, 1.55 V, 70 C | 1441 | six other simulations |
+| ss, 1.45 V, 0 C | 1400 | alone |
+
+The figures are ngspice's analysis time from the same clean-clone run as the results.
+
+## Changes to the plan
+
+| Item | Change | Reason |
+|---|---|---|
+| aurt_bit | takes rd after wr | the sense amplifier needs rd to keep its isolation off in writes |
+| aurt_selftime | has no acc port | rd already carries acc |
+| aurt_ctrl | the select is held in a latch that is transparent while clk is low, and acc = latch & clk & clk delayed by a clkdlybuf4s50 | a select flop cleared while clk is low violates recovery at every access, and a flopped select ANDed with clk pulses acc at a deselected edge |
+| aurt_replica | the trip inverter sits on the replica data line, which carries a copy of the data line wire, an idle write driver and the sense amplifier input behind an on mux gate | a trip on the bare bitline fired before the latch had any signal, and a PMOS-isolated latch node cannot fall far enough to trip an inverter |
+| aurt_sense | the tail follows sae through two inverters | see `doc/failures/sense-simultaneous-enable.rst` |
+| aurt_decoder | acc also gates the wordline enable, and the dummy row has bitline stubs of its own | a write wordline fell after the precharge came on, and a dummy row tied to vdd drew a read current through every write |
+
+Design failures met along the way are kept in `doc/failures/`, each with its cause and
+fix. The review of the plan is in `doc/design_review.rst`.
