@@ -37,8 +37,10 @@ test:
 	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
 	$(PYTHON) -m pytest -q
 
-# Each macro simulation holds about 2.5 GB, so seven at once stay inside 24 GB.
-SIGNOFF_JOBS ?= 7
+# Run as many simulations at once as the cores and the free memory allow.
+# Each macro simulation holds about 2.5 GB (2,621,440 kB).
+SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ { jobs = int($$2 / 2621440); \
+    if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
 signoff: rtl netlists
 	@for config in signoff/*.toml; do \

@@ -11,29 +11,29 @@ vvddio vddio 0 pwl(0 0 2n {vdd})
 * inputs through kit buffers
 vclk clk_src 0 pwl(0n 0 20.000n 0 20.150n {vdd} 30.000n {vdd} 30.150n 0 40.000n 0 40.150n {vdd} 50.000n {vdd} 50.150n 0 60.000n 0 60.150n {vdd} 70.000n {vdd} 70.150n 0 80.000n 0 80.150n {vdd} 90.000n {vdd} 90.150n 0 100.000n 0 100.150n {vdd} 110.000n {vdd} 110.150n 0 120.000n 0 120.150n {vdd} 130.000n {vdd} 130.150n 0 140.000n 0 140.150n {vdd} 150.000n {vdd} 150.150n 0 160.000n 0 160.150n {vdd} 170.000n {vdd} 170.150n 0 180.000n 0 180.150n {vdd} 190.000n {vdd} 190.150n 0 200.000n 0 200.150n {vdd} 210.000n {vdd} 210.150n 0 220.000n 0 220.150n {vdd} 230.000n {vdd} 230.150n 0 240.000n 0 240.150n {vdd} 250.000n {vdd} 250.150n 0 260.000n 0 260.150n {vdd} 270.000n {vdd} 270.150n 0 280.000n 0 280.150n {vdd} 290.000n {vdd} 290.150n 0 300.000n 0 300.150n {vdd} 310.000n {vdd} 310.150n 0 320.000n 0 320.150n {vdd} 330.000n {vdd} 330.150n 0 340.000n 0 340.150n {vdd} 350.000n {vdd} 350.150n 0 360.000n 0 360.150n {vdd} 370.000n {vdd} 370.150n 0)
 xbclk clk_src 0 0 vddio vddio clk sky130_fd_sc_hd__buf_2
-vcsn csn_src 0 pwl(0.000n {vdd} 55.000n {vdd} 55.150n 0)
+vcsn csn_src 0 pwl(0.000n {vdd} 50.000n {vdd} 50.150n 0)
 xbcsn csn_src 0 0 vddio vddio csn sky130_fd_sc_hd__buf_2
-vwen wen_src 0 pwl(0.000n {vdd} 55.000n {vdd} 55.150n 0 75.000n 0 75.150n {vdd} 95.000n {vdd} 95.150n 0 115.000n 0 115.150n {vdd} 135.000n {vdd} 135.150n 0 155.000n 0 155.150n {vdd} 175.000n {vdd} 175.150n 0 195.000n 0 195.150n {vdd} 215.000n {vdd} 215.150n 0 235.000n 0 235.150n {vdd} 255.000n {vdd} 255.150n 0 275.000n 0 275.150n {vdd} 295.000n {vdd} 295.150n 0 315.000n 0 315.150n {vdd} 335.000n {vdd} 335.150n 0 355.000n 0 355.150n {vdd})
+vwen wen_src 0 pwl(0.000n {vdd} 50.000n {vdd} 50.150n 0 70.000n 0 70.150n {vdd} 90.000n {vdd} 90.150n 0 110.000n 0 110.150n {vdd} 130.000n {vdd} 130.150n 0 150.000n 0 150.150n {vdd} 170.000n {vdd} 170.150n 0 190.000n 0 190.150n {vdd} 210.000n {vdd} 210.150n 0 230.000n 0 230.150n {vdd} 250.000n {vdd} 250.150n 0 270.000n 0 270.150n {vdd} 290.000n {vdd} 290.150n 0 310.000n 0 310.150n {vdd} 330.000n {vdd} 330.150n 0 350.000n 0 350.150n {vdd})
 xbwen wen_src 0 0 vddio vddio wen sky130_fd_sc_hd__buf_2
-va0 a0_src 0 pwl(0.000n 0 55.000n 0 55.150n {vdd} 95.000n {vdd} 95.150n 0 135.000n 0 135.150n {vdd} 175.000n {vdd} 175.150n 0 215.000n 0 215.150n {vdd} 255.000n {vdd} 255.150n 0 295.000n 0 295.150n {vdd} 335.000n {vdd} 335.150n 0)
+va0 a0_src 0 pwl(0.000n 0 50.000n 0 50.150n {vdd} 90.000n {vdd} 90.150n 0 130.000n 0 130.150n {vdd} 170.000n {vdd} 170.150n 0 210.000n 0 210.150n {vdd} 250.000n {vdd} 250.150n 0 290.000n 0 290.150n {vdd} 330.000n {vdd} 330.150n 0)
 xba0 a0_src 0 0 vddio vddio a0 sky130_fd_sc_hd__buf_2
-va1 a1_src 0 pwl(0.000n 0 55.000n 0 55.150n {vdd} 95.000n {vdd} 95.150n 0 175.000n 0 175.150n {vdd} 255.000n {vdd} 255.150n 0 335.000n 0 335.150n {vdd})
+va1 a1_src 0 pwl(0.000n 0 50.000n 0 50.150n {vdd} 90.000n {vdd} 90.150n 0 170.000n 0 170.150n {vdd} 250.000n {vdd} 250.150n 0 330.000n 0 330.150n {vdd})
 xba1 a1_src 0 0 vddio vddio a1 sky130_fd_sc_hd__buf_2
-va2 a2_src 0 pwl(0.000n 0 55.000n 0 55.150n {vdd} 135.000n {vdd} 135.150n 0 175.000n 0 175.150n {vdd} 215.000n {vdd} 215.150n 0 295.000n 0 295.150n {vdd} 335.000n {vdd} 335.150n 0)
+va2 a2_src 0 pwl(0.000n 0 50.000n 0 50.150n {vdd} 130.000n {vdd} 130.150n 0 170.000n 0 170.150n {vdd} 210.000n {vdd} 210.150n 0 290.000n 0 290.150n {vdd} 330.000n {vdd} 330.150n 0)
 xba2 a2_src 0 0 vddio vddio a2 sky130_fd_sc_hd__buf_2
-va3 a3_src 0 pwl(0.000n 0 95.000n 0 95.150n {vdd} 135.000n {vdd} 135.150n 0 215.000n 0 215.150n {vdd} 255.000n {vdd} 255.150n 0 335.000n 0 335.150n {vdd})
+va3 a3_src 0 pwl(0.000n 0 90.000n 0 90.150n {vdd} 130.000n {vdd} 130.150n 0 210.000n 0 210.150n {vdd} 250.000n {vdd} 250.150n 0 330.000n 0 330.150n {vdd})
 xba3 a3_src 0 0 vddio vddio a3 sky130_fd_sc_hd__buf_2
-va4 a4_src 0 pwl(0.000n 0 95.000n 0 95.150n {vdd} 175.000n {vdd} 175.150n 0 215.000n 0 215.150n {vdd} 295.000n {vdd} 295.150n 0 335.000n 0 335.150n {vdd})
+va4 a4_src 0 pwl(0.000n 0 90.000n 0 90.150n {vdd} 170.000n {vdd} 170.150n 0 210.000n 0 210.150n {vdd} 290.000n {vdd} 290.150n 0 330.000n 0 330.150n {vdd})
 xba4 a4_src 0 0 vddio vddio a4 sky130_fd_sc_hd__buf_2
-va5 a5_src 0 pwl(0.000n 0 135.000n 0 135.150n {vdd} 175.000n {vdd} 175.150n 0 255.000n 0 255.150n {vdd} 295.000n {vdd} 295.150n 0)
+va5 a5_src 0 pwl(0.000n 0 130.000n 0 130.150n {vdd} 170.000n {vdd} 170.150n 0 250.000n 0 250.150n {vdd} 290.000n {vdd} 290.150n 0)
 xba5 a5_src 0 0 vddio vddio a5 sky130_fd_sc_hd__buf_2
-vd0 d0_src 0 pwl(0.000n 0 55.000n 0 55.150n {vdd} 75.000n {vdd} 75.150n 0 135.000n 0 135.150n {vdd} 155.000n {vdd} 155.150n 0 215.000n 0 215.150n {vdd} 235.000n {vdd} 235.150n 0 295.000n 0 295.150n {vdd} 315.000n {vdd} 315.150n 0)
+vd0 d0_src 0 pwl(0.000n 0 50.000n 0 50.150n {vdd} 70.000n {vdd} 70.150n 0 130.000n 0 130.150n {vdd} 150.000n {vdd} 150.150n 0 210.000n 0 210.150n {vdd} 230.000n {vdd} 230.150n 0 290.000n 0 290.150n {vdd} 310.000n {vdd} 310.150n 0)
 xbd0 d0_src 0 0 vddio vddio d0 sky130_fd_sc_hd__buf_2
-vd1 d1_src 0 pwl(0.000n 0 95.000n 0 95.150n {vdd} 115.000n {vdd} 115.150n 0 135.000n 0 135.150n {vdd} 155.000n {vdd} 155.150n 0 255.000n 0 255.150n {vdd} 275.000n {vdd} 275.150n 0 295.000n 0 295.150n {vdd} 315.000n {vdd} 315.150n 0)
+vd1 d1_src 0 pwl(0.000n 0 90.000n 0 90.150n {vdd} 110.000n {vdd} 110.150n 0 130.000n 0 130.150n {vdd} 150.000n {vdd} 150.150n 0 250.000n 0 250.150n {vdd} 270.000n {vdd} 270.150n 0 290.000n 0 290.150n {vdd} 310.000n {vdd} 310.150n 0)
 xbd1 d1_src 0 0 vddio vddio d1 sky130_fd_sc_hd__buf_2
-vd2 d2_src 0 pwl(0.000n 0 55.000n 0 55.150n {vdd} 75.000n {vdd} 75.150n 0 175.000n 0 175.150n {vdd} 195.000n {vdd} 195.150n 0 215.000n 0 215.150n {vdd} 235.000n {vdd} 235.150n 0 335.000n 0 335.150n {vdd} 355.000n {vdd} 355.150n 0)
+vd2 d2_src 0 pwl(0.000n 0 50.000n 0 50.150n {vdd} 70.000n {vdd} 70.150n 0 170.000n 0 170.150n {vdd} 190.000n {vdd} 190.150n 0 210.000n 0 210.150n {vdd} 230.000n {vdd} 230.150n 0 330.000n 0 330.150n {vdd} 350.000n {vdd} 350.150n 0)
 xbd2 d2_src 0 0 vddio vddio d2 sky130_fd_sc_hd__buf_2
-vd3 d3_src 0 pwl(0.000n 0 95.000n 0 95.150n {vdd} 115.000n {vdd} 115.150n 0 175.000n 0 175.150n {vdd} 195.000n {vdd} 195.150n 0 255.000n 0 255.150n {vdd} 275.000n {vdd} 275.150n 0 335.000n 0 335.150n {vdd} 355.000n {vdd} 355.150n 0)
+vd3 d3_src 0 pwl(0.000n 0 90.000n 0 90.150n {vdd} 110.000n {vdd} 110.150n 0 170.000n 0 170.150n {vdd} 190.000n {vdd} 190.150n 0 250.000n 0 250.150n {vdd} 270.000n {vdd} 270.150n 0 330.000n 0 330.150n {vdd} 350.000n {vdd} 350.150n 0)
 xbd3 d3_src 0 0 vddio vddio d3 sky130_fd_sc_hd__buf_2
 
 * macro

@@ -58,7 +58,8 @@ design work started. The last column names the bench or row that now shows the c
      - high
      - The far node of every replica cell is tied to vdda, so each holds 0 toward the
        replica bitline from power-up.
-     - every macro bench starts from a supply ramp with no initial conditions
+     - the pattern and power benches start from a supply ramp with no initial
+       conditions
    * - R7
      - Flops that load only while CSN is low stay unknown through deselected cycles, so
        the reset test fails and the outputs float.
@@ -83,8 +84,28 @@ design work started. The last column names the bench or row that now shows the c
        times, so CI does not fit in 30 minutes.
      - high
      - The pattern bench saves only the nodes it checks and uses a coarse print step. Its
-       CPU time at each corner is recorded in the README.
+       inputs change on the falling clock edge, so the solver restarts twice a cycle
+       instead of three times, and the column is decoded behind two flops instead of
+       eight. Its CPU time at each corner is recorded in the README.
      - README, CPU time table
+   * - R13
+     - The read figures depend on the time step. At ss, 1.55 V, 0 C the read bench gave
+       an access of 3.71 ns with steps up to 1 ns, and 3.44 ns with steps held to
+       12.5 ps.
+     - high
+     - The read bench tightens the truncation tolerance to ``trtol=1``, which agrees
+       with the 12.5 ps run within 10 ps. The pattern bench checks only data bits and
+       keeps the default; its run with the step bound halved is not recorded yet.
+     - ``doc/failures/read-truncation-tolerance.rst``; ``signoff/pending``
+   * - R17
+     - A whole CI run took about 270 CPU minutes, 151 of them in six pattern runs, so a
+       2-core machine would need more than the 120 minutes that CI allows.
+     - high
+     - The pattern bench got cheaper (R10). The read bench stores its background words
+       by initial conditions and runs 7 cycles instead of 39, which also shortens the
+       planted fault's runs. ``make signoff`` runs as many simulations at once as the
+       cores and the free memory allow.
+     - README, CPU and wall time of a clean-clone run
    * - S1
      - A select flop that is cleared while clk is low has its clear released by the very
        edge that must load it, so acc may stay low or rise late. ANDing a plain select

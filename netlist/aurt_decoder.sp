@@ -23,6 +23,7 @@ xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.2
 .ends aurt_dec_nand3
 
 * sae load of one sense amplifier: tail enable, isolation and set-reset gates
+* sizes copied from the sense amplifier, so the lead tracks its load over process
 .subckt aurt_dec_saeload a vdd vss
 xtailn vss a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtailp vdd a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
@@ -35,6 +36,7 @@ xrstp vdd a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 .ends aurt_dec_saeload
 
 * gate load of one NAND3 input
+* sizes of a wordline NAND3 input
 .subckt aurt_dec_load a vdd vss wn=1.26 wp=0.84
 xp vdd a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={wp*0.29} as={wp*0.29} pd={2*wp+0.58} ps={2*wp+0.58}
 xn vss a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*wn+0.58} ps={2*wn+0.58}
@@ -43,13 +45,14 @@ xn vss a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29}
 .subckt aurt_decoder ra0 ra1 ra2 ra3 acc wl_off rwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss
 
 * address complements
+* minimum inverters, each drives two NAND2 inputs
 xrainv0 ra0 ra0b vdd vss aurt_dec_inv wn=0.42 wp=0.84
 xrainv1 ra1 ra1b vdd vss aurt_dec_inv wn=0.42 wp=0.84
 xrainv2 ra2 ra2b vdd vss aurt_dec_inv wn=0.42 wp=0.84
 xrainv3 ra3 ra3b vdd vss aurt_dec_inv wn=0.42 wp=0.84
 
 * predecode, low pair and high pair
-* Each output drives four NAND3 inputs and 60 um of wire.
+* 0.84 um series NMOS, and a 1.68 um inverter for four NAND3 inputs and 60 um of wire
 xpan0 ra0b ra1b pan0 vdd vss aurt_dec_nand2 wn=0.84 wp=0.84
 xpai0 pan0 pa0 vdd vss aurt_dec_inv wn=0.84 wp=1.68
 cpa0 pa0 vss 8f
@@ -87,8 +90,8 @@ cacc accd vss 8f
 
 * replica lead, a copy of the sae gates with their load
 * rwl leaves this far ahead of the wordlines. The trip inverter is left out of the copy on
-* purpose: its delay adds about 100 mV to the latch input, which a read right after a
-* write of 1 needs at sf.
+* purpose, because its delay adds about 100 mV to the latch input, which a read right
+* after a write of 1 needs at sf.
 xleadn accd vdd leadn vdd vss aurt_dec_nand2 wn=2.0 wp=2.0
 xleadi leadn lead vdd vss aurt_dec_inv wn=4.0 wp=8.0
 xleadl0 lead vdd vss aurt_dec_saeload
@@ -129,7 +132,7 @@ xrenl13 ren vdd vss aurt_dec_load
 xrenl14 ren vdd vss aurt_dec_load
 
 * wordline drivers
-* 4 um pull-up gives a 10-90% rise near 150 ps into 16 cells and wire at tt
+* 4 um pull-up for a 10-90% rise under 200 ps into 16 cells and wire at tt
 xwn0 pa0 pb0 wen wln0 vdd vss aurt_dec_nand3 wn=1.26 wp=0.84
 xwi0 wln0 wl0 vdd vss aurt_dec_inv wn=2.0 wp=4.0
 xwn1 pa1 pb0 wen wln1 vdd vss aurt_dec_nand3 wn=1.26 wp=0.84

@@ -1,6 +1,7 @@
 * AURT replica column
 
 * replica cell, far node tied high so it always holds 0 toward rbl
+* device sizes of aurt_bitcell, so that its read current and loading match
 .subckt aurt_replica_cell rbl rblb rwl vdda vss
 xpgl rbl rwl q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.061 as=0.118 pd=0.71 ps=1.40
 xpgr rblb rwl vdda vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.061 as=0.118 pd=0.71 ps=1.40

@@ -41,8 +41,7 @@ module aurt_ctrl (
     logic [1:0] column;
     logic [3:0] row_q;
     logic [1:0] column_q;
-    logic [3:0] select_q;
-    logic [3:0] select_b_q;
+    logic [3:0] select;
     logic [3:0] data_q;
     logic       write_q;
     logic       chip_select_q;
@@ -57,18 +56,21 @@ module aurt_ctrl (
     assign column = {a1, a0};
 
     // Load every flop on every edge
-    // The column is decoded ahead of the flops, so that cs and csb switch
-    // together and without a glitch.
     always_ff @(posedge clk) begin
         row_q         <= {a5, a4, a3, a2};
         column_q      <= column;
         data_q        <= {d3, d2, d1, d0};
         write_q       <= !wen;
         chip_select_q <= !csn;
-        for (int i = 0; i < 4; i++) begin
-            select_q[i]   <= column == 2'(i);
-            select_b_q[i] <= column != 2'(i);
-        end
+    end
+
+    // Decode the column behind its flops
+    // A select may glitch for a gate delay after the edge. The bitlines and
+    // data lines are all still at vdd then, and the write driver waits for
+    // clk_delayed, so the glitch moves no charge.
+    always_comb begin
+        for (int i = 0; i < 4; i++)
+            select[i] = column_q == 2'(i);
     end
 
     // Hold the select through the high half
@@ -110,13 +112,13 @@ module aurt_ctrl (
     sky130_fd_sc_hd__buf_2 rd_driver (.A(read_access),  .X(rd));
     sky130_fd_sc_hd__buf_2 wr_driver (.A(write_access), .X(wr));
 
-    sky130_fd_sc_hd__buf_2 cs0_driver  (.A(select_q[0]),   .X(cs0));
-    sky130_fd_sc_hd__buf_2 cs1_driver  (.A(select_q[1]),   .X(cs1));
-    sky130_fd_sc_hd__buf_2 cs2_driver  (.A(select_q[2]),   .X(cs2));
-    sky130_fd_sc_hd__buf_2 cs3_driver  (.A(select_q[3]),   .X(cs3));
-    sky130_fd_sc_hd__buf_2 csb0_driver (.A(select_b_q[0]), .X(csb0));
-    sky130_fd_sc_hd__buf_2 csb1_driver (.A(select_b_q[1]), .X(csb1));
-    sky130_fd_sc_hd__buf_2 csb2_driver (.A(select_b_q[2]), .X(csb2));
-    sky130_fd_sc_hd__buf_2 csb3_driver (.A(select_b_q[3]), .X(csb3));
+    sky130_fd_sc_hd__buf_2 cs0_driver  (.A(select[0]), .X(cs0));
+    sky130_fd_sc_hd__buf_2 cs1_driver  (.A(select[1]), .X(cs1));
+    sky130_fd_sc_hd__buf_2 cs2_driver  (.A(select[2]), .X(cs2));
+    sky130_fd_sc_hd__buf_2 cs3_driver  (.A(select[3]), .X(cs3));
+    sky130_fd_sc_hd__inv_2 csb0_driver (.A(select[0]), .Y(csb0));
+    sky130_fd_sc_hd__inv_2 csb1_driver (.A(select[1]), .Y(csb1));
+    sky130_fd_sc_hd__inv_2 csb2_driver (.A(select[2]), .Y(csb2));
+    sky130_fd_sc_hd__inv_2 csb3_driver (.A(select[3]), .Y(csb3));
 
 endmodule

@@ -6,7 +6,9 @@ from pathlib import Path
 
 PERIOD_NS = 20.0
 FIRST_EDGE_NS = 20.0
-SETUP_NS = 5.0
+# Inputs change on the falling clock edge. Their breakpoints then coincide with the
+# clock's, and the solver restarts its time step twice a cycle instead of three times.
+SETUP_NS = 10.0
 EDGE_NS = 0.15
 WORDS = 64
 
@@ -77,17 +79,27 @@ def clock_wave(count):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck_head(title, cycles):
+def deck_head(title, cycles, stored=None):
+    """Sources, macro and loads; stored maps addresses to words held in the array from the start."""
     times, waves = input_waves(cycles)
     lines = [title, ""]
     lines.append(".include $ROOT/netlist/aurt_macro.sp")
     lines.append(".include $ROOT/build/rtl/aurt_ctrl.sp")
     lines.append("")
-    lines.append("* supplies, ramped so that every latch starts from a real power-up")
-    lines.append("vvdd vdd 0 pwl(0 0 2n {vdd})")
-    lines.append("vvdda vdda 0 pwl(0 0 2n {vdd})")
+    if stored is None:
+        lines.append("* supplies, ramped so that every latch starts from a real power-up")
+        lines.append("vvdd vdd 0 pwl(0 0 2n {vdd})")
+        lines.append("vvdda vdda 0 pwl(0 0 2n {vdd})")
+    else:
+        lines.append("* supplies")
+        lines.append("* The array supply is on from the start, so that the stored words hold while the")
+        lines.append("* periphery ramps up.")
+        lines.append("vvdd vdd 0 pwl(0 0 2n {vdd})")
+        lines.append("vvdda vdda 0 {vdd}")
     lines.append("vvddio vddio 0 pwl(0 0 2n {vdd})")
     lines.append("")
+    if stored is not None:
+        lines += stored_conditions(stored)
     lines.append("* inputs through kit buffers")
     lines.append(f"vclk clk_src 0 {clock_wave(len(cycles))}")
     lines.append("xbclk clk_src 0 0 vddio vddio clk sky130_fd_sc_hd__buf_2")
@@ -107,10 +119,27 @@ def deck_head(title, cycles):
     return lines
 
 
-def tran_line(cycles, extra_ns=2.0):
+def stored_conditions(stored):
+    """Initial conditions that put each stored word into its cells, one row a line."""
+    lines = ["* words stored before the run"]
+    for row in range(16):
+        points = []
+        for column in range(4):
+            word = stored[address_of(row, column)]
+            for bit, value in enumerate(word_bits(word)):
+                cell = f"xmacro.xarray.xc{row}_{4 * bit + column}"
+                high, low = ("{vdd}", "0") if value else ("0", "{vdd}")
+                points.append(f"v({cell}.q)={high} v({cell}.qb)={low}")
+        lines.append(".ic " + " ".join(points))
+    lines.append("")
+    return lines
+
+
+def tran_line(cycles, extra_ns=2.0, trtol=None):
     """Transient over every cycle, with KLU and device bypass to shorten the run."""
     stop = edge_ns(len(cycles)) + extra_ns
-    return f"option klu bypass=1\ntran 0.1n {stop:.1f}n 0 1n uic"
+    options = "option klu bypass=1" + (f" trtol={trtol}" if trtol else "")
+    return f"{options}\ntran 0.1n {stop:.1f}n 0 1n uic"
 
 
 def data_checks(cycles):
@@ -175,16 +204,33 @@ def address_of(row, column):
     return (row << 2) | column
 
 
+def read_stored():
+    """Words held from the start: row 15 of columns 2 and 3 against the opposite in every other row."""
+    stored = {}
+    for row in range(16):
+        for column in range(4):
+            address = address_of(row, column)
+            if column == 2:
+                stored[address] = 0b1111 if row == 15 else 0b0000
+            elif column == 3:
+                stored[address] = 0b0000 if row == 15 else 0b1111
+            else:
+                stored[address] = checkerboard(address)
+    return stored
+
+
 def read_cycles():
-    """Far row reads of 0 and 1 with the rest of each column holding the opposite."""
-    cycles = [Cycle(False, False, 0, 0), Cycle(False, False, 0, 0)]
-    for row in range(15):
-        cycles.append(Cycle(True, True, address_of(row, 3), 0b1111))
-    for row in range(15):
-        cycles.append(Cycle(True, True, address_of(row, 2), 0b0000))
-    cycles.append(Cycle(True, True, address_of(15, 3), 0b0000))
-    cycles.append(Cycle(True, True, address_of(15, 2), 0b1111))
-    for value in (1, 0, 1, 0, 1):
+    """Far row reads of 0 and 1, after writes that time the decoder and the write path."""
+    cycles = [Cycle(False, False, 0, 0)]
+
+    # rows 3 then 4 for the wordline enable behind the predecode, then a write at row 15
+    # Each write repeats the stored word, so that the background stays opposite.
+    stored = read_stored()
+    for address in (address_of(3, 3), address_of(4, 3), address_of(15, 2)):
+        cycles.append(Cycle(True, True, address, stored[address]))
+
+    # The first read sets q, and the two after it are timed.
+    for value in (1, 0, 1):
         column = 2 if value else 3
         cycles.append(Cycle(True, False, address_of(15, column), 0, 0b1111 * value))
     return cycles
@@ -201,7 +247,7 @@ def meas_time(name, node, direction, after_ns, level="half"):
 
 def read_deck():
     cycles = read_cycles()
-    lines = deck_head("AURT read bench (written by scripts/gen_benches.py)", cycles)
+    lines = deck_head("AURT read bench (written by scripts/gen_benches.py)", cycles, read_stored())
     nodes = ["clk", "q0", "q1", "q2", "q3", "vdd", "xmacro.pre_n", "xmacro.rwl", "xmacro.wl15",
              "xmacro.wl3", "xmacro.wl4", "xmacro.trip", "xmacro.sae", "xmacro.wr",
              "xmacro.xdec.wen", "xmacro.xdec.pa0", "xmacro.xdec.pa3", "xmacro.xdec.pb0",
@@ -212,7 +258,10 @@ def read_deck():
     lines.append(".control")
     lines.append("set num_threads=1")
     lines.append("save " + " ".join(nodes))
-    lines.append(tran_line(cycles))
+    lines.append("* Tighten the truncation error to time the read")
+    lines.append("* With the default trtol of 7, access at ss came out 260 ps late against a run")
+    lines.append("* held to 25 ps steps. trtol=1 agrees with it within 10 ps, at twice the cost.")
+    lines.append(tran_line(cycles, trtol=1))
     lines.append("let half = v(vdd)[length(v(vdd)) - 1] / 2")
     lines.append("let low10 = half * 0.2")
     lines.append("let high90 = half * 1.8")

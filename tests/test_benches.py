@@ -10,9 +10,9 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import gen_benches as benches  # noqa: E402
 
 
-def replay(cycles, address_map=lambda address: address, data_map=lambda value: value):
+def replay(cycles, address_map=lambda address: address, data_map=lambda value: value, stored=None):
     """Run the cycles through a 64-word memory, optionally miswired, and return the read mismatches."""
-    memory = {}
+    memory = dict(stored or {})
     mismatches = []
     for index, cycle in enumerate(cycles):
         if not cycle.select:
@@ -58,14 +58,41 @@ def test_pattern_catches_crossed_bits():
     assert replay(benches.pattern_cycles(), data_map=crossed)
 
 
-def test_read_cycles_set_the_opposite_background():
+def test_read_cycles_keep_the_opposite_background():
+    print("replaying the read cycles on the stored words")
+    stored = benches.read_stored()
     cycles = benches.read_cycles()
-    assert replay(cycles) == []
-    background = {c.address: c.data for c in cycles if c.select and c.write}
+    assert replay(cycles, stored=stored) == []
+    memory = dict(stored)
+    for cycle in cycles:
+        if cycle.select and cycle.write:
+            memory[cycle.address] = cycle.data
     for column, value in ((3, 0b0000), (2, 0b1111)):
-        assert background[benches.address_of(15, column)] == value
+        assert memory[benches.address_of(15, column)] == value
         for row in range(15):
-            assert background[benches.address_of(row, column)] == 0b1111 ^ value
+            assert memory[benches.address_of(row, column)] == 0b1111 ^ value
+    reads = [c for c in cycles if c.select and not c.write]
+    assert [c.expect for c in reads] == [0b1111, 0b0000, 0b1111]
+
+
+def test_stored_words_reach_their_cells():
+    print("checking the initial conditions of the read bench")
+    stored = {address: 0 for address in range(64)}
+    stored[benches.address_of(15, 2)] = 0b0101
+    lines = [line for line in benches.stored_conditions(stored) if line.startswith(".ic")]
+    assert len(lines) == 16
+    row = lines[15]
+    assert "v(xmacro.xarray.xc15_2.q)={vdd} v(xmacro.xarray.xc15_2.qb)=0" in row
+    assert "v(xmacro.xarray.xc15_6.q)=0 v(xmacro.xarray.xc15_6.qb)={vdd}" in row
+    assert "v(xmacro.xarray.xc15_10.q)={vdd}" in row
+    assert "v(xmacro.xarray.xc15_14.q)=0" in row
+    assert row.count("v(") == 2 * 16
+
+
+def test_stored_conditions_need_every_word():
+    stored = {address: 0 for address in range(63)}
+    with pytest.raises(KeyError):
+        benches.stored_conditions(stored)
 
 
 @pytest.mark.parametrize("levels, expected", [

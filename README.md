@@ -101,7 +101,7 @@ signoff sim signoff/aurt.toml read --corner tt --samples 0
 | Bench | Kind | What it does | Rows |
 |---|---|---|---|
 | pattern | macro deck | writes the checkerboard to all 64 words with deselected cycles carrying a conflicting write on the pins, reads each word and writes its inverse at once, reads all words, then writes and reads 0011, 0101, 1010 and 1100; prints `errors` | pattern_typical, pattern, pattern_low |
-| read | macro deck | writes the rest of columns 2 and 3 with the opposite data, then reads 0 and 1 alternately from row 15; prints access time, the bitline and latch differentials at sae, and the cycle ordering margins | access_time, vdiff, vdiff_largest, order_* |
+| read | macro deck | starts with row 15 of columns 2 and 3 holding 1111 and 0000 against the opposite in every other row (initial conditions), writes rows 3, 4 and 15, then reads 1111, 0000 and 1111 from row 15 and times the last two; prints access time, the bitline and latch differentials at sae, and the cycle ordering margins | access_time, vdiff, vdiff_largest, latch_input, order_* |
 | power | macro deck | alternating writes and reads of changing data, supply current averaged over 14 cycles after warm-up | power |
 | leakage | array deck | array with its precharge and row decoder in standby, checkerboard held, current into vdda and the bitline precharge supply after 200 ns | leakage |
 | snm | command | butterfly curves and write sweep of the bit cell, one mismatch sample a run | read_snm, write_margin |
@@ -109,7 +109,10 @@ signoff sim signoff/aurt.toml read --corner tt --samples 0
 | logic | command | Icarus testbench around a reference model, and a reset test, on the RTL and the gate netlist | logic_bench, logic_reset |
 
 The macro decks are written by `scripts/gen_benches.py` (`make benches`), and a test
-checks that the committed decks equal its output. Block benches that no row reads
+checks that the committed decks equal its output. Inputs change on the falling clock
+edge, 10 ns ahead of the rising edge that takes them. The read deck runs with
+`trtol=1`, because at ngspice's default the access at ss came out 270 ps late
+(`doc/failures/read-truncation-tolerance.rst`). Block benches that no row reads
 (`bench/sense.sp`, `bench/write.sp`, `bench/precharge.sp`, `bench/ctrl_timing.sp`) are
 run with `signoff sim` from a scratch configuration while a block is designed.
 
