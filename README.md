@@ -38,35 +38,35 @@ column 4i + a[1:0]. A cell stores its value on the node at the bl side.
 
 ## Results
 
-The table below is from one run of `.ci/run` in a clean clone, which ran `signoff run
-signoff/aurt.toml` in 57 minutes on 8 cores. Every figure comes from the schematic
-(hand-written netlists with junction areas and estimated wire loads, and the control as
-synthesised onto kit cells) simulated in ngspice. Nothing has been drawn or extracted yet.
-The latch-input row was added after that run, and its figure is the least `latch_mv`
-printed by the same read runs.
+The table below is from one run of `.ci/run` in a clean clone of commit 9f27d78, which
+ran `signoff run signoff/aurt.toml` in 40.5 minutes on 8 cores and 194 CPU minutes.
+Every figure comes from the schematic (hand-written netlists with junction areas and
+estimated wire loads, and the control as synthesised onto kit cells) simulated in
+ngspice. Nothing has been drawn or extracted yet.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
 | pattern_typical, checkerboard and inverse at tt | 0 bits | 0 bits | tt | met |
 | pattern, every corner | 0 bits | 0 bits | tt, ss, ff, sf, fs | met |
-| access_time, clock to Q | at most 6 ns | 3.71 ns | ss, 1.55 V, 0 C | met |
-| vdiff, smallest bitline differential at sae | at least 100 mV | 961 mV | fs, 1.55 V | met |
-| vdiff_largest | at most 1950 mV | 1363 mV | ss, 1.95 V | met |
-| vdiff_ratio, largest over smallest | at most 2.0 | 1.42 | all corners and supplies | met |
+| access_time, clock to Q | at most 6 ns | 3.40 ns | ss, 1.55 V, 0 C | met |
+| vdiff, smallest bitline differential at sae | at least 100 mV | 989 mV | ff, 1.55 V | met |
+| vdiff_largest | at most 1950 mV | 1345 mV | ss, 1.95 V | met |
+| vdiff_ratio, largest over smallest | at most 2.0 | 1.36 | all corners and supplies | met |
 | offset_sigma, 100 mismatch samples | at most 10 mV | 4.86 mV | tt | met |
 | read_snm, worst of 200 samples a corner | at least 80 mV | 349 mV | sf, 1.55 V | met |
 | write_margin, reported only | none | 403 to 619 mV | fs to sf, 1.55 V | reported |
-| power, alternating read and write at 50 MHz | at most 150 uW | 218 uW | tt, 1.8 V | missed, pending |
+| power, alternating read and write at 50 MHz | at most 150 uW | 210 uW | tt, 1.8 V | missed, pending |
 | leakage, standby array (stretch) | at most 100 nA | 11.0 nA | ff, 70 C | met |
 | pattern_low, 1.45 V (stretch) | 0 bits | 0 bits | ss, 0 C | met |
 | logic_bench and logic_reset | 0 | 0 and 0 | Icarus, RTL and gate netlist | met |
 | read_failure and model_agreement | 1e-6 and 15% | not built | | pending |
 | flow_violations and flow slacks | 0 and 0 ns | not built | | pending |
-| latch_input, the project's own row | at least 150 mV | 229 mV | sf, 1.55 V | met |
-| order_* (seven cycle ordering rows), the project's own | at least 0 ps | 204 ps and more | ff, 1.95 V | met |
+| latch_input, the project's own row | at least 150 mV | 265 mV | sf, 1.55 V | met |
+| order_* (seven cycle ordering rows), the project's own | at least 0 ps | 193 ps and more | ff, 1.95 V | met |
 
-The smallest ordering margin is the precharge turning on 204 ps after a write wordline
-falls, at ff and 1.95 V.
+The smallest ordering margin is the precharge turning on 193 ps after a write wordline
+falls, at ff and 1.95 V. The bitline differentials are still near full swing, so the
+ratio of 1.36 is set by the supply rail and not yet by the replica's tracking.
 
 ## Setting up and running
 
@@ -118,23 +118,30 @@ run with `signoff sim` from a scratch configuration while a block is designed.
 
 ## Simulation time
 
-One pattern run simulates 5.5 us of the whole macro (about 3,300 transistors) and is the
+One pattern run simulates 5.5 us of the whole macro (about 2,900 transistors) and is the
 longest bench. KLU and device bypass (`option klu bypass=1`) brought it from 56 minutes
-to about 23 minutes of one thread at tt. Looser tolerances (reltol 2e-3, trtol 12) were
-faster but gave wrong read data, and Gear integration was slower, so neither is used.
-Each macro simulation holds about 2.5 GB, so `make signoff` runs at most seven at once
-(`SIGNOFF_JOBS`).
+to about 23 minutes of one thread at tt. Two changes then took a sixth off: the inputs
+change on the falling clock edge, so that the solver restarts its step twice a cycle
+instead of three times, and the column is decoded behind two flops instead of eight.
+Looser tolerances (reltol 2e-3, trtol 12, chgtol 1e-13) were faster but gave wrong read
+data, and Gear integration was slower, so none is used. Each macro simulation holds
+about 2.5 GB, so `make signoff` runs as many at once as the cores and the free memory
+allow (`SIGNOFF_JOBS` overrides it).
 
-| Pattern run | CPU seconds | Run with |
+| Pattern run | Analysis seconds, this run | Analysis seconds, first landing |
 |---|---|---|
-| tt, 1.8 V, 25 C | 1501 | six other simulations |
-| ss, 1.55 V, 0 C | 1585 | six other simulations |
-| ff, 1.95 V, 70 C | 1578 | six other simulations |
-| sf, 1.55 V, 0 C | 1555 | six other simulations |
-| fs, 1.55 V, 70 C | 1441 | six other simulations |
-| ss, 1.45 V, 0 C | 1400 | alone |
+| tt, 1.8 V, 25 C | 1260 | 1501 |
+| ss, 1.55 V, 0 C | 1295 | 1585 |
+| ff, 1.95 V, 70 C | 1311 | 1578 |
+| sf, 1.55 V, 0 C | 1273 | 1555 |
+| fs, 1.55 V, 70 C | 1220 | 1441 |
+| ss, 1.45 V, 0 C | 1263 | 1400 (alone) |
 
-The figures are ngspice's analysis time from the same clean-clone run as the results.
+The figures are ngspice's analysis time from the clean-clone run above, with eight
+simulations at once, and from the first landing's run with seven. Loading the netlist
+adds about 30 s a run. With two pattern runs and up to four read runs at once, the same
+deck took 1023 s at tt, so one pattern run is about 17 minutes of an unloaded thread
+and 21 to 22 minutes on a fully loaded machine. A read run takes 60 to 73 s.
 
 ## Changes to the plan
 
