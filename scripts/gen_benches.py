@@ -88,14 +88,14 @@ def deck_head(title, cycles, stored=None):
     lines.append("")
     if stored is None:
         lines.append("* supplies, ramped so that every latch starts from a real power-up")
-        lines.append("vvdd vdd 0 pwl(0 0 2n {vdd})")
-        lines.append("vvdda vdda 0 pwl(0 0 2n {vdd})")
+        array_supply = "pwl(0 0 2n {vdd})"
     else:
         lines.append("* supplies")
         lines.append("* The array supply is on from the start, so that the stored words hold while the")
         lines.append("* periphery ramps up.")
-        lines.append("vvdd vdd 0 pwl(0 0 2n {vdd})")
-        lines.append("vvdda vdda 0 {vdd}")
+        array_supply = "{vdd}"
+    lines.append("vvdd vdd 0 pwl(0 0 2n {vdd})")
+    lines.append(f"vvdda vdda 0 {array_supply}")
     lines.append("vvddio vddio 0 pwl(0 0 2n {vdd})")
     lines.append("")
     if stored is not None:
