@@ -39,7 +39,9 @@ column 4i + a[1:0]. A cell stores its value on the node at the bl side.
 ## Results
 
 The table below is from one run of `.ci/run` in a clean clone of commit 9f27d78, which
-ran `signoff run signoff/aurt.toml` in 40.5 minutes on 8 cores and 194 CPU minutes.
+ran `signoff run signoff/aurt.toml` in 40.5 minutes on 8 cores and 194 CPU minutes. A
+second clean-clone run, of commit 4ab9ade (whose decks are byte for byte those of
+9f27d78), printed the same figures in 34.5 minutes and 172 CPU minutes.
 Every figure comes from the schematic (hand-written netlists with junction areas and
 estimated wire loads, and the control as synthesised onto kit cells) simulated in
 ngspice. Nothing has been drawn or extracted yet.
@@ -128,20 +130,25 @@ data, and Gear integration was slower, so none is used. Each macro simulation ho
 about 2.5 GB, so `make signoff` runs as many at once as the cores and the free memory
 allow (`SIGNOFF_JOBS` overrides it).
 
-| Pattern run | Analysis seconds, this run | Analysis seconds, first landing |
-|---|---|---|
-| tt, 1.8 V, 25 C | 1260 | 1501 |
-| ss, 1.55 V, 0 C | 1295 | 1585 |
-| ff, 1.95 V, 70 C | 1311 | 1578 |
-| sf, 1.55 V, 0 C | 1273 | 1555 |
-| fs, 1.55 V, 70 C | 1220 | 1441 |
-| ss, 1.45 V, 0 C | 1263 | 1400 (alone) |
+| Pattern run | Analysis seconds, run of 4ab9ade | Analysis seconds, run of 9f27d78 | Analysis seconds, first landing |
+|---|---|---|---|
+| tt, 1.8 V, 25 C | 1127 | 1260 | 1501 |
+| ss, 1.55 V, 0 C | 1158 | 1295 | 1585 |
+| ff, 1.95 V, 70 C | 1178 | 1311 | 1578 |
+| sf, 1.55 V, 0 C | 1131 | 1273 | 1555 |
+| fs, 1.55 V, 70 C | 1095 | 1220 | 1441 |
+| ss, 1.45 V, 0 C | 959 | 1263 | 1400 (alone) |
 
-The figures are ngspice's analysis time from the clean-clone run above, with eight
-simulations at once, and from the first landing's run with seven. Loading the netlist
-adds about 30 s a run. With two pattern runs and up to four read runs at once, the same
-deck took 1023 s at tt, so one pattern run is about 17 minutes of an unloaded thread
-and 21 to 22 minutes on a fully loaded machine. A read run takes 60 to 73 s.
+The figures are ngspice's analysis time from the two clean-clone runs above, each with
+up to eight simulations at once, and from the first landing's run with seven. The same
+deck took 10% longer in one run than in the other, so the load on the machine moves
+these figures by about as much as the last change to the bench did. Loading the netlist
+adds about 20 to 30 s a run; from deck written to log closed, the pattern runs of
+4ab9ade took 979 to 1197 s. With two pattern runs and up to four read runs at once, the
+same deck took 1023 s at tt. One pattern run is thus about 17 minutes of an unloaded
+thread and 16 to 22 minutes on a loaded machine, at the 20 minutes that the plan allows
+it, so it stays on the pending list. A read run took 60 to 73 s of analysis in the run
+of 9f27d78 and 74 to 91 s from deck to log in the run of 4ab9ade.
 
 ## Changes to the plan
 
