@@ -73,8 +73,8 @@ cload3 q3 0 5f
 set num_threads=1
 save clk q0 q1 q2 q3 vdd xmacro.pre_n xmacro.rwl xmacro.wl15 xmacro.wl3 xmacro.wl4 xmacro.trip xmacro.sae xmacro.wr xmacro.xdec.wen xmacro.xdec.pa0 xmacro.xdec.pa3 xmacro.xdec.pb0 xmacro.xdec.pb1 xmacro.bl2 xmacro.bl3 xmacro.bl6 xmacro.bl7 xmacro.bl10 xmacro.bl11 xmacro.bl14 xmacro.bl15 xmacro.blb2 xmacro.blb3 xmacro.blb6 xmacro.blb7 xmacro.blb10 xmacro.blb11 xmacro.blb14 xmacro.blb15 xmacro.xslice.xbit.xsense.sa xmacro.xslice.xbit.xsense.sab xmacro.xbit1.xsense.sa xmacro.xbit1.xsense.sab xmacro.xbit2.xsense.sa xmacro.xbit2.xsense.sab xmacro.xbit3.xsense.sa xmacro.xbit3.xsense.sab
 * Tighten the truncation error to time the read
-* With the default trtol of 7, access at ss came out 260 ps late against a run
-* held to 25 ps steps. trtol=1 agrees with it within 10 ps, at twice the cost.
+* With the default trtol of 7, access at ss came out 269 ps late against a run
+* held to 12.5 ps steps. trtol=1 agrees with it within 10 ps, at twice the cost.
 option klu bypass=1 trtol=1
 tran 0.1n 162.0n 0 1n uic
 let half = v(vdd)[length(v(vdd)) - 1] / 2

@@ -10,8 +10,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import gen_benches as benches  # noqa: E402
 
 
-def replay(cycles, address_map=lambda address: address, data_map=lambda value: value, stored=None):
-    """Run the cycles through a 64-word memory, optionally miswired, and return the read mismatches."""
+def play(cycles, address_map=lambda address: address, data_map=lambda value: value, stored=None):
+    """Run the cycles through a 64-word memory, optionally miswired; return it and the read mismatches."""
     memory = dict(stored or {})
     mismatches = []
     for index, cycle in enumerate(cycles):
@@ -22,7 +22,12 @@ def replay(cycles, address_map=lambda address: address, data_map=lambda value: v
             memory[address] = data_map(cycle.data)
         elif memory.get(address) != cycle.expect:
             mismatches.append(index)
-    return mismatches
+    return memory, mismatches
+
+
+def replay(cycles, **wiring):
+    """The read mismatches of play()."""
+    return play(cycles, **wiring)[1]
 
 
 def test_checkerboard_words():
@@ -62,11 +67,8 @@ def test_read_cycles_keep_the_opposite_background():
     print("replaying the read cycles on the stored words")
     stored = benches.read_stored()
     cycles = benches.read_cycles()
-    assert replay(cycles, stored=stored) == []
-    memory = dict(stored)
-    for cycle in cycles:
-        if cycle.select and cycle.write:
-            memory[cycle.address] = cycle.data
+    memory, mismatches = play(cycles, stored=stored)
+    assert mismatches == []
     for column, value in ((3, 0b0000), (2, 0b1111)):
         assert memory[benches.address_of(15, column)] == value
         for row in range(15):
