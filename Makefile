@@ -48,3 +48,34 @@ signoff: rtl netlists
 	    echo "signoff run $$config"; \
 	    signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
+
+# Records outside CI; each writes its runs under build/records and prints a summary
+.PHONY: step-halving crossings
+
+# Halve every sense-window step bound, at ss 1.55 V 0 C and fs 1.55 V 70 C
+step-halving: rtl netlists
+	$(PYTHON) scripts/gen_benches.py build/records/halved --halved
+	@mkdir -p build/records/halving
+	@for point in "ss 1.55 0" "fs 1.55 70"; do set -- $$point; \
+	    for bound in bench halved; do \
+	        case $$bound in bench) benches=bench ;; *) benches=build/records/halved ;; esac; \
+	        out=build/records/halving/$$1-$$bound; \
+	        signoff sim signoff/aurt.toml read pattern --corner $$1 --at vdd=$$2 --at temp=$$3 \
+	            -D benches=$$benches --out $$out > $$out.log 2>&1 & \
+	    done; \
+	done; wait
+	$(PYTHON) scripts/compare_runs.py build/records/halving
+
+# Run the read bench and the cell's bench at the crossings of the specification's ranges
+CROSSINGS := "ss 1.55 0" "ff 1.55 70" "ff 1.95 0" "sf 1.95 70" "fs 1.95 0"
+
+crossings: rtl netlists
+	@mkdir -p build/records/crossings
+	@for point in $(CROSSINGS); do set -- $$point; \
+	    out=build/records/crossings/$$1-$$2-$$3; \
+	    signoff sim signoff/aurt.toml read snm offset --corner $$1 --at vdd=$$2 --at temp=$$3 \
+	        --samples 20 --out $$out > $$out.log 2>&1 & \
+	done; wait
+	@for point in $(CROSSINGS); do set -- $$point; \
+	    echo "== $$1 $$2 V $$3 C"; cat build/records/crossings/$$1-$$2-$$3/spec/table.md; \
+	done

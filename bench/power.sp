@@ -36,8 +36,17 @@ xbd2 d2_src 0 0 vddio vddio d2 sky130_fd_sc_hd__buf_2
 vd3 d3_src 0 pwl(0.000n 0 90.000n 0 90.150n {vdd} 110.000n {vdd} 110.150n 0 170.000n 0 170.150n {vdd} 190.000n {vdd} 190.150n 0 250.000n 0 250.150n {vdd} 270.000n {vdd} 270.150n 0 330.000n 0 330.150n {vdd} 350.000n {vdd} 350.150n 0)
 xbd3 d3_src 0 0 vddio vddio d3 sky130_fd_sc_hd__buf_2
 
+* one ammeter a block supply
+vcontrol vdd vdd_control 0
+vdecoder vdd vdd_decoder 0
+vprecharge vdd vdd_precharge 0
+vsense vdd vdd_sense 0
+vwrite vdd vdd_write 0
+vreplica vdd vdd_replica 0
+vselftime vdd vdd_selftime 0
+
 * macro
-xmacro clk csn wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd vdda 0 aurt_macro
+xmacro clk csn wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd_control vdd_decoder vdd_precharge vdd_sense vdd_write vdd_replica vdd_selftime vdda 0 aurt_macro
 
 * outputs into a kit flop and 5 fF each
 xload0 0 q0 0 0 vddio vddio qload0 sky130_fd_sc_hd__dfxtp_1
@@ -51,7 +60,7 @@ cload3 q3 0 5f
 
 .control
 set num_threads=1
-save vdd q0 q1 q2 q3 i(vvdd) i(vvdda)
+save vdd q0 q1 q2 q3 i(vvdd) i(vvdda) i(vcontrol) i(vdecoder) i(vprecharge) i(vsense) i(vwrite) i(vreplica) i(vselftime)
 option klu bypass=1
 tran 0.1n 382.0n 0 1n uic
 let supply = v(vdd)[length(v(vdd)) - 1]
@@ -59,8 +68,30 @@ meas tran core_a avg i(vvdd) from=99.000n to=379.000n
 meas tran array_a avg i(vvdda) from=99.000n to=379.000n
 let power = -(core_a + array_a) * supply * 1e6
 echo "power_uw = $&power"
-let share = -array_a * supply * 1e6
-echo "array_supply_uw = $&share"
+* power of each block
+let array_uw = -array_a * supply * 1e6
+echo "array_supply_uw = $&array_uw"
+meas tran control_a avg i(vcontrol) from=99.000n to=379.000n
+let control_uw = control_a * supply * 1e6
+echo "control_uw = $&control_uw"
+meas tran decoder_a avg i(vdecoder) from=99.000n to=379.000n
+let decoder_uw = decoder_a * supply * 1e6
+echo "decoder_uw = $&decoder_uw"
+meas tran precharge_a avg i(vprecharge) from=99.000n to=379.000n
+let precharge_uw = precharge_a * supply * 1e6
+echo "precharge_uw = $&precharge_uw"
+meas tran sense_a avg i(vsense) from=99.000n to=379.000n
+let sense_uw = sense_a * supply * 1e6
+echo "sense_uw = $&sense_uw"
+meas tran write_a avg i(vwrite) from=99.000n to=379.000n
+let write_uw = write_a * supply * 1e6
+echo "write_uw = $&write_uw"
+meas tran replica_a avg i(vreplica) from=99.000n to=379.000n
+let replica_uw = replica_a * supply * 1e6
+echo "replica_uw = $&replica_uw"
+meas tran selftime_a avg i(vselftime) from=99.000n to=379.000n
+let selftime_uw = selftime_a * supply * 1e6
+echo "selftime_uw = $&selftime_uw"
 let half = supply / 2
 let errors = 0
 let reads = 0

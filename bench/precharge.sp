@@ -30,7 +30,7 @@ vvdda vdda 0 {vdd}
 vvss vss 0 0
 
 * one bit with four columns, row 0 on wl0
-xbit din wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 q vdd vss aurt_bit
+xbit din wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 q vdd vdd vdd vss aurt_bit
 xcol0 bl0 blb0 wl0 vdda vss column16
 xcol1 bl1 blb1 wl0 vdda vss column16
 xcol2 bl2 blb2 wl0 vdda vss column16

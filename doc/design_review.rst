@@ -93,10 +93,13 @@ design work started. The last column names the bench or row that now shows the c
        an access of 3.71 ns with steps up to 1 ns, and 3.44 ns with steps held to
        12.5 ps.
      - high
-     - The read bench tightens the truncation tolerance to ``trtol=1``, which agrees
-       with the 12.5 ps run within 10 ps. The pattern bench checks only data bits and
-       keeps the default; its run with the step bound halved is not recorded yet.
-     - ``doc/failures/read-truncation-tolerance.rst``; ``signoff/pending``
+     - The read bench tightens the truncation tolerance to ``trtol=1``, and both the read
+       and the pattern bench hold the time step with a breakpoint source in every sense
+       window (20 ps in the read bench, 40 ps in the pattern bench, from 0.5 or 0.8 ns to
+       4.0 or 3.6 ns after the clock edge). ``make step-halving`` reruns both with the
+       bounds halved at ss 1.55 V 0 C and fs 1.55 V 70 C.
+     - ``doc/failures/read-truncation-tolerance.rst``; ``make step-halving``, recorded in
+       the README
    * - R17
      - A whole CI run took about 270 CPU minutes, 151 of them in six pattern runs, so a
        2-core machine would need more than the 120 minutes that CI allows.
@@ -140,3 +143,90 @@ design work started. The last column names the bench or row that now shows the c
      - Not built yet. The routed control netlist with its wire loads is to replace the
        synthesised one in the macro benches, and is listed as pending.
      - ``signoff/pending``
+   * - R11
+     - Sense enable came 650 to 700 ps after the replica crossed its threshold, once the
+       accessed bitline had fallen 65 to 79 percent of the supply, so the rail and not the
+       replica set the differential.
+     - high
+     - The trip is one inverter on the replica bitline, whose copy with its load sits in
+       the rwl lead with the sae gates, so trip to sae is cancelled. Seven replica cells
+       set the differential at sae to 250 to 485 mV.
+     - read bench rows bitline_cap, latch_input, vdiff, vdiff_largest and the goal
+       vdiff_ratio; it prints the bitline, data-line and latch differentials at trip and
+       at sae, and ``lead_minus_trip_to_sae_ps``; ``doc/failures/replica-trip-timing.rst``
+   * - R12
+     - The power row's reason blamed the bitlines, which were 17 percent of the power.
+     - high
+     - The macro has one supply pin a block and the power bench prints each block's
+       power. The replica runs in reads only, its copy buffers became gate loads, and the
+       timing copies run at half size.
+     - power bench, ``*_uw`` figures; README power table
+   * - R14
+     - The latch saw a third of the bitline signal. The mux, two series PMOS isolation
+       devices and a 30 fF latch node lagged the bitline, and the tail switched 104 to
+       134 ps after sae.
+     - high
+     - One 3 um isolation PMOS a side, gated by sae through a transmission gate in reads
+       and held off otherwise, a 3 um mux PMOS and a 0.84 um mux NMOS, and a latch pair of
+       3 x 0.3 um. The latch holds 152 to 203 mV at sae.
+     - rows latch_input and order_tail_after_sae
+   * - R15
+     - Every timed read followed a read, so the latch_input and vdiff rows never saw the
+       read after a write that they were added for.
+     - medium
+     - Each timed read follows a write of the opposite word to the other column of the
+       same row.
+     - read bench; pytest ``test_timed_reads_follow_an_opposite_write_in_their_row``
+   * - R16
+     - The decks' measurement lines were untested, and a failed measure printed the
+       previous read's figure under a reused name.
+     - medium
+     - Every measured quantity has its own name and is preset to -1, and each crossing is
+       searched within its own clock period. A pytest runs the generated lines on PWL
+       waveforms of known timing, with unequal values in both orders and a missing sae.
+     - ``tests/test_read_measures.py``
+   * - R18
+     - Clock to wordline took 2.2 of the 3.4 ns access at ss.
+     - low
+     - Both ordering delays are kept. The wordline now rises 2.45 ns after the clock at
+       ss 1.55 V 0 C, because the wordline enable is a NOR that the trip can end, and the
+       access is 3.31 ns.
+     - read bench, ``margin_enable_after_predecode_ps`` and ``wordline_after_clk_ns``
+   * - R19
+     - The discharge-time measurement, the datasheet, the crossing runs and the CI aim
+       were neither built nor listed.
+     - medium
+     - Each is listed in ``signoff/pending`` until it is built.
+     - ``signoff/pending``
+   * - R20
+     - A latch floor of 150 mV and a bitline cap of 400 mV cannot both hold when the trip
+       leaves the lagging path.
+     - high
+     - The bitline cap is 500 mV, and the lag was cut instead (R14). A trip on a copy of
+       the latch node was tried first and failed, because the copy stops near 0.9 V
+       behind its isolation PMOS at ss 0 C.
+     - rows bitline_cap and latch_input; ``doc/failures/replica-trip-timing.rst``
+   * - R21
+     - No whole k meets the cap and the 2.0 ratio with a mid-supply trip and a skewed lead.
+     - high
+     - The trip inverter's NMOS is twice its PMOS, which spreads its threshold 1.64 times
+       over the corners and supplies against 1.84 for a balanced one. The lead copies the
+       trip inverter at its own sizes. The ratio is 1.92.
+     - goal vdiff_ratio
+   * - R22
+     - Dropping the clock delay cell would let acc lead the flopped address.
+     - high
+     - The delay cell is kept.
+     - row order_enable_after_predecode
+   * - R23
+     - Quarter-size timing copies fall below the smallest model bins.
+     - medium
+     - The copies run at half size, every device at or above 0.42 um.
+     - read bench ordering rows and ``lead_minus_trip_to_sae_ps``
+   * - R24
+     - The latch floor sat near an unexplained read-after-write failure at sf 1.55 V 0 C.
+     - medium
+     - The cause is in ``doc/failures/read-after-write-margin.rst``. The single isolation
+       device a side carries the write isolation, because its gate is held at vdd while rd
+       is low.
+     - read bench (R15), row latch_input

@@ -12,30 +12,33 @@
 .include aurt_replica.sp
 .include aurt_slice.sp
 
-.subckt aurt_macro clk csn wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd vdda vss
+* Each periphery block has its own supply pin, so that a bench can split the power by
+* block. Tie them together on the chip.
+.subckt aurt_macro clk csn wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd_control vdd_decoder vdd_precharge vdd_sense vdd_write vdd_replica vdd_selftime vdda vss
 
 * cycle control, synthesised
-xctrl clk csn wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 ra0 ra1 ra2 ra3 ca0 ca1 cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 din0 din1 din2 din3 acc rd wr pre_n vdd vss aurt_ctrl
+xctrl clk csn wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 ra0 ra1 ra2 ra3 ca0 ca1 cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 din0 din1 din2 din3 acc rd wr pre_n vdd_control vss aurt_ctrl
 
 * row decoder
-xdec ra0 ra1 ra2 ra3 acc wl_off rwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd vss aurt_decoder
+xdec ra0 ra1 ra2 ra3 acc rd trip rwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd_decoder vss aurt_decoder
 
 * array
 xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdda vss aurt_array
 
 * bit 0 and the replica column
-xslice din0 wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 q0 rwl trip vdd vdda vss aurt_slice
+xslice din0 wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 q0 rwl trip vdd_precharge vdd_sense vdd_write vdd_replica vdda vss aurt_slice
 
 * bits 1 to 3
-xbit1 din1 wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl4 bl5 bl6 bl7 blb4 blb5 blb6 blb7 q1 vdd vss aurt_bit
-xbit2 din2 wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl8 bl9 bl10 bl11 blb8 blb9 blb10 blb11 q2 vdd vss aurt_bit
-xbit3 din3 wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 q3 vdd vss aurt_bit
+xbit1 din1 wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl4 bl5 bl6 bl7 blb4 blb5 blb6 blb7 q1 vdd_precharge vdd_sense vdd_write vss aurt_bit
+xbit2 din2 wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl8 bl9 bl10 bl11 blb8 blb9 blb10 blb11 q2 vdd_precharge vdd_sense vdd_write vss aurt_bit
+xbit3 din3 wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl12 bl13 bl14 bl15 blb12 blb13 blb14 blb15 q3 vdd_precharge vdd_sense vdd_write vss aurt_bit
 
 * sense and wordline self-timing
-xselftime trip rd sae wl_off vdd vss aurt_selftime
+xselftime trip rd sae vdd_selftime vss aurt_selftime
 
 * control wires across the macro, 50 um each
 csae sae vss 8f
+ctrip trip vss 8f
 cpre pre_n vss 10f
 crd rd vss 8f
 cwr wr vss 8f

@@ -2,10 +2,11 @@
 
 .subckt aurt_precharge bl blb pre_n vdd
 * pull-ups
-* 0.84 um restores a written bitline to within 1% of vdd in well under 3 ns at ss 1.55 V
-xpbl bl pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* 0.5 um restores a written bitline to within 1% of vdd in under 3 ns at ss 1.55 V and
+* keeps pre_n light
+xpbl bl pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * matches the bl pull-up
-xpblb blb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xpblb blb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * equalizer
 * half the pull-up width, it only has to cancel what the two pull-ups leave

@@ -13,9 +13,17 @@ xpur vdda q vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.061 as=0.061 pd=
 
 .subckt aurt_replica rwl pre_n trip vdd vdda vss
 
-* driven cells, k = 2
+* driven cells, k = 7
+* The trip inverter's gate and the accessed path copy load the replica bitline, and the
+* accessed bitline's latch node lags behind its pass devices, so seven cells set the
+* differential at sae near 250 to 450 mV.
 xdrv0 rbl rblb rwl vdda vss aurt_replica_cell
 xdrv1 rbl rblb rwl vdda vss aurt_replica_cell
+xdrv2 rbl rblb rwl vdda vss aurt_replica_cell
+xdrv3 rbl rblb rwl vdda vss aurt_replica_cell
+xdrv4 rbl rblb rwl vdda vss aurt_replica_cell
+xdrv5 rbl rblb rwl vdda vss aurt_replica_cell
+xdrv6 rbl rblb rwl vdda vss aurt_replica_cell
 
 * load cells, wordlines held off
 xload0 rbl rblb vss vdda vss aurt_replica_cell
@@ -27,11 +35,6 @@ xload5 rbl rblb vss vdda vss aurt_replica_cell
 xload6 rbl rblb vss vdda vss aurt_replica_cell
 xload7 rbl rblb vss vdda vss aurt_replica_cell
 xload8 rbl rblb vss vdda vss aurt_replica_cell
-xload9 rbl rblb vss vdda vss aurt_replica_cell
-xload10 rbl rblb vss vdda vss aurt_replica_cell
-xload11 rbl rblb vss vdda vss aurt_replica_cell
-xload12 rbl rblb vss vdda vss aurt_replica_cell
-xload13 rbl rblb vss vdda vss aurt_replica_cell
 
 * bitline wire, as an array bitline
 crbl rbl vss 8f
@@ -51,26 +54,29 @@ xwrite vss vss rdl rdlb vdd vss aurt_write
 xpdl rdl pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpdlb rdlb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpdeq rdl pre_n rdlb vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xird rdl vss rim vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xisa rim vss rsa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xirdb rdlb vss rimb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xisab rimb vss rsab vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xiso rdl vss rsa vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xisob rdlb vss rsab vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpsa rsa pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpsab rsab pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpseq rsa pre_n rsab vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xna rsa rsab rtail vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=0.725 as=1.45 pd=5.58 ps=11.16
-xnab rsab rsa rtail vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=0.725 as=1.45 pd=5.58 ps=11.16
-xpa rsa rsab vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
-xpab rsab rsa vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xna rsa rsab rtail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.435 as=0.87 pd=3.58 ps=7.16
+xnab rsab rsa rtail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.435 as=0.87 pd=3.58 ps=7.16
+xpa rsa rsab vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpab rsab rsa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtail rtail vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xba_n ra rsa vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xba_p ra rsa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xbab_n rab rsab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xbab_p rab rsab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* latch-node buffer inputs as gate loads only
+* A buffer on a copy node that stops near a threshold voltage would conduct through both
+* devices for the whole read.
+xba_n vss rsa vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xba_p vdd rsa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xbab_n vss rsab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xbab_p vdd rsab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
-* trip inverter on the data line copy
-* A PMOS-isolated latch node cannot fall below a threshold voltage, so the trip is taken
-* ahead of the isolation. The wide pull-up sets the threshold near vdd/2.
-xtripn trip rdl vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xtripp trip rdl vdd vdd sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.365 as=0.365 pd=3.10 ps=3.10
+* trip inverter on the replica bitline
+* The bitline copy has no pass device ahead of it, so the inverter sees a steep edge and
+* drives the sae gate, the wordline enable and 50 um of wire in one stage. The NMOS twice
+* as wide as the PMOS sets a threshold 0.8 to 1.3 V below vdd over the corners and
+* supplies, a spread of 1.7 against 2 for a mid-supply inverter.
+xtripp trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
+xtripn trip rbl vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends aurt_replica

@@ -9,23 +9,26 @@ xpdlb dlb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 * equalizer, same width
 xpdeq dl pre_n dlb vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* read gate of the isolation
-* minimum inverter, it drives only the two rd isolation gates
+* isolation gate
+* While rd is high the gate follows sae through a transmission gate, and otherwise it is
+* held at vdd. One device a side then opens only in reads and closes as sae rises, with
+* no gate delay.
+* minimum inverter, it drives only the transmission gate's PMOS
 xrdn_n rdn rd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * twice the NMOS for an even threshold
 xrdn_p rdn rd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* 0.84 um each, so the isolation gates follow sae within about 20 ps
+xtg_n iso rd sae vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* same width as xtg_n
+xtg_p iso rdn sae vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* minimum, holds the isolation off outside reads
+xiso_off iso rd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * isolation
-* The rd device sits on the data line and opens only in reads. The sae device sits on the
-* latch node and cuts it off the data line as sae rises, with no gate delay.
-* 2 um keeps the pair near 2.3 kOhm, so the latch node lags the bitline less in a read
-xird dl rdn im vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* same as xird
-xisa im sae sa vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* same as xird
-xirdb dlb rdn imb vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* same as xird
-xisab imb sae sab vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 3 um, near 0.8 kOhm between the data line and the latch node
+xiso dl iso sa vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* same as xiso
+xisob dlb iso sab vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * latch-node precharge
 * 0.5 um restores a latch node from 0 V within the precharge half
@@ -36,19 +39,19 @@ xpsab sab pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 p
 xpseq sa pre_n sab vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * cross-coupled latch
-* 5 x 0.3 um sets the pair's threshold mismatch near 5 mV sigma, the largest part of the
+* 3 x 0.3 um holds the pair's threshold mismatch near 6 mV sigma, the largest part of the
 * offset, while its gate is most of the latch-node load that the bitline must pull through
 * the mux. Two fingers, shared drain.
-xna sa sab tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=0.725 as=1.45 pd=5.58 ps=11.16
+xna sa sab tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.435 as=0.87 pd=3.58 ps=7.16
 * same as xna
-xnab sab sa tail vss sky130_fd_pr__nfet_01v8 w=5 l=0.3 ad=0.725 as=1.45 pd=5.58 ps=11.16
-* the NMOS pair has amplified the input before these conduct, so 1.5 x 0.3 um is enough
-xpa sa sab vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xnab sab sa tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.435 as=0.87 pd=3.58 ps=7.16
+* the NMOS pair has amplified the input before these conduct, so 1 x 0.3 um is enough
+xpa sa sab vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * same as xpa
-xpab sab sa vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58
+xpab sab sa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail enable, two gates after sae
-* The isolation opens on sae itself and the tail follows about 50 ps later, so the latch
+* The isolation closes on sae itself and the tail follows about 50 ps later, so the latch
 * regenerates off the data lines. With both on one edge, the data lines pulled on the
 * latch nodes unevenly while the tail drew them down, and a 100 mV input was lost.
 * minimum first stage, it adds little load to sae

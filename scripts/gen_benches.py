@@ -11,6 +11,13 @@ FIRST_EDGE_NS = 20.0
 SETUP_NS = 10.0
 EDGE_NS = 0.15
 WORDS = 64
+BLOCKS = ("control", "decoder", "precharge", "sense", "write", "replica", "selftime")
+
+# Sense windows, from the clock edge: every read's wordline, trip and sae fall inside.
+WINDOW_NS = (0.5, 4.0)
+WINDOW_STEP_PS = 20
+PATTERN_WINDOW_NS = (0.8, 3.6)
+PATTERN_STEP_PS = 40
 
 
 @dataclass
@@ -79,8 +86,11 @@ def clock_wave(count):
     return "pwl(" + " ".join(points) + ")"
 
 
-def deck_head(title, cycles, stored=None):
-    """Sources, macro and loads; stored maps addresses to words held in the array from the start."""
+def deck_head(title, cycles, stored=None, split=False):
+    """Sources, macro and loads; stored maps addresses to words held in the array from the start.
+
+    With split, each periphery block is fed through its own 0 V source, named v<block>.
+    """
     times, waves = input_waves(cycles)
     lines = [title, ""]
     lines.append(".include $ROOT/netlist/aurt_macro.sp")
@@ -107,9 +117,17 @@ def deck_head(title, cycles, stored=None):
         lines.append(f"v{pin} {pin}_src 0 {pwl(levels, times)}")
         lines.append(f"xb{pin} {pin}_src 0 0 vddio vddio {pin} sky130_fd_sc_hd__buf_2")
     lines.append("")
+    if split:
+        lines.append("* one ammeter a block supply")
+        for block in BLOCKS:
+            lines.append(f"v{block} vdd vdd_{block} 0")
+        supplies = " ".join(f"vdd_{block}" for block in BLOCKS)
+    else:
+        supplies = " ".join("vdd" for block in BLOCKS)
+    lines.append("")
     lines.append("* macro")
     pins = "clk csn wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3"
-    lines.append(f"xmacro {pins} vdd vdda 0 aurt_macro")
+    lines.append(f"xmacro {pins} {supplies} vdda 0 aurt_macro")
     lines.append("")
     lines.append("* outputs into a kit flop and 5 fF each")
     for bit in range(4):
@@ -182,9 +200,11 @@ def pattern_cycles():
     return cycles
 
 
-def pattern_deck():
+def pattern_deck(step_ps=PATTERN_STEP_PS):
     cycles = pattern_cycles()
     lines = deck_head("AURT pattern bench (written by scripts/gen_benches.py)", cycles)
+    reads = [edge_ns(i) for i, c in enumerate(cycles) if c.select and not c.write]
+    lines += window_source(reads, step_ps, PATTERN_WINDOW_NS)
     lines.append(".control")
     lines.append("set num_threads=1")
     lines.append("save clk q0 q1 q2 q3 vdd")
@@ -220,19 +240,19 @@ def read_stored():
 
 
 def read_cycles():
-    """Far row reads of 0 and 1, after writes that time the decoder and the write path."""
-    cycles = [Cycle(False, False, 0, 0)]
+    """A write and a read that time the decoder and the write path, then two timed far-row reads.
 
-    # rows 3 then 4 for the wordline enable behind the predecode, then a write at row 15
-    # Each write repeats the stored word, so that the background stays opposite.
+    Each timed read follows a write of the opposite word to the other column of its row,
+    and each write repeats the stored word, so that the background stays opposite.
+    """
     stored = read_stored()
-    for address in (address_of(3, 3), address_of(4, 3), address_of(15, 2)):
-        cycles.append(Cycle(True, True, address, stored[address]))
-
-    # The first read sets q, and the two after it are timed.
-    for value in (1, 0, 1):
-        column = 2 if value else 3
-        cycles.append(Cycle(True, False, address_of(15, column), 0, 0b1111 * value))
+    cycles = [Cycle(False, False, 0, 0)]
+    cycles.append(Cycle(True, True, address_of(3, 3), stored[address_of(3, 3)]))
+    cycles.append(Cycle(True, False, address_of(4, 3), 0, stored[address_of(4, 3)]))
+    for column in (3, 2):
+        other = 5 - column
+        cycles.append(Cycle(True, True, address_of(15, other), stored[address_of(15, other)]))
+        cycles.append(Cycle(True, False, address_of(15, column), 0, stored[address_of(15, column)]))
     return cycles
 
 
@@ -241,20 +261,111 @@ def sense_path(bit):
     return "xmacro.xslice.xbit.xsense" if bit == 0 else f"xmacro.xbit{bit}.xsense"
 
 
+def data_line(bit):
+    return "xmacro.xslice.xbit.dl" if bit == 0 else f"xmacro.xbit{bit}.dl"
+
+
 def meas_time(name, node, direction, after_ns, level="half"):
-    return f"meas tran {name} when v({node})=$&{level} {direction}=1 td={after_ns:.3f}n"
+    """A crossing searched within one period, so that a missing edge never takes the next cycle's."""
+    before_ns = after_ns + PERIOD_NS
+    return [f"let {name} = -1",
+            f"meas tran {name} when v({node})=$&{level} {direction}=1 from={after_ns:.3f}n to={before_ns:.3f}n"]
 
 
-def read_deck():
+def meas_value(name, node, at):
+    return [f"let {name} = -1", f"meas tran {name} find v({node}) at=$&{at}"]
+
+
+def echo(figure, name, expression):
+    """A named result and its printed figure."""
+    return [f"let {name} = {expression}", f'echo "{figure} = $&{name}"']
+
+
+def differential(tag, bit, place, node, complement, one):
+    """Lines that take a node pair at the time named place; one gives the sign of the read."""
+    high, low = (node, complement) if one else (complement, node)
+    lines = meas_value(f"{tag}_{place}_hi{bit}", high, f"{tag}_{place}")
+    lines += meas_value(f"{tag}_{place}_lo{bit}", low, f"{tag}_{place}")
+    return lines, f"({tag}_{place}_hi{bit} - {tag}_{place}_lo{bit}) * 1e3"
+
+
+def read_measures(tag, edge, expect, column):
+    """Measurement lines of one read of row 15 at the clock edge edge (ns)."""
+    lines = []
+    lines += meas_time(f"{tag}_clk", "clk", "rise", edge - 1)
+    lines += meas_time(f"{tag}_pre", "xmacro.pre_n", "rise", edge - 1)
+    for event, node, direction in (("rwl", "xmacro.rwl", "rise"), ("wl", "xmacro.wl15", "rise"),
+                                   ("trip", "xmacro.trip", "rise"), ("sae", "xmacro.sae", "rise"),
+                                   ("wloff", "xmacro.wl15", "fall"), ("saeoff", "xmacro.sae", "fall"),
+                                   ("preon", "xmacro.pre_n", "fall")):
+        lines += meas_time(f"{tag}_{event}", node, direction, edge)
+    lines += meas_time(f"{tag}_wl10", "xmacro.wl15", "rise", edge, "low10")
+    lines += meas_time(f"{tag}_wl90", "xmacro.wl15", "rise", edge, "high90")
+    for bit in range(4):
+        b = f"{bit}"
+        lines += meas_time(f"{tag}_q{b}", f"q{bit}", "rise" if expect else "fall", edge)
+        lines += echo("access_ns", f"{tag}_access{b}", f"({tag}_q{b} - {tag}_clk) * 1e9")
+        bitline = f"xmacro.bl{4 * bit + column}"
+        complement = f"xmacro.blb{4 * bit + column}"
+        latch = sense_path(bit)
+        line = data_line(bit)
+        pairs = (("vdiff_mv", "bitline_at_trip_mv", bitline, complement, "bl"),
+                 ("dataline_mv", "dataline_at_trip_mv", line, line + "b", "dl"),
+                 ("latch_mv", "latch_at_trip_mv", f"{latch}.sa", f"{latch}.sab", "sa"))
+        for at_sae, at_trip, node, other, short in pairs:
+            for place, figure in (("sae", at_sae), ("trip", at_trip)):
+                taken, expression = differential(tag, f"{short}{b}", place, node, other, expect)
+                lines += taken
+                lines += echo(figure, f"{tag}_{place}_{short}{b}", expression)
+        lines += meas_time(f"{tag}_tail{b}", f"{latch}.saed", "rise", edge)
+        lines += echo("margin_tail_after_sae_ps", f"{tag}_tailgap{b}", f"({tag}_tail{b} - {tag}_sae) * 1e12")
+    figures = (
+        ("margin_wordline_after_precharge_off_ps", "wlpre", f"({tag}_wl - {tag}_pre) * 1e12"),
+        ("margin_rwl_after_precharge_off_ps", "rwlpre", f"({tag}_rwl - {tag}_pre) * 1e12"),
+        ("lead_minus_trip_to_sae_ps", "skew", f"(({tag}_wl - {tag}_rwl) - ({tag}_sae - {tag}_trip)) * 1e12"),
+        ("margin_wordline_fall_after_sae_ps", "wlsae", f"({tag}_wloff - {tag}_sae) * 1e12"),
+        ("margin_precharge_after_wordline_ps", "prewl", f"({tag}_preon - {tag}_wloff) * 1e12"),
+        ("margin_precharge_after_sae_ps", "presae", f"({tag}_preon - {tag}_saeoff) * 1e12"),
+        ("wordline_rise_ps", "wlrise", f"({tag}_wl90 - {tag}_wl10) * 1e12"),
+        ("rwl_after_clk_ns", "rwlclk", f"({tag}_rwl - {tag}_clk) * 1e9"),
+        ("wordline_after_clk_ns", "wlclk", f"({tag}_wl - {tag}_clk) * 1e9"),
+        ("trip_after_wordline_ps", "tripwl", f"({tag}_trip - {tag}_wl) * 1e12"),
+        ("sae_after_wordline_ps", "saewl", f"({tag}_sae - {tag}_wl) * 1e12"),
+    )
+    for figure, name, expression in figures:
+        lines += echo(figure, f"{tag}_{name}", expression)
+    return lines
+
+
+def window_source(edges, step_ps, window=WINDOW_NS):
+    """A source whose breakpoints hold the time step to step_ps in each sense window."""
+    points = ["0 0"]
+    for edge in edges:
+        start, stop = edge + window[0], edge + window[1]
+        count = int(round((stop - start) * 1000 / step_ps))
+        for index in range(count + 1):
+            time = start + index * step_ps / 1000
+            points.append(f"{time:.3f}n {'1m' if index % 2 else '0'}")
+    lines = ["* time-step bound in each sense window", "vwindow window 0 pwl("]
+    for start in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[start:start + 8]))
+    lines[-1] += ")"
+    return lines + ["rwindow window 0 1k", ""]
+
+
+def read_deck(step_ps=WINDOW_STEP_PS):
     cycles = read_cycles()
     lines = deck_head("AURT read bench (written by scripts/gen_benches.py)", cycles, read_stored())
+    reads = [i for i, c in enumerate(cycles) if c.select and not c.write]
+    lines += window_source([edge_ns(i) for i in reads], step_ps)
     nodes = ["clk", "q0", "q1", "q2", "q3", "vdd", "xmacro.pre_n", "xmacro.rwl", "xmacro.wl15",
              "xmacro.wl3", "xmacro.wl4", "xmacro.trip", "xmacro.sae", "xmacro.wr",
              "xmacro.xdec.wen", "xmacro.xdec.pa0", "xmacro.xdec.pa3", "xmacro.xdec.pb0",
              "xmacro.xdec.pb1"]
     nodes += [f"xmacro.bl{4 * bit + column}" for bit in range(4) for column in (2, 3)]
     nodes += [f"xmacro.blb{4 * bit + column}" for bit in range(4) for column in (2, 3)]
-    nodes += [f"{sense_path(bit)}.{side}" for bit in range(4) for side in ("sa", "sab")]
+    nodes += [f"{data_line(bit)}{side}" for bit in range(4) for side in ("", "b")]
+    nodes += [f"{sense_path(bit)}.{side}" for bit in range(4) for side in ("sa", "sab", "saed")]
     lines.append(".control")
     lines.append("set num_threads=1")
     lines.append("save " + " ".join(nodes))
@@ -270,86 +381,30 @@ def read_deck():
     lines.append("* wordline enable behind the predecode, row 3 to row 4")
     index = next(i for i, c in enumerate(cycles) if c.select and c.address == address_of(4, 3))
     edge = edge_ns(index)
-    lines.append(meas_time("en_on", "xmacro.xdec.wen", "rise", edge))
+    lines += meas_time("en_on", "xmacro.xdec.wen", "rise", edge)
     for node, direction in (("pa0", "rise"), ("pa3", "fall"), ("pb1", "rise"), ("pb0", "fall")):
-        lines.append(meas_time(f"pre_{node}", f"xmacro.xdec.{node}", direction, edge))
+        lines += meas_time(f"pre_{node}", f"xmacro.xdec.{node}", direction, edge)
     lines.append("let settled = max(max(pre_pa0, pre_pa3), max(pre_pb1, pre_pb0))")
-    lines.append("let margin = (en_on - settled) * 1e12")
-    lines.append('echo "margin_enable_after_predecode_ps = $&margin"')
+    lines += echo("margin_enable_after_predecode_ps", "en_margin", "(en_on - settled) * 1e12")
     lines.append("")
 
     lines.append("* write cycle, row 15: write driver and wordline off before precharge")
     index = next(i for i, c in enumerate(cycles) if c.write and c.address == address_of(15, 2))
     edge = edge_ns(index)
-    lines.append(meas_time("w_wr_off", "xmacro.wr", "fall", edge))
-    lines.append(meas_time("w_wl_off", "xmacro.wl15", "fall", edge))
-    lines.append(meas_time("w_pre_on", "xmacro.pre_n", "fall", edge))
-    lines.append("let margin = (w_pre_on - w_wr_off) * 1e12")
-    lines.append('echo "margin_precharge_after_write_driver_ps = $&margin"')
-    lines.append("let margin = (w_pre_on - w_wl_off) * 1e12")
-    lines.append('echo "margin_precharge_after_wordline_ps = $&margin"')
+    lines += meas_time("w_wr_off", "xmacro.wr", "fall", edge)
+    lines += meas_time("w_wl_off", "xmacro.wl15", "fall", edge)
+    lines += meas_time("w_pre_on", "xmacro.pre_n", "fall", edge)
+    lines += echo("margin_precharge_after_write_driver_ps", "w_margin_wr", "(w_pre_on - w_wr_off) * 1e12")
+    lines += echo("margin_precharge_after_wordline_ps", "w_margin_wl", "(w_pre_on - w_wl_off) * 1e12")
     lines.append("")
 
-    first_timed = next(i for i, c in enumerate(cycles) if not c.write and c.select) + 1
-    for index in range(first_timed, len(cycles)):
+    for index in reads:
         cycle = cycles[index]
-        edge = edge_ns(index)
+        if cycle.address >> 2 != 15:
+            continue
         column = cycle.address & 3
-        tag = f"r{index}"
-        lines.append(f"* read {cycle.expect:04b}, row 15, column {column}")
-        lines.append(meas_time(f"{tag}_clk", "clk", "rise", edge - 1))
-        lines.append(meas_time(f"{tag}_pre", "xmacro.pre_n", "rise", edge - 1))
-        lines.append(meas_time(f"{tag}_rwl", "xmacro.rwl", "rise", edge))
-        lines.append(meas_time(f"{tag}_wl", "xmacro.wl15", "rise", edge))
-        lines.append(meas_time(f"{tag}_wl10", "xmacro.wl15", "rise", edge, "low10"))
-        lines.append(meas_time(f"{tag}_wl90", "xmacro.wl15", "rise", edge, "high90"))
-        lines.append(meas_time(f"{tag}_trip", "xmacro.trip", "rise", edge))
-        lines.append(meas_time(f"{tag}_sae", "xmacro.sae", "rise", edge))
-        lines.append(meas_time(f"{tag}_wloff", "xmacro.wl15", "fall", edge))
-        lines.append(meas_time(f"{tag}_saeoff", "xmacro.sae", "fall", edge))
-        lines.append(meas_time(f"{tag}_preon", "xmacro.pre_n", "fall", edge))
-        for bit in range(4):
-            direction = "rise" if cycle.expect else "fall"
-            lines.append(meas_time(f"{tag}_q{bit}", f"q{bit}", direction, edge))
-            lines.append(f"let access = ({tag}_q{bit} - {tag}_clk) * 1e9")
-            lines.append('echo "access_ns = $&access"')
-            bitline = f"xmacro.bl{4 * bit + column}"
-            complement = f"xmacro.blb{4 * bit + column}"
-            lines.append(f"meas tran {tag}_bl{bit} find v({bitline}) at=$&{tag}_sae")
-            lines.append(f"meas tran {tag}_blb{bit} find v({complement}) at=$&{tag}_sae")
-            if cycle.expect:
-                lines.append(f"let vdiff = ({tag}_bl{bit} - {tag}_blb{bit}) * 1e3")
-            else:
-                lines.append(f"let vdiff = ({tag}_blb{bit} - {tag}_bl{bit}) * 1e3")
-            lines.append('echo "vdiff_mv = $&vdiff"')
-            latch = sense_path(bit)
-            lines.append(f"meas tran {tag}_sa{bit} find v({latch}.sa) at=$&{tag}_sae")
-            lines.append(f"meas tran {tag}_sab{bit} find v({latch}.sab) at=$&{tag}_sae")
-            if cycle.expect:
-                lines.append(f"let latch = ({tag}_sa{bit} - {tag}_sab{bit}) * 1e3")
-            else:
-                lines.append(f"let latch = ({tag}_sab{bit} - {tag}_sa{bit}) * 1e3")
-            lines.append('echo "latch_mv = $&latch"')
-        lines.append(f"let margin = ({tag}_wl - {tag}_pre) * 1e12")
-        lines.append('echo "margin_wordline_after_precharge_off_ps = $&margin"')
-        lines.append(f"let margin = ({tag}_rwl - {tag}_pre) * 1e12")
-        lines.append('echo "margin_rwl_after_precharge_off_ps = $&margin"')
-        lines.append(f"let lead = ({tag}_wl - {tag}_rwl) * 1e12")
-        lines.append(f"let tripsae = ({tag}_sae - {tag}_trip) * 1e12")
-        lines.append("let margin = lead - tripsae")
-        lines.append('echo "lead_minus_trip_to_sae_ps = $&margin"')
-        lines.append(f"let margin = ({tag}_wloff - {tag}_sae) * 1e12")
-        lines.append('echo "margin_wordline_fall_after_sae_ps = $&margin"')
-        lines.append(f"let margin = ({tag}_preon - {tag}_wloff) * 1e12")
-        lines.append('echo "margin_precharge_after_wordline_ps = $&margin"')
-        lines.append(f"let margin = ({tag}_preon - {tag}_saeoff) * 1e12")
-        lines.append('echo "margin_precharge_after_sae_ps = $&margin"')
-        lines.append(f"let rise = ({tag}_wl90 - {tag}_wl10) * 1e12")
-        lines.append('echo "wordline_rise_ps = $&rise"')
-        lines.append(f"let when = ({tag}_rwl - {tag}_clk) * 1e9")
-        lines.append('echo "rwl_after_clk_ns = $&when"')
-        lines.append(f"let when = ({tag}_wl - {tag}_clk) * 1e9")
-        lines.append('echo "wordline_after_clk_ns = $&when"')
+        lines.append(f"* read {cycle.expect:04b}, row 15, column {column}, after a write to column {5 - column}")
+        lines += read_measures(f"r{index}", edge_ns(index), cycle.expect, column)
         lines.append("")
     lines.append("rusage time")
     lines.append(".endc")
@@ -373,20 +428,25 @@ POWER_WARMUP = 4
 
 def power_deck():
     cycles = power_cycles()
-    lines = deck_head("AURT power bench (written by scripts/gen_benches.py)", cycles)
+    lines = deck_head("AURT power bench (written by scripts/gen_benches.py)", cycles, split=True)
     start = edge_ns(POWER_WARMUP) - 1.0
     stop = edge_ns(len(cycles)) - 1.0
     lines.append(".control")
     lines.append("set num_threads=1")
-    lines.append("save vdd q0 q1 q2 q3 i(vvdd) i(vvdda)")
+    lines.append("save vdd q0 q1 q2 q3 i(vvdd) i(vvdda) " + " ".join(f"i(v{block})" for block in BLOCKS))
     lines.append(tran_line(cycles))
     lines.append("let supply = v(vdd)[length(v(vdd)) - 1]")
     lines.append(f"meas tran core_a avg i(vvdd) from={start:.3f}n to={stop:.3f}n")
     lines.append(f"meas tran array_a avg i(vvdda) from={start:.3f}n to={stop:.3f}n")
     lines.append("let power = -(core_a + array_a) * supply * 1e6")
     lines.append('echo "power_uw = $&power"')
-    lines.append("let share = -array_a * supply * 1e6")
-    lines.append('echo "array_supply_uw = $&share"')
+    lines.append("* power of each block")
+    lines.append("let array_uw = -array_a * supply * 1e6")
+    lines.append('echo "array_supply_uw = $&array_uw"')
+    for block in BLOCKS:
+        lines.append(f"meas tran {block}_a avg i(v{block}) from={start:.3f}n to={stop:.3f}n")
+        lines.append(f"let {block}_uw = {block}_a * supply * 1e6")
+        lines.append(f'echo "{block}_uw = $&{block}_uw"')
     lines.append("let half = supply / 2")
     lines += data_checks(cycles)
     lines.append('echo "read_errors = $&errors"')
@@ -445,14 +505,17 @@ def leakage_deck():
     return "\n".join(lines) + "\n"
 
 
-def main(folder):
+def main(folder, halved=False):
+    """Write the decks; halved writes them with every sense-window step bound halved."""
     folder = Path(folder)
-    decks = (("pattern.sp", pattern_deck()), ("read.sp", read_deck()), ("power.sp", power_deck()),
-             ("leakage.sp", leakage_deck()))
+    scale = 0.5 if halved else 1.0
+    decks = (("pattern.sp", pattern_deck(PATTERN_STEP_PS * scale)), ("read.sp", read_deck(WINDOW_STEP_PS * scale)),
+             ("power.sp", power_deck()), ("leakage.sp", leakage_deck()))
     for name, text in decks:
         (folder / name).write_text(text)
         print(f"wrote {folder / name}")
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "bench")
+    arguments = [argument for argument in sys.argv[1:] if argument != "--halved"]
+    main(arguments[0] if arguments else "bench", halved="--halved" in sys.argv[1:])

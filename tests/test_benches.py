@@ -77,6 +77,19 @@ def test_read_cycles_keep_the_opposite_background():
     assert [c.expect for c in reads] == [0b1111, 0b0000, 0b1111]
 
 
+def test_timed_reads_follow_an_opposite_write_in_their_row():
+    print("checking the cycle before each far-row read")
+    cycles = benches.read_cycles()
+    timed = [i for i, c in enumerate(cycles) if c.select and not c.write and c.address >> 2 == 15]
+    assert len(timed) == 2
+    for index in timed:
+        read, write = cycles[index], cycles[index - 1]
+        assert write.select and write.write
+        assert write.address >> 2 == read.address >> 2
+        assert write.address & 3 != read.address & 3
+        assert write.data == 0b1111 ^ read.expect
+
+
 def test_stored_words_reach_their_cells():
     print("checking the initial conditions of the read bench")
     stored = {address: 0 for address in range(64)}
