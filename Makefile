@@ -50,7 +50,7 @@ signoff: rtl netlists
 	done
 
 # Records outside CI; each writes its runs under build/records and prints a summary
-.PHONY: step-halving crossings
+.PHONY: step-halving crossings slice-mismatch
 
 # Halve every sense-window step bound, at ss 1.55 V 0 C and fs 1.55 V 70 C
 step-halving: rtl netlists
@@ -79,3 +79,10 @@ crossings: rtl netlists
 	@for point in $(CROSSINGS); do set -- $$point; \
 	    echo "== $$1 $$2 V $$3 C"; cat build/records/crossings/$$1-$$2-$$3/spec/table.md; \
 	done
+
+# Read the slice with 100 fixed-seed mismatch samples at fs, 1.55 V, 70 C
+slice-mismatch: netlists
+	@mkdir -p build/records
+	signoff sim signoff/aurt.toml slice --corner fs --at vdd=1.55 --samples 100 \
+	    -j $(SIGNOFF_JOBS) --out build/records/slice-mismatch > build/records/slice-mismatch.log 2>&1
+	$(PYTHON) scripts/slice_samples.py build/records/slice-mismatch

@@ -17,7 +17,10 @@ BLOCKS = ("control", "decoder", "precharge", "sense", "write", "replica", "selft
 WINDOW_NS = (0.5, 4.0)
 WINDOW_STEP_PS = 20
 PATTERN_WINDOW_NS = (0.8, 3.6)
-PATTERN_STEP_PS = 40
+PATTERN_STEP_PS = 80
+# Outside its sense windows the pattern bench lets the solver take up to 2 ns, a fifth
+# less CPU than 1 ns at tt.
+PATTERN_MAX_STEP_NS = 2.0
 
 
 @dataclass
@@ -153,11 +156,11 @@ def stored_conditions(stored):
     return lines
 
 
-def tran_line(cycles, extra_ns=2.0, trtol=None):
+def tran_line(cycles, extra_ns=2.0, trtol=None, max_step_ns=1.0):
     """Transient over every cycle, with KLU and device bypass to shorten the run."""
     stop = edge_ns(len(cycles)) + extra_ns
     options = "option klu bypass=1" + (f" trtol={trtol}" if trtol else "")
-    return f"{options}\ntran 0.1n {stop:.1f}n 0 1n uic"
+    return f"{options}\ntran 0.1n {stop:.1f}n 0 {max_step_ns:g}n uic"
 
 
 def data_checks(cycles):
@@ -208,7 +211,7 @@ def pattern_deck(step_ps=PATTERN_STEP_PS):
     lines.append(".control")
     lines.append("set num_threads=1")
     lines.append("save clk q0 q1 q2 q3 vdd")
-    lines.append(tran_line(cycles))
+    lines.append(tran_line(cycles, max_step_ns=PATTERN_MAX_STEP_NS))
     lines.append("let half = v(vdd)[length(v(vdd)) - 1] / 2")
     lines.append("")
     lines += data_checks(cycles)
@@ -505,12 +508,187 @@ def leakage_deck():
     return "\n".join(lines) + "\n"
 
 
+# Slice bench: a write of 1 to column 2 of row 15, then a timed read of 0 from column 3
+SLICE_WRITE_NS = 5.0
+SLICE_READ_NS = 25.0
+SLICE_STOP_NS = 36.0
+SLICE_LEAD_PS = 125
+SLICE_SEARCH_STEPS = 6
+SLICE_SEARCH_SPAN_PS = 600
+
+
+def slice_sources():
+    """Control levels of the slice bench as (pin, [(time_ns, level)]), levels 0 or 1."""
+    write, read = SLICE_WRITE_NS, SLICE_READ_NS
+    return {
+        "pre_n": [(0, 0), (write, 1), (write + 10, 0), (read, 1), (read + 10, 0)],
+        "wr": [(0, 0), (write + 0.5, 1), (write + 9, 0)],
+        "din": [(0, 1)],
+        "rd": [(0, 0), (read + 0.3, 1), (read + 9, 0)],
+        "cs2": [(0, 1), (read, 0)],
+        "cs3": [(0, 0), (read, 1)],
+        "en_n": [(0, 1), (write + 0.7, 0), (write + 9.5, 1), (read + 1.0, 0), (read + 9.5, 1)],
+    }
+
+
+def level_pwl(changes, shift=None):
+    """PWL text from (time_ns, level) changes with 150 ps edges; shift names a param (s) taken off each time after the first."""
+    points = []
+    for index, (time, level) in enumerate(changes):
+        value = "{vdd}" if level else "0"
+        if index == 0:
+            points.append(f"0 {value}")
+            continue
+        start = f"{time:.3f}n" if shift is None else f"{{{time:.3f}n-{shift}}}"
+        end = f"{time + EDGE_NS:.3f}n" if shift is None else f"{{{time + EDGE_NS:.3f}n-{shift}}}"
+        previous = "{vdd}" if changes[index - 1][1] else "0"
+        points.append(f"{start} {previous} {end} {value}")
+    return "pwl(" + " ".join(points) + ")"
+
+
+def slice_deck():
+    lines = ["AURT column slice read bench (written by scripts/gen_benches.py)", ""]
+    for block in ("bitcell", "precharge", "colmux", "sense", "write", "bit", "replica", "slice",
+                  "selftime", "decoder"):
+        lines.append(f".include $ROOT/netlist/aurt_{block}.sp")
+    lines.append("")
+    lines.append("* supplies; the cells hold their words while the periphery ramps up")
+    lines.append("vvdd vdd 0 pwl(0 0 1n {vdd})")
+    lines.append("vvdda vdda 0 {vdd}")
+    lines.append("vvddio vddio 0 pwl(0 0 1n {vdd})")
+    lines.append("")
+    lines.append("* rwl lead over the wordline")
+    lines.append("* Kit drivers raise both lines here in place of the decoder, so the lead is set to give")
+    lines.append("* the latch input of the macro's read bench at fs, 1.55 V, 70 C.")
+    lines.append(f".param lead={SLICE_LEAD_PS}p")
+    lines.append("")
+    lines.append("* controls through kit buffers")
+    sources = slice_sources()
+    for pin, changes in sources.items():
+        lines.append(f"v{pin} {pin}_src 0 {level_pwl(changes)}")
+        lines.append(f"xb{pin} {pin}_src 0 0 vddio vddio {pin} sky130_fd_sc_hd__buf_2")
+    # the replica wordline runs in reads only, as in the decoder
+    read_enable = [(0, 1)] + [change for change in sources["en_n"] if change[0] >= SLICE_READ_NS]
+    lines.append(f"vren ren_src 0 {level_pwl(read_enable, 'lead')}")
+    lines.append("xbren ren_src 0 0 vddio vddio ren_n sky130_fd_sc_hd__buf_2")
+    lines.append("xbcs0 0 0 0 vddio vddio cs0 sky130_fd_sc_hd__buf_2")
+    lines.append("xbcs1 0 0 0 vddio vddio cs1 sky130_fd_sc_hd__buf_2")
+    for column in range(4):
+        source = "0" if column < 2 else f"cs{column}"
+        lines.append(f"xicsb{column} {source} 0 0 vddio vddio csb{column} sky130_fd_sc_hd__inv_2")
+    lines.append("")
+    lines.append("* wordline and replica wordline from kit drivers")
+    lines.append("* The trip ends the read wordline, as in the decoder.")
+    lines.append("xdwl en_n trip 0 0 vddio vddio wl15 sky130_fd_sc_hd__nor2_4")
+    lines.append("cwl wl15 0 7f")
+    for index in range(12):
+        lines.append(f"xwdummy{index} wdbl{index} wdblb{index} wl15 vdda 0 aurt_bitcell")
+    lines.append("xdrwl ren_n 0 0 0 vddio vddio rwl sky130_fd_sc_hd__nor2_4")
+    lines.append("crwl rwl 0 7f")
+    for index in range(9):
+        lines.append(f"xrdummy{index} rdbl{index} rdblb{index} rwl vdda 0 aurt_bitcell")
+    lines.append("")
+    lines.append("* four columns of 16 cells, row 15 accessed, the others held off")
+    for row in range(16):
+        for column in range(4):
+            wordline = "wl15" if row == 15 else "0"
+            lines.append(f"xc{row}_{column} bl{column} blb{column} {wordline} vdda 0 aurt_bitcell")
+    for column in range(4):
+        lines.append(f"cbl{column} bl{column} 0 8f")
+        lines.append(f"cblb{column} blb{column} 0 8f")
+    lines.append("")
+    lines.append("* slice, self-timing and the sae load of three more bits")
+    lines.append("xslice din wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl0 bl1 bl2 bl3 "
+                 "blb0 blb1 blb2 blb3 q rwl trip vdd vdd vdd vdd vdda 0 aurt_slice")
+    lines.append("xselftime trip rd sae vdd 0 aurt_selftime")
+    for index in range(3):
+        lines.append(f"xsaeload{index} sae vdd 0 aurt_dec_saeload")
+    lines.append("csae sae 0 8f")
+    lines.append("ctrip trip 0 8f")
+    lines.append("xload 0 q 0 0 vddio vddio qload sky130_fd_sc_hd__dfxtp_1")
+    lines.append("cload q 0 5f")
+    lines.append("")
+    lines.append("* words held from the start, q at 1")
+    points = []
+    for row in range(16):
+        for column in range(4):
+            if column == 3:
+                value = 0 if row == 15 else 1
+            elif column == 2:
+                value = 0 if row == 15 else 1
+            else:
+                value = (row + column) % 2
+            high, low = ("{vdd}", "0") if value else ("0", "{vdd}")
+            points.append(f"v(xc{row}_{column}.q)={high} v(xc{row}_{column}.qb)={low}")
+    for start in range(0, len(points), 8):
+        lines.append(".ic " + " ".join(points[start:start + 8]))
+    lines.append(".ic v(xslice.xbit.xsense.qi)={vdd} v(xslice.xbit.xsense.qbi)=0")
+    lines.append("")
+    lines += window_source([SLICE_READ_NS], WINDOW_STEP_PS)
+    read = SLICE_READ_NS
+    sense = "xslice.xbit.xsense"
+    lines.append(".control")
+    lines.append("set num_threads=1")
+    lines.append(f"save q sae trip wl15 rwl bl3 blb3 {sense}.sa {sense}.sab vdd")
+    lines.append("option klu trtol=1")
+
+    def read_lines(tag):
+        body = [f"tran 0.1n {SLICE_STOP_NS:.1f}n 0 0.5n uic",
+                "let half = v(vdd)[length(v(vdd)) - 1] / 2"]
+        body += meas_time(f"{tag}_sae", "sae", "rise", read)
+        body += meas_value(f"{tag}_bl", "bl3", f"{tag}_sae") + meas_value(f"{tag}_blb", "blb3", f"{tag}_sae")
+        body += meas_value(f"{tag}_sa", f"{sense}.sa", f"{tag}_sae") + meas_value(f"{tag}_sab", f"{sense}.sab", f"{tag}_sae")
+        body += [f"let {tag}_q = 1", f"meas tran {tag}_q find v(q) at={read + 8:.3f}n"]
+        return body
+
+    lines.append("")
+    lines.append("* read at the nominal lead")
+    lines += read_lines("nom")
+    lines += echo("latch_mv", "nom_latch", "(nom_sab - nom_sa) * 1e3")
+    lines += echo("vdiff_mv", "nom_vdiff", "(nom_blb - nom_bl) * 1e3")
+    lines += meas_time("nom_wl", "wl15", "rise", read)
+    lines += echo("sae_after_wordline_ps", "nom_saewl", "(nom_sae - nom_wl) * 1e12")
+    lines.append("let errors = 0")
+    lines.append("if nom_q gt half")
+    lines.append("let errors = 1")
+    lines.append("end")
+    lines.append('echo "errors = $&errors"')
+    lines.append("")
+    lines.append("* smallest latch differential this sample still reads")
+    lines.append("* Each step moves rwl earlier, so sae fires with less on the latch, until the read")
+    lines.append("* fails. reset starts a new plot, so the search keeps its state in variables.")
+    lines.append('set nominal = "$&nom_latch"')
+    lines.append('set needed = "$&nom_latch"')
+    lines.append(f"set low = {SLICE_LEAD_PS}e-12")
+    lines.append(f"set high = {SLICE_LEAD_PS + SLICE_SEARCH_SPAN_PS}e-12")
+    lines.append(f"repeat {SLICE_SEARCH_STEPS}")
+    lines.append("let middle = ($low + $high) / 2")
+    lines.append('set middle = "$&middle"')
+    lines.append("alterparam lead = $middle")
+    lines.append("reset")
+    lines += read_lines("try")
+    lines.append("if try_q lt half")
+    lines.append('set low = "$middle"')
+    lines.append("let try_latch = (try_sab - try_sa) * 1e3")
+    lines.append('set needed = "$&try_latch"')
+    lines.append("else")
+    lines.append('set high = "$middle"')
+    lines.append("end")
+    lines.append("end")
+    lines.append('echo "needed_mv = $needed"')
+    lines.append("let margin = $nominal - $needed")
+    lines.append('echo "margin_mv = $&margin"')
+    lines.append(".endc")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
 def main(folder, halved=False):
     """Write the decks; halved writes them with every sense-window step bound halved."""
     folder = Path(folder)
     scale = 0.5 if halved else 1.0
     decks = (("pattern.sp", pattern_deck(PATTERN_STEP_PS * scale)), ("read.sp", read_deck(WINDOW_STEP_PS * scale)),
-             ("power.sp", power_deck()), ("leakage.sp", leakage_deck()))
+             ("power.sp", power_deck()), ("leakage.sp", leakage_deck()), ("slice.sp", slice_deck()))
     for name, text in decks:
         (folder / name).write_text(text)
         print(f"wrote {folder / name}")

@@ -8,14 +8,15 @@ from 1.55 to 1.95 V and 0 to 70 C.
 
 Sense enable and the end of the read wordline come from a capacitance-ratioed replica
 bitline instead of an inverter chain. A replica column carries the load of the whole
-accessed path, and two of its cells, fixed at 0, discharge it twice as fast as a cell
-discharges an accessed bitline. When its data line crosses a trip inverter's threshold,
-custom gates fire sense enable (sae), and the wordline is reset from sae. The replica
-wordline leaves the decoder ahead of the array wordlines by a copy of the sae gates and
-their load, so that their delay drops out of the bitline differential ("Design Validation of
-Single Port SRAM Compiler", section 4.2.2). The trip inverter's own delay is left
-uncompensated on purpose, because the sense latch follows the bitline through the mux
-and its isolation devices and needs the extra signal.
+accessed path (16 cell loads, the bitline wire and precharge, an on mux gate, a copy of
+the data line, an idle write driver and a copy of the sense amplifier's input), and in a
+read seven of its cells, fixed at 0, discharge it. When it crosses the threshold of the
+trip inverter, custom gates fire sense enable (sae) and end the wordline enable, so the
+wordline falls one gate after sae. The replica wordline leaves the decoder ahead of the
+array wordlines by a copy of the trip inverter and the sae gates with their loads, so
+that their delay drops out of the differential ("Design Validation of Single Port SRAM
+Compiler", section 4.2.2). The accessed bitline then holds 250 to 485 mV at sae and the
+sense latch 157 to 211 mV, over every corner and both ends of the supply range.
 
 ## Block diagram
 
@@ -29,7 +30,7 @@ and its isolation devices and needs the extra signal.
    |  rwl (dummy row load)                                              | per bit: 4 x aurt_precharge,
    v                                                                    | aurt_colmux, aurt_sense, aurt_write
  [aurt_replica] --trip--> [aurt_selftime] --sae--> bits                 v
-                                      \--wl_off--> decoder            q[3:0]
+                  \--trip--> decoder (wordline enable)                q[3:0]
  aurt_slice = aurt_bit of bit 0 + aurt_replica
 ```
 
