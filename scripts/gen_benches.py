@@ -686,6 +686,7 @@ def slice_deck():
 def main(folder, halved=False):
     """Write the decks; halved writes them with every sense-window step bound halved."""
     folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     scale = 0.5 if halved else 1.0
     decks = (("pattern.sp", pattern_deck(PATTERN_STEP_PS * scale)), ("read.sp", read_deck(WINDOW_STEP_PS * scale)),
              ("power.sp", power_deck()), ("leakage.sp", leakage_deck()), ("slice.sp", slice_deck()))
