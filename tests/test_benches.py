@@ -143,5 +143,5 @@ def test_clock_edges():
 def test_committed_decks_match_the_writer(tmp_path):
     print("writing the decks afresh and comparing them with bench/")
     benches.main(tmp_path)
-    for deck in ("pattern.sp", "read.sp", "power.sp", "leakage.sp"):
+    for deck in ("pattern.sp", "read.sp", "power.sp", "leakage.sp", "slice.sp"):
         assert (tmp_path / deck).read_text() == (ROOT / "bench" / deck).read_text(), deck

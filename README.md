@@ -104,9 +104,10 @@ signoff sim signoff/aurt.toml read --corner tt --samples 0
 | Bench | Kind | What it does | Rows |
 |---|---|---|---|
 | pattern | macro deck | writes the checkerboard to all 64 words with deselected cycles carrying a conflicting write on the pins, reads each word and writes its inverse at once, reads all words, then writes and reads 0011, 0101, 1010 and 1100; prints `errors` | pattern_typical, pattern, pattern_low |
-| read | macro deck | starts with row 15 of columns 2 and 3 holding 1111 and 0000 against the opposite in every other row (initial conditions), writes rows 3, 4 and 15, then reads 1111, 0000 and 1111 from row 15 and times the last two; prints access time, the bitline and latch differentials at sae, and the cycle ordering margins | access_time, vdiff, vdiff_largest, latch_input, order_* |
-| power | macro deck | alternating writes and reads of changing data, supply current averaged over 14 cycles after warm-up | power |
+| read | macro deck | starts with row 15 of columns 2 and 3 holding 1111 and 0000 against the opposite in every other row (initial conditions), writes row 3 and reads row 4 to time the enable behind the predecode, then twice writes the opposite word to one column of row 15 and reads the other; prints for each timed read the access time, the bitline, data-line and latch differentials at trip and at sae, the tail's delay after sae and the cycle ordering margins | access_time, vdiff, vdiff_largest, latch_input, bitline_cap, wordline_end, order_* |
+| power | macro deck | alternating writes and reads of changing data, supply current averaged over 14 cycles after warm-up, with a 0 V source on each block's supply pin; prints the total and each block's power | power |
 | leakage | array deck | array with its precharge and row decoder in standby, checkerboard held, current into vdda and the bitline precharge supply after 200 ns | leakage |
+| slice | slice deck | the column slice with four columns of 16 cells, the self-timing and three more sae loads, wordline and rwl from kit drivers; writes 1 to column 2 of row 15 and reads 0 from column 3; then moves rwl earlier step by step to find the smallest latch differential at sae that the sample still reads | slice_latch_input, slice_margin, slice_read |
 | snm | command | butterfly curves and write sweep of the bit cell, one mismatch sample a run | read_snm, write_margin |
 | offset | command | sense amplifier input differential searched from both sides in one ngspice run a sample | offset_sigma |
 | logic | command | Icarus testbench around a reference model, and a reset test, on the RTL and the gate netlist | logic_bench, logic_reset |
@@ -115,7 +116,13 @@ The macro decks are written by `scripts/gen_benches.py` (`make benches`), and a 
 checks that the committed decks equal its output. Inputs change on the falling clock
 edge, 10 ns ahead of the rising edge that takes them. The read deck runs with
 `trtol=1`, because at ngspice's default the access at ss came out 270 ps late
-(`doc/failures/read-truncation-tolerance.rst`). Block benches that no row reads
+(`doc/failures/read-truncation-tolerance.rst`), and the same default had made reads
+after a write fail (`doc/failures/read-after-write-margin.rst`). A breakpoint source
+holds the time step to 20 ps in every sense window of the read deck and to 80 ps in the
+pattern deck. `make step-halving` reruns both with the bounds halved. Every measured
+quantity in the read deck has its own name, is preset to -1 and is searched within its
+own clock period, and `tests/test_read_measures.py` runs the generated lines on PWL
+waveforms of known timing. Block benches that no row reads
 (`bench/sense.sp`, `bench/write.sp`, `bench/precharge.sp`, `bench/ctrl_timing.sp`) are
 run with `signoff sim` from a scratch configuration while a block is designed.
 
@@ -155,12 +162,15 @@ of 9f27d78 and 74 to 91 s from deck to log in the run of 4ab9ade.
 
 | Item | Change | Reason |
 |---|---|---|
-| aurt_bit | takes rd after wr | the sense amplifier needs rd to keep its isolation off in writes |
-| aurt_selftime | has no acc port | rd already carries acc |
+| aurt_macro, aurt_bit, aurt_slice | one supply pin for each periphery block (vdd_control, vdd_decoder, vdd_precharge, vdd_sense, vdd_write, vdd_replica, vdd_selftime), tied together on the chip | the power bench puts an ammeter on each block's supply |
+| aurt_bit | takes rd after wr | the sense amplifier needs rd to hold its isolation off in writes |
+| aurt_selftime | ports trip rd sae vdd vss, no wl_off | the trip itself ends the wordline enable, one gate shorter than a reset from sae |
+| aurt_decoder | ports ra0..3 acc rd trip rwl wl0..15 vdd vss; the wordline enable is a NOR of the lead-gated acc and the trip; rwl runs in reads only; the lead copies the trip inverter and the sae gates at half size | the wordline must fall within 150 ps of sae, a write needs no replica, and half-size copies keep their delay at half the power |
+| aurt_replica | seven driven cells; one trip inverter on the replica bitline, its NMOS twice its PMOS; the copy buffers on the latch-node copy replaced by gate loads | a trip behind the data-line or latch-node copy came too late to time the read (`doc/failures/replica-trip-timing.rst`) |
+| aurt_sense | one 3 um isolation PMOS a side, gated by sae through a transmission gate in reads and held off otherwise; latch pair 3 x 0.3 um; the tail follows sae through two inverters | the latch followed the bitline too slowly through two isolation devices and a heavy node (`doc/failures/sense-simultaneous-enable.rst` for the tail) |
+| aurt_colmux | 3 um PMOS and 0.84 um NMOS | the data line and latch node lag the bitline by under 100 ps; this puts about 4 fF on the data line against the plan's 3 fF |
+| aurt_precharge | 0.5 um pull-ups | a lighter pre_n, with the bitline still restored well inside the precharge half |
 | aurt_ctrl | the select is held in a latch that is transparent while clk is low, and acc = latch & clk & clk delayed by a clkdlybuf4s50 | a select flop cleared while clk is low violates recovery at every access, and a flopped select ANDed with clk pulses acc at a deselected edge |
-| aurt_replica | the trip inverter sits on the replica data line, which carries a copy of the data line wire, an idle write driver and the sense amplifier input behind an on mux gate | a trip on the bare bitline fired before the latch had any signal, and a PMOS-isolated latch node cannot fall far enough to trip an inverter |
-| aurt_sense | the tail follows sae through two inverters | see `doc/failures/sense-simultaneous-enable.rst` |
-| aurt_decoder | acc also gates the wordline enable, and the dummy row has bitline stubs of its own | a write wordline fell after the precharge came on, and a dummy row tied to vdd drew a read current through every write |
 
 Design failures met along the way are kept in `doc/failures/`, each with its cause and
 fix. The review of the plan is in `doc/design_review.rst`.
