@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 export PDK_ROOT
 
-.PHONY: rtl logic clean
+.PHONY: rtl logic layout clean
 
 rtl: build/rtl/aurt_ctrl.sp
 
@@ -20,8 +20,13 @@ build/rtl/aurt_ctrl.sp: build/rtl/aurt_ctrl.json scripts/netlist_to_spice.py
 logic: rtl
 	$(PYTHON) bench/logic.py
 
+layout: build/gds/aurt_slice.gds
+
+build/gds/aurt_slice.gds: layout/aurt_slice.py
+	$(PYTHON) layout/aurt_slice.py $@
+
 clean:
-	rm -rf build/rtl build/logic
+	rm -rf build/rtl build/logic build/gds
 
 .PHONY: netlists benches test signoff
 

@@ -1,0 +1,347 @@
+# AURT column slice layout
+
+import math
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# Block supplies, as the slice's ports name them
+SUPPLY = {
+    "precharge": "vdd",
+    "sense": "vdd",
+    "write": "vdd",
+    "replica": "vdd",
+    "cells": "vdda",
+}
+
+# Devices, one a line: name kind net gate net [gate net ...] w l
+# A line with more than one gate is a strip of devices that share their diffusion.
+# Sizes are those of the schematics; w is the width of each device of a strip.
+PRECHARGE = """
+xpbl   p bl  pre_n vdd  0.84 0.15
+xpblb  p blb pre_n vdd  0.84 0.15
+xpeq   p bl  pre_n blb  0.42 0.15
+"""
+
+# Columns 0 and 1, and 2 and 3, share their data-line diffusion
+COLMUX = """
+xn0:1   n bl0  cs0  dl  cs1  bl1   0.42 0.15
+xnb0:1  n blb0 cs0  dlb cs1  blb1  0.42 0.15
+xn2:3   n bl2  cs2  dl  cs3  bl3   0.42 0.15
+xnb2:3  n blb2 cs2  dlb cs3  blb3  0.42 0.15
+xp0:1   p bl0  csb0 dl  csb1 bl1   0.84 0.15
+xpb0:1  p blb0 csb0 dlb csb1 blb1  0.84 0.15
+xp2:3   p bl2  csb2 dl  csb3 bl3   0.84 0.15
+xpb2:3  p blb2 csb2 dlb csb3 blb3  0.84 0.15
+"""
+
+WRITE = """
+xwrn_n   n wrn  wr   vss   0.42 0.15
+xdinn_n  n dinn din  vss   0.42 0.15
+xgl_na   n gl   din  vss   0.42 0.15
+xgl_nb   n gl   wrn  vss   0.42 0.15
+xglb_na  n glb  dinn vss   0.42 0.15
+xglb_nb  n glb  wrn  vss   0.42 0.15
+xpdl     n dl   gl   vss   1.0  0.15
+xpdlb    n dlb  glb  vss   1.0  0.15
+xwrn_p   p wrn  wr   vdd   0.84 0.15
+xdinn_p  p dinn din  vdd   0.84 0.15
+xgl_pa   p xgl  din  vdd   0.84 0.15
+xgl_pb   p gl   wrn  xgl   0.84 0.15
+xglb_pa  p xglb dinn vdd   0.84 0.15
+xglb_pb  p glb  wrn  xglb  0.84 0.15
+"""
+
+REPLICA_CELL = """
+xpgl  n rbl  rwl  q     0.42 0.4
+xpgr  n rblb rwl  vdda  0.42 0.4
+xpdl  n q    vdda vss   1.0  0.15
+xpdr  n vdda q    vss   1.0  0.15
+xpul  p q    vdda vdda  0.42 0.3
+xpur  p vdda q    vdda  0.42 0.3
+"""
+
+# Layers
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "met2_label": (69, 5), "met2_pin": (69, 16), "boundary": (235, 4),
+}
+
+# Rules and pitches, nm
+PITCH = 560            # one contact or gate column
+DIFF_END = 145         # diffusion beyond an outer contact column
+FINGER_MAX = 2500      # widest single finger
+PAD_Y = 350            # gate contact above the diffusion
+TAP_GAP = 400          # diffusion to tap
+TAP_HEIGHT = 410
+TRACK_START = 950      # first channel track above the diffusion
+TRACK_PITCH = 500
+SEGMENT_GAP = 5 * PITCH
+ROW_GAP = 600
+SPINE_PITCH = 800
+
+
+def grid(value):
+    return int(round(value / 5.0)) * 5
+
+
+def nm(um):
+    return grid(um * 1000)
+
+
+class Strip:
+    def __init__(self, name, kind, nets, width, length):
+        self.name, self.kind, self.nets, self.width, self.length = name, kind, nets, width, length
+
+
+def read_table(table, prefix, nets):
+    """Strips of one block, with its nets renamed; unnamed inner nets get the prefix."""
+    strips = []
+    for line in table.strip().splitlines():
+        name, kind, *words = line.split()
+        width, length = nm(float(words[-2])), nm(float(words[-1]))
+        terminals = [nets.get(word, prefix + word) for word in words[:-2]]
+        if len(terminals) == 3 and width > FINGER_MAX:
+            fingers = math.ceil(width / FINGER_MAX)
+            drain, gate, source = terminals
+            terminals = [drain if index % 4 == 0 else gate if index % 2 else source for index in range(2 * fingers + 1)]
+            width = grid(width / fingers)
+        strips.append(Strip(prefix + name, kind, terminals, width, length))
+    return strips
+
+
+def split(strips, well):
+    """An NMOS and a PMOS segment of one block."""
+    return [("n", "vss", [s for s in strips if s.kind == "n"]), ("p", well, [s for s in strips if s.kind == "p"])]
+
+
+# Blocks
+def precharge(index, bl, blb, supply):
+    return read_table(PRECHARGE, f"pre{index}/", {"bl": bl, "blb": blb, "pre_n": "pre_n", "vdd": supply})
+
+
+def colmux(prefix, nets, supply):
+    names = {f"{word}{column}": value for word, values in nets.items() for column, value in enumerate(values)}
+    return read_table(COLMUX, prefix, names | {"vdd": supply, "vss": "vss"})
+
+
+def write(prefix, din, wr, dl, dlb, supply):
+    return read_table(WRITE, prefix, {"din": din, "wr": wr, "dl": dl, "dlb": dlb, "vdd": supply, "vss": "vss"})
+
+
+def replica_cell(index, rwl):
+    return read_table(REPLICA_CELL, f"rcell{index}/", {"rbl": "rbl", "rblb": "rblb", "rwl": rwl, "vdda": SUPPLY["cells"], "vss": "vss"})
+
+
+def bit_rows():
+    rows = []
+
+    # Place the precharges and the mux under the four columns
+    bitline = [s for column in range(4) for s in precharge(column, f"bl{column}", f"blb{column}", SUPPLY["precharge"])]
+    mux = colmux("mux/", {"bl": [f"bl{c}" for c in range(4)], "blb": [f"blb{c}" for c in range(4)],
+                          "cs": [f"cs{c}" for c in range(4)], "csb": [f"csb{c}" for c in range(4)],
+                          "dl": ["dl"], "dlb": ["dlb"]}, SUPPLY["precharge"])
+    rows.append([("p", SUPPLY["precharge"], bitline + [s for s in mux if s.kind == "p"]),
+                 ("n", "vss", [s for s in mux if s.kind == "n"])])
+
+    # Place the write driver
+    rows.append(split(write("write/", "din", "wr", "dl", "dlb", SUPPLY["write"]), SUPPLY["write"]))
+    return rows
+
+
+def replica_rows():
+    rows = []
+
+    # Place the replica cells, four to a row, the two driven ones first
+    cells = [replica_cell(index, "rwl" if index < 2 else "vss") for index in range(16)]
+    for first in range(0, 16, 4):
+        group = [s for cell in cells[first:first + 4] for s in cell]
+        rows.append(split(group, SUPPLY["cells"]))
+
+    # Place the precharge, the mux copy and the idle write driver
+    supply = SUPPLY["replica"]
+    strips = precharge("r", "rbl", "rblb", supply)
+    strips += colmux("rmux/", {"bl": ["rbl", supply, supply, supply], "blb": ["rblb", supply, supply, supply],
+                               "cs": [supply, "vss", "vss", "vss"], "csb": ["vss", supply, supply, supply],
+                               "dl": ["rdl"], "dlb": ["rdlb"]}, supply)
+    strips += write("rwrite/", "vss", "vss", "rdl", "rdlb", supply)
+    rows.append(split(strips, supply))
+    return rows
+
+
+# Drawing
+class Drawing:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.layers = {key: self.layout.layer(*value) for key, value in LAYER.items()}
+
+    def box(self, layer, left, bottom, right, top):
+        self.cell.shapes(self.layers[layer]).insert(db.Box(grid(left), grid(bottom), grid(right), grid(top)))
+
+    def square(self, layer, x, y, size):
+        self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def label(self, text, x, y):
+        self.cell.shapes(self.layers["met2_label"]).insert(db.Text(text, db.Trans(db.Point(grid(x), grid(y)))))
+        self.box("met2_pin", x - 100, y - 100, x + 100, y + 100)
+
+
+def spread(low, high, size, pitch):
+    """Centres of as many cuts of a size as fit between low and high at a pitch."""
+    count = max(1, int((high - low - size) // pitch) + 1)
+    used = (count - 1) * pitch
+    return [grid((low + high - used) / 2 + index * pitch) for index in range(count)]
+
+
+def draw_strip(drawing, strip, x0, y0):
+    """One strip of devices with its diffusion top at y0; returns its terminals as (x, y, net)."""
+    width, half = strip.width, strip.length / 2
+    right = x0 + (len(strip.nets) - 1) * PITCH
+    drawing.box("diff", x0 - DIFF_END, y0 - width, right + DIFF_END, y0)
+    terminals = []
+    for index, net in enumerate(strip.nets):
+        x = x0 + index * PITCH
+        if index % 2 == 0:
+            # Contact a source or drain
+            for y in spread(y0 - width + 60, y0 - 60, 170, 340):
+                drawing.square("licon", x, y, 170)
+            drawing.box("li", x - 85, y0 - width - 45, x + 85, y0 + 45)
+            mcons = spread(y0 - width - 45, y0 + 45, 170, 360)
+            for y in mcons:
+                drawing.square("mcon", x, y, 170)
+            terminals.append((x, mcons[0] - 145, net))
+        else:
+            # Draw and contact a gate
+            pad = max(135, half)
+            drawing.box("poly", x - half, y0 - width - 130, x + half, y0 + PAD_Y)
+            drawing.box("poly", x - pad, y0 + PAD_Y - 165, x + pad, y0 + PAD_Y + 165)
+            drawing.square("licon", x, y0 + PAD_Y, 170)
+            drawing.square("npc", x, y0 + PAD_Y, 370)
+            drawing.box("li", x - 85, y0 + PAD_Y - 200, x + 85, y0 + PAD_Y + 200)
+            drawing.square("mcon", x, y0 + PAD_Y, 170)
+            terminals.append((x, y0 + PAD_Y - 145, net))
+    return terminals, right
+
+
+def draw_row(drawing, row, x0, y0):
+    """One row of segments with its channel above; returns (terminals, right edge, top)."""
+    deepest = max(s.width for _, _, strips in row for s in strips)
+    tap_top = y0 - deepest - TAP_GAP
+    tap_bottom = tap_top - TAP_HEIGHT
+    tap_y = (tap_top + tap_bottom) / 2
+    implant_split = y0 - deepest - TAP_GAP / 2
+    terminals, x = [], x0
+    for kind, bulk, strips in row:
+        if not strips:
+            continue
+        first = x
+
+        # Draw the devices, one column apart
+        for strip in strips:
+            found, right = draw_strip(drawing, strip, x + PITCH, y0)
+            terminals += found
+            x = right
+        last = x
+
+        # Draw the tap and its column
+        drawing.box("tap", first - 205, tap_bottom, last + 205, tap_top)
+        for cut in spread(first - 205 + 120, last + 205 - 120, 170, 340):
+            drawing.square("licon", cut, tap_y, 170)
+        drawing.box("li", first - 205 + 35, tap_y - 85, last + 205 - 35, tap_y + 85)
+        drawing.square("mcon", first, tap_y, 170)
+        terminals.append((first, tap_y - 145, bulk))
+
+        # Draw the implants and the well
+        device_implant, tap_implant = ("nsdm", "psdm") if kind == "n" else ("psdm", "nsdm")
+        drawing.box(device_implant, first - 330, implant_split, last + 330, y0 + 125)
+        drawing.box(tap_implant, first - 330, tap_bottom - 125, last + 330, implant_split)
+        if kind == "p":
+            drawing.box("nwell", first - 505, tap_bottom - 300, last + 505, y0 + 300)
+        x = last + SEGMENT_GAP
+    bottom = tap_bottom - 300
+    return terminals, x - SEGMENT_GAP, bottom
+
+
+def draw_slice(name, rows, ports):
+    drawing = Drawing(name)
+
+    # Draw the rows from the bottom up, each with its channel
+    y, placed = 0, []
+    for row in rows:
+        trial = Drawing("trial")
+        _, _, bottom = draw_row(trial, row, 0, 0)
+        y0 = y - bottom
+        terminals, right, _ = draw_row(drawing, row, 0, y0)
+        nets = list(dict.fromkeys(net for _, _, net in sorted(terminals)))
+        tracks = {net: y0 + TRACK_START + index * TRACK_PITCH for index, net in enumerate(nets)}
+        placed.append((terminals, tracks, right))
+        y = y0 + TRACK_START + len(nets) * TRACK_PITCH + ROW_GAP
+    top = y - ROW_GAP
+
+    # Give every net used in more than one row a met3 spine right of the rows
+    rows_of = {}
+    for index, (_, tracks, _) in enumerate(placed):
+        for net in tracks:
+            rows_of.setdefault(net, []).append(index)
+    shared = [net for net in rows_of if len(rows_of[net]) > 1]
+    spine_start = max(right for _, _, right in placed) + 1500
+    spine = {net: spine_start + index * SPINE_PITCH for index, net in enumerate(shared)}
+
+    # Bring every terminal up its column to its net's track
+    for terminals, tracks, _ in placed:
+        ends = {}
+        for x, y_start, net in terminals:
+            track = tracks[net]
+            drawing.box("met1", x - 130, y_start, x + 130, track + 160)
+            drawing.square("via1", x, track, 150)
+            low, high = ends.get(net, (x, x))
+            ends[net] = (min(low, x), max(high, x))
+        for net, (low, high) in ends.items():
+            track = tracks[net]
+            if net in spine:
+                high = max(high, spine[net] + 150)
+                drawing.square("via2", spine[net], track, 200)
+            drawing.box("met2", low - 200, track - 150, high + 200, track + 150)
+
+    # Draw the spines
+    for net, x in spine.items():
+        levels = [placed[index][1][net] for index in rows_of[net]]
+        drawing.box("met3", x - 200, min(levels) - 300, x + 200, max(levels) + 300)
+
+    # Label the ports on their first track
+    for port in ports:
+        if port not in rows_of:
+            print(f"aurt_slice: port {port} is not drawn")
+            continue
+        index = rows_of[port][0]
+        terminals, tracks, _ = placed[index]
+        x = min(x for x, _, net in terminals if net == port)
+        drawing.label(port, x, tracks[port])
+
+    width = (spine_start + len(shared) * SPINE_PITCH if shared else spine_start)
+    drawing.box("boundary", -1000, -1000, width + 1000, top + 1000)
+    return drawing
+
+
+PORTS = ("din wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 q rwl trip "
+         "vdd vdda vss").split()
+
+
+def main():
+    target = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/aurt_slice.gds")
+    rows = bit_rows() + replica_rows()
+    drawing = draw_slice("aurt_slice", rows, PORTS)
+    target.parent.mkdir(parents=True, exist_ok=True)
+    drawing.layout.write(str(target))
+    box = drawing.cell.dbbox()
+    devices = sum(len(s.nets) // 2 for row in rows for _, _, strips in row for s in strips)
+    print(f"aurt_slice: {devices} devices in {len(rows)} rows, {box.width():.2f} x {box.height():.2f} um, wrote {target}")
+
+
+if __name__ == "__main__":
+    main()
