@@ -53,6 +53,71 @@ xglb_pa  p xglb dinn vdd   0.84 0.15
 xglb_pb  p glb  wrn  xglb  0.84 0.15
 """
 
+# The latch pair is common-centroid, A B B A, with a shorted dummy at each end
+SENSE = """
+xpdl      p dl   pre_n vdd             0.5  0.15
+xpdlb     p dlb  pre_n vdd             0.5  0.15
+xpdeq     p dl   pre_n dlb             0.5  0.15
+xrdn_p    p rdn  rd    vdd             0.84 0.15
+xird:isa  p dl   rdn   im   sae  sa    2.0  0.15
+xirdb:isab p dlb rdn   imb  sae  sab   2.0  0.15
+xpsa      p sa   pre_n vdd             0.5  0.15
+xpsab     p sab  pre_n vdd             0.5  0.15
+xpseq     p sa   pre_n sab             0.5  0.15
+xpa       p sa   sab   vdd             1.5  0.3
+xpab      p sab  sa    vdd             1.5  0.3
+xsd1_p    p saedn sae  vdd             0.84 0.15
+xsd2_p    p saed saedn vdd             2.0  0.15
+xrdn_n    n rdn  rd    vss             0.42 0.15
+xna:nab   n sa   sab tail sa sab sa tail sab sa  2.5 0.3 dummies
+xtail     n tail saed  vss             4.0  0.15
+xsd1_n    n saedn sae  vss             0.42 0.15
+xsd2_n    n saed saedn vss             1.0  0.15
+"""
+
+SENSE_OUTPUT = """
+xba_p     p ra   sa    vdd             0.84 0.15
+xbab_p    p rab  sab   vdd             0.84 0.15
+xgr_pa    p resetn sae vdd             0.42 0.15
+xgr_pb    p resetn ra  vdd             0.42 0.15
+xgs_pa    p setn sae   vdd             0.42 0.15
+xgs_pb    p setn rab   vdd             0.42 0.15
+xlq_pa    p qi   setn  vdd             0.84 0.15
+xlq_pb    p qi   qbi   vdd             0.84 0.15
+xlqb_pa   p qbi  resetn vdd            0.84 0.15
+xlqb_pb   p qbi  qi    vdd             0.84 0.15
+xq_p      p q    qbi   vdd             1.3  0.15
+xba_n     n ra   sa    vss             0.84 0.15
+xbab_n    n rab  sab   vss             0.84 0.15
+xgr_n     n resetn sae xgr ra vss      0.84 0.15
+xgs_n     n setn sae xgs rab vss       0.84 0.15
+xlq_n     n qi   setn xlq qbi vss      0.84 0.15
+xlqb_n    n qbi  resetn xlqb qi vss    0.84 0.15
+xq_n      n q    qbi   vss             0.65 0.15
+"""
+
+# Sense-amplifier input copy in its read state, and the trip inverter
+REPLICA_SENSE = """
+xpdl      p rdl  pre_n vdd             0.5  0.15
+xpdlb     p rdlb pre_n vdd             0.5  0.15
+xpdeq     p rdl  pre_n rdlb            0.5  0.15
+xird:isa  p rdl  vss   rim  vss  rsa   2.0  0.15
+xirdb:isab p rdlb vss  rimb vss  rsab  2.0  0.15
+xpsa      p rsa  pre_n vdd             0.5  0.15
+xpsab     p rsab pre_n vdd             0.5  0.15
+xpseq     p rsa  pre_n rsab            0.5  0.15
+xpa       p rsa  rsab  vdd             1.5  0.3
+xpab      p rsab rsa   vdd             1.5  0.3
+xba_p     p ra   rsa   vdd             0.84 0.15
+xbab_p    p rab  rsab  vdd             0.84 0.15
+xtripp    p trip rdl   vdd             1.26 0.15
+xna:nab   n rsa  rsab rtail rsa rsab rsa rtail rsab rsa  2.5 0.3 dummies
+xtail     n rtail vss  vss             4.0  0.15
+xba_n     n ra   rsa   vss             0.84 0.15
+xbab_n    n rab  rsab  vss             0.84 0.15
+xtripn    n trip rdl   vss             0.42 0.15
+"""
+
 REPLICA_CELL = """
 xpgl  n rbl  rwl  q     0.42 0.4
 xpgr  n rblb rwl  vdda  0.42 0.4
@@ -102,6 +167,8 @@ def read_table(table, prefix, nets):
     strips = []
     for line in table.strip().splitlines():
         name, kind, *words = line.split()
+        dummies = words[-1] == "dummies"
+        words = words[:-1] if dummies else words
         width, length = nm(float(words[-2])), nm(float(words[-1]))
         terminals = [nets.get(word, prefix + word) for word in words[:-2]]
         if len(terminals) == 3 and width > FINGER_MAX:
@@ -109,7 +176,12 @@ def read_table(table, prefix, nets):
             drain, gate, source = terminals
             terminals = [drain if index % 4 == 0 else gate if index % 2 else source for index in range(2 * fingers + 1)]
             width = grid(width / fingers)
-        strips.append(Strip(prefix + name, kind, terminals, width, length))
+        strip = Strip(prefix + name, kind, terminals, width, length)
+        if dummies:
+            dummy = Strip(prefix + name + "/dummy", kind, ["vss"] * 3, width, length)
+            strips += [dummy, strip, dummy]
+        else:
+            strips.append(strip)
     return strips
 
 
@@ -124,7 +196,7 @@ def precharge(index, bl, blb, supply):
 
 
 def colmux(prefix, nets, supply):
-    names = {f"{word}{column}": value for word, values in nets.items() for column, value in enumerate(values)}
+    names = {word + (f"{column}" if len(values) > 1 else ""): value for word, values in nets.items() for column, value in enumerate(values)}
     return read_table(COLMUX, prefix, names | {"vdd": supply, "vss": "vss"})
 
 
@@ -149,6 +221,12 @@ def bit_rows():
 
     # Place the write driver
     rows.append(split(write("write/", "din", "wr", "dl", "dlb", SUPPLY["write"]), SUPPLY["write"]))
+
+    # Place the sense amplifier, its input and latch first
+    supply = SUPPLY["sense"]
+    nets = {"dl": "dl", "dlb": "dlb", "sae": "sae", "pre_n": "pre_n", "rd": "rd", "q": "q", "vdd": supply, "vss": "vss"}
+    rows.append(split(read_table(SENSE, "sense/", nets), supply))
+    rows.append(split(read_table(SENSE_OUTPUT, "sense/", nets), supply))
     return rows
 
 
@@ -169,6 +247,10 @@ def replica_rows():
                                "dl": ["rdl"], "dlb": ["rdlb"]}, supply)
     strips += write("rwrite/", "vss", "vss", "rdl", "rdlb", supply)
     rows.append(split(strips, supply))
+
+    # Place the sense-amplifier copy and the trip inverter
+    nets = {"rdl": "rdl", "rdlb": "rdlb", "pre_n": "pre_n", "trip": "trip", "vdd": supply, "vss": "vss"}
+    rows.append(split(read_table(REPLICA_SENSE, "rsense/", nets), supply))
     return rows
 
 
