@@ -283,11 +283,14 @@ def spread(low, high, size, pitch):
 def draw_strip(drawing, strip, x0, y0):
     """One strip of devices with its diffusion top at y0; returns its terminals as (x, y, net)."""
     width, half = strip.width, strip.length / 2
-    right = x0 + (len(strip.nets) - 1) * PITCH
+
+    # Space the columns wider for a long gate, to keep its contacts off the channel
+    step = max(PITCH, 10 * math.ceil((half + 55 + 85) / 10))
+    right = x0 + (len(strip.nets) - 1) * step
     drawing.box("diff", x0 - DIFF_END, y0 - width, right + DIFF_END, y0)
     terminals = []
     for index, net in enumerate(strip.nets):
-        x = x0 + index * PITCH
+        x = x0 + index * step
         if index % 2 == 0:
             # Contact a source or drain
             for y in spread(y0 - width + 60, y0 - 60, 170, 340):
@@ -352,9 +355,9 @@ def draw_row(drawing, row, x0, y0):
 def draw_slice(name, rows, ports):
     drawing = Drawing(name)
 
-    # Draw the rows from the bottom up, each with its channel
+    # Draw the rows from the bottom up, the first row of the list on top
     y, placed = 0, []
-    for row in rows:
+    for row in reversed(rows):
         trial = Drawing("trial")
         _, _, bottom = draw_row(trial, row, 0, 0)
         y0 = y - bottom
