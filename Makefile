@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 export PDK_ROOT
 
-.PHONY: rtl logic layout clean
+.PHONY: rtl logic layout picture clean
 
 rtl: build/rtl/aurt_ctrl.sp
 
@@ -24,6 +24,9 @@ layout: build/gds/aurt_slice.gds
 
 build/gds/aurt_slice.gds: layout/aurt_slice.py
 	$(PYTHON) layout/aurt_slice.py $@
+
+picture: build/gds/aurt_slice.gds layout/plot_slice.py
+	$(PYTHON) layout/plot_slice.py $< doc/aurt_slice.png
 
 clean:
 	rm -rf build/rtl build/logic build/gds
