@@ -352,30 +352,44 @@ def draw_row(drawing, row, x0, y0):
     return terminals, x - SEGMENT_GAP, bottom
 
 
+def pack_tracks(terminals, shared):
+    """Channel tracks from the bottom: nets whose spans leave a gap share one, a shared net runs to the spines."""
+    spans = {}
+    for x, _, net in terminals:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), math.inf if net in shared else max(high, x))
+    track_ends, tracks = [], {}
+    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
+        free = next((index for index, end in enumerate(track_ends) if end + 2 * PITCH <= low), len(track_ends))
+        track_ends[free:free + 1] = [high]
+        tracks[net] = free
+    return tracks, len(track_ends)
+
+
 def draw_slice(name, rows, ports):
     drawing = Drawing(name)
 
-    # Draw the rows from the bottom up, the first row of the list on top
-    y, placed = 0, []
-    for row in reversed(rows):
-        trial = Drawing("trial")
-        _, _, bottom = draw_row(trial, row, 0, 0)
-        y0 = y - bottom
-        terminals, right, _ = draw_row(drawing, row, 0, y0)
-        nets = list(dict.fromkeys(net for _, _, net in sorted(terminals)))
-        tracks = {net: y0 + TRACK_START + index * TRACK_PITCH for index, net in enumerate(nets)}
-        placed.append((terminals, tracks, right))
-        y = y0 + TRACK_START + len(nets) * TRACK_PITCH + ROW_GAP
-    top = y - ROW_GAP
-
-    # Give every net used in more than one row a met3 spine right of the rows
+    # Find the nets of each row, and those that more than one row uses
+    trial = Drawing("trial")
+    found = [draw_row(trial, row, 0, 0) for row in reversed(rows)]
     rows_of = {}
-    for index, (_, tracks, _) in enumerate(placed):
-        for net in tracks:
+    for index, (terminals, _, _) in enumerate(found):
+        for net in dict.fromkeys(net for _, _, net in terminals):
             rows_of.setdefault(net, []).append(index)
     shared = [net for net in rows_of if len(rows_of[net]) > 1]
-    spine_start = max(right for _, _, right in placed) + 1500
+    spine_start = max(right for _, right, _ in found) + 1500
     spine = {net: spine_start + index * SPINE_PITCH for index, net in enumerate(shared)}
+
+    # Draw the rows from the bottom up, the first row of the list on top, each with its channel
+    y, placed = 0, []
+    for row, (terminals, _, bottom) in zip(reversed(rows), found):
+        y0 = y - bottom
+        terminals, right, _ = draw_row(drawing, row, 0, y0)
+        order, count = pack_tracks(terminals, spine)
+        tracks = {net: y0 + TRACK_START + index * TRACK_PITCH for net, index in order.items()}
+        placed.append((terminals, tracks, right))
+        y = y0 + TRACK_START + count * TRACK_PITCH + ROW_GAP
+    top = y - ROW_GAP
 
     # Bring every terminal up its column to its net's track
     for terminals, tracks, _ in placed:
