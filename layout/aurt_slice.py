@@ -118,6 +118,7 @@ xbab_n    n rab  rsab  vss             0.84 0.15
 xtripn    n trip rdl   vss             0.42 0.15
 """
 
+# Replica cell, the bit cell's devices with the far node at vdda
 REPLICA_CELL = """
 xpgl  n rbl  rwl  q     0.42 0.4
 xpgr  n rblb rwl  vdda  0.42 0.4
@@ -126,6 +127,9 @@ xpdr  n vdda q    vss   1.0  0.15
 xpul  p q    vdda vdda  0.42 0.3
 xpur  p vdda q    vdda  0.42 0.3
 """
+
+# Replica cells on rwl, the others hold their wordline at vss
+DRIVEN_CELLS = 2
 
 # Layers
 LAYER = {
@@ -233,8 +237,8 @@ def bit_rows():
 def replica_rows():
     rows = []
 
-    # Place the replica cells, four to a row, the two driven ones first
-    cells = [replica_cell(index, "rwl" if index < 2 else "vss") for index in range(16)]
+    # Place the replica cells, four to a row, the driven ones first
+    cells = [replica_cell(index, "rwl" if index < DRIVEN_CELLS else "vss") for index in range(16)]
     for first in range(0, 16, 4):
         group = [s for cell in cells[first:first + 4] for s in cell]
         rows.append(split(group, SUPPLY["cells"]))
