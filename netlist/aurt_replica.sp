@@ -33,9 +33,7 @@ xload11 rbl rblb vss vdda vss aurt_replica_cell
 xload12 rbl rblb vss vdda vss aurt_replica_cell
 xload13 rbl rblb vss vdda vss aurt_replica_cell
 
-* bitline wire, as an array bitline
-crbl rbl vss 8f
-crblb rblb vss 8f
+* The column is drawn in the slice, so its bitline and data-line wires come from its extraction.
 
 * precharge, as an array column
 xpre rbl rblb pre_n vdd aurt_precharge
@@ -43,8 +41,6 @@ xpre rbl rblb pre_n vdd aurt_precharge
 * accessed path copy: an on mux gate, the data lines and an idle write driver
 * The other three gates of the mux are off and face precharged stubs, as in a bit.
 xmux rbl vdd vdd vdd rblb vdd vdd vdd vdd vss vss vss vss vdd vdd vdd rdl rdlb vdd vss aurt_colmux
-cdl rdl vss 4f
-cdlb rdlb vss 4f
 xwrite vss vss rdl rdlb vdd vss aurt_write
 
 * sense amplifier input copy, in its read state (isolation on, tail off)
