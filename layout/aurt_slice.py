@@ -73,11 +73,13 @@ xna:nab   n sa   sab tail sa sab sa tail sab sa  2.5 0.3 dummies
 xtail     n tail saed  vss             4.0  0.15
 xsd1_n    n saedn sae  vss             0.42 0.15
 xsd2_n    n saed saedn vss             1.0  0.15
+xba_p     p ra   sa    vdd             0.84 0.15
+xbab_p    p rab  sab   vdd             0.84 0.15
+xba_n     n ra   sa    vss             0.84 0.15
+xbab_n    n rab  sab   vss             0.84 0.15
 """
 
 SENSE_OUTPUT = """
-xba_p     p ra   sa    vdd             0.84 0.15
-xbab_p    p rab  sab   vdd             0.84 0.15
 xgr_pa    p resetn sae vdd             0.42 0.15
 xgr_pb    p resetn ra  vdd             0.42 0.15
 xgs_pa    p setn sae   vdd             0.42 0.15
@@ -87,8 +89,6 @@ xlq_pb    p qi   qbi   vdd             0.84 0.15
 xlqb_pa   p qbi  resetn vdd            0.84 0.15
 xlqb_pb   p qbi  qi    vdd             0.84 0.15
 xq_p      p q    qbi   vdd             1.3  0.15
-xba_n     n ra   sa    vss             0.84 0.15
-xbab_n    n rab  sab   vss             0.84 0.15
 xgr_n     n resetn sae xgr ra vss      0.84 0.15
 xgs_n     n setn sae xgs rab vss       0.84 0.15
 xlq_n     n qi   setn xlq qbi vss      0.84 0.15
@@ -226,7 +226,7 @@ def bit_rows():
     # Place the write driver
     rows.append(split(write("write/", "din", "wr", "dl", "dlb", SUPPLY["write"]), SUPPLY["write"]))
 
-    # Place the sense amplifier, its input and latch first
+    # Place the sense amplifier, its latch nodes in one row
     supply = SUPPLY["sense"]
     nets = {"dl": "dl", "dlb": "dlb", "sae": "sae", "pre_n": "pre_n", "rd": "rd", "q": "q", "vdd": supply, "vss": "vss"}
     rows.append(split(read_table(SENSE, "sense/", nets), supply))
@@ -356,12 +356,12 @@ def draw_row(drawing, row, x0, y0):
     return terminals, x - SEGMENT_GAP, bottom
 
 
-def pack_tracks(terminals, shared):
-    """Channel tracks from the bottom: nets whose spans leave a gap share one, a shared net runs to the spines."""
+def pack_tracks(terminals, spine):
+    """Channel tracks from the bottom: nets whose spans, spine included, leave a gap share one."""
     spans = {}
     for x, _, net in terminals:
-        low, high = spans.get(net, (x, x))
-        spans[net] = (min(low, x), math.inf if net in shared else max(high, x))
+        low, high = spans.get(net, (spine.get(net, x), spine.get(net, x)))
+        spans[net] = (min(low, x), max(high, x))
     track_ends, tracks = [], {}
     for net, (low, high) in sorted(spans.items(), key=lambda item: item[1]):
         free = next((index for index, end in enumerate(track_ends) if end + 2 * PITCH <= low), len(track_ends))
@@ -381,8 +381,19 @@ def draw_slice(name, rows, ports):
         for net in dict.fromkeys(net for _, _, net in terminals):
             rows_of.setdefault(net, []).append(index)
     shared = [net for net in rows_of if len(rows_of[net]) > 1]
-    spine_start = max(right for _, right, _ in found) + 1500
-    spine = {net: spine_start + index * SPINE_PITCH for index, net in enumerate(shared)}
+
+    # Give each shared net a met3 spine between columns, near the middle of its terminals
+    right_edge = max(right for _, right, _ in found)
+    spine, taken = {}, []
+    for net in sorted(shared, key=lambda net: rows_of[net][0] - rows_of[net][-1]):
+        xs = sorted(x for terminals, _, _ in found for x, _, other in terminals if other == net)
+        middle = xs[len(xs) // 2]
+        first, last = rows_of[net][0], rows_of[net][-1]
+        places = sorted(range(PITCH // 2, right_edge + 20 * PITCH, PITCH), key=lambda x: abs(x - middle))
+        x = next(x for x in places if all(abs(x - other) >= SPINE_PITCH or low > last or high < first
+                                          for other, low, high in taken))
+        taken.append((x, first, last))
+        spine[net] = x
 
     # Draw the rows from the bottom up, the first row of the list on top, each with its channel
     y, placed = 0, []
@@ -407,7 +418,7 @@ def draw_slice(name, rows, ports):
         for net, (low, high) in ends.items():
             track = tracks[net]
             if net in spine:
-                high = max(high, spine[net] + 150)
+                low, high = min(low, spine[net] - 150), max(high, spine[net] + 150)
                 drawing.square("via2", spine[net], track, 200)
             drawing.box("met2", low - 200, track - 150, high + 200, track + 150)
 
@@ -426,7 +437,7 @@ def draw_slice(name, rows, ports):
         x = min(x for x, _, net in terminals if net == port)
         drawing.label(port, x, tracks[port])
 
-    width = (spine_start + len(shared) * SPINE_PITCH if shared else spine_start)
+    width = max([right_edge + 500, *(x + 200 for x in spine.values())])
     drawing.box("boundary", -1000, -1000, width + 1000, top + 1000)
     return drawing
 
