@@ -8,10 +8,10 @@ import klayout.db as db
 
 # Block supplies, as the slice's ports name them
 SUPPLY = {
-    "precharge": "vdd",
-    "sense": "vdd",
-    "write": "vdd",
-    "replica": "vdd",
+    "precharge": "vdd_precharge",
+    "sense": "vdd_sense",
+    "write": "vdd_write",
+    "replica": "vdd_replica",
     "cells": "vdda",
 }
 
@@ -19,21 +19,21 @@ SUPPLY = {
 # A line with more than one gate is a strip of devices that share their diffusion.
 # Sizes are those of the schematics; w is the width of each device of a strip.
 PRECHARGE = """
-xpbl   p bl  pre_n vdd  0.84 0.15
-xpblb  p blb pre_n vdd  0.84 0.15
+xpbl   p bl  pre_n vdd  0.5  0.15
+xpblb  p blb pre_n vdd  0.5  0.15
 xpeq   p bl  pre_n blb  0.42 0.15
 """
 
 # Columns 0 and 1, and 2 and 3, share their data-line diffusion
 COLMUX = """
-xn0:1   n bl0  cs0  dl  cs1  bl1   0.42 0.15
-xnb0:1  n blb0 cs0  dlb cs1  blb1  0.42 0.15
-xn2:3   n bl2  cs2  dl  cs3  bl3   0.42 0.15
-xnb2:3  n blb2 cs2  dlb cs3  blb3  0.42 0.15
-xp0:1   p bl0  csb0 dl  csb1 bl1   0.84 0.15
-xpb0:1  p blb0 csb0 dlb csb1 blb1  0.84 0.15
-xp2:3   p bl2  csb2 dl  csb3 bl3   0.84 0.15
-xpb2:3  p blb2 csb2 dlb csb3 blb3  0.84 0.15
+xn0:1   n bl0  cs0  dl  cs1  bl1   0.84 0.15
+xnb0:1  n blb0 cs0  dlb cs1  blb1  0.84 0.15
+xn2:3   n bl2  cs2  dl  cs3  bl3   0.84 0.15
+xnb2:3  n blb2 cs2  dlb cs3  blb3  0.84 0.15
+xp0:1   p bl0  csb0 dl  csb1 bl1   3.0  0.15
+xpb0:1  p blb0 csb0 dlb csb1 blb1  3.0  0.15
+xp2:3   p bl2  csb2 dl  csb3 bl3   3.0  0.15
+xpb2:3  p blb2 csb2 dlb csb3 blb3  3.0  0.15
 """
 
 WRITE = """
@@ -59,24 +59,27 @@ xpdl      p dl   pre_n vdd             0.5  0.15
 xpdlb     p dlb  pre_n vdd             0.5  0.15
 xpdeq     p dl   pre_n dlb             0.5  0.15
 xrdn_p    p rdn  rd    vdd             0.84 0.15
-xird:isa  p dl   rdn   im   sae  sa    2.0  0.15
-xirdb:isab p dlb rdn   imb  sae  sab   2.0  0.15
+xtg_p     p iso  rdn   sae             0.84 0.15
+xiso_off  p iso  rd    vdd             0.42 0.15
+xiso      p dl   iso   sa              3.0  0.15
+xisob     p dlb  iso   sab             3.0  0.15
 xpsa      p sa   pre_n vdd             0.5  0.15
 xpsab     p sab  pre_n vdd             0.5  0.15
 xpseq     p sa   pre_n sab             0.5  0.15
-xpa       p sa   sab   vdd             1.5  0.3
-xpab      p sab  sa    vdd             1.5  0.3
+xpa       p sa   sab   vdd             1.0  0.3
+xpab      p sab  sa    vdd             1.0  0.3
+xba_p     p ra   sa    vdd             0.84 0.15
+xbab_p    p rab  sab   vdd             0.84 0.15
 xsd1_p    p saedn sae  vdd             0.84 0.15
 xsd2_p    p saed saedn vdd             2.0  0.15
 xrdn_n    n rdn  rd    vss             0.42 0.15
-xna:nab   n sa   sab tail sa sab sa tail sab sa  2.5 0.3 dummies
+xtg_n     n iso  rd    sae             0.84 0.15
+xna:nab   n sa   sab tail sa sab sa tail sab sa  1.5 0.3 dummies
 xtail     n tail saed  vss             4.0  0.15
-xsd1_n    n saedn sae  vss             0.42 0.15
-xsd2_n    n saed saedn vss             1.0  0.15
-xba_p     p ra   sa    vdd             0.84 0.15
-xbab_p    p rab  sab   vdd             0.84 0.15
 xba_n     n ra   sa    vss             0.84 0.15
 xbab_n    n rab  sab   vss             0.84 0.15
+xsd1_n    n saedn sae  vss             0.42 0.15
+xsd2_n    n saed saedn vss             1.0  0.15
 """
 
 SENSE_OUTPUT = """
@@ -96,26 +99,26 @@ xlqb_n    n qbi  resetn xlqb qi vss    0.84 0.15
 xq_n      n q    qbi   vss             0.65 0.15
 """
 
-# Sense-amplifier input copy in its read state, and the trip inverter
+# Sense-amplifier input copy in its read state, and the trip inverter on the replica bitline
 REPLICA_SENSE = """
 xpdl      p rdl  pre_n vdd             0.5  0.15
 xpdlb     p rdlb pre_n vdd             0.5  0.15
 xpdeq     p rdl  pre_n rdlb            0.5  0.15
-xird:isa  p rdl  vss   rim  vss  rsa   2.0  0.15
-xirdb:isab p rdlb vss  rimb vss  rsab  2.0  0.15
+xiso      p rdl  vss   rsa             3.0  0.15
+xisob     p rdlb vss   rsab            3.0  0.15
 xpsa      p rsa  pre_n vdd             0.5  0.15
 xpsab     p rsab pre_n vdd             0.5  0.15
 xpseq     p rsa  pre_n rsab            0.5  0.15
-xpa       p rsa  rsab  vdd             1.5  0.3
-xpab      p rsab rsa   vdd             1.5  0.3
-xba_p     p ra   rsa   vdd             0.84 0.15
-xbab_p    p rab  rsab  vdd             0.84 0.15
-xtripp    p trip rdl   vdd             1.26 0.15
-xna:nab   n rsa  rsab rtail rsa rsab rsa rtail rsab rsa  2.5 0.3 dummies
+xpa       p rsa  rsab  vdd             1.0  0.3
+xpab      p rsab rsa   vdd             1.0  0.3
+xba_p     p vdd  rsa   vdd             0.84 0.15
+xbab_p    p vdd  rsab  vdd             0.84 0.15
+xtripp    p trip rbl   vdd             2.5  0.15
+xna:nab   n rsa  rsab rtail rsa rsab rsa rtail rsab rsa  1.5 0.3 dummies
 xtail     n rtail vss  vss             4.0  0.15
-xba_n     n ra   rsa   vss             0.84 0.15
-xbab_n    n rab  rsab  vss             0.84 0.15
-xtripn    n trip rdl   vss             0.42 0.15
+xba_n     n vss  rsa   vss             0.84 0.15
+xbab_n    n vss  rsab  vss             0.84 0.15
+xtripn    n trip rbl   vss             4.0  0.15
 """
 
 # Replica cell, the bit cell's devices with the far node at vdda
@@ -129,7 +132,7 @@ xpur  p vdda q    vdda  0.42 0.3
 """
 
 # Replica cells on rwl, the others hold their wordline at vss
-DRIVEN_CELLS = 2
+DRIVEN_CELLS = 7
 
 # Layers
 LAYER = {
@@ -253,7 +256,7 @@ def replica_rows():
     rows.append(split(strips, supply))
 
     # Place the sense-amplifier copy and the trip inverter
-    nets = {"rdl": "rdl", "rdlb": "rdlb", "pre_n": "pre_n", "trip": "trip", "vdd": supply, "vss": "vss"}
+    nets = {"rbl": "rbl", "rdl": "rdl", "rdlb": "rdlb", "pre_n": "pre_n", "trip": "trip", "vdd": supply, "vss": "vss"}
     rows.append(split(read_table(REPLICA_SENSE, "rsense/", nets), supply))
     return rows
 
@@ -443,7 +446,7 @@ def draw_slice(name, rows, ports):
 
 
 PORTS = ("din wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 q rwl trip "
-         "vdd vdda vss").split()
+         "vdd_precharge vdd_sense vdd_write vdd_replica vdda vss").split()
 
 
 def main():
