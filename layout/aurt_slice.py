@@ -16,8 +16,8 @@ SUPPLY = {
 }
 
 # Devices, one a line: name kind net gate net [gate net ...] w l
-# A line with more than one gate is a strip of devices that share their diffusion.
-# Sizes are those of the schematics; w is the width of each device of a strip.
+# A line with more than one gate is a strip of devices that share their diffusion, and its
+# w is that of one device. A single device wider than 2.5 um is drawn as fingers.
 PRECHARGE = """
 xpbl   p bl  pre_n vdd  0.5  0.15
 xpblb  p blb pre_n vdd  0.5  0.15
@@ -53,7 +53,8 @@ xglb_pa  p xglb dinn vdd   0.84 0.15
 xglb_pb  p glb  wrn  xglb  0.84 0.15
 """
 
-# The latch pair is common-centroid, A B B A, with a shorted dummy at each end
+# The latch pair is common-centroid, A B B A, with a shorted dummy at each end. Each of
+# xna and xnab is two fingers of the strip's w.
 SENSE = """
 xpdl      p dl   pre_n vdd             0.5  0.15
 xpdlb     p dlb  pre_n vdd             0.5  0.15
@@ -433,8 +434,7 @@ def draw_slice(name, rows, ports):
     # Label the ports on their first track
     for port in ports:
         if port not in rows_of:
-            print(f"aurt_slice: port {port} is not drawn")
-            continue
+            sys.exit(f"aurt_slice: port {port} is not drawn")
         index = rows_of[port][0]
         terminals, tracks, _ = placed[index]
         x = min(x for x, _, net in terminals if net == port)
