@@ -16,7 +16,7 @@ The devices stand in rows, one block or a group of like blocks to a row. A row
 is made of segments, an NMOS segment in the substrate and a PMOS segment in an
 n-well of its own, each with a tap strip along its lower edge. Every device has
 vertical poly, so its source, gate and drain are three columns 0.56 um apart. A
-gate longer than 0.28 um widens its columns so that its contacts stay clear of
+gate longer than 0.84 um widens its columns so that its contacts stay clear of
 the channel. Devices that share a diffusion net are drawn as one strip.
 
 Every column is brought up in metal1 to a horizontal metal2 track in the channel
@@ -38,21 +38,25 @@ From the top, the rows are:
    * - write
      - write driver
      - write driver, vdd_write
-   * - sense input
-     - latch pair, tail, sae delay
-     - data-line and latch-node precharge, isolation, latch PMOS, vdd_sense
+   * - sense latch
+     - read gate, latch pair, tail, latch-node buffers, sae delay
+     - data-line and latch-node precharge, isolation and its gate, latch PMOS, buffers,
+       sae delay, vdd_sense
    * - sense output
-     - latch-node buffers, set and reset gates, output latch, q driver
+     - set and reset gates, output latch, q driver
      - the same gates, vdd_sense
    * - replica cells, four rows
-     - four cells each
+     - four cells each, the seven driven cells first
      - the same cells, vdda
    * - replica path
      - mux copy, idle write driver
      - precharge, mux copy, idle write driver, vdd_replica
    * - replica sense
-     - sense-amplifier input copy, trip stage
+     - sense-amplifier input copy, trip inverter
      - the same, vdd_replica
+
+Both latch nodes stay inside the sense latch row, so that only a short track
+loads each of them.
 
 Matching
 --------
@@ -117,8 +121,44 @@ Every port is labelled on its metal2 track in the top cell.
    * - vss
      - ground and substrate
 
+Results
+-------
+
+The slice is 57.38 um wide and 92.30 um tall (5296 um2) and holds 245 devices and
+4 dummies. The kit's KLayout deck and Magic's full rules find no violation, and
+LVS matches 234 devices (after parallel devices are merged and the dummies
+dropped) and 30 ports.
+
+Extraction gives far more wire on the long nets than the schematics estimated:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Schematic estimate
+     - Extracted wire, to all nets
+   * - dl, dlb of bit 0
+     - 4 fF
+     - 27.3 fF, 22.3 fF
+   * - rbl, rblb
+     - 8 fF
+     - 53.3 fF, 47.4 fF
+   * - rdl, rdlb
+     - 4 fF
+     - 21.6 fF, 21.5 fF
+   * - sa, sab of bit 0
+     - none
+     - 21.5 fF, 21.2 fF
+
+Each of these nets spans several rows and runs the length of each row on its
+track. The replica bitline in particular is not drawn as an array column, so
+the replica no longer carries the load of an accessed bitline. The timing of
+the macro must be checked on the extracted slice before this layout is used.
+
 Wire loads
 ----------
 
 The slice's schematic carries no wire capacitors, because extraction supplies
-them. Bits 1 to 3 of the macro keep the data-line capacitors of aurt_bit.
+them. Bit 0 is an instance of aurt_bit_drawn, which has the instances of
+aurt_bit without its two data-line capacitors, and the replica column has lost
+its four. Bits 1 to 3 of the macro keep the data-line capacitors of aurt_bit.
