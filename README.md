@@ -150,6 +150,15 @@ thread and 16 to 22 minutes on a loaded machine, at the 20 minutes that the plan
 it, so it stays on the pending list. A read run took 60 to 73 s of analysis in the run
 of 9f27d78 and 74 to 91 s from deck to log in the run of 4ab9ade.
 
+## Layout
+
+The column slice (bit 0 of the periphery and the replica column) is drawn from the kit's
+layers by one KLayout script. `make layout` writes its GDS, and `signoff run
+signoff/aurt_slice.toml` checks it for DRC and LVS and extracts it. Its floorplan,
+matching, ports and extracted wire loads are described in the document "Column slice
+layout". The macro benches still simulate the slice's schematic, which has lost its wire
+capacitors to the extraction.
+
 ## Changes to the plan
 
 | Item | Change | Reason |
