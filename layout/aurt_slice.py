@@ -122,14 +122,19 @@ xbab_n    n vss  rsab  vss             0.84 0.15
 xtripn    n trip rbl   vss             4.0  0.15
 """
 
-# Replica cell, the bit cell's devices with the far node at vdda
-REPLICA_CELL = """
-xpgl  n rbl  rwl  q     0.42 0.4
-xpgr  n rblb rwl  vdda  0.42 0.4
-xpdl  n q    vdda vss   1.0  0.15
-xpdr  n vdda q    vss   1.0  0.15
-xpul  p q    vdda vdda  0.42 0.3
-xpur  p vdda q    vdda  0.42 0.3
+# Two replica cells, the bit cell's devices with the far node at vdda
+# The pair shares its bitline contacts, as two mirrored cells of a column do.
+REPLICA_PAIR = """
+xpgl:b  n qa   rwla rbl  rwlb qb    0.42 0.4
+xpgr:b  n vdda rwla rblb rwlb vdda  0.42 0.4
+xpdl    n qa   vdda vss   1.0  0.15
+xpdr    n vdda qa   vss   1.0  0.15
+xpdl_b  n qb   vdda vss   1.0  0.15
+xpdr_b  n vdda qb   vss   1.0  0.15
+xpul    p qa   vdda vdda  0.42 0.3
+xpur    p vdda qa   vdda  0.42 0.3
+xpul_b  p qb   vdda vdda  0.42 0.3
+xpur_b  p vdda qb   vdda  0.42 0.3
 """
 
 # Replica cells on rwl, the others hold their wordline at vss
@@ -212,8 +217,10 @@ def write(prefix, din, wr, dl, dlb, supply):
     return read_table(WRITE, prefix, {"din": din, "wr": wr, "dl": dl, "dlb": dlb, "vdd": supply, "vss": "vss"})
 
 
-def replica_cell(index, rwl):
-    return read_table(REPLICA_CELL, f"rcell{index}/", {"rbl": "rbl", "rblb": "rblb", "rwl": rwl, "vdda": SUPPLY["cells"], "vss": "vss"})
+def replica_pair(index):
+    wordline = ["rwl" if cell < DRIVEN_CELLS else "vss" for cell in (2 * index, 2 * index + 1)]
+    return read_table(REPLICA_PAIR, f"rcells{index}/", {"rbl": "rbl", "rblb": "rblb", "rwla": wordline[0], "rwlb": wordline[1],
+                                                       "vdda": SUPPLY["cells"], "vss": "vss"})
 
 
 def bit_rows():
@@ -241,10 +248,10 @@ def bit_rows():
 def replica_rows():
     rows = []
 
-    # Place the replica cells, four to a row, the driven ones first
-    cells = [replica_cell(index, "rwl" if index < DRIVEN_CELLS else "vss") for index in range(16)]
-    for first in range(0, 16, 4):
-        group = [s for cell in cells[first:first + 4] for s in cell]
+    # Place the replica cells, two pairs to a row, the driven ones first
+    for row in range(4):
+        group = [s for pair in (2 * row, 2 * row + 1) for s in replica_pair(pair)]
+        group.sort(key=lambda strip: [":b" in strip.name and "xpgl" in strip.name, ":b" in strip.name].count(False))
         rows.append(split(group, SUPPLY["cells"]))
 
     # Place the precharge, the mux copy and the idle write driver
