@@ -70,7 +70,9 @@ Note that LVS drops a dummy only when all three terminals are on one net, so the
 dummies can't share the pair's end diffusion, which is a latch node.
 
 The column mux shares its data-line diffusion between columns 0 and 1 and
-between columns 2 and 3, as its schematic's junction areas assume.
+between columns 2 and 3, as its schematic's junction areas assume. The replica
+cells stand in pairs that share their bitline contacts, as two mirrored cells
+of a column do.
 
 Building and checking
 ---------------------
@@ -142,7 +144,7 @@ Extraction gives far more wire on the long nets than the schematics estimated:
      - 27.3 fF, 22.3 fF
    * - rbl, rblb
      - 8 fF
-     - 53.3 fF, 47.4 fF
+     - 33.3 fF, 25.4 fF
    * - rdl, rdlb
      - 4 fF
      - 21.6 fF, 21.5 fF
@@ -150,9 +152,9 @@ Extraction gives far more wire on the long nets than the schematics estimated:
      - none
      - 21.5 fF, 21.2 fF
 
-Each of these nets spans several rows and runs the length of each row on its
+Each of these nets spans several rows and runs along each of them on its
 track. The replica bitline in particular is not drawn as an array column, so
-the replica no longer carries the load of an accessed bitline. The timing of
+the replica carries more wire than an accessed bitline. The timing of
 the macro must be checked on the extracted slice before this layout is used.
 
 Wire loads
