@@ -329,7 +329,7 @@ def draw_strip(drawing, strip, x0, y0):
 
 
 def draw_row(drawing, row, x0, y0):
-    """One row of segments with its channel above; returns (terminals, right edge, top)."""
+    """One row of segments with its diffusion tops at y0; returns (terminals, right edge, bottom)."""
     deepest = max(s.width for _, _, strips in row for s in strips)
     tap_top = y0 - deepest - TAP_GAP
     tap_bottom = tap_top - TAP_HEIGHT
