@@ -54,33 +54,34 @@ xglb_pb  p glb  wrn  xglb  0.84 0.15
 """
 
 # The latch pair is common-centroid, A B B A, with a shorted dummy at each end. Each of
-# xna and xnab is two fingers of the strip's w.
+# xna and xnab is two fingers of the strip's w. The latch-node devices stand on either
+# side of the gap between the NMOS and PMOS segments, to keep the latch-node tracks short.
 SENSE = """
-xpdl      p dl   pre_n vdd             0.5  0.15
-xpdlb     p dlb  pre_n vdd             0.5  0.15
-xpdeq     p dl   pre_n dlb             0.5  0.15
-xrdn_p    p rdn  rd    vdd             0.84 0.15
-xtg_p     p iso  rdn   sae             0.84 0.15
-xiso_off  p iso  rd    vdd             0.42 0.15
-xiso      p dl   iso   sa              3.0  0.15
-xisob     p dlb  iso   sab             3.0  0.15
-xpsa      p sa   pre_n vdd             0.5  0.15
-xpsab     p sab  pre_n vdd             0.5  0.15
-xpseq     p sa   pre_n sab             0.5  0.15
-xpa       p sa   sab   vdd             1.0  0.3
-xpab      p sab  sa    vdd             1.0  0.3
-xba_p     p ra   sa    vdd             0.84 0.15
-xbab_p    p rab  sab   vdd             0.84 0.15
-xsd1_p    p saedn sae  vdd             0.84 0.15
-xsd2_p    p saed saedn vdd             2.0  0.15
 xrdn_n    n rdn  rd    vss             0.42 0.15
 xtg_n     n iso  rd    sae             0.84 0.15
-xna:nab   n sa   sab tail sa sab sa tail sab sa  1.5 0.3 dummies
+xsd1_n    n saedn sae  vss             0.42 0.15
+xsd2_n    n saed saedn vss             1.0  0.15
 xtail     n tail saed  vss             4.0  0.15
 xba_n     n ra   sa    vss             0.84 0.15
 xbab_n    n rab  sab   vss             0.84 0.15
-xsd1_n    n saedn sae  vss             0.42 0.15
-xsd2_n    n saed saedn vss             1.0  0.15
+xna:nab   n sa   sab tail sa sab sa tail sab sa  1.5 0.3 dummies
+xpa       p sa   sab   vdd             1.0  0.3
+xpab      p sab  sa    vdd             1.0  0.3
+xpsa      p sa   pre_n vdd             0.5  0.15
+xpsab     p sab  pre_n vdd             0.5  0.15
+xpseq     p sa   pre_n sab             0.5  0.15
+xba_p     p ra   sa    vdd             0.84 0.15
+xbab_p    p rab  sab   vdd             0.84 0.15
+xiso      p dl   iso   sa              3.0  0.15
+xisob     p dlb  iso   sab             3.0  0.15
+xpdl      p dl   pre_n vdd             0.5  0.15
+xpdlb     p dlb  pre_n vdd             0.5  0.15
+xpdeq     p dl   pre_n dlb             0.5  0.15
+xiso_off  p iso  rd    vdd             0.42 0.15
+xtg_p     p iso  rdn   sae             0.84 0.15
+xrdn_p    p rdn  rd    vdd             0.84 0.15
+xsd1_p    p saedn sae  vdd             0.84 0.15
+xsd2_p    p saed saedn vdd             2.0  0.15
 """
 
 SENSE_OUTPUT = """
