@@ -1,0 +1,30 @@
+Sense enable coupled into one latch node of the drawn slice
+============================================================
+
+What was seen
+-------------
+
+On the first extracted slice that matched the merged schematics, the slice bench
+gave a latch input of 126 mV at fs, 1.55 V, 70 C, against at least 150 mV
+(``signoff sim signoff/aurt_slice.toml slice --corner fs --at vdd=1.55``). DRC
+and LVS were clean, and the total wire on each latch node was 21 fF, as on the
+other.
+
+Cause
+-----
+
+The sense latch row placed the latch-node devices apart, so that the track of sa
+ran beside the track of sae for most of the row. Extraction gave 4.9 fF from sa
+to sae and 0.5 fF from sab to sae. The rising sae then lifted sa alone just as
+the latch was enabled. The two latch-node tracks also ran side by side, with
+7.1 fF between them.
+
+Fix
+---
+
+The latch-node devices (latch pair, latch PMOS, latch-node precharge, buffers and
+isolation) stand on either side of the gap between the row's NMOS and PMOS
+segments. Each latch node now has 0.5 fF to sae and 3.9 fF to the other, and the
+slice bench gives 191 mV at the same corner. Coupling to the buffer outputs is
+still uneven (sa has 3.6 fF to ra and 0.9 fF to rab), so the two latch-node
+routes should be drawn as mirror images when the slice is next reworked.
