@@ -126,10 +126,11 @@ Every port is labelled on its metal2 track in the top cell.
 Results
 -------
 
-The slice is 57.38 um wide and 92.30 um tall (5296 um2) and holds 245 devices and
+The slice is 57.38 um wide and 91.30 um tall (5239 um2) and holds 245 devices and
 4 dummies. The kit's KLayout deck and Magic's full rules find no violation, and
 LVS matches 234 devices (after parallel devices are merged and the dummies
-dropped) and 30 ports.
+dropped) and 30 ports. On the extracted slice, the slice bench gives a latch
+input of 191 mV at fs, 1.55 V, 70 C, where the configuration asks for 150 mV.
 
 Extraction gives far more wire on the long nets than the schematics estimated:
 
@@ -141,7 +142,7 @@ Extraction gives far more wire on the long nets than the schematics estimated:
      - Extracted wire, to all nets
    * - dl, dlb of bit 0
      - 4 fF
-     - 27.3 fF, 22.3 fF
+     - 26.7 fF, 21.6 fF
    * - rbl, rblb
      - 8 fF
      - 33.3 fF, 25.4 fF
@@ -150,12 +151,14 @@ Extraction gives far more wire on the long nets than the schematics estimated:
      - 21.6 fF, 21.5 fF
    * - sa, sab of bit 0
      - none
-     - 21.5 fF, 21.2 fF
+     - 22.1 fF, 20.1 fF
 
 Each of these nets spans several rows and runs along each of them on its
 track. The replica bitline in particular is not drawn as an array column, so
-the replica carries more wire than an accessed bitline. The timing of
-the macro must be checked on the extracted slice before this layout is used.
+the replica carries more wire than an accessed bitline. Note that the latch
+nodes are sensitive to what runs beside them. A placement that put the sa track
+beside sae lost 65 mV of latch input, although both latch nodes carried the
+same total wire.
 
 Wire loads
 ----------
@@ -164,3 +167,5 @@ The slice's schematic carries no wire capacitors, because extraction supplies
 them. Bit 0 is an instance of aurt_bit_drawn, which has the instances of
 aurt_bit without its two data-line capacitors, and the replica column has lost
 its four. Bits 1 to 3 of the macro keep the data-line capacitors of aurt_bit.
+Until the macro's configuration simulates the extracted slice, the macro
+benches see bit 0 and the replica column without any wire load.
