@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 export PDK_ROOT
 
-.PHONY: rtl logic clean
+.PHONY: rtl logic layout picture clean
 
 rtl: build/rtl/aurt_ctrl.sp
 
@@ -20,8 +20,16 @@ build/rtl/aurt_ctrl.sp: build/rtl/aurt_ctrl.json scripts/netlist_to_spice.py
 logic: rtl
 	$(PYTHON) bench/logic.py
 
+layout: build/gds/aurt_slice.gds
+
+build/gds/aurt_slice.gds: layout/aurt_slice.py
+	$(PYTHON) layout/aurt_slice.py $@
+
+picture: build/gds/aurt_slice.gds layout/plot_slice.py
+	$(PYTHON) layout/plot_slice.py $< doc/aurt_slice.png
+
 clean:
-	rm -rf build/rtl build/logic
+	rm -rf build/rtl build/logic build/gds
 
 .PHONY: netlists benches test signoff
 
@@ -42,7 +50,7 @@ test:
 SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ { jobs = int($$2 / 2621440); \
     if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-signoff: rtl netlists
+signoff: rtl netlists layout
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "signoff run $$config"; \

@@ -600,6 +600,10 @@ def slice_deck():
     lines.append("* slice, self-timing and the sae load of three more bits")
     lines.append("xslice din wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl0 bl1 bl2 bl3 "
                  "blb0 blb1 blb2 blb3 q rwl trip vdd vdd vdd vdd vdda 0 aurt_slice")
+    lines.append("* estimated wires of the schematic slice, as in the macro")
+    for node, value in (("xbit.dl", 4), ("xbit.dlb", 4), ("xreplica.rbl", 8), ("xreplica.rblb", 8),
+                        ("xreplica.rdl", 4), ("xreplica.rdlb", 4)):
+        lines.append(f"cslice_{node.split('.')[1]} xslice.{node} 0 {value}f")
     lines.append("xselftime trip rd sae vdd 0 aurt_selftime")
     for index in range(3):
         lines.append(f"xsaeload{index} sae vdd 0 aurt_dec_saeload")
