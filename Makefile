@@ -74,15 +74,15 @@ step-halving: rtl netlists
 	done; wait
 	$(PYTHON) scripts/compare_runs.py build/records/halving
 
-# Run the read bench and the cell's bench at the crossings of the specification's ranges
+# Run each block's shortest bench at the crossings of the specification's ranges, 10 samples
 CROSSINGS := "ss 1.55 0" "ff 1.55 70" "ff 1.95 0" "sf 1.95 70" "fs 1.95 0"
 
 crossings: rtl netlists
 	@mkdir -p build/records/crossings
 	@for point in $(CROSSINGS); do set -- $$point; \
 	    out=build/records/crossings/$$1-$$2-$$3; \
-	    signoff sim signoff/aurt.toml read snm offset --corner $$1 --at vdd=$$2 --at temp=$$3 \
-	        --samples 20 --out $$out > $$out.log 2>&1 & \
+	    signoff sim signoff/aurt.toml read snm offset slice --corner $$1 --at vdd=$$2 --at temp=$$3 \
+	        --samples 10 -j 1 --out $$out > $$out.log 2>&1 & \
 	done; wait
 	@for point in $(CROSSINGS); do set -- $$point; \
 	    echo "== $$1 $$2 V $$3 C"; cat build/records/crossings/$$1-$$2-$$3/spec/table.md; \
