@@ -133,9 +133,10 @@ design work started. The last column names the bench or row that now shows the c
        macro, but the only configuration of the plan is of kind models and reads the
        schematic macro.
      - high
-     - Not built yet. A configuration of kind analog for aurt_slice, whose read bench
-       places the extracted slice in the macro, is listed as pending.
-     - ``signoff/pending``
+     - The slice is drawn, and ``signoff/aurt_slice.toml`` (kind analog) passes DRC and
+       LVS and reads the extracted slice in the slice bench. The macro with the extracted
+       slice in place of the schematic one is not run yet and is listed as pending.
+     - ``signoff/aurt_slice.toml``; ``signoff/pending``
    * - S4
      - The macro benches use the control as synthesised, but routing adds buffers and
        skew. A late row address behind acc would pulse the wrong wordline.
