@@ -13,7 +13,8 @@ vvpre vpre 0 {vdd}
 * standby controls through kit buffers: precharge on, no access
 xbpre 0 0 0 vdd vdd pre_n sky130_fd_sc_hd__buf_2
 xbacc 0 0 0 vdd vdd acc sky130_fd_sc_hd__buf_2
-xboff 0 0 0 vdd vdd wl_off sky130_fd_sc_hd__buf_2
+xbrd 0 0 0 vdd vdd rd sky130_fd_sc_hd__buf_2
+xbtrip 0 0 0 vdd vdd trip sky130_fd_sc_hd__buf_2
 xbra0 0 0 0 vdd vdd ra0 sky130_fd_sc_hd__buf_2
 xbra1 0 0 0 vdd vdd ra1 sky130_fd_sc_hd__buf_2
 xbra2 0 0 0 vdd vdd ra2 sky130_fd_sc_hd__buf_2
@@ -37,7 +38,7 @@ xpre12 bl12 blb12 pre_n vpre aurt_precharge
 xpre13 bl13 blb13 pre_n vpre aurt_precharge
 xpre14 bl14 blb14 pre_n vpre aurt_precharge
 xpre15 bl15 blb15 pre_n vpre aurt_precharge
-xdec ra0 ra1 ra2 ra3 acc wl_off rwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 aurt_decoder
+xdec ra0 ra1 ra2 ra3 acc rd trip rwl wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vdd 0 aurt_decoder
 
 * start in the checkerboard with the wordline drivers off
 .ic v(xarray.xc0_0.q)=0 v(xarray.xc0_0.qb)={vdd}

@@ -472,7 +472,8 @@ def leakage_deck():
     lines.append("* standby controls through kit buffers: precharge on, no access")
     lines.append("xbpre 0 0 0 vdd vdd pre_n sky130_fd_sc_hd__buf_2")
     lines.append("xbacc 0 0 0 vdd vdd acc sky130_fd_sc_hd__buf_2")
-    lines.append("xboff 0 0 0 vdd vdd wl_off sky130_fd_sc_hd__buf_2")
+    lines.append("xbrd 0 0 0 vdd vdd rd sky130_fd_sc_hd__buf_2")
+    lines.append("xbtrip 0 0 0 vdd vdd trip sky130_fd_sc_hd__buf_2")
     for bit in range(4):
         lines.append(f"xbra{bit} 0 0 0 vdd vdd ra{bit} sky130_fd_sc_hd__buf_2")
     lines.append("")
@@ -482,7 +483,7 @@ def leakage_deck():
     lines.append(f"xarray {bitlines} {wordlines} vdda 0 aurt_array")
     for column in range(16):
         lines.append(f"xpre{column} bl{column} blb{column} pre_n vpre aurt_precharge")
-    lines.append(f"xdec ra0 ra1 ra2 ra3 acc wl_off rwl {wordlines} vdd 0 aurt_decoder")
+    lines.append(f"xdec ra0 ra1 ra2 ra3 acc rd trip rwl {wordlines} vdd 0 aurt_decoder")
     lines.append("")
     lines.append("* start in the checkerboard with the wordline drivers off")
     for row in range(16):
