@@ -66,3 +66,13 @@ Two results are listed as open:
   macro's lead is a copy of the trip path that shrinks with the gate delays. Every one of
   its 10 samples still read correctly at every crossing, with 50 mV or more above the
   smallest latch input that the sample still read.
+
+Slice mismatch
+--------------
+
+``make slice-mismatch`` reads the slice with 100 fixed-seed mismatch samples at fs,
+1.55 V, 70 C. For each sample the slice bench prints the latch input at sae and the
+smallest latch input that the sample still reads, found by moving rwl earlier in six
+steps. ``scripts/slice_samples.py`` lists them. The latch input ranged over 126.6 to
+190.4 mV and the smallest input read over -2.6 to 15.4 mV, so every sample read with at
+least 113.7 mV to spare (sample 69), and no read was wrong.

@@ -39,37 +39,54 @@ column 4i + a[1:0]. A cell stores its value on the node at the bl side.
 
 ## Results
 
-The table below is from one run of `.ci/run` in a clean clone of commit 9f27d78, which
-ran `signoff run signoff/aurt.toml` in 40.5 minutes on 8 cores and 194 CPU minutes. A
-second clean-clone run, of commit 4ab9ade (whose decks are byte for byte those of
-9f27d78), printed the same figures in 34.5 minutes and 172 CPU minutes.
-Every figure comes from the schematic (hand-written netlists with junction areas and
-estimated wire loads, and the control as synthesised onto kit cells) simulated in
-ngspice. Nothing has been drawn or extracted yet.
+The table is from `.ci/run` in a clean clone of commit c7ca4df, with an empty HOME:
+exit 0, `SIGNOFF OPEN` for `signoff/aurt.toml` (only rows of `signoff/pending` fail) and
+`SIGNOFF PASS` for `signoff/aurt_slice.toml`, in 35.1 minutes on 8 cores and 170 CPU
+minutes. Every figure of `aurt.toml` comes from the schematic (hand-written netlists with
+junction areas and estimated wire loads, the control as synthesised onto kit cells).
+The drawn slice is judged in `aurt_slice.toml` (DRC 0, LVS match) and its slice-bench
+row on the extracted layout gave 190.9 mV; the macro benches do not read it yet.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
-| pattern_typical, checkerboard and inverse at tt | 0 bits | 0 bits | tt | met |
-| pattern, every corner | 0 bits | 0 bits | tt, ss, ff, sf, fs | met |
-| access_time, clock to Q | at most 6 ns | 3.40 ns | ss, 1.55 V, 0 C | met |
-| vdiff, smallest bitline differential at sae | at least 100 mV | 989 mV | ff, 1.55 V | met |
-| vdiff_largest | at most 1950 mV | 1345 mV | ss, 1.95 V | met |
-| vdiff_ratio, largest over smallest | at most 2.0 | 1.36 | all corners and supplies | met |
-| offset_sigma, 100 mismatch samples | at most 10 mV | 4.86 mV | tt | met |
+| pattern_typical and pattern, every corner | 0 bits | 0 bits | tt, ss, ff, sf, fs | met |
+| access_time, clock to Q | at most 6 ns | 3.30 ns | ss, 1.55 V, 0 C | met |
+| vdiff, smallest bitline differential at sae | at least 100 mV | 259 mV | fs, 1.55 V | met |
+| vdiff_largest | at most 1950 mV | 461 mV | sf, 1.55 V | met |
+| vdiff_ratio | at most 2.0 | 1.78 | all corners and supplies | met |
+| bitline_cap, the project's own | at most 500 mV | 461 mV | sf, 1.55 V | met |
+| latch_input, the project's own | at least 150 mV | 157 mV | fs, 1.55 V | met |
+| wordline_end, the project's own | at most 150 ps | 125 ps | ss, 1.55 V | met |
+| order_* (eight ordering rows), the project's own | at least 0 ps | 66 ps and more | ff, 1.95 V | met |
+| slice_latch_input, slice_margin (10 samples), slice_read | 150 mV, 0 mV, 0 | 159 mV, 149 mV, 0 | fs, 1.55 V | met |
+| offset_sigma, 100 samples | at most 10 mV | 7.98 mV | tt | met |
 | read_snm, worst of 200 samples a corner | at least 80 mV | 349 mV | sf, 1.55 V | met |
-| write_margin, reported only | none | 403 to 619 mV | fs to sf, 1.55 V | reported |
-| power, alternating read and write at 50 MHz | at most 150 uW | 210 uW | tt, 1.8 V | missed, pending |
-| leakage, standby array (stretch) | at most 100 nA | 11.0 nA | ff, 70 C | met |
-| pattern_low, 1.45 V (stretch) | 0 bits | 0 bits | ss, 0 C | met |
-| logic_bench and logic_reset | 0 | 0 and 0 | Icarus, RTL and gate netlist | met |
-| read_failure and model_agreement | 1e-6 and 15% | not built | | pending |
-| flow_violations and flow slacks | 0 and 0 ns | not built | | pending |
-| latch_input, the project's own row | at least 150 mV | 265 mV | sf, 1.55 V | met |
-| order_* (seven cycle ordering rows), the project's own | at least 0 ps | 193 ps and more | ff, 1.95 V | met |
+| write_margin, reported only | none | 403 to 619 mV | 1.55 V | reported |
+| power, alternating read and write at 50 MHz | at most 150 uW | 181 uW | tt, 1.8 V | missed, pending |
+| leakage (stretch) | at most 100 nA | 11.0 nA | ff, 70 C | met |
+| pattern_low (stretch) | 0 bits | 0 bits | ss, 1.45 V, 0 C | met |
+| logic_bench and logic_reset | 0 | 0 and 0 | Icarus | met |
+| read_failure, model_agreement, flow rows | | not built | | pending |
 
-The smallest ordering margin is the precharge turning on 193 ps after a write wordline
-falls, at ff and 1.95 V. The bitline differentials are still near full swing, so the
-ratio of 1.36 is set by the supply rail and not yet by the replica's tracking.
+Power by block at tt, 1.8 V, from the power bench (schematic), beside the plan's revised
+budget. The first column is the same bench on the circuits before the read path was
+reworked, with the supply pins already split.
+
+| Block | Before the rework (uW) | Now, CI of c7ca4df (uW) | Budget (uW) |
+|---|---|---|---|
+| aurt_decoder | 64.1 | 58.2 | 40 |
+| aurt_ctrl | 51.2 | 50.4 | 45 |
+| aurt_precharge, 16 columns | 37.6 | 31.1 | 25 |
+| aurt_sense, 4 | 27.0 | 23.3 | 15 |
+| aurt_replica | 19.3 | 6.5 | 6 |
+| aurt_selftime | 7.2 | 8.2 | 5 |
+| aurt_write, 4 | 2.9 | 2.9 | 3 |
+| array supply | 0.6 | 0.6 | 1 |
+| Total | 209.9 | 181.3 | 140 |
+
+Why the power row is still missed is in `doc/failures/power-over-budget.rst`. The runs
+made outside CI (step bound halved, the crossings of the ranges, 100 slice mismatch
+samples) are in `doc/records.rst`.
 
 ## Setting up and running
 
@@ -84,7 +101,7 @@ make signoff
 
 `.ci/run` checks for the tools, installs the Python packages (numpy, scipy, pytest) and
 runs these two commands, then prints `signoff/pending`. The tools it expects on the
-machine are ngspice, Yosys, Icarus Verilog and `signoff`.
+machine are ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout and `signoff`.
 
 `signoff` is the project's sign-off tool (`signoff help` describes it). Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
