@@ -547,6 +547,15 @@ def level_pwl(changes, shift=None):
     return "pwl(" + " ".join(points) + ")"
 
 
+def slice_wires():
+    """The macro's estimated wires of the schematic slice, with the bench's ground."""
+    macro = Path(__file__).resolve().parents[1] / "netlist" / "aurt_macro.sp"
+    wires = [line.split() for line in macro.read_text().splitlines() if line.startswith("cslice_")]
+    if not wires or any(len(wire) != 4 or wire[2] != "vss" for wire in wires):
+        raise ValueError(f"{macro} holds no slice wires of the form: name node vss value")
+    return [f"{name} {node} 0 {value}" for name, node, _, value in wires]
+
+
 def slice_deck():
     lines = ["AURT column slice read bench (written by scripts/gen_benches.py)", ""]
     for block in ("bitcell", "precharge", "colmux", "sense", "write", "bit", "replica", "slice",
@@ -602,9 +611,7 @@ def slice_deck():
     lines.append("xslice din wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl0 bl1 bl2 bl3 "
                  "blb0 blb1 blb2 blb3 q rwl trip vdd vdd vdd vdd vdda 0 aurt_slice")
     lines.append("* estimated wires of the schematic slice, as in the macro")
-    for node, value in (("xbit.dl", 4), ("xbit.dlb", 4), ("xreplica.rbl", 8), ("xreplica.rblb", 8),
-                        ("xreplica.rdl", 4), ("xreplica.rdlb", 4)):
-        lines.append(f"cslice_{node.split('.')[1]} xslice.{node} 0 {value}f")
+    lines += slice_wires()
     lines.append("xselftime trip rd sae vdd 0 aurt_selftime")
     for index in range(3):
         lines.append(f"xsaeload{index} sae vdd 0 aurt_dec_saeload")
