@@ -175,6 +175,12 @@ thread and 16 to 22 minutes on a loaded machine, at the 20 minutes that the plan
 it, so it stays on the pending list. A read run took 60 to 73 s of analysis in the run
 of 9f27d78 and 74 to 91 s from deck to log in the run of 4ab9ade.
 
+The table above predates the sense-window step bound. With it (80 ps in the pattern
+deck, steps of up to 2 ns elsewhere), the pattern runs of the step-halving record took
+1247 s at fs and 1258 s at ss of analysis with up to eight simulations at once
+(`doc/records.rst`), so one pattern run is still near the 20 minutes allowed it and stays
+pending. The clean-clone run of c7ca4df took 170 CPU minutes in all.
+
 ## Layout
 
 The column slice (bit 0 of the periphery and the replica column) is drawn from the kit's
