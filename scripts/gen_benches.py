@@ -259,13 +259,15 @@ def read_cycles():
     return cycles
 
 
-def sense_path(bit):
-    """Hierarchical name of a bit's sense amplifier in the macro."""
-    return "xmacro.xslice.xbit.xsense" if bit == 0 else f"xmacro.xbit{bit}.xsense"
+# Bit 0 sits in the drawn slice, and every bench reads the slice's flat extraction, whose
+# nets are named x1_n for the schematic's x1.n. The other bits are schematic subcircuits.
+def sense_node(bit, net):
+    """A net of a bit's sense amplifier in the macro."""
+    return f"xmacro.xslice.xbit_xsense_{net}" if bit == 0 else f"xmacro.xbit{bit}.xsense.{net}"
 
 
-def data_line(bit):
-    return "xmacro.xslice.xbit.dl" if bit == 0 else f"xmacro.xbit{bit}.dl"
+def data_line(bit, side=""):
+    return f"xmacro.xslice.xbit_dl{side}" if bit == 0 else f"xmacro.xbit{bit}.dl{side}"
 
 
 def meas_time(name, node, direction, after_ns, level="half"):
@@ -310,17 +312,15 @@ def read_measures(tag, edge, expect, column):
         lines += echo("access_ns", f"{tag}_access{b}", f"({tag}_q{b} - {tag}_clk) * 1e9")
         bitline = f"xmacro.bl{4 * bit + column}"
         complement = f"xmacro.blb{4 * bit + column}"
-        latch = sense_path(bit)
-        line = data_line(bit)
         pairs = (("vdiff_mv", "bitline_at_trip_mv", bitline, complement, "bl"),
-                 ("dataline_mv", "dataline_at_trip_mv", line, line + "b", "dl"),
-                 ("latch_mv", "latch_at_trip_mv", f"{latch}.sa", f"{latch}.sab", "sa"))
+                 ("dataline_mv", "dataline_at_trip_mv", data_line(bit), data_line(bit, "b"), "dl"),
+                 ("latch_mv", "latch_at_trip_mv", sense_node(bit, "sa"), sense_node(bit, "sab"), "sa"))
         for at_sae, at_trip, node, other, short in pairs:
             for place, figure in (("sae", at_sae), ("trip", at_trip)):
                 taken, expression = differential(tag, f"{short}{b}", place, node, other, expect)
                 lines += taken
                 lines += echo(figure, f"{tag}_{place}_{short}{b}", expression)
-        lines += meas_time(f"{tag}_tail{b}", f"{latch}.saed", "rise", edge)
+        lines += meas_time(f"{tag}_tail{b}", sense_node(bit, "saed"), "rise", edge)
         lines += echo("margin_tail_after_sae_ps", f"{tag}_tailgap{b}", f"({tag}_tail{b} - {tag}_sae) * 1e12")
     figures = (
         ("margin_wordline_after_precharge_off_ps", "wlpre", f"({tag}_wl - {tag}_pre) * 1e12"),
@@ -367,8 +367,8 @@ def read_deck(step_ps=WINDOW_STEP_PS):
              "xmacro.xdec.pb1"]
     nodes += [f"xmacro.bl{4 * bit + column}" for bit in range(4) for column in (2, 3)]
     nodes += [f"xmacro.blb{4 * bit + column}" for bit in range(4) for column in (2, 3)]
-    nodes += [f"{data_line(bit)}{side}" for bit in range(4) for side in ("", "b")]
-    nodes += [f"{sense_path(bit)}.{side}" for bit in range(4) for side in ("sa", "sab", "saed")]
+    nodes += [data_line(bit, side) for bit in range(4) for side in ("", "b")]
+    nodes += [sense_node(bit, net) for bit in range(4) for net in ("sa", "sab", "saed")]
     lines.append(".control")
     lines.append("set num_threads=1")
     lines.append("save " + " ".join(nodes))
@@ -547,15 +547,6 @@ def level_pwl(changes, shift=None):
     return "pwl(" + " ".join(points) + ")"
 
 
-def slice_wires():
-    """The macro's estimated wires of the schematic slice, with the bench's ground."""
-    macro = Path(__file__).resolve().parents[1] / "netlist" / "aurt_macro.sp"
-    wires = [line.split() for line in macro.read_text().splitlines() if line.startswith("cslice_")]
-    if not wires or any(len(wire) != 4 or wire[2] != "vss" for wire in wires):
-        raise ValueError(f"{macro} holds no slice wires of the form: name node vss value")
-    return [f"{name} {node} 0 {value}" for name, node, _, value in wires]
-
-
 def slice_deck():
     lines = ["AURT column slice read bench (written by scripts/gen_benches.py)", ""]
     for block in ("bitcell", "precharge", "colmux", "sense", "write", "bit", "replica", "slice",
@@ -610,8 +601,6 @@ def slice_deck():
     lines.append("* slice, self-timing and the sae load of three more bits")
     lines.append("xslice din wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl0 bl1 bl2 bl3 "
                  "blb0 blb1 blb2 blb3 q rwl trip vdd vdd vdd vdd vdda 0 aurt_slice")
-    lines.append("* estimated wires of the schematic slice, as in the macro")
-    lines += slice_wires()
     lines.append("xselftime trip rd sae vdd 0 aurt_selftime")
     for index in range(3):
         lines.append(f"xsaeload{index} sae vdd 0 aurt_dec_saeload")

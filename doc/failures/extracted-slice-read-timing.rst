@@ -1,0 +1,63 @@
+Read timing broken by the drawn slice's wires
+=============================================
+
+What was seen
+-------------
+
+The first macro read with the extracted slice in place of the schematic one
+(``signoff sim signoff/aurt.toml read --corner ss --at vdd=1.55``, slice of
+ad61fbf) gave a bitline differential at sae of 588 to 1049 mV against the
+500 mV row, and bit 0, the drawn one, settled q 1.9 ns after sae against 0.45 ns
+for the schematic bits. Access was 5.3 ns against 6 ns.
+
+Cause
+-----
+
+The schematic slice carried wire estimates of 4 to 8 fF, and the drawn slice's
+extraction gave 3 to 7 times as much (data lines 27 and 22 fF, latch nodes 22 and
+20 fF, replica bitline 33 fF, 14 to 17 fF on every inner net of the sense
+amplifier). Bits 1 to 3, drawn as copies of bit 0, carry the same per bit, about
+15 fF on rd, 24 fF on sae and 25 fF on pre_n. Three effects followed, each
+traced in the waveforms of the runs below.
+
+- rd, a buf_2 of the control, reached the decoder 400 to 600 ps late under the
+  four bits' wire. The replica wordline waits for rd, so it left after the
+  wordlines instead of 200 ps ahead of them.
+- The lead copy has steep edges, where the trip inverter follows the slow fall
+  of the replica bitline. The part of the trip delay that the copy does not
+  cancel is made by PMOS, which is slow at sf, where the cells are strong. The
+  bitline differential at sae then spread 2.6 to 3 times over the corners.
+- The latch node follows the bitline through the mux PMOS, the data line and the
+  isolation PMOS. With the drawn wires the latch saw a third of the bitline
+  differential at sf, 1.55 V.
+
+Attempts
+--------
+
+Each row is the read bench over every corner and supply, with the estimates or
+extraction named.
+
+==============================================================  ===============  ==============
+Change                                                          Bitline at sae   Latch at sae
+==============================================================  ===============  ==============
+extracted slice as drawn, schematic bits with old estimates     588 to 1049 mV   209 mV (ss only)
+rd on a buf_8, sae driver doubled, 13 driven replica cells      260 to 772 mV    137 mV
+and a 5 um mux and isolation PMOS, a larger lead copy           193 to 513 mV    120 mV
+bits 1 to 3 given the extracted wires of bit 0                  325 to 519 mV    88 to 168 mV
+(sf, 1.55 V only, four trip inverter and lead variants)
+==============================================================  ===============  ==============
+
+None met both rows with the slice as drawn, because its latch-node and data-line
+wires alone hold the latch input near a third of the bitline differential at sf.
+
+Fix
+---
+
+The slice is redrawn with short latch-node, data-line and inner sense-amplifier
+wires. The read path was then tuned on the schematic with the redrawn slice's
+wire targets on every bit (latch nodes 8 fF, data lines 12 fF, inner nets 8 fF,
+sae 12 fF, rd 8 fF): rd on a buf_8, 40 fF on the replica lead so that it
+cancels the whole delay from the replica's crossing to sae, five driven replica
+cells, and 5 um mux and isolation PMOS. That schematic run gave 266 to 443 mV on
+the bitlines and at least 183 mV on the latch nodes at every corner and supply,
+with access 4.02 ns at ss, 1.55 V, 0 C.
