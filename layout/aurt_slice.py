@@ -67,12 +67,14 @@ xpab            p sab  sa    vdd                           1.0  0.3
 xbab_p          p vdd  sab   rab                           0.84 0.15
 xisob           p dlb  iso   sab                           3.0  0.15
 xpdl:pdeq:pdlb  p vdd pre_n dl pre_n dlb pre_n vdd         0.5  0.15
-xrdn:sd1_n      n rdn  rd    vss  sae  saedn               0.42 0.15
-xtg_n           n iso  rd    sae                           0.84 0.15
-xsd2_n          n saed saedn vss                           1.0  0.15
-xrdn:sd1_p      p rdn  rd    vdd  sae  saedn               0.84 0.15
-xtg_p           p iso  rdn   sae                           0.84 0.15
+xrdn_n          n rdn  rd    vss                           0.42 0.15
+xtg_n           n sae  rd    iso                           0.84 0.15
+xrdn_p          p rdn  rd    vdd                           0.84 0.15
+xtg_p           p sae  rdn   iso                           0.84 0.15
 xiso_off        p iso  rd    vdd                           0.42 0.15
+xsd1_n          n vss  sae   saedn                         0.42 0.15
+xsd2_n          n saed saedn vss                           1.0  0.15
+xsd1_p          p vdd  sae   saedn                         0.84 0.15
 xsd2_p          p saed saedn vdd                           2.0  0.15
 """
 
@@ -121,7 +123,7 @@ xpul:pur_b p qb   vdda vdda qb   vdda  0.42 0.3
 """
 
 # Nets drawn as mirror images of each other, whose spines stand at mirrored places
-MIRRORED = [("dl", "dlb"), ("sense/ra", "sense/rab"), ("rdl", "rdlb")]
+MIRRORED = [("dl", "dlb"), ("sense/ra", "sense/rab"), ("rdl", "rdlb"), ("write/gl", "write/glb")]
 
 # Replica cells on rwl, the others hold their wordline at vss
 DRIVEN_CELLS = 7
@@ -150,6 +152,7 @@ SEGMENT_GAP = 5 * PITCH
 BAND_GAP = 600
 WELL_GAP = 1300        # between the n-wells of two facing halves
 SPINE_PITCH = 800
+SPINE_GAP = 300
 COLUMN_CLEAR = 400     # met1 columns closer than this must not overlap
 
 
@@ -259,7 +262,12 @@ def bit_bands():
     lower = pick(mux, "xn2:3 xn0:1") + pick(drive, "xpdl xpdlb") + pick(mux, "xnb0:1 xnb2:3")
     bands.append(Band("mux", [("n", "vss", lower)],
                       [segment("p", SUPPLY["precharge"], mux, "xp2:3 xp0:1"), segment("p", supply, sense, "xpdl:pdeq:pdlb"),
-                       segment("p", SUPPLY["precharge"], mux, "xpb0:1 xpb2:3")]))
+                       segment("p", SUPPLY["precharge"], mux, "xpb0:1 xpb2:3")],
+                      below=["vss", "write/gl write/glb", "cs0", "cs1", "cs2", "cs3"],
+                      above=[SUPPLY["precharge"], supply, "pre_n", "csb0", "csb1", "csb2", "csb3"]))
+
+    # Place the isolation gate's drive over the latch core
+    bands.append(Band("isolation", [segment("n", "vss", sense, "xrdn_n xtg_n")], [segment("p", supply, sense, "xrdn_p xtg_p xiso_off")]))
 
     # Place the latch core, its latch nodes in one band
     bands.append(Band("latch", [segment("n", "vss", sense, "xba_n xtail.a xna:nab xtail.b xbab_n")],
@@ -268,9 +276,8 @@ def bit_bands():
                       below=["vss", "sense/tail", "sense/saed"], above=["sense/iso", "dl dlb", "pre_n", "vdd_sense"],
                       guard=["sense/sa", "sense/sab"]))
 
-    # Place the isolation gate and the tail delay
-    bands.append(Band("control", [segment("n", "vss", sense, "xrdn:sd1_n xtg_n xsd2_n")],
-                      [segment("p", supply, sense, "xrdn:sd1_p xtg_p xiso_off xsd2_p")]))
+    # Place the tail delay under the latch core
+    bands.append(Band("delay", [segment("n", "vss", sense, "xsd1_n xsd2_n")], [segment("p", supply, sense, "xsd1_p xsd2_p")]))
 
     # Place the set and reset gates, the output latch and the q driver
     bands.append(Band("output", [segment("n", "vss", sense, "xgr_n xlq_n xq_n xlqb_n xgs_n")],
@@ -535,8 +542,11 @@ def assign_tracks(band, lower, upper, spine, beyond=((), ())):
     return tracks, count
 
 
-def place_spines(bands, found, rows_of, shared):
-    """A met3 spine for each shared net, between columns, near the middle of its terminals."""
+def place_spines(bands, found, rows_of, shared, reach=None):
+    """A met3 spine for each shared net, between columns, near the middle of its terminals.
+
+    Two spines may share a place if the one's bands lie wholly above the other's, or, given the
+    height that each spine spanned in a trial, if the one ends well above the other's top."""
     right_edge = max(t.x for lower, upper in found for t in lower + upper)
     left_edge = min(t.x for lower, upper in found for t in lower + upper)
 
@@ -559,9 +569,13 @@ def place_spines(bands, found, rows_of, shared):
             return False
         return rows_of[net][0] <= index <= rows_of[net][-1]
 
+    def apart(net, other):
+        if reach:
+            return reach[net][0] > reach[other][1] + SPINE_GAP or reach[other][0] > reach[net][1] + SPINE_GAP
+        return rows_of[net][0] > rows_of[other][-1] or rows_of[other][0] > rows_of[net][-1]
+
     def clear(net, x):
-        first, last = rows_of[net][0], rows_of[net][-1]
-        if any(abs(x - other) < SPINE_PITCH and not (low > last or high < first) for other, low, high in taken):
+        if any(abs(x - place) < SPINE_PITCH and not apart(net, other) for other, place in spine.items()):
             return False
         return not any(low < x < high and crosses(net, index) for index, low, high in kept)
 
@@ -571,7 +585,7 @@ def place_spines(bands, found, rows_of, shared):
 
     # Place the spines of a mirrored pair of nets at mirrored places
     partner = {a: b for a, b in MIRRORED if a in shared and b in shared}
-    spine, taken = {}, []
+    spine = {}
     places = range(left_edge - 20 * PITCH + PITCH // 2, right_edge + 20 * PITCH, PITCH)
     for net in sorted(shared, key=lambda net: rows_of[net][0] - rows_of[net][-1]):
         if net in spine:
@@ -581,14 +595,24 @@ def place_spines(bands, found, rows_of, shared):
             centre = (middle(net) - middle(other)) / 2
             x = next(x for x in sorted(places, key=lambda x: abs(x - centre))
                      if abs(2 * x) >= SPINE_PITCH and clear(net, x) and clear(other, -x))
-            for name, place in ((net, x), (other, -x)):
-                taken.append((place, rows_of[name][0], rows_of[name][-1]))
-                spine[name] = place
+            spine[net], spine[other] = x, -x
             continue
-        x = next(x for x in sorted(places, key=lambda x: abs(x - middle(net))) if clear(net, x))
-        taken.append((x, rows_of[net][0], rows_of[net][-1]))
-        spine[net] = x
+        spine[net] = next(x for x in sorted(places, key=lambda x: abs(x - middle(net))) if clear(net, x))
     return spine
+
+
+def spine_reach(placed, rows_of, spine):
+    """The height that each spine spans, from its lowest via to its highest."""
+    reach = {}
+    for net in spine:
+        levels = [track for index in rows_of[net] for track, _, _ in placed[index][3][net]]
+        reach[net] = (min(levels) - 300, max(levels) + 300)
+    return reach
+
+
+def overlapping(spine, reach):
+    return [(a, b) for a in spine for b in spine if a < b and abs(spine[a] - spine[b]) < SPINE_PITCH
+            and not (reach[a][0] > reach[b][1] + SPINE_GAP or reach[b][0] > reach[a][1] + SPINE_GAP)]
 
 
 def outer_tracks(band, names, terminals, spine, place):
@@ -606,6 +630,37 @@ def outer_tracks(band, names, terminals, spine, place):
             if low < high + PITCH:
                 sys.exit(f"aurt_slice: band {band.name} has overlapping nets on outer track {entry}")
     return tracks
+
+
+def stack(drawing, bands, starts, found, spine):
+    """Draws the bands from the bottom up, the first of the list on top, each with its channel between its halves."""
+    y, placed, above = 0, [None] * len(bands), None
+    for index in reversed(range(len(bands))):
+        band = bands[index]
+        lower_start, upper_start = starts[index]
+        if above is not None:
+            y += WELL_GAP if above and has_well(band.lower) else BAND_GAP
+        edge = y + half_height(band.lower, band.below)
+        lower, _ = draw_half(drawing, band.lower, lower_start, edge, 1)
+        trial_upper = found[index][1]
+        order, count = assign_tracks(band, *inner(band, lower, trial_upper), spine, outward(band, lower, trial_upper))
+        tracks = {net: [(edge + TRACK_START + track * TRACK_PITCH, span, "main") for track, span in found_tracks]
+                  for net, found_tracks in order.items()}
+        upper_edge = edge + 2 * TRACK_START + max(count - 1, 1) * TRACK_PITCH
+        if band.upper and has_well(band.upper) and has_well(band.lower):
+            upper_edge = max(upper_edge, edge + 2 * WELL_MARGIN + 1300)
+        upper, _ = draw_half(drawing, band.upper, upper_start, upper_edge, -1) if band.upper else ([], 0)
+        for side, outer in enumerate((outer_tracks(band, band.below, lower, spine, lambda track: edge + outer_depth(band.lower, track)),
+                                      outer_tracks(band, band.above, upper, spine, lambda track: upper_edge - outer_depth(band.upper, track)))):
+            for net, found_tracks in outer.items():
+                tracks[net] = [(track, span, side) for track, span in found_tracks] + tracks.get(net, [])
+        placed[index] = (band, lower, upper, tracks)
+        if band.upper:
+            y = upper_edge + half_height(band.upper, band.above)
+        else:
+            y = edge + TRACK_START + count * TRACK_PITCH
+        above = has_well(band.upper) if band.upper else False
+    return placed
 
 
 def draw_slice(name, bands, ports):
@@ -645,33 +700,17 @@ def draw_slice(name, bands, ports):
     shared = [net for net in rows_of if len(rows_of[net]) > 1]
     spine = place_spines(bands, found, rows_of, shared)
 
-    # Draw the bands from the bottom up, the first of the list on top, each with its channel between its halves
-    y, placed, above = 0, [None] * len(bands), None
-    for index in reversed(range(len(bands))):
-        band = bands[index]
-        lower_start, upper_start = starts[index]
-        if above is not None:
-            y += WELL_GAP if above and has_well(band.lower) else BAND_GAP
-        edge = y + half_height(band.lower, band.below)
-        lower, _ = draw_half(drawing, band.lower, lower_start, edge, 1)
-        trial_upper = found[index][1]
-        order, count = assign_tracks(band, *inner(band, lower, trial_upper), spine, outward(band, lower, trial_upper))
-        tracks = {net: [(edge + TRACK_START + track * TRACK_PITCH, span, "main") for track, span in found_tracks]
-                  for net, found_tracks in order.items()}
-        upper_edge = edge + 2 * TRACK_START + max(count - 1, 1) * TRACK_PITCH
-        if band.upper and has_well(band.upper) and has_well(band.lower):
-            upper_edge = max(upper_edge, edge + 2 * WELL_MARGIN + 1300)
-        upper, _ = draw_half(drawing, band.upper, upper_start, upper_edge, -1) if band.upper else ([], 0)
-        for side, outer in enumerate((outer_tracks(band, band.below, lower, spine, lambda track: edge + outer_depth(band.lower, track)),
-                                      outer_tracks(band, band.above, upper, spine, lambda track: upper_edge - outer_depth(band.upper, track)))):
-            for net, found_tracks in outer.items():
-                tracks[net] = [(track, span, side) for track, span in found_tracks] + tracks.get(net, [])
-        placed[index] = (band, lower, upper, tracks)
-        if band.upper:
-            y = upper_edge + half_height(band.upper, band.above)
-        else:
-            y = edge + TRACK_START + count * TRACK_PITCH
-        above = has_well(band.upper) if band.upper else False
+    # Bring the spines together where their heights allow, as long as a trial leaves none overlapping
+    for _ in range(4):
+        reach = spine_reach(stack(Drawing("trial"), bands, starts, found, spine), rows_of, spine)
+        closer = place_spines(bands, found, rows_of, shared, reach)
+        if closer == spine:
+            break
+        if not overlapping(closer, spine_reach(stack(Drawing("trial"), bands, starts, found, closer), rows_of, closer)):
+            spine = closer
+    placed = stack(drawing, bands, starts, found, spine)
+    if overlapping(spine, spine_reach(placed, rows_of, spine)):
+        sys.exit("aurt_slice: two spines overlap")
 
     # Bring every terminal along its column to its net's tracks
     for band, lower, upper, tracks in placed:
