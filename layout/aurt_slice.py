@@ -291,12 +291,17 @@ def replica_bands():
     nets = {"rbl": "rbl", "rdl": "rdl", "rdlb": "rdlb", "pre_n": "pre_n", "trip": "trip", "vdd": supply, "vss": "vss"}
     sense = read_table(REPLICA_SENSE, "rsense/", nets)
 
-    # Place the replica cells, two mirrored pairs to a band with their bitline contacts in the middle
+    # Place the replica cells, two mirrored pairs to a band with their bitline contacts in the middle, and the
+    # trip inverter between the contacts of the pairs next to the mux copy
     for band in range(4):
         left, right = replica_pair(2 * band), replica_pair(2 * band + 1)
-        lower = pick(left, "xpdl:pdr xpdl:pdr_b xpgr:b xpgl:b") + pick(right, "~xpgl:b ~xpgr:b ~xpdl:pdr_b ~xpdl:pdr")
-        upper = pick(left, "xpul:pur xpul:pur_b") + pick(right, "~xpul:pur_b ~xpul:pur")
-        bands.append(Band(f"cells{band}", [("n", "vss", lower)], [("p", SUPPLY["cells"], upper)]))
+        trip = band == 3
+        lower = pick(left, "xpdl:pdr xpdl:pdr_b xpgr:b xpgl:b") + (pick(sense, "xtripn") if trip else [])
+        lower += pick(right, "~xpgl:b ~xpgr:b ~xpdl:pdr_b ~xpdl:pdr")
+        upper = [("p", SUPPLY["cells"], pick(left, "xpul:pur xpul:pur_b"))]
+        upper += [segment("p", supply, sense, "xtripp")] if trip else []
+        upper += [("p", SUPPLY["cells"], pick(right, "~xpul:pur_b ~xpul:pur"))]
+        bands.append(Band(f"cells{band}", [("n", "vss", lower)], upper))
 
     # Place the precharge, the mux copy, the idle write driver's pull-downs and the data-line precharge
     column = precharge("r", "rbl", "rblb", supply)
@@ -304,9 +309,9 @@ def replica_bands():
                            "cs": [supply, "vss", "vss", "vss"], "csb": ["vss", supply, supply, supply],
                            "dl": ["rdl"], "dlb": ["rdlb"]}, supply)
     drive = write("rwrite/", "vss", "vss", "rdl", "rdlb", supply)
-    lower = pick(mux, "xn2:3 xn0:1") + pick(drive, "xpdl xpdlb") + pick(mux, "xnb0:1 xnb2:3") + pick(sense, "xtripn")
+    lower = pick(mux, "xn2:3 xn0:1") + pick(drive, "xpdl xpdlb") + pick(mux, "xnb0:1 xnb2:3")
     upper = pick(mux, "xp2:3 xp0:1") + pick(column, "xpbl xpeq") + pick(sense, "xpdl:pdeq:pdlb") + pick(column, "xpblb")
-    upper += pick(mux, "xpb0:1 xpb2:3") + pick(sense, "xtripp")
+    upper += pick(mux, "xpb0:1 xpb2:3")
     bands.append(Band("replica mux", [("n", "vss", lower)], [("p", supply, upper)]))
 
     # Place the sense-amplifier copy as the bit's latch core
