@@ -12,51 +12,86 @@ PCell, generator library or router.
 Floorplan
 ---------
 
-The devices stand in rows, one block or a group of like blocks to a row. A row
-is made of segments, an NMOS segment in the substrate and a PMOS segment in an
-n-well of its own, each with a tap strip along its lower edge. Every device has
-vertical poly, so its source, gate and drain are three columns 0.56 um apart. A
-gate longer than 0.84 um widens its columns so that its contacts stay clear of
-the channel. Devices that share a diffusion net are drawn as one strip.
+The devices stand in bands, one block or part of a block to a band. A band has
+two halves that face each other across a channel: a lower half whose devices
+have their gates toward the channel above them, and an upper half drawn upside
+down. Each half is one or more segments, an NMOS segment in the substrate or a
+PMOS segment in an n-well of its own, with a tap strip along its outer edge.
+Every device has vertical poly, so its source, gate and drain are three columns
+0.56 um apart. Devices that share a diffusion net are drawn as one strip, and
+both halves of a band are centred on one axis.
 
-Every column is brought up in metal1 to a horizontal metal2 track in the channel
-above its row, one track for each net of the row. Nets whose spans leave a gap
-share a track. A net used in more than one row continues on its track to a
-vertical metal3 spine right of the rows, one spine for each such net.
+A terminal on its segment's bulk net (a source on vss or on the supply, a dummy
+gate) is tied to the tap in li and takes no track. Every other column is
+brought up in metal1 to a horizontal metal2 track. Most nets have a track in the
+band's channel, where a column that faces a column of the other half must end
+on a lower track than that one. A band may also give the nets that only one of
+its halves uses tracks beyond that half's tap, so that the channel holds only
+the nets that need it. Metal1 covers the whole of a diffusion wider than 1 um;
+on a narrower one it covers only the contacts nearest the channel. A net used in
+more than one band continues on its track to a vertical metal3 spine, one spine
+for each such net, and the spines of a mirrored pair of nets stand at mirrored
+places.
 
-From the top, the rows are:
+From the top, the bands are:
 
 .. list-table::
    :header-rows: 1
 
-   * - Row
-     - NMOS segment
-     - PMOS segment and its n-well
-   * - bitline
-     - column mux NMOS
-     - four precharges and the mux PMOS, vdd_precharge
+   * - Band
+     - Lower half
+     - Upper half
+   * - precharge
+     - the four bitline pull-ups of each side, true bitlines left, vdd_precharge
+     - the four equalizers, vdd_precharge
    * - write
-     - write driver
-     - write driver, vdd_write
-   * - sense latch
-     - read gate, latch pair, tail, latch-node buffers, sae delay
-     - data-line and latch-node precharge, isolation and its gate, latch PMOS, buffers,
-       sae delay, vdd_sense
-   * - sense output
+     - write driver NMOS
+     - write driver PMOS, vdd_write
+   * - mux
+     - column mux NMOS and the write pull-downs, dl left and dlb right
+     - column mux PMOS, vdd_precharge; data-line precharge, vdd_sense
+   * - isolation
+     - rd inverter and transmission gate NMOS
+     - rd inverter, transmission gate PMOS and the isolation hold-off, vdd_sense
+   * - latch
+     - latch-node buffers, the tail's two fingers, latch pair and dummies
+     - isolation, buffers, latch PMOS, latch-node precharge, vdd_sense
+   * - delay
+     - the two sae delay stages
+     - the same, vdd_sense
+   * - output
      - set and reset gates, output latch, q driver
      - the same gates, vdd_sense
-   * - replica cells, four rows
-     - four cells each, the seven driven cells first
-     - the same cells, vdda
-   * - replica path
-     - mux copy, idle write driver
-     - precharge, mux copy, idle write driver, vdd_replica
-   * - replica sense
-     - sense-amplifier input copy, trip inverter
-     - the same, vdd_replica
+   * - replica cells, four bands
+     - two cell pairs, their bitline contacts in the middle; the last band
+       holds the trip inverter between them
+     - the same cells, vdda; the trip inverter, vdd_replica
+   * - replica mux
+     - mux copy and the idle write pull-downs
+     - mux copy, precharge and data-line precharge, vdd_replica
+   * - replica latch
+     - the latch band's NMOS with the replica's nets
+     - the latch band's PMOS, vdd_replica
+   * - replica write
+     - idle write driver NMOS
+     - idle write driver PMOS, vdd_replica
 
-Both latch nodes stay inside the sense latch row, so that only a short track
-loads each of them.
+Latch core
+----------
+
+The latch band holds every device on sa or sab and nothing else, so that both
+latch nodes stay in one band without a spine. It is a mirror image about its
+middle, with the devices of sa on the left and those of sab on the right. Its
+channel holds only the two latch nodes, a vss shield below sa and another above
+sab, and the buffer outputs ra and rab. The tail and saed run beyond the lower
+tap, and iso, the data lines, pre_n and vdd_sense beyond the upper tap. No other
+net's spine crosses the latch band between the latch-node columns, and the sae
+and iso drives sit in bands of their own, below and above it.
+
+Note that the two latch nodes must keep a shield of one net on both sides. A
+track of any other net beside only one of them couples to that node alone, and
+a coupling from sae that reaches one latch node only offsets the latch
+(``doc/failures/slice-latch-node-coupling.rst``).
 
 Matching
 --------
@@ -78,8 +113,10 @@ Building and checking
 ---------------------
 
 You write the GDS with ``make layout`` (``build/gds/aurt_slice.gds``) and the
-picture above with ``make picture``. A device size is one line of the tables at
-the top of ``layout/aurt_slice.py``. The configuration
+picture above with ``make picture``. A strip is one line of the tables at the
+top of ``layout/aurt_slice.py``, written in the order in which it is drawn, and
+``bit_bands`` and ``replica_bands`` place the strips in bands and give each
+band's track plan. The configuration
 ``signoff/aurt_slice.toml`` judges the drawn slice:
 
 .. code-block:: sh
@@ -126,39 +163,92 @@ Every port is labelled on its metal2 track in the top cell.
 Results
 -------
 
-The slice is 57.38 um wide and 91.30 um tall (5239 um2) and holds 245 devices and
-4 dummies. The kit's KLayout deck and Magic's full rules find no violation, and
-LVS matches 234 devices (after parallel devices are merged and the dummies
-dropped) and 30 ports. On the extracted slice, the slice bench gives a latch
-input of 191 mV at fs, 1.55 V, 70 C, where the configuration asks for 150 mV.
+The slice is 27.86 um wide and 132.59 um tall (3694 um2) and holds 245 devices
+and 4 dummies. The kit's KLayout deck and Magic's full rules find no violation,
+and LVS matches 234 devices (after parallel devices are merged and the dummies
+dropped) and 30 ports.
 
-Extraction gives far more wire on the long nets than the schematics estimated:
+The table gives the extracted wire on each net, the sum of every capacitor on
+it to all other nets (``signoff extract signoff/aurt_slice.toml aurt_slice``).
+The first column is the slice drawn in rows, before the band layout.
 
 .. list-table::
    :header-rows: 1
 
    * - Net
      - Schematic estimate
-     - Extracted wire, to all nets
-   * - dl, dlb of bit 0
-     - 4 fF
-     - 26.7 fF, 21.6 fF
-   * - rbl, rblb
-     - 8 fF
-     - 33.3 fF, 25.4 fF
-   * - rdl, rdlb
-     - 4 fF
-     - 21.6 fF, 21.5 fF
+     - Drawn in rows
+     - Drawn in bands
    * - sa, sab of bit 0
      - none
      - 22.1 fF, 20.1 fF
+     - 7.6 fF, 7.2 fF
+   * - dl, dlb of bit 0
+     - 4 fF
+     - 26.7 fF, 21.6 fF
+     - 11.4 fF, 10.4 fF
+   * - saed, saedn, iso
+     - none
+     - 16.0, 16.1, 16.9 fF
+     - 5.0, 1.8, 6.8 fF
+   * - ra, rab, rdn
+     - none
+     - 15.4, 16.0, 14.2 fF
+     - 6.6, 5.1, 1.9 fF
+   * - sae
+     - none
+     - 24.1 fF
+     - 10.8 fF
+   * - rbl, rblb
+     - 8 fF
+     - 33.3 fF, 25.4 fF
+     - 16.2 fF, 18.8 fF
+   * - rdl, rdlb
+     - 4 fF
+     - 21.6 fF, 21.5 fF
+     - 9.2 fF, 8.2 fF
+   * - rsa, rsab
+     - none
+     - 14.8 fF, 15.6 fF
+     - 7.1 fF, 6.7 fF
+   * - bl0 to bl3, blb0 to blb3
+     - none
+     - 10.6 to 11.9 fF
+     - 7.0 to 8.8 fF
 
-Each of these nets spans several rows and runs along each of them on its
-track. The replica bitline in particular is not drawn as an array column, so
-the replica carries more wire than an accessed bitline. Note that the latch
-nodes are sensitive to what runs beside them. A placement that put the sa track
-beside sae lost 65 mV of latch input, although both latch nodes carried the
-same total wire.
+In the band layout sa and sab each have 0.01 and 0.06 fF to sae, 0.04 and 0.03
+fF to saed, and 2.2 fF to each other. Their couplings to every other net agree
+within 0.42 fF; the largest differences are to ra and rab (0.42 fF to the
+node's own buffer output, none to the other) and to vss (3.2 against 2.8 fF,
+since sa has the pair's two outer drains).
+
+The slice bench on the extracted slice at fs, 1.55 V, 70 C (``signoff sim signoff/aurt_slice.toml
+slice --corner fs``) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Drawn in rows
+     - Drawn in bands
+   * - latch input at sae, latch_mv
+     - 198 mV
+     - 177 mV
+   * - bitline differential at sae
+     - 259 mV
+     - 206 mV
+   * - sae after the wordline
+     - 801 ps
+     - 618 ps
+   * - margin_mv
+     - 184 mV
+     - 167 mV
+
+The latch now holds 86% of the bitline differential at sae, against 76%. The
+differential itself is smaller because the lighter replica bitline trips about
+180 ps sooner, and the configuration's 150 mV still holds. Note that the replica
+bitline has lost half its wire while an accessed bitline has lost a third, so
+the replica's cell count and the bench's lead are set for the old loads.
 
 Wire loads
 ----------

@@ -28,3 +28,13 @@ segments. Each latch node now has 0.5 fF to sae and 3.9 fF to the other, and the
 slice bench gives 191 mV at the same corner. Coupling to the buffer outputs is
 still uneven (sa has 3.6 fF to ra and 0.9 fF to rab), so the two latch-node
 routes should be drawn as mirror images when the slice is next reworked.
+
+Later
+-----
+
+The band layout of ``doc/slice_layout.rst`` draws the latch core as a mirror
+image, with the latch nodes alone in its channel between two vss shields. Each
+latch node has under 0.1 fF to sae, and their couplings to every other net agree
+within 0.42 fF. The planted fault ``tests/faults/sense_row_latch_nodes_apart.patch``
+now brings the tail delay between the latch-node devices and runs sa between two
+tracks of sae, which gives 3.4 fF from sae into sa and 145 mV at the same corner.
