@@ -140,8 +140,8 @@ LAYER = {
 PITCH = 560            # one contact or gate column
 DIFF_END = 145         # diffusion beyond an outer contact column
 FINGER_MAX = 2500      # widest single finger
-FULL_METAL = 1000       # wider diffusions keep metal1 over their whole length
-METAL_REACH = 600
+FULL_METAL = 1000      # wider diffusions keep metal1 over their whole length
+METAL_REACH = 600      # metal1 into a narrower diffusion from its channel side
 PAD_Y = 350            # gate contact beyond the diffusion
 TAP_GAP = 400          # diffusion to tap
 TAP_HEIGHT = 410
@@ -173,10 +173,12 @@ class Strip:
 
 
 class Band:
-    def __init__(self, name, lower, upper=(), plan=(), guard=(), shift=None, below=(), above=()):
+    def __init__(self, name, lower, upper=(), plan=(), guard=(), below=(), above=()):
         self.name, self.lower, self.upper, self.plan, self.guard = name, list(lower), list(upper), list(plan), list(guard)
         self.below, self.above = list(below), list(above)
-        self.shift = 0 if guard else shift
+
+        # Keep a guarded band's halves on its axis; shift another's upper half if its columns need it
+        self.shift = 0 if guard else None
 
 
 def read_table(table, prefix, nets):
@@ -471,9 +473,8 @@ def has_well(segments):
 def centred(segments):
     """Start of a half whose columns centre on x = 0, on the column grid."""
     trial = Drawing("trial")
-    terminals, right = draw_half(trial, segments, 0, 0, 1)
-    left = PITCH
-    return -PITCH * round((right + left) / 2 / PITCH)
+    _, right = draw_half(trial, segments, 0, 0, 1)
+    return -PITCH * round((right + PITCH) / 2 / PITCH)
 
 
 class CycleError(Exception):
