@@ -59,6 +59,41 @@ xbd3 d3_src 0 0 vddio vddio d3 sky130_fd_sc_hd__buf_2
 
 * macro
 xmacro clk csn wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd vdd vdd vdd vdd vdd vdd vdda 0 aurt_macro
+* wires of the schematic slice, as extracted from the drawn one
+cslice0 xmacro.xslice.xbit.dl 0 13f
+cslice1 xmacro.xslice.xbit.dlb 0 12f
+cslice2 xmacro.xslice.xbit.xsense.sa 0 7.9f
+cslice3 xmacro.xslice.xbit.xsense.sab 0 7.5f
+cslice4 xmacro.xslice.xbit.xsense.iso 0 7.6f
+cslice5 xmacro.xslice.xbit.xsense.saed 0 5.0f
+cslice6 xmacro.xslice.xbit.xsense.saedn 0 1.8f
+cslice7 xmacro.xslice.xbit.xsense.tail 0 4.0f
+cslice8 xmacro.xslice.xbit.xsense.ra 0 6.6f
+cslice9 xmacro.xslice.xbit.xsense.rab 0 5.1f
+cslice10 xmacro.xslice.xbit.xsense.rdn 0 1.9f
+cslice11 xmacro.xslice.xbit.xsense.resetn 0 3.9f
+cslice12 xmacro.xslice.xbit.xsense.setn 0 4.0f
+cslice13 xmacro.xslice.xbit.xsense.qi 0 3.5f
+cslice14 xmacro.xslice.xbit.xsense.qbi 0 4.9f
+cslice15 xmacro.xslice.xreplica.rbl 0 16.7f
+cslice16 xmacro.xslice.xreplica.rblb 0 19.2f
+cslice17 xmacro.xslice.xreplica.rdl 0 10.6f
+cslice18 xmacro.xslice.xreplica.rdlb 0 9.5f
+cslice19 xmacro.xslice.xreplica.rsa 0 7.4f
+cslice20 xmacro.xslice.xreplica.rsab 0 7.0f
+cslice21 xmacro.bl0 0 8.0f
+cslice22 xmacro.bl1 0 8.1f
+cslice23 xmacro.bl2 0 8.3f
+cslice24 xmacro.bl3 0 7.8f
+cslice25 xmacro.blb0 0 8.2f
+cslice26 xmacro.blb1 0 9.1f
+cslice27 xmacro.blb2 0 9.7f
+cslice28 xmacro.blb3 0 9.0f
+cslice29 xmacro.sae 0 10.9f
+cslice30 xmacro.rd 0 2.2f
+cslice31 xmacro.pre_n 0 39.7f
+cslice32 xmacro.rwl 0 7.6f
+cslice33 xmacro.trip 0 3.2f
 
 * outputs into a kit flop and 5 fF each
 xload0 0 q0 0 0 vddio vddio qload0 sky130_fd_sc_hd__dfxtp_1
@@ -143,7 +178,7 @@ rwindow window 0 1k
 
 .control
 set num_threads=1
-save clk q0 q1 q2 q3 vdd xmacro.pre_n xmacro.rwl xmacro.wl15 xmacro.wl3 xmacro.wl4 xmacro.trip xmacro.sae xmacro.wr xmacro.xdec.wen xmacro.xdec.pa0 xmacro.xdec.pa3 xmacro.xdec.pb0 xmacro.xdec.pb1 xmacro.bl2 xmacro.bl3 xmacro.bl6 xmacro.bl7 xmacro.bl10 xmacro.bl11 xmacro.bl14 xmacro.bl15 xmacro.blb2 xmacro.blb3 xmacro.blb6 xmacro.blb7 xmacro.blb10 xmacro.blb11 xmacro.blb14 xmacro.blb15 xmacro.xslice.xbit_dl xmacro.xslice.xbit_dlb xmacro.xbit1.dl xmacro.xbit1.dlb xmacro.xbit2.dl xmacro.xbit2.dlb xmacro.xbit3.dl xmacro.xbit3.dlb xmacro.xslice.xbit_xsense_sa xmacro.xslice.xbit_xsense_sab xmacro.xslice.xbit_xsense_saed xmacro.xbit1.xsense.sa xmacro.xbit1.xsense.sab xmacro.xbit1.xsense.saed xmacro.xbit2.xsense.sa xmacro.xbit2.xsense.sab xmacro.xbit2.xsense.saed xmacro.xbit3.xsense.sa xmacro.xbit3.xsense.sab xmacro.xbit3.xsense.saed
+save clk q0 q1 q2 q3 vdd xmacro.pre_n xmacro.rwl xmacro.wl15 xmacro.wl3 xmacro.wl4 xmacro.trip xmacro.sae xmacro.wr xmacro.xdec.wen xmacro.xdec.pa0 xmacro.xdec.pa3 xmacro.xdec.pb0 xmacro.xdec.pb1 xmacro.bl2 xmacro.bl3 xmacro.bl6 xmacro.bl7 xmacro.bl10 xmacro.bl11 xmacro.bl14 xmacro.bl15 xmacro.blb2 xmacro.blb3 xmacro.blb6 xmacro.blb7 xmacro.blb10 xmacro.blb11 xmacro.blb14 xmacro.blb15 xmacro.xslice.xbit.dl xmacro.xslice.xbit.dlb xmacro.xbit1.dl xmacro.xbit1.dlb xmacro.xbit2.dl xmacro.xbit2.dlb xmacro.xbit3.dl xmacro.xbit3.dlb xmacro.xslice.xbit.xsense.sa xmacro.xslice.xbit.xsense.sab xmacro.xslice.xbit.xsense.saed xmacro.xbit1.xsense.sa xmacro.xbit1.xsense.sab xmacro.xbit1.xsense.saed xmacro.xbit2.xsense.sa xmacro.xbit2.xsense.sab xmacro.xbit2.xsense.saed xmacro.xbit3.xsense.sa xmacro.xbit3.xsense.sab xmacro.xbit3.xsense.saed
 * Tighten the truncation error to time the read
 * With the default trtol of 7, access at ss came out 269 ps late against a run
 * held to 12.5 ps steps. trtol=1 agrees with it within 10 ps, at twice the cost.
@@ -220,31 +255,31 @@ meas tran r4_trip_lobl0 find v(xmacro.bl3) at=$&r4_trip
 let r4_trip_bl0 = (r4_trip_hibl0 - r4_trip_lobl0) * 1e3
 echo "bitline_at_trip_mv = $&r4_trip_bl0"
 let r4_sae_hidl0 = -1
-meas tran r4_sae_hidl0 find v(xmacro.xslice.xbit_dlb) at=$&r4_sae
+meas tran r4_sae_hidl0 find v(xmacro.xslice.xbit.dlb) at=$&r4_sae
 let r4_sae_lodl0 = -1
-meas tran r4_sae_lodl0 find v(xmacro.xslice.xbit_dl) at=$&r4_sae
+meas tran r4_sae_lodl0 find v(xmacro.xslice.xbit.dl) at=$&r4_sae
 let r4_sae_dl0 = (r4_sae_hidl0 - r4_sae_lodl0) * 1e3
 echo "dataline_mv = $&r4_sae_dl0"
 let r4_trip_hidl0 = -1
-meas tran r4_trip_hidl0 find v(xmacro.xslice.xbit_dlb) at=$&r4_trip
+meas tran r4_trip_hidl0 find v(xmacro.xslice.xbit.dlb) at=$&r4_trip
 let r4_trip_lodl0 = -1
-meas tran r4_trip_lodl0 find v(xmacro.xslice.xbit_dl) at=$&r4_trip
+meas tran r4_trip_lodl0 find v(xmacro.xslice.xbit.dl) at=$&r4_trip
 let r4_trip_dl0 = (r4_trip_hidl0 - r4_trip_lodl0) * 1e3
 echo "dataline_at_trip_mv = $&r4_trip_dl0"
 let r4_sae_hisa0 = -1
-meas tran r4_sae_hisa0 find v(xmacro.xslice.xbit_xsense_sab) at=$&r4_sae
+meas tran r4_sae_hisa0 find v(xmacro.xslice.xbit.xsense.sab) at=$&r4_sae
 let r4_sae_losa0 = -1
-meas tran r4_sae_losa0 find v(xmacro.xslice.xbit_xsense_sa) at=$&r4_sae
+meas tran r4_sae_losa0 find v(xmacro.xslice.xbit.xsense.sa) at=$&r4_sae
 let r4_sae_sa0 = (r4_sae_hisa0 - r4_sae_losa0) * 1e3
 echo "latch_mv = $&r4_sae_sa0"
 let r4_trip_hisa0 = -1
-meas tran r4_trip_hisa0 find v(xmacro.xslice.xbit_xsense_sab) at=$&r4_trip
+meas tran r4_trip_hisa0 find v(xmacro.xslice.xbit.xsense.sab) at=$&r4_trip
 let r4_trip_losa0 = -1
-meas tran r4_trip_losa0 find v(xmacro.xslice.xbit_xsense_sa) at=$&r4_trip
+meas tran r4_trip_losa0 find v(xmacro.xslice.xbit.xsense.sa) at=$&r4_trip
 let r4_trip_sa0 = (r4_trip_hisa0 - r4_trip_losa0) * 1e3
 echo "latch_at_trip_mv = $&r4_trip_sa0"
 let r4_tail0 = -1
-meas tran r4_tail0 when v(xmacro.xslice.xbit_xsense_saed)=$&half rise=1 from=100.000n to=120.000n
+meas tran r4_tail0 when v(xmacro.xslice.xbit.xsense.saed)=$&half rise=1 from=100.000n to=120.000n
 let r4_tailgap0 = (r4_tail0 - r4_sae) * 1e12
 echo "margin_tail_after_sae_ps = $&r4_tailgap0"
 let r4_q1 = -1
@@ -442,31 +477,31 @@ meas tran r6_trip_lobl0 find v(xmacro.blb2) at=$&r6_trip
 let r6_trip_bl0 = (r6_trip_hibl0 - r6_trip_lobl0) * 1e3
 echo "bitline_at_trip_mv = $&r6_trip_bl0"
 let r6_sae_hidl0 = -1
-meas tran r6_sae_hidl0 find v(xmacro.xslice.xbit_dl) at=$&r6_sae
+meas tran r6_sae_hidl0 find v(xmacro.xslice.xbit.dl) at=$&r6_sae
 let r6_sae_lodl0 = -1
-meas tran r6_sae_lodl0 find v(xmacro.xslice.xbit_dlb) at=$&r6_sae
+meas tran r6_sae_lodl0 find v(xmacro.xslice.xbit.dlb) at=$&r6_sae
 let r6_sae_dl0 = (r6_sae_hidl0 - r6_sae_lodl0) * 1e3
 echo "dataline_mv = $&r6_sae_dl0"
 let r6_trip_hidl0 = -1
-meas tran r6_trip_hidl0 find v(xmacro.xslice.xbit_dl) at=$&r6_trip
+meas tran r6_trip_hidl0 find v(xmacro.xslice.xbit.dl) at=$&r6_trip
 let r6_trip_lodl0 = -1
-meas tran r6_trip_lodl0 find v(xmacro.xslice.xbit_dlb) at=$&r6_trip
+meas tran r6_trip_lodl0 find v(xmacro.xslice.xbit.dlb) at=$&r6_trip
 let r6_trip_dl0 = (r6_trip_hidl0 - r6_trip_lodl0) * 1e3
 echo "dataline_at_trip_mv = $&r6_trip_dl0"
 let r6_sae_hisa0 = -1
-meas tran r6_sae_hisa0 find v(xmacro.xslice.xbit_xsense_sa) at=$&r6_sae
+meas tran r6_sae_hisa0 find v(xmacro.xslice.xbit.xsense.sa) at=$&r6_sae
 let r6_sae_losa0 = -1
-meas tran r6_sae_losa0 find v(xmacro.xslice.xbit_xsense_sab) at=$&r6_sae
+meas tran r6_sae_losa0 find v(xmacro.xslice.xbit.xsense.sab) at=$&r6_sae
 let r6_sae_sa0 = (r6_sae_hisa0 - r6_sae_losa0) * 1e3
 echo "latch_mv = $&r6_sae_sa0"
 let r6_trip_hisa0 = -1
-meas tran r6_trip_hisa0 find v(xmacro.xslice.xbit_xsense_sa) at=$&r6_trip
+meas tran r6_trip_hisa0 find v(xmacro.xslice.xbit.xsense.sa) at=$&r6_trip
 let r6_trip_losa0 = -1
-meas tran r6_trip_losa0 find v(xmacro.xslice.xbit_xsense_sab) at=$&r6_trip
+meas tran r6_trip_losa0 find v(xmacro.xslice.xbit.xsense.sab) at=$&r6_trip
 let r6_trip_sa0 = (r6_trip_hisa0 - r6_trip_losa0) * 1e3
 echo "latch_at_trip_mv = $&r6_trip_sa0"
 let r6_tail0 = -1
-meas tran r6_tail0 when v(xmacro.xslice.xbit_xsense_saed)=$&half rise=1 from=140.000n to=160.000n
+meas tran r6_tail0 when v(xmacro.xslice.xbit.xsense.saed)=$&half rise=1 from=140.000n to=160.000n
 let r6_tailgap0 = (r6_tail0 - r6_sae) * 1e12
 echo "margin_tail_after_sae_ps = $&r6_tailgap0"
 let r6_q1 = -1

@@ -53,11 +53,16 @@ wires alone hold the latch input near a third of the bitline differential at sf.
 Fix
 ---
 
-The slice is redrawn with short latch-node, data-line and inner sense-amplifier
-wires. The read path was then tuned on the schematic with the redrawn slice's
-wire targets on every bit (latch nodes 8 fF, data lines 12 fF, inner nets 8 fF,
-sae 12 fF, rd 8 fF): rd on a buf_8, 40 fF on the replica lead so that it
-cancels the whole delay from the replica's crossing to sae, five driven replica
-cells, and 5 um mux and isolation PMOS. That schematic run gave 266 to 443 mV on
-the bitlines and at least 183 mV on the latch nodes at every corner and supply,
-with access 4.02 ns at ss, 1.55 V, 0 C.
+The slice was redrawn in bands with short latch-node, data-line and inner
+sense-amplifier wires (doc/slice_layout.rst): latch nodes 7.9 and 7.5 fF, data
+lines 13 and 12 fF, sae 10.9 fF, rd 2.2 fF, replica bitline 16.7 fF. The read
+path was tuned on the schematic with those figures on every bit: rd on a buf_8,
+40 fF on the replica lead so that it cancels the whole delay from the replica's
+crossing to sae, five driven replica cells, and 5 um mux and isolation PMOS.
+
+With the extracted figures as capacitors on the schematic slice, the read bench
+gives 250 to 415 mV on the bitlines and at least 158 mV on the latch nodes over
+every corner and supply, and access 3.96 ns at ss, 1.55 V, 0 C
+(``signoff sim signoff/aurt.toml read``). With the extraction itself in the macro
+(``make extracted-macro``), every row but latch_input holds and access is 4.19 ns;
+bit 0 gives 125 to 149 mV at 1.55 V, which stays open (doc/records.rst).
