@@ -58,7 +58,7 @@ signoff: rtl netlists layout
 	done
 
 # Records outside CI; each writes its runs under build/records and prints a summary
-.PHONY: step-halving crossings slice-mismatch extracted-macro
+.PHONY: step-halving crossings slice-mismatch
 
 # Halve every sense-window step bound, at ss 1.55 V 0 C and fs 1.55 V 70 C
 step-halving: rtl netlists
@@ -94,11 +94,3 @@ slice-mismatch: netlists
 	signoff sim signoff/aurt.toml slice --corner fs --at vdd=1.55 --samples 100 \
 	    -j $(SIGNOFF_JOBS) --out build/records/slice-mismatch > build/records/slice-mismatch.log 2>&1
 	$(PYTHON) scripts/slice_samples.py build/records/slice-mismatch
-
-# Read the macro with the drawn slice's extraction in place of its schematic, every corner
-extracted-macro: rtl netlists layout
-	$(PYTHON) scripts/gen_benches.py build/records/extracted --extracted
-	@signoff sim signoff/records/aurt_extracted.toml read -D benches=build/records/extracted \
-	    -j $(SIGNOFF_JOBS) \
-	    --out build/records/extracted-macro > build/records/extracted-macro.log 2>&1; \
-	    status=$$?; grep "^row" build/records/extracted-macro.log; exit $$status

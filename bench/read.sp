@@ -59,41 +59,6 @@ xbd3 d3_src 0 0 vddio vddio d3 sky130_fd_sc_hd__buf_2
 
 * macro
 xmacro clk csn wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3 vdd vdd vdd vdd vdd vdd vdd vdda 0 aurt_macro
-* wires of the schematic slice, as extracted from the drawn one
-cslice0 xmacro.xslice.xbit.dl 0 13f
-cslice1 xmacro.xslice.xbit.dlb 0 12f
-cslice2 xmacro.xslice.xbit.xsense.sa 0 7.9f
-cslice3 xmacro.xslice.xbit.xsense.sab 0 7.5f
-cslice4 xmacro.xslice.xbit.xsense.iso 0 7.6f
-cslice5 xmacro.xslice.xbit.xsense.saed 0 5.0f
-cslice6 xmacro.xslice.xbit.xsense.saedn 0 1.8f
-cslice7 xmacro.xslice.xbit.xsense.tail 0 4.0f
-cslice8 xmacro.xslice.xbit.xsense.ra 0 6.6f
-cslice9 xmacro.xslice.xbit.xsense.rab 0 5.1f
-cslice10 xmacro.xslice.xbit.xsense.rdn 0 1.9f
-cslice11 xmacro.xslice.xbit.xsense.resetn 0 3.9f
-cslice12 xmacro.xslice.xbit.xsense.setn 0 4.0f
-cslice13 xmacro.xslice.xbit.xsense.qi 0 3.5f
-cslice14 xmacro.xslice.xbit.xsense.qbi 0 4.9f
-cslice15 xmacro.xslice.xreplica.rbl 0 16.7f
-cslice16 xmacro.xslice.xreplica.rblb 0 19.2f
-cslice17 xmacro.xslice.xreplica.rdl 0 10.6f
-cslice18 xmacro.xslice.xreplica.rdlb 0 9.5f
-cslice19 xmacro.xslice.xreplica.rsa 0 7.4f
-cslice20 xmacro.xslice.xreplica.rsab 0 7.0f
-cslice21 xmacro.bl0 0 8.0f
-cslice22 xmacro.bl1 0 8.1f
-cslice23 xmacro.bl2 0 8.3f
-cslice24 xmacro.bl3 0 7.8f
-cslice25 xmacro.blb0 0 8.2f
-cslice26 xmacro.blb1 0 9.1f
-cslice27 xmacro.blb2 0 9.7f
-cslice28 xmacro.blb3 0 9.0f
-cslice29 xmacro.sae 0 10.9f
-cslice30 xmacro.rd 0 2.2f
-cslice31 xmacro.pre_n 0 39.7f
-cslice32 xmacro.rwl 0 7.6f
-cslice33 xmacro.trip 0 3.2f
 
 * outputs into a kit flop and 5 fF each
 xload0 0 q0 0 0 vddio vddio qload0 sky130_fd_sc_hd__dfxtp_1

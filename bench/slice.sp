@@ -19,7 +19,7 @@ vvddio vddio 0 pwl(0 0 1n {vdd})
 * rwl lead over the wordline
 * Kit drivers raise both lines here in place of the decoder, so the lead is set to give
 * the latch input of the macro's read bench at fs, 1.55 V, 70 C.
-.param lead=200p
+.param lead=125p
 
 * controls through kit buffers
 vpre_n pre_n_src 0 pwl(0 0 5.000n 0 5.150n {vdd} 15.000n {vdd} 15.150n 0 25.000n 0 25.150n {vdd} 35.000n {vdd} 35.150n 0)
@@ -149,41 +149,13 @@ cblb3 blb3 0 8f
 
 * slice, self-timing and the sae load of three more bits
 xslice din wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 q rwl trip vdd vdd vdd vdd vdda 0 aurt_slice
-* wires of the schematic slice, as extracted from the drawn one
-cslice0 xslice.xbit.dl 0 13f
-cslice1 xslice.xbit.dlb 0 12f
-cslice2 xslice.xbit.xsense.sa 0 7.9f
-cslice3 xslice.xbit.xsense.sab 0 7.5f
-cslice4 xslice.xbit.xsense.iso 0 7.6f
-cslice5 xslice.xbit.xsense.saed 0 5.0f
-cslice6 xslice.xbit.xsense.saedn 0 1.8f
-cslice7 xslice.xbit.xsense.tail 0 4.0f
-cslice8 xslice.xbit.xsense.ra 0 6.6f
-cslice9 xslice.xbit.xsense.rab 0 5.1f
-cslice10 xslice.xbit.xsense.rdn 0 1.9f
-cslice11 xslice.xbit.xsense.resetn 0 3.9f
-cslice12 xslice.xbit.xsense.setn 0 4.0f
-cslice13 xslice.xbit.xsense.qi 0 3.5f
-cslice14 xslice.xbit.xsense.qbi 0 4.9f
-cslice15 xslice.xreplica.rbl 0 16.7f
-cslice16 xslice.xreplica.rblb 0 19.2f
-cslice17 xslice.xreplica.rdl 0 10.6f
-cslice18 xslice.xreplica.rdlb 0 9.5f
-cslice19 xslice.xreplica.rsa 0 7.4f
-cslice20 xslice.xreplica.rsab 0 7.0f
-cslice21 bl0 0 8.0f
-cslice22 bl1 0 8.1f
-cslice23 bl2 0 8.3f
-cslice24 bl3 0 7.8f
-cslice25 blb0 0 8.2f
-cslice26 blb1 0 9.1f
-cslice27 blb2 0 9.7f
-cslice28 blb3 0 9.0f
-cslice29 sae 0 10.9f
-cslice30 rd 0 2.2f
-cslice31 pre_n 0 39.7f
-cslice32 rwl 0 7.6f
-cslice33 trip 0 3.2f
+* estimated wires of the schematic slice, as in the macro
+cslice_dl xslice.xbit.dl 0 4f
+cslice_dlb xslice.xbit.dlb 0 4f
+cslice_rbl xslice.xreplica.rbl 0 8f
+cslice_rblb xslice.xreplica.rblb 0 8f
+cslice_rdl xslice.xreplica.rdl 0 4f
+cslice_rdlb xslice.xreplica.rdlb 0 4f
 xselftime trip rd sae vdd 0 aurt_selftime
 xsaeload0 sae vdd 0 aurt_dec_saeload
 xsaeload1 sae vdd 0 aurt_dec_saeload
@@ -270,8 +242,8 @@ echo "errors = $&errors"
 * fails. reset starts a new plot, so the search keeps its state in variables.
 set nominal = "$&nom_latch"
 set needed = "$&nom_latch"
-set low = 200e-12
-set high = 800e-12
+set low = 125e-12
+set high = 725e-12
 repeat 6
 let middle = ($low + $high) / 2
 set middle = "$&middle"

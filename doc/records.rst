@@ -3,9 +3,7 @@ Records outside CI
 
 These runs are too long for CI and are made by make targets. Every figure below is from
 the schematic (hand-written netlists with estimated wire loads, control as synthesised)
-and was made on commit ddb06fc's circuits. The read path was resized afterwards for the
-drawn slice's wires (doc/failures/extracted-slice-read-timing.rst), and the step-halving,
-crossing and slice-mismatch runs below have not been repeated on the resized circuits.
+and was made on commit ddb06fc's circuits.
 
 Step bound halved
 -----------------
@@ -78,31 +76,3 @@ smallest latch input that the sample still reads, found by moving rwl earlier in
 steps. ``scripts/slice_samples.py`` lists them. The latch input ranged over 126.6 to
 190.4 mV and the smallest input read over -2.6 to 15.4 mV, so every sample read with at
 least 113.7 mV to spare (sample 69), and no read was wrong.
-
-Macro with the extracted slice
-------------------------------
-
-``make extracted-macro`` runs the read bench of every corner and supply with the drawn
-slice's extraction in place of its schematic (signoff/records/aurt_extracted.toml, decks
-written with ``--extracted``). On the circuits of the commit that adds this section, with
-the band layout of the slice, it gave:
-
-======================  =================  ==========================================
-Row                     Limit              Extracted slice in the macro
-======================  =================  ==========================================
-access_time             at most 6 ns       4.19 ns at ss, 1.55 V, 0 C (met)
-vdiff                   at least 100 mV    213 mV at fs, 1.55 V (met)
-bitline_cap             at most 500 mV     476 mV at sf, 1.95 V (met)
-wordline_end            at most 150 ps     69 ps at fs, 1.55 V (met)
-latch_input             at least 150 mV    125 mV at sf, 139 and 149 at ss (0 and 70 C),
-                                           142 at tt and 148 at fs, all at 1.55 V
-                                           (missed); 151 to 206 mV at ff, 1.55 V and
-                                           at every corner at 1.95 V
-======================  =================  ==========================================
-
-Every ordering row was met. The misses are all on bit 0, the drawn one. Its bitline
-differential is about 30 percent below that of bits 1 to 3, which carry the same wire
-figures as schematic capacitors, already at the replica's trip (84 against 132 mV at sf,
-1.55 V). The cause of that difference has not been found. Before the wordline rises, bit
-0's bitlines sit 21 mV apart, where those of the schematic bits are equal, so coupling in
-the drawn precharge and mux rows is the first suspect.

@@ -244,22 +244,18 @@ slice --corner fs``) gives:
      - 184 mV
      - 167 mV
 
-The latch now holds 86% of the bitline differential at sae, against 76%. These
-two columns were run on the circuits before the read path was resized, with
-seven driven replica cells, 3 um mux and isolation PMOS and a 125 ps lead in the
-bench, and with the schematic slice's old wire estimates still placed on top of
-the extraction. With the resized circuits (five driven cells, 5 um mux and
-isolation, a 200 ps lead) and no estimates, the same command gives a latch
-input of 160 mV.
+The latch now holds 86% of the bitline differential at sae, against 76%. The
+differential itself is smaller because the lighter replica bitline trips about
+180 ps sooner, and the configuration's 150 mV still holds. Note that the replica
+bitline has lost half its wire while an accessed bitline has lost a third, so
+the replica's cell count and the bench's lead are set for the old loads.
 
 Wire loads
 ----------
 
 The slice's schematic carries no wire capacitors, because extraction supplies
-them. Bit 0 is an instance of aurt_bit_drawn, which has the instances of aurt_bit
-without its wires, and the replica column has none. The macro benches and the
-schematic slice bench read the schematic slice with the extracted figures of
-this layout placed as capacitors to ground, from the table SLICE_WIRES in
-scripts/gen_benches.py. Bits 1 to 3 of the macro carry the same figures inside
-aurt_bit, because they are drawn as copies of bit 0. ``make extracted-macro``
-reads the macro with the extraction itself (doc/records.rst).
+them. Bit 0 is an instance of aurt_bit_drawn, which has the instances of
+aurt_bit without its two data-line capacitors, and the replica column has lost
+its four. Bits 1 to 3 of the macro keep the data-line capacitors of aurt_bit.
+Until the macro's configuration simulates the extracted slice, the macro
+benches see bit 0 and the replica column without any wire load.

@@ -32,10 +32,10 @@ xn2:3   n bl3  cs3  dl  cs2  bl2   0.84 0.15
 xn0:1   n bl1  cs1  dl  cs0  bl0   0.84 0.15
 xnb0:1  n blb0 cs0  dlb cs1  blb1  0.84 0.15
 xnb2:3  n blb2 cs2  dlb cs3  blb3  0.84 0.15
-xp2:3   p bl3  csb3 dl  csb2 bl2   5.0  0.15
-xp0:1   p bl1  csb1 dl  csb0 bl0   5.0  0.15
-xpb0:1  p blb0 csb0 dlb csb1 blb1  5.0  0.15
-xpb2:3  p blb2 csb2 dlb csb3 blb3  5.0  0.15
+xp2:3   p bl3  csb3 dl  csb2 bl2   3.0  0.15
+xp0:1   p bl1  csb1 dl  csb0 bl0   3.0  0.15
+xpb0:1  p blb0 csb0 dlb csb1 blb1  3.0  0.15
+xpb2:3  p blb2 csb2 dlb csb3 blb3  3.0  0.15
 """
 
 WRITE = """
@@ -59,13 +59,13 @@ xtail.a         n vss  saed  tail                          2.0  0.15
 xna:nab         n sa sab tail sa sab sa tail sab sa        1.5  0.3 dummies
 xtail.b         n tail saed  vss                           2.0  0.15
 xbab_n          n vss  sab   rab                           0.84 0.15
-xiso            p dl   iso   sa                            5.0  0.15
+xiso            p dl   iso   sa                            3.0  0.15
 xba_p           p ra   sa    vdd                           0.84 0.15
 xpa             p vdd  sab   sa                            1.0  0.3
 xpsa:pseq:psab  p vdd pre_n sa pre_n sab pre_n vdd         0.5  0.15
 xpab            p sab  sa    vdd                           1.0  0.3
 xbab_p          p vdd  sab   rab                           0.84 0.15
-xisob           p dlb  iso   sab                           5.0  0.15
+xisob           p dlb  iso   sab                           3.0  0.15
 xpdl:pdeq:pdlb  p vdd pre_n dl pre_n dlb pre_n vdd         0.5  0.15
 xrdn_n          n rdn  rd    vss                           0.42 0.15
 xtg_n           n sae  rd    iso                           0.84 0.15
@@ -99,13 +99,13 @@ xtail.a         n vss  vss   rtail                         2.0  0.15
 xna:nab         n rsa rsab rtail rsa rsab rsa rtail rsab rsa  1.5 0.3 dummies
 xtail.b         n rtail vss  vss                           2.0  0.15
 xbab_n          n vss  rsab  vss                           0.84 0.15
-xiso            p rdl  vss   rsa                           5.0  0.15
+xiso            p rdl  vss   rsa                           3.0  0.15
 xba_p           p vdd  rsa   vdd                           0.84 0.15
 xpa             p vdd  rsab  rsa                           1.0  0.3
 xpsa:pseq:psab  p vdd pre_n rsa pre_n rsab pre_n vdd       0.5  0.15
 xpab            p rsab rsa   vdd                           1.0  0.3
 xbab_p          p vdd  rsab  vdd                           0.84 0.15
-xisob           p rdlb vss   rsab                          5.0  0.15
+xisob           p rdlb vss   rsab                          3.0  0.15
 xpdl:pdeq:pdlb  p vdd pre_n rdl pre_n rdlb pre_n vdd       0.5  0.15
 xtripp          p trip rbl   vdd                           2.5  0.15
 xtripn          n trip rbl   vss                           4.0  0.15
@@ -126,7 +126,7 @@ xpul:pur_b p qb   vdda vdda qb   vdda  0.42 0.3
 MIRRORED = [("dl", "dlb"), ("sense/ra", "sense/rab"), ("rdl", "rdlb"), ("write/gl", "write/glb")]
 
 # Replica cells on rwl, the others hold their wordline at vss
-DRIVEN_CELLS = 5
+DRIVEN_CELLS = 7
 
 # Layers
 LAYER = {

@@ -11,42 +11,41 @@
 * 0.84 um NMOS finishes a write, and carries the read current once the bitline is a
 * threshold below vdd, where the PMOS weakens at sf
 xn0 bl0 cs0 dl vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
-* 5 um PMOS, about 1 kOhm at ss 1.55 V. The drawn data line and latch node carry their
-* own wire, and at sf, where the PMOS is slow, a 3 um gate left the latch node too far
-* behind the bitline at sae.
-xp0 bl0 csb0 dl vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=0.725 pd=10.58 ps=5.29
+* 3 um PMOS, about 1.7 kOhm at ss 1.55 V, so the data line and latch node lag the
+* bitline by under 100 ps in a read
+xp0 bl0 csb0 dl vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 * same as xn0
 xnb0 blb0 cs0 dlb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
 * same as xp0
-xpb0 blb0 csb0 dlb vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=0.725 pd=10.58 ps=5.29
+xpb0 blb0 csb0 dlb vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 
 * column 1
 * same as column 0
 xn1 bl1 cs1 dl vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
 * same as column 0
-xp1 bl1 csb1 dl vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=0.725 pd=10.58 ps=5.29
+xp1 bl1 csb1 dl vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 * same as column 0
 xnb1 blb1 cs1 dlb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
 * same as column 0
-xpb1 blb1 csb1 dlb vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=0.725 pd=10.58 ps=5.29
+xpb1 blb1 csb1 dlb vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 
 * column 2
 * same as column 0
 xn2 bl2 cs2 dl vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
 * same as column 0
-xp2 bl2 csb2 dl vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=0.725 pd=10.58 ps=5.29
+xp2 bl2 csb2 dl vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 * same as column 0
 xnb2 blb2 cs2 dlb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
 * same as column 0
-xpb2 blb2 csb2 dlb vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=0.725 pd=10.58 ps=5.29
+xpb2 blb2 csb2 dlb vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 
 * column 3
 * same as column 0
 xn3 bl3 cs3 dl vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
 * same as column 0
-xp3 bl3 csb3 dl vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=0.725 pd=10.58 ps=5.29
+xp3 bl3 csb3 dl vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 * same as column 0
 xnb3 blb3 cs3 dlb vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.122 pd=2.26 ps=1.13
 * same as column 0
-xpb3 blb3 csb3 dlb vdd sky130_fd_pr__pfet_01v8 w=5.0 l=0.15 ad=1.45 as=0.725 pd=10.58 ps=5.29
+xpb3 blb3 csb3 dlb vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.435 pd=6.58 ps=3.29
 .ends aurt_colmux

@@ -109,10 +109,7 @@ xleadl1 lead vdd vss aurt_dec_saeload
 * one more load makes up for the acc copy's last inverter, which the rwl enable waits for
 * and the lead does not
 xleadl2 lead vdd vss aurt_dec_saeload
-* The copy's edges are steep, where the trip inverter follows the slow fall of the replica
-* bitline. 40 fF on the lead makes up the difference, so that the lead cancels the whole
-* delay from the replica's crossing to sae and the read tracks the cells over the corners.
-clead lead vss 40f
+clead lead vss 4f
 
 * wordline enable
 * acc drops the enable at once when clk falls, ahead of the precharge. In a read the trip
@@ -176,8 +173,8 @@ xwi15 wln15 wl15 vdd vss aurt_dec_inv wn=4.0 wp=4.0
 xrwn vdd vdd ren rwln vdd vss aurt_dec_nand3 wn=1.26 wp=0.84 wpc=2.0
 xrwi rwln rwl vdd vss aurt_dec_inv wn=4.0 wp=4.0
 
-* dummy row, 11 cells whose bitline stubs connect to nothing else
-* With the five driven replica cells it matches the 16 cells of a wordline. Stubs tied to a
+* dummy row, 9 cells whose bitline stubs connect to nothing else
+* With the seven driven replica cells it matches the 16 cells of a wordline. Stubs tied to a
 * supply would draw a read current from every dummy cell for as long as rwl is high.
 xdummy0 dbl0 dblb0 rwl vdd vss aurt_bitcell
 xdummy1 dbl1 dblb1 rwl vdd vss aurt_bitcell
@@ -188,7 +185,5 @@ xdummy5 dbl5 dblb5 rwl vdd vss aurt_bitcell
 xdummy6 dbl6 dblb6 rwl vdd vss aurt_bitcell
 xdummy7 dbl7 dblb7 rwl vdd vss aurt_bitcell
 xdummy8 dbl8 dblb8 rwl vdd vss aurt_bitcell
-xdummy9 dbl9 dblb9 rwl vdd vss aurt_bitcell
-xdummy10 dbl10 dblb10 rwl vdd vss aurt_bitcell
 crwl rwl vss 7f
 .ends aurt_decoder

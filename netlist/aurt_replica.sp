@@ -13,14 +13,17 @@ xpur vdda q vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.061 as=0.061 pd=
 
 .subckt aurt_replica rwl pre_n trip vdd vdda vss
 
-* driven cells, k = 5
-* The replica lead cancels the delay from trip to sae, so the replica's own discharge
-* sets the time to sae. Five cells of the drawn column give 270 to 440 mV at sae.
+* driven cells, k = 7
+* The trip inverter's gate and the accessed path copy load the replica bitline, and the
+* accessed bitline's latch node lags behind its pass devices, so seven cells set the
+* differential at sae near 250 to 450 mV.
 xdrv0 rbl rblb rwl vdda vss aurt_replica_cell
 xdrv1 rbl rblb rwl vdda vss aurt_replica_cell
 xdrv2 rbl rblb rwl vdda vss aurt_replica_cell
 xdrv3 rbl rblb rwl vdda vss aurt_replica_cell
 xdrv4 rbl rblb rwl vdda vss aurt_replica_cell
+xdrv5 rbl rblb rwl vdda vss aurt_replica_cell
+xdrv6 rbl rblb rwl vdda vss aurt_replica_cell
 
 * load cells, wordlines held off
 xload0 rbl rblb vss vdda vss aurt_replica_cell
@@ -32,8 +35,6 @@ xload5 rbl rblb vss vdda vss aurt_replica_cell
 xload6 rbl rblb vss vdda vss aurt_replica_cell
 xload7 rbl rblb vss vdda vss aurt_replica_cell
 xload8 rbl rblb vss vdda vss aurt_replica_cell
-xload9 rbl rblb vss vdda vss aurt_replica_cell
-xload10 rbl rblb vss vdda vss aurt_replica_cell
 
 * The column is drawn in the slice, so its bitline and data-line wires come from its extraction.
 
@@ -49,8 +50,8 @@ xwrite vss vss rdl rdlb vdd vss aurt_write
 xpdl rdl pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpdlb rdlb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpdeq rdl pre_n rdlb vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xiso rdl vss rsa vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xisob rdlb vss rsab vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xiso rdl vss rsa vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xisob rdlb vss rsab vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xpsa rsa pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpsab rsab pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpseq rsa pre_n rsab vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

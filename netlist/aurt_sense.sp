@@ -25,10 +25,10 @@ xtg_p iso rdn sae vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd
 xiso_off iso rd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * isolation
-* 5 um, near 0.5 kOhm between the data line and the latch node, sized with the mux
-xiso dl iso sa vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 3 um, near 0.8 kOhm between the data line and the latch node
+xiso dl iso sa vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * same as xiso
-xisob dlb iso sab vdd sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xisob dlb iso sab vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * latch-node precharge
 * 0.5 um restores a latch node from 0 V within the precharge half

@@ -109,9 +109,7 @@ module aurt_ctrl (
     assign {din3, din2, din1, din0} = data_q;
     assign acc                      = access;
 
-    // rd carries the wire of four sense rows and gates the replica wordline, which
-    // must leave ahead of the wordlines, so it gets a large driver.
-    sky130_fd_sc_hd__buf_8 rd_driver (.A(read_access),  .X(rd));
+    sky130_fd_sc_hd__buf_2 rd_driver (.A(read_access),  .X(rd));
     sky130_fd_sc_hd__buf_2 wr_driver (.A(write_access), .X(wr));
 
     sky130_fd_sc_hd__buf_2 cs0_driver  (.A(select[0]), .X(cs0));

@@ -131,7 +131,6 @@ def deck_head(title, cycles, stored=None, split=False):
     lines.append("* macro")
     pins = "clk csn wen a0 a1 a2 a3 a4 a5 d0 d1 d2 d3 q0 q1 q2 q3"
     lines.append(f"xmacro {pins} {supplies} vdda 0 aurt_macro")
-    lines += slice_wires("xmacro.", "0")
     lines.append("")
     lines.append("* outputs into a kit flop and 5 fF each")
     for bit in range(4):
@@ -260,49 +259,13 @@ def read_cycles():
     return cycles
 
 
-# Wires of the schematic slice, in fF, as extracted from the drawn slice (doc/slice_layout.rst)
-# Each is the net's wire to every other net. Nets inside the slice are named from its
-# instance, its ports as the nets they join.
-SLICE_WIRES = (
-    ("xslice.xbit.dl", 13), ("xslice.xbit.dlb", 12),
-    ("xslice.xbit.xsense.sa", 7.9), ("xslice.xbit.xsense.sab", 7.5), ("xslice.xbit.xsense.iso", 7.6),
-    ("xslice.xbit.xsense.saed", 5.0), ("xslice.xbit.xsense.saedn", 1.8), ("xslice.xbit.xsense.tail", 4.0),
-    ("xslice.xbit.xsense.ra", 6.6), ("xslice.xbit.xsense.rab", 5.1), ("xslice.xbit.xsense.rdn", 1.9),
-    ("xslice.xbit.xsense.resetn", 3.9), ("xslice.xbit.xsense.setn", 4.0),
-    ("xslice.xbit.xsense.qi", 3.5), ("xslice.xbit.xsense.qbi", 4.9),
-    ("xslice.xreplica.rbl", 16.7), ("xslice.xreplica.rblb", 19.2), ("xslice.xreplica.rdl", 10.6),
-    ("xslice.xreplica.rdlb", 9.5), ("xslice.xreplica.rsa", 7.4), ("xslice.xreplica.rsab", 7.0),
-    ("bl0", 8.0), ("bl1", 8.1), ("bl2", 8.3), ("bl3", 7.8),
-    ("blb0", 8.2), ("blb1", 9.1), ("blb2", 9.7), ("blb3", 9.0),
-    ("sae", 10.9), ("rd", 2.2), ("pre_n", 39.7), ("rwl", 7.6), ("trip", 3.2),
-)
-
-# Decks for the extracted slice read its flat netlist, whose nets are named x1_n for the
-# schematic's x1.n, and carry none of the schematic slice's wires.
-EXTRACTED = False
+def sense_path(bit):
+    """Hierarchical name of a bit's sense amplifier in the macro."""
+    return "xmacro.xslice.xbit.xsense" if bit == 0 else f"xmacro.xbit{bit}.xsense"
 
 
-def slice_wires(prefix, ground):
-    """The schematic slice's wires, for a slice instantiated under prefix."""
-    if EXTRACTED:
-        return []
-    lines = ["* wires of the schematic slice, as extracted from the drawn one"]
-    for index, (node, value) in enumerate(SLICE_WIRES):
-        lines.append(f"cslice{index} {prefix}{node} {ground} {value}f")
-    return lines
-
-
-def sense_node(bit, net):
-    """A net of a bit's sense amplifier in the macro."""
-    if bit:
-        return f"xmacro.xbit{bit}.xsense.{net}"
-    return f"xmacro.xslice.xbit_xsense_{net}" if EXTRACTED else f"xmacro.xslice.xbit.xsense.{net}"
-
-
-def data_line(bit, side=""):
-    if bit:
-        return f"xmacro.xbit{bit}.dl{side}"
-    return f"xmacro.xslice.xbit_dl{side}" if EXTRACTED else f"xmacro.xslice.xbit.dl{side}"
+def data_line(bit):
+    return "xmacro.xslice.xbit.dl" if bit == 0 else f"xmacro.xbit{bit}.dl"
 
 
 def meas_time(name, node, direction, after_ns, level="half"):
@@ -347,15 +310,17 @@ def read_measures(tag, edge, expect, column):
         lines += echo("access_ns", f"{tag}_access{b}", f"({tag}_q{b} - {tag}_clk) * 1e9")
         bitline = f"xmacro.bl{4 * bit + column}"
         complement = f"xmacro.blb{4 * bit + column}"
+        latch = sense_path(bit)
+        line = data_line(bit)
         pairs = (("vdiff_mv", "bitline_at_trip_mv", bitline, complement, "bl"),
-                 ("dataline_mv", "dataline_at_trip_mv", data_line(bit), data_line(bit, "b"), "dl"),
-                 ("latch_mv", "latch_at_trip_mv", sense_node(bit, "sa"), sense_node(bit, "sab"), "sa"))
+                 ("dataline_mv", "dataline_at_trip_mv", line, line + "b", "dl"),
+                 ("latch_mv", "latch_at_trip_mv", f"{latch}.sa", f"{latch}.sab", "sa"))
         for at_sae, at_trip, node, other, short in pairs:
             for place, figure in (("sae", at_sae), ("trip", at_trip)):
                 taken, expression = differential(tag, f"{short}{b}", place, node, other, expect)
                 lines += taken
                 lines += echo(figure, f"{tag}_{place}_{short}{b}", expression)
-        lines += meas_time(f"{tag}_tail{b}", sense_node(bit, "saed"), "rise", edge)
+        lines += meas_time(f"{tag}_tail{b}", f"{latch}.saed", "rise", edge)
         lines += echo("margin_tail_after_sae_ps", f"{tag}_tailgap{b}", f"({tag}_tail{b} - {tag}_sae) * 1e12")
     figures = (
         ("margin_wordline_after_precharge_off_ps", "wlpre", f"({tag}_wl - {tag}_pre) * 1e12"),
@@ -402,8 +367,8 @@ def read_deck(step_ps=WINDOW_STEP_PS):
              "xmacro.xdec.pb1"]
     nodes += [f"xmacro.bl{4 * bit + column}" for bit in range(4) for column in (2, 3)]
     nodes += [f"xmacro.blb{4 * bit + column}" for bit in range(4) for column in (2, 3)]
-    nodes += [data_line(bit, side) for bit in range(4) for side in ("", "b")]
-    nodes += [sense_node(bit, net) for bit in range(4) for net in ("sa", "sab", "saed")]
+    nodes += [f"{data_line(bit)}{side}" for bit in range(4) for side in ("", "b")]
+    nodes += [f"{sense_path(bit)}.{side}" for bit in range(4) for side in ("sa", "sab", "saed")]
     lines.append(".control")
     lines.append("set num_threads=1")
     lines.append("save " + " ".join(nodes))
@@ -548,7 +513,7 @@ def leakage_deck():
 SLICE_WRITE_NS = 5.0
 SLICE_READ_NS = 25.0
 SLICE_STOP_NS = 36.0
-SLICE_LEAD_PS = 200
+SLICE_LEAD_PS = 125
 SLICE_SEARCH_STEPS = 6
 SLICE_SEARCH_SPAN_PS = 600
 
@@ -580,6 +545,15 @@ def level_pwl(changes, shift=None):
         previous = "{vdd}" if changes[index - 1][1] else "0"
         points.append(f"{start} {previous} {end} {value}")
     return "pwl(" + " ".join(points) + ")"
+
+
+def slice_wires():
+    """The macro's estimated wires of the schematic slice, with the bench's ground."""
+    macro = Path(__file__).resolve().parents[1] / "netlist" / "aurt_macro.sp"
+    wires = [line.split() for line in macro.read_text().splitlines() if line.startswith("cslice_")]
+    if not wires or any(len(wire) != 4 or wire[2] != "vss" for wire in wires):
+        raise ValueError(f"{macro} holds no slice wires of the form: name node vss value")
+    return [f"{name} {node} 0 {value}" for name, node, _, value in wires]
 
 
 def slice_deck():
@@ -636,7 +610,8 @@ def slice_deck():
     lines.append("* slice, self-timing and the sae load of three more bits")
     lines.append("xslice din wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl0 bl1 bl2 bl3 "
                  "blb0 blb1 blb2 blb3 q rwl trip vdd vdd vdd vdd vdda 0 aurt_slice")
-    lines += slice_wires("", "0")
+    lines.append("* estimated wires of the schematic slice, as in the macro")
+    lines += slice_wires()
     lines.append("xselftime trip rd sae vdd 0 aurt_selftime")
     for index in range(3):
         lines.append(f"xsaeload{index} sae vdd 0 aurt_dec_saeload")
@@ -720,26 +695,18 @@ def slice_deck():
     return "\n".join(lines) + "\n"
 
 
-def main(folder, halved=False, extracted=False):
-    """Write the decks; halved halves every sense-window step bound, extracted writes them
-    for the drawn slice's extraction."""
-    global EXTRACTED
+def main(folder, halved=False):
+    """Write the decks; halved writes them with every sense-window step bound halved."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     scale = 0.5 if halved else 1.0
-    EXTRACTED = extracted
-    decks = [("pattern.sp", pattern_deck(PATTERN_STEP_PS * scale)), ("read.sp", read_deck(WINDOW_STEP_PS * scale)),
-             ("power.sp", power_deck()), ("leakage.sp", leakage_deck()), ("slice.sp", slice_deck())]
-
-    # Write the slice bench of the drawn slice's own configuration
-    EXTRACTED = True
-    decks.append(("slice_drawn.sp", slice_deck()))
+    decks = (("pattern.sp", pattern_deck(PATTERN_STEP_PS * scale)), ("read.sp", read_deck(WINDOW_STEP_PS * scale)),
+             ("power.sp", power_deck()), ("leakage.sp", leakage_deck()), ("slice.sp", slice_deck()))
     for name, text in decks:
         (folder / name).write_text(text)
         print(f"wrote {folder / name}")
 
 
 if __name__ == "__main__":
-    options = ("--halved", "--extracted")
-    arguments = [argument for argument in sys.argv[1:] if argument not in options]
-    main(arguments[0] if arguments else "bench", halved="--halved" in sys.argv[1:], extracted="--extracted" in sys.argv[1:])
+    arguments = [argument for argument in sys.argv[1:] if argument != "--halved"]
+    main(arguments[0] if arguments else "bench", halved="--halved" in sys.argv[1:])

@@ -50,19 +50,28 @@ bits 1 to 3 given the extracted wires of bit 0                  325 to 519 mV   
 None met both rows with the slice as drawn, because its latch-node and data-line
 wires alone hold the latch input near a third of the bitline differential at sf.
 
-Fix
----
+Next step
+---------
 
 The slice was redrawn in bands with short latch-node, data-line and inner
-sense-amplifier wires (doc/slice_layout.rst): latch nodes 7.9 and 7.5 fF, data
-lines 13 and 12 fF, sae 10.9 fF, rd 2.2 fF, replica bitline 16.7 fF. The read
-path was tuned on the schematic with those figures on every bit: rd on a buf_8,
-40 fF on the replica lead so that it cancels the whole delay from the replica's
-crossing to sae, five driven replica cells, and 5 um mux and isolation PMOS.
+sense-amplifier wires (doc/slice_layout.rst): latch nodes 7.6 and 7.2 fF, data
+lines 11.4 and 10.4 fF, sae 10.8 fF, replica bitline 16.2 fF. On that layout
+the read path was resized on commit 71d0104: rd on a buf_8, 40 fF on the
+replica lead so that it cancels the whole delay from the replica's crossing to
+sae, five driven replica cells, and 5 um mux and isolation PMOS, with the
+extraction's wire figures as capacitors on every bit.
 
-With the extracted figures as capacitors on the schematic slice, the read bench
-gives 250 to 415 mV on the bitlines and at least 158 mV on the latch nodes over
-every corner and supply, and access 3.96 ns at ss, 1.55 V, 0 C
-(``signoff sim signoff/aurt.toml read``). With the extraction itself in the macro
-(``make extracted-macro``), every row but latch_input holds and access is 4.19 ns;
-bit 0 gives 125 to 149 mV at 1.55 V, which stays open (doc/records.rst).
+With those figures on the schematic slice, the read bench gave 250 to 415 mV on
+the bitlines and at least 158 mV on the latch nodes over every corner and
+supply, and access 3.96 ns at ss, 1.55 V, 0 C. With the extraction itself in the
+macro, every read row held except latch_input, which bit 0 missed at 1.55 V
+(125 mV at sf, 139 and 149 at ss, 142 at tt, 148 at fs), its bitline
+differential being 30 percent below that of the schematic bits with the same
+wire figures, already at the trip, for a cause not yet found. The power bench
+gave 255 uW.
+
+The resized circuits were reverted before landing, because in the clean-clone
+run of 71d0104 each pattern run took 2150 to 2350 s of analysis against 1250 s
+before, which puts CI over its 200 CPU minutes. The cause of the slowdown has
+not been looked for. The macro benches still read the schematic slice of the
+earlier circuits with the earlier wire estimates.

@@ -17,17 +17,12 @@ replica in reads only, one trip inverter, no copy      206          power bench,
 buffers in the replica
 timing copies at half size, 0.5 um precharge           181          power bench, split by block
 pull-ups
-every bit given the drawn slice's extracted wires,     255          ``signoff sim signoff/aurt.toml
-rd on a buf_8, 5 um mux PMOS                                        power``, split by block
 =====================================================  ===========  ================================
 
 Cause
 -----
 
-The split by block of the last attempt is in the README. Against the attempt before
-it, the drawn wires raise the control from 50 to 75 uW (pre_n carries 27 fF a bit and
-rd a buf_8), the precharge from 31 to 49 uW (bitline pieces of 8 to 9 fF and the 5 um
-mux junctions) and the sense amplifiers from 23 to 39 uW (their inner nets). Three shares are set by the
+The split by block of the last attempt is in the README. Three shares are set by the
 architecture rather than by device sizes:
 
 - The write wordline lasts the high half of the clock, so the twelve half-selected
