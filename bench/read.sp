@@ -143,7 +143,7 @@ rwindow window 0 1k
 
 .control
 set num_threads=1
-save clk q0 q1 q2 q3 vdd xmacro.pre_n xmacro.rwl xmacro.wl15 xmacro.wl3 xmacro.wl4 xmacro.trip xmacro.sae xmacro.wr xmacro.xdec.wen xmacro.xdec.pa0 xmacro.xdec.pa3 xmacro.xdec.pb0 xmacro.xdec.pb1 xmacro.bl2 xmacro.bl3 xmacro.bl6 xmacro.bl7 xmacro.bl10 xmacro.bl11 xmacro.bl14 xmacro.bl15 xmacro.blb2 xmacro.blb3 xmacro.blb6 xmacro.blb7 xmacro.blb10 xmacro.blb11 xmacro.blb14 xmacro.blb15 xmacro.xslice.xbit.dl xmacro.xslice.xbit.dlb xmacro.xbit1.dl xmacro.xbit1.dlb xmacro.xbit2.dl xmacro.xbit2.dlb xmacro.xbit3.dl xmacro.xbit3.dlb xmacro.xslice.xbit.xsense.sa xmacro.xslice.xbit.xsense.sab xmacro.xslice.xbit.xsense.saed xmacro.xbit1.xsense.sa xmacro.xbit1.xsense.sab xmacro.xbit1.xsense.saed xmacro.xbit2.xsense.sa xmacro.xbit2.xsense.sab xmacro.xbit2.xsense.saed xmacro.xbit3.xsense.sa xmacro.xbit3.xsense.sab xmacro.xbit3.xsense.saed
+save clk q0 q1 q2 q3 vdd xmacro.pre_n xmacro.rwl xmacro.wl15 xmacro.wl3 xmacro.wl4 xmacro.trip xmacro.sae xmacro.wr xmacro.xdec.wen xmacro.xdec.pa0 xmacro.xdec.pa3 xmacro.xdec.pb0 xmacro.xdec.pb1 xmacro.bl2 xmacro.bl3 xmacro.bl6 xmacro.bl7 xmacro.bl10 xmacro.bl11 xmacro.bl14 xmacro.bl15 xmacro.blb2 xmacro.blb3 xmacro.blb6 xmacro.blb7 xmacro.blb10 xmacro.blb11 xmacro.blb14 xmacro.blb15 xmacro.xbit0.dl xmacro.xbit0.dlb xmacro.xbit1.dl xmacro.xbit1.dlb xmacro.xbit2.dl xmacro.xbit2.dlb xmacro.xbit3.dl xmacro.xbit3.dlb xmacro.xbit0.xsense.sa xmacro.xbit0.xsense.sab xmacro.xbit0.xsense.saed xmacro.xbit1.xsense.sa xmacro.xbit1.xsense.sab xmacro.xbit1.xsense.saed xmacro.xbit2.xsense.sa xmacro.xbit2.xsense.sab xmacro.xbit2.xsense.saed xmacro.xbit3.xsense.sa xmacro.xbit3.xsense.sab xmacro.xbit3.xsense.saed
 * Tighten the truncation error to time the read
 * With the default trtol of 7, access at ss came out 269 ps late against a run
 * held to 12.5 ps steps. trtol=1 agrees with it within 10 ps, at twice the cost.
@@ -220,31 +220,31 @@ meas tran r4_trip_lobl0 find v(xmacro.bl3) at=$&r4_trip
 let r4_trip_bl0 = (r4_trip_hibl0 - r4_trip_lobl0) * 1e3
 echo "bitline_at_trip_mv = $&r4_trip_bl0"
 let r4_sae_hidl0 = -1
-meas tran r4_sae_hidl0 find v(xmacro.xslice.xbit.dlb) at=$&r4_sae
+meas tran r4_sae_hidl0 find v(xmacro.xbit0.dlb) at=$&r4_sae
 let r4_sae_lodl0 = -1
-meas tran r4_sae_lodl0 find v(xmacro.xslice.xbit.dl) at=$&r4_sae
+meas tran r4_sae_lodl0 find v(xmacro.xbit0.dl) at=$&r4_sae
 let r4_sae_dl0 = (r4_sae_hidl0 - r4_sae_lodl0) * 1e3
 echo "dataline_mv = $&r4_sae_dl0"
 let r4_trip_hidl0 = -1
-meas tran r4_trip_hidl0 find v(xmacro.xslice.xbit.dlb) at=$&r4_trip
+meas tran r4_trip_hidl0 find v(xmacro.xbit0.dlb) at=$&r4_trip
 let r4_trip_lodl0 = -1
-meas tran r4_trip_lodl0 find v(xmacro.xslice.xbit.dl) at=$&r4_trip
+meas tran r4_trip_lodl0 find v(xmacro.xbit0.dl) at=$&r4_trip
 let r4_trip_dl0 = (r4_trip_hidl0 - r4_trip_lodl0) * 1e3
 echo "dataline_at_trip_mv = $&r4_trip_dl0"
 let r4_sae_hisa0 = -1
-meas tran r4_sae_hisa0 find v(xmacro.xslice.xbit.xsense.sab) at=$&r4_sae
+meas tran r4_sae_hisa0 find v(xmacro.xbit0.xsense.sab) at=$&r4_sae
 let r4_sae_losa0 = -1
-meas tran r4_sae_losa0 find v(xmacro.xslice.xbit.xsense.sa) at=$&r4_sae
+meas tran r4_sae_losa0 find v(xmacro.xbit0.xsense.sa) at=$&r4_sae
 let r4_sae_sa0 = (r4_sae_hisa0 - r4_sae_losa0) * 1e3
 echo "latch_mv = $&r4_sae_sa0"
 let r4_trip_hisa0 = -1
-meas tran r4_trip_hisa0 find v(xmacro.xslice.xbit.xsense.sab) at=$&r4_trip
+meas tran r4_trip_hisa0 find v(xmacro.xbit0.xsense.sab) at=$&r4_trip
 let r4_trip_losa0 = -1
-meas tran r4_trip_losa0 find v(xmacro.xslice.xbit.xsense.sa) at=$&r4_trip
+meas tran r4_trip_losa0 find v(xmacro.xbit0.xsense.sa) at=$&r4_trip
 let r4_trip_sa0 = (r4_trip_hisa0 - r4_trip_losa0) * 1e3
 echo "latch_at_trip_mv = $&r4_trip_sa0"
 let r4_tail0 = -1
-meas tran r4_tail0 when v(xmacro.xslice.xbit.xsense.saed)=$&half rise=1 from=100.000n to=120.000n
+meas tran r4_tail0 when v(xmacro.xbit0.xsense.saed)=$&half rise=1 from=100.000n to=120.000n
 let r4_tailgap0 = (r4_tail0 - r4_sae) * 1e12
 echo "margin_tail_after_sae_ps = $&r4_tailgap0"
 let r4_q1 = -1
@@ -442,31 +442,31 @@ meas tran r6_trip_lobl0 find v(xmacro.blb2) at=$&r6_trip
 let r6_trip_bl0 = (r6_trip_hibl0 - r6_trip_lobl0) * 1e3
 echo "bitline_at_trip_mv = $&r6_trip_bl0"
 let r6_sae_hidl0 = -1
-meas tran r6_sae_hidl0 find v(xmacro.xslice.xbit.dl) at=$&r6_sae
+meas tran r6_sae_hidl0 find v(xmacro.xbit0.dl) at=$&r6_sae
 let r6_sae_lodl0 = -1
-meas tran r6_sae_lodl0 find v(xmacro.xslice.xbit.dlb) at=$&r6_sae
+meas tran r6_sae_lodl0 find v(xmacro.xbit0.dlb) at=$&r6_sae
 let r6_sae_dl0 = (r6_sae_hidl0 - r6_sae_lodl0) * 1e3
 echo "dataline_mv = $&r6_sae_dl0"
 let r6_trip_hidl0 = -1
-meas tran r6_trip_hidl0 find v(xmacro.xslice.xbit.dl) at=$&r6_trip
+meas tran r6_trip_hidl0 find v(xmacro.xbit0.dl) at=$&r6_trip
 let r6_trip_lodl0 = -1
-meas tran r6_trip_lodl0 find v(xmacro.xslice.xbit.dlb) at=$&r6_trip
+meas tran r6_trip_lodl0 find v(xmacro.xbit0.dlb) at=$&r6_trip
 let r6_trip_dl0 = (r6_trip_hidl0 - r6_trip_lodl0) * 1e3
 echo "dataline_at_trip_mv = $&r6_trip_dl0"
 let r6_sae_hisa0 = -1
-meas tran r6_sae_hisa0 find v(xmacro.xslice.xbit.xsense.sa) at=$&r6_sae
+meas tran r6_sae_hisa0 find v(xmacro.xbit0.xsense.sa) at=$&r6_sae
 let r6_sae_losa0 = -1
-meas tran r6_sae_losa0 find v(xmacro.xslice.xbit.xsense.sab) at=$&r6_sae
+meas tran r6_sae_losa0 find v(xmacro.xbit0.xsense.sab) at=$&r6_sae
 let r6_sae_sa0 = (r6_sae_hisa0 - r6_sae_losa0) * 1e3
 echo "latch_mv = $&r6_sae_sa0"
 let r6_trip_hisa0 = -1
-meas tran r6_trip_hisa0 find v(xmacro.xslice.xbit.xsense.sa) at=$&r6_trip
+meas tran r6_trip_hisa0 find v(xmacro.xbit0.xsense.sa) at=$&r6_trip
 let r6_trip_losa0 = -1
-meas tran r6_trip_losa0 find v(xmacro.xslice.xbit.xsense.sab) at=$&r6_trip
+meas tran r6_trip_losa0 find v(xmacro.xbit0.xsense.sab) at=$&r6_trip
 let r6_trip_sa0 = (r6_trip_hisa0 - r6_trip_losa0) * 1e3
 echo "latch_at_trip_mv = $&r6_trip_sa0"
 let r6_tail0 = -1
-meas tran r6_tail0 when v(xmacro.xslice.xbit.xsense.saed)=$&half rise=1 from=140.000n to=160.000n
+meas tran r6_tail0 when v(xmacro.xbit0.xsense.saed)=$&half rise=1 from=140.000n to=160.000n
 let r6_tailgap0 = (r6_tail0 - r6_sae) * 1e12
 echo "margin_tail_after_sae_ps = $&r6_tailgap0"
 let r6_q1 = -1
@@ -624,6 +624,6 @@ echo "trip_after_wordline_ps = $&r6_tripwl"
 let r6_saewl = (r6_sae - r6_wl) * 1e12
 echo "sae_after_wordline_ps = $&r6_saewl"
 
-rusage time
+rusage time traniter tranpoints accept rejected
 .endc
 .end

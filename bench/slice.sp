@@ -149,13 +149,6 @@ cblb3 blb3 0 8f
 
 * slice, self-timing and the sae load of three more bits
 xslice din wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 q rwl trip vdd vdd vdd vdd vdda 0 aurt_slice
-* estimated wires of the schematic slice, as in the macro
-cslice_dl xslice.xbit.dl 0 4f
-cslice_dlb xslice.xbit.dlb 0 4f
-cslice_rbl xslice.xreplica.rbl 0 8f
-cslice_rblb xslice.xreplica.rblb 0 8f
-cslice_rdl xslice.xreplica.rdl 0 4f
-cslice_rdlb xslice.xreplica.rdlb 0 4f
 xselftime trip rd sae vdd 0 aurt_selftime
 xsaeload0 sae vdd 0 aurt_dec_saeload
 xsaeload1 sae vdd 0 aurt_dec_saeload

@@ -1,8 +1,11 @@
 #!/usr/bin/env python3
 """Macro bench writer: stimulus, loads and checks for the read, pattern and power decks."""
 import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
 
 PERIOD_NS = 20.0
 FIRST_EDGE_NS = 20.0
@@ -217,7 +220,7 @@ def pattern_deck(step_ps=PATTERN_STEP_PS):
     lines += data_checks(cycles)
     lines.append('echo "errors = $&errors"')
     lines.append('echo "reads = $&reads"')
-    lines.append("rusage time")
+    lines.append("rusage time traniter tranpoints accept rejected")
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -259,13 +262,47 @@ def read_cycles():
     return cycles
 
 
-def sense_path(bit):
-    """Hierarchical name of a bit's sense amplifier in the macro."""
-    return "xmacro.xslice.xbit.xsense" if bit == 0 else f"xmacro.xbit{bit}.xsense"
+# Cells of the instances that the decks probe through
+INSTANCE_CELLS = {"xbit0": "aurt_bit", "xbit1": "aurt_bit", "xbit2": "aurt_bit", "xbit3": "aurt_bit",
+                  "xbit": "aurt_bit", "xreplica": "aurt_replica", "xslice": "aurt_slice"}
 
 
-def data_line(bit):
-    return "xmacro.xslice.xbit.dl" if bit == 0 else f"xmacro.xbit{bit}.dl"
+def drawn_cells(config):
+    """Cells that a sign-off configuration simulates from their extracted layout."""
+    data = tomllib.loads((ROOT / config).read_text())
+    library = data.get("library", {})
+    drawn = {cell for cell in library.get("cells", []) if library.get("layout")}
+    for cell in data.get("cell", []):
+        if cell.get("layout", library.get("layout")):
+            drawn.add(cell["name"])
+        else:
+            drawn.discard(cell["name"])
+    return drawn
+
+
+MACRO_DRAWN = drawn_cells("signoff/aurt.toml")
+SLICE_DRAWN = drawn_cells("signoff/aurt_slice.toml")
+
+
+def node(path, drawn):
+    """A node by its hierarchical path, flattened below a drawn cell as its extraction names it.
+
+    The extraction of a drawn cell is flat, so x1.n inside it becomes x1_n.
+    """
+    parts = path.split(".")
+    for index, instance in enumerate(parts[:-1]):
+        if INSTANCE_CELLS.get(instance) in drawn:
+            return ".".join(parts[:index + 1] + ["_".join(parts[index + 1:])])
+    return path
+
+
+def sense_node(bit, net, drawn=MACRO_DRAWN):
+    """A net of a bit's sense amplifier in the macro."""
+    return node(f"xmacro.xbit{bit}.xsense.{net}", drawn)
+
+
+def data_line(bit, side="", drawn=MACRO_DRAWN):
+    return node(f"xmacro.xbit{bit}.dl{side}", drawn)
 
 
 def meas_time(name, node, direction, after_ns, level="half"):
@@ -310,17 +347,15 @@ def read_measures(tag, edge, expect, column):
         lines += echo("access_ns", f"{tag}_access{b}", f"({tag}_q{b} - {tag}_clk) * 1e9")
         bitline = f"xmacro.bl{4 * bit + column}"
         complement = f"xmacro.blb{4 * bit + column}"
-        latch = sense_path(bit)
-        line = data_line(bit)
         pairs = (("vdiff_mv", "bitline_at_trip_mv", bitline, complement, "bl"),
-                 ("dataline_mv", "dataline_at_trip_mv", line, line + "b", "dl"),
-                 ("latch_mv", "latch_at_trip_mv", f"{latch}.sa", f"{latch}.sab", "sa"))
+                 ("dataline_mv", "dataline_at_trip_mv", data_line(bit), data_line(bit, "b"), "dl"),
+                 ("latch_mv", "latch_at_trip_mv", sense_node(bit, "sa"), sense_node(bit, "sab"), "sa"))
         for at_sae, at_trip, node, other, short in pairs:
             for place, figure in (("sae", at_sae), ("trip", at_trip)):
                 taken, expression = differential(tag, f"{short}{b}", place, node, other, expect)
                 lines += taken
                 lines += echo(figure, f"{tag}_{place}_{short}{b}", expression)
-        lines += meas_time(f"{tag}_tail{b}", f"{latch}.saed", "rise", edge)
+        lines += meas_time(f"{tag}_tail{b}", sense_node(bit, "saed"), "rise", edge)
         lines += echo("margin_tail_after_sae_ps", f"{tag}_tailgap{b}", f"({tag}_tail{b} - {tag}_sae) * 1e12")
     figures = (
         ("margin_wordline_after_precharge_off_ps", "wlpre", f"({tag}_wl - {tag}_pre) * 1e12"),
@@ -367,8 +402,8 @@ def read_deck(step_ps=WINDOW_STEP_PS):
              "xmacro.xdec.pb1"]
     nodes += [f"xmacro.bl{4 * bit + column}" for bit in range(4) for column in (2, 3)]
     nodes += [f"xmacro.blb{4 * bit + column}" for bit in range(4) for column in (2, 3)]
-    nodes += [f"{data_line(bit)}{side}" for bit in range(4) for side in ("", "b")]
-    nodes += [f"{sense_path(bit)}.{side}" for bit in range(4) for side in ("sa", "sab", "saed")]
+    nodes += [data_line(bit, side) for bit in range(4) for side in ("", "b")]
+    nodes += [sense_node(bit, net) for bit in range(4) for net in ("sa", "sab", "saed")]
     lines.append(".control")
     lines.append("set num_threads=1")
     lines.append("save " + " ".join(nodes))
@@ -409,7 +444,7 @@ def read_deck(step_ps=WINDOW_STEP_PS):
         lines.append(f"* read {cycle.expect:04b}, row 15, column {column}, after a write to column {5 - column}")
         lines += read_measures(f"r{index}", edge_ns(index), cycle.expect, column)
         lines.append("")
-    lines.append("rusage time")
+    lines.append("rusage time traniter tranpoints accept rejected")
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -547,16 +582,8 @@ def level_pwl(changes, shift=None):
     return "pwl(" + " ".join(points) + ")"
 
 
-def slice_wires():
-    """The macro's estimated wires of the schematic slice, with the bench's ground."""
-    macro = Path(__file__).resolve().parents[1] / "netlist" / "aurt_macro.sp"
-    wires = [line.split() for line in macro.read_text().splitlines() if line.startswith("cslice_")]
-    if not wires or any(len(wire) != 4 or wire[2] != "vss" for wire in wires):
-        raise ValueError(f"{macro} holds no slice wires of the form: name node vss value")
-    return [f"{name} {node} 0 {value}" for name, node, _, value in wires]
-
-
-def slice_deck():
+def slice_deck(drawn):
+    """The slice read bench, its probes named for a configuration whose drawn cells are drawn."""
     lines = ["AURT column slice read bench (written by scripts/gen_benches.py)", ""]
     for block in ("bitcell", "precharge", "colmux", "sense", "write", "bit", "replica", "slice",
                   "selftime", "decoder"):
@@ -610,8 +637,6 @@ def slice_deck():
     lines.append("* slice, self-timing and the sae load of three more bits")
     lines.append("xslice din wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl0 bl1 bl2 bl3 "
                  "blb0 blb1 blb2 blb3 q rwl trip vdd vdd vdd vdd vdda 0 aurt_slice")
-    lines.append("* estimated wires of the schematic slice, as in the macro")
-    lines += slice_wires()
     lines.append("xselftime trip rd sae vdd 0 aurt_selftime")
     for index in range(3):
         lines.append(f"xsaeload{index} sae vdd 0 aurt_dec_saeload")
@@ -634,14 +659,14 @@ def slice_deck():
             points.append(f"v(xc{row}_{column}.q)={high} v(xc{row}_{column}.qb)={low}")
     for start in range(0, len(points), 8):
         lines.append(".ic " + " ".join(points[start:start + 8]))
-    lines.append(".ic v(xslice.xbit.xsense.qi)={vdd} v(xslice.xbit.xsense.qbi)=0")
+    lines.append(f".ic v({node('xslice.xbit.xsense.qi', drawn)})={{vdd}} v({node('xslice.xbit.xsense.qbi', drawn)})=0")
     lines.append("")
     lines += window_source([SLICE_READ_NS], WINDOW_STEP_PS)
     read = SLICE_READ_NS
-    sense = "xslice.xbit.xsense"
+    latch, latch_bar = node("xslice.xbit.xsense.sa", drawn), node("xslice.xbit.xsense.sab", drawn)
     lines.append(".control")
     lines.append("set num_threads=1")
-    lines.append(f"save q sae trip wl15 rwl bl3 blb3 {sense}.sa {sense}.sab vdd")
+    lines.append(f"save q sae trip wl15 rwl bl3 blb3 {latch} {latch_bar} vdd")
     lines.append("option klu trtol=1")
 
     def read_lines(tag):
@@ -649,7 +674,7 @@ def slice_deck():
                 "let half = v(vdd)[length(v(vdd)) - 1] / 2"]
         body += meas_time(f"{tag}_sae", "sae", "rise", read)
         body += meas_value(f"{tag}_bl", "bl3", f"{tag}_sae") + meas_value(f"{tag}_blb", "blb3", f"{tag}_sae")
-        body += meas_value(f"{tag}_sa", f"{sense}.sa", f"{tag}_sae") + meas_value(f"{tag}_sab", f"{sense}.sab", f"{tag}_sae")
+        body += meas_value(f"{tag}_sa", latch, f"{tag}_sae") + meas_value(f"{tag}_sab", latch_bar, f"{tag}_sae")
         body += [f"let {tag}_q = 1", f"meas tran {tag}_q find v(q) at={read + 8:.3f}n"]
         return body
 
@@ -701,7 +726,8 @@ def main(folder, halved=False):
     folder.mkdir(parents=True, exist_ok=True)
     scale = 0.5 if halved else 1.0
     decks = (("pattern.sp", pattern_deck(PATTERN_STEP_PS * scale)), ("read.sp", read_deck(WINDOW_STEP_PS * scale)),
-             ("power.sp", power_deck()), ("leakage.sp", leakage_deck()), ("slice.sp", slice_deck()))
+             ("power.sp", power_deck()), ("leakage.sp", leakage_deck()), ("slice.sp", slice_deck(MACRO_DRAWN)),
+             ("slice_drawn.sp", slice_deck(SLICE_DRAWN)))
     for name, text in decks:
         (folder / name).write_text(text)
         print(f"wrote {folder / name}")

@@ -143,5 +143,7 @@ def test_clock_edges():
 def test_committed_decks_match_the_writer(tmp_path):
     print("writing the decks afresh and comparing them with bench/")
     benches.main(tmp_path)
-    for deck in ("pattern.sp", "read.sp", "power.sp", "leakage.sp", "slice.sp"):
+    written = sorted(path.name for path in tmp_path.glob("*.sp"))
+    assert written == sorted(path.name for path in (ROOT / "bench").glob("*.sp") if "written by" in path.read_text())
+    for deck in written:
         assert (tmp_path / deck).read_text() == (ROOT / "bench" / deck).read_text(), deck

@@ -62,11 +62,9 @@ class Wave:
 
 
 def pair_nodes(bit, column):
-    sense = benches.sense_path(bit)
-    line = benches.data_line(bit)
     return {"bl": (f"xmacro.bl{4 * bit + column}", f"xmacro.blb{4 * bit + column}"),
-            "dl": (line, line + "b"),
-            "sa": (f"{sense}.sa", f"{sense}.sab")}
+            "dl": (benches.data_line(bit), benches.data_line(bit, "b")),
+            "sa": (benches.sense_node(bit, "sa"), benches.sense_node(bit, "sab"))}
 
 
 def drive(reads):
@@ -114,7 +112,7 @@ def drive(reads):
                     pair.at(edge + timing["preon"], VDD - drop_sae / 1e3)
                     pair.at(edge + timing["preon"] + 0.3, VDD)
 
-            tail = wave(f"{benches.sense_path(bit)}.saed")
+            tail = wave(benches.sense_node(bit, "saed"))
             tail.ramp(edge + timing["tail"], VDD)
             tail.ramp(edge + timing["saeoff"] + 0.1, 0)
     return waves
