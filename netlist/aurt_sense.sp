@@ -41,13 +41,21 @@ xpseq sa pre_n sab vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd
 * cross-coupled latch
 * 3 x 0.3 um holds the pair's threshold mismatch near 6 mV sigma, the largest part of the
 * offset, while its gate is most of the latch-node load that the bitline must pull through
-* the mux. Two fingers, shared drain.
-xna sa sab tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.435 as=0.87 pd=3.58 ps=7.16
-* same as xna
-xnab sab sa tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.435 as=0.87 pd=3.58 ps=7.16
+* the mux. Each side is four 0.75 um fingers, drawn as A A B B B B A A on one diffusion with a
+* dummy at each end, so that both latch nodes own two inner drains.
+xna1 sa sab tail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=0.28 ps=0.28
+xna2 sa sab tail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=0.28 ps=0.28
+xna3 sa sab tail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=0.28 ps=0.28
+xna4 sa sab tail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=0.28 ps=0.28
+xnab1 sab sa tail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=0.28 ps=0.28
+xnab2 sab sa tail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=0.28 ps=0.28
+xnab3 sab sa tail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=0.28 ps=0.28
+xnab4 sab sa tail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=0.28 ps=0.28
+* end dummies, gate and outer diffusion on vss
+xdummy1 tail vss vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.214 pd=0.28 ps=2.07
+xdummy2 tail vss vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.214 pd=0.28 ps=2.07
 * the NMOS pair has amplified the input before these conduct, so 1 x 0.3 um is enough
 xpa sa sab vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* same as xpa
 xpab sab sa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * tail enable, two gates after sae

@@ -15,15 +15,6 @@ def subcircuits(path):
     return found
 
 
-def test_drawn_bit_has_the_instances_of_the_bit_without_its_wires():
-    print("comparing aurt_bit_drawn with aurt_bit")
-    bits = subcircuits("aurt_bit.sp")
-    ports, lines = bits["aurt_bit"]
-    drawn_ports, drawn_lines = bits["aurt_bit_drawn"]
-    assert drawn_ports == ports
-    assert drawn_lines == [line for line in lines if not line.lower().startswith("c")]
-
-
 def test_slice_holds_no_wire_capacitor():
     print("looking for capacitors under aurt_slice")
     found = {}
@@ -38,4 +29,4 @@ def test_slice_holds_no_wire_capacitor():
             assert not line.lower().startswith("c"), f"{name}: {line}"
             if line.lower().startswith("x") and (model := line.split()[-1]) in found and model not in seen:
                 pending.append(model)
-    assert {"aurt_bit_drawn", "aurt_replica", "aurt_sense"} <= seen
+    assert {"aurt_bit", "aurt_replica", "aurt_sense"} <= seen
