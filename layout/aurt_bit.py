@@ -9,10 +9,11 @@ import klayout.db as db
 
 from periphery import (Band, Drawing, Half, Strip, check_spacing, draw_band, M3_HALF, M3_OVER, TRACK_PITCH)
 
-# Array pitch and the bit cell's bitlines, metal1, from layout/aurt_bitcell.py
+# Array pitch and the bit cell's bitlines, metal1, as layout/aurt_bitcell.py gives them
+# (CELL_WIDTH, BITLINE_X, BITLINE_WIDTH, COLUMNS_MIRROR)
 COLUMN = 2600
 WIDTH = 4 * COLUMN
-BITLINE_X = {"bl": 350, "blb": 2250}
+BITLINE_X = {"bl": 590, "blb": 2010}
 BITLINE_HALF = 115
 MIRRORED_COLUMNS = False
 
@@ -62,22 +63,23 @@ def precharge_band(net):
                 ["pre_n*"], channel=1200, start=600)
 
 
-# Column mux: the bl side's gates above the channel, the blb side's below, two fingers each
+# Column mux: the bl side's gates above the channel, the blb side's below, two fingers each.
+# Each strip has its bitline over one end contact, and its gate contact over the other end.
 def mux_band(net, name, kind, width, select):
     upper, lower = [], []
     for c in range(4):
         bl, blb = bitline_x("bl", c), bitline_x("blb", c)
         upper.append(strip(net, f"xmux.{kind}{c}", kind, f"bl{c} {select}{c} dl {select}{c} bl{c}", "K b c b u", width,
-                           x=bl, bar_pads=[bl + 1075]))
+                           x=bl, bar_pads=[bl + 860]))
         lower.append(strip(net, f"xmux.{kind}b{c}", kind, f"blb{c} {select}{c} dlb {select}{c} blb{c}", "u b c b K", width,
-                           x=blb - 860, bar_pads=[blb - 1075]))
+                           x=blb - 860, bar_pads=[blb - 860]))
     bulk = net["vdd_precharge"] if kind == "p" else net["vss"]
-    rows = ["vss", "dlb", "vss"] + [f"{select}{c}*" for c in range(4)] + ["vss", "dl", "vss"]
+    rows = ["dlb", ""] + [f"{select}{c}*" for c in range(4)] + ["", "dl"]
     return Band(name, Half(kind, bulk, lower, tap=False), Half(kind, bulk, upper, tap=False), rows,
                 channel=len(rows) * TRACK_PITCH, start=230)
 
 
-# Write driver: NMOS above the channel, PMOS below, an inverter's devices on the same columns
+# Write driver: NMOS below the channel, PMOS above, an inverter's devices on the same columns
 def write_band(net):
     upper = [
         strip(net, "xwrite.n1", "n", "wrn wr vss din dinn", "l c t C r", 420, x=contact(-10)),
@@ -91,8 +93,8 @@ def write_band(net):
         strip(net, "xwrite.p2", "p", "vdd_write din xgl wrn gl", "t c - C r", 840, x=contact(-6)),
         strip(net, "xwrite.p3", "p", "vdd_write dinn xglb wrn glb", "t c - C r", 840, x=contact(4)),
     ]
-    rows = ["wr*", "din", "dinn", "wrn", "gl glb", "vss", "dl dlb", "vss"]
-    return Band("write", Half("p", net["vdd_write"], lower), Half("n", net["vss"], upper), rows,
+    rows = ["vss", "dl dlb", "vss", "gl glb", "wrn", "dinn", "din", "wr*"]
+    return Band("write", Half("n", net["vss"], upper), Half("p", net["vdd_write"], lower), rows,
                 channel=len(rows) * TRACK_PITCH)
 
 
@@ -113,8 +115,8 @@ def drive_band(net):
         strip(net, "xsense.sd1_p", "p", "saedn sae vdd_sense", "l c t", 840, x=contact(5)),
         strip(net, "xsense.sd2_p", "p", "saed saedn vdd_sense", "l c t", 2000, x=contact(8)),
     ]
-    rows = ["pre_n", "vss", "dl", "vss", "dlb", "vss", "rdn saedn", "rd*", "sae*", "iso", "saed"]
-    return Band("drive", Half("p", net["vdd_sense"], lower), Half("n", net["vss"], upper), rows,
+    rows = ["saed", "iso", "sae*", "rd*", "rdn saedn", "vss", "dlb", "vss", "dl", "vss", "pre_n"]
+    return Band("drive", Half("n", net["vss"], upper), Half("p", net["vdd_sense"], lower), rows,
                 channel=len(rows) * TRACK_PITCH)
 
 
@@ -139,7 +141,7 @@ def output_band(net):
                 channel=len(rows) * TRACK_PITCH)
 
 
-# Latch: the pair as tail, A A B B B B A A, tail with dummies, under the isolation and PMOS
+# Latch: the pair as tail, A A B B B B A A, tail with dummies, over the isolation and PMOS
 PAIR = ("vss D tail A sa A tail B sab B tail B sab B tail A sa A tail D vss",
         "t c d B c B d b c b d b c b d B c B d c t")
 
@@ -162,47 +164,51 @@ def latch_band(net):
         strip(net, "xsense.isob", "p", "dlb iso sab iso dlb", "U b c b u", 1500, x=7715, bar_pads=[8790]),
         strip(net, "xsense.bab_p", "p", "vdd_sense sab rab", "t c r", 840, x=9135),
     ]
-    rows = ["saed", "ra rab", "sab", "vss", "sa", "vss", "sab", "pre_n", "iso", "dl dlb"]
-    return Band("latch", Half("n", net["vss"], lower, tap_gap=900), Half("p", net["vdd_sense"], upper, tap_gap=600), rows,
+    rows = ["dl dlb", "iso", "pre_n", "sab", "vss", "sa", "vss", "sab", "ra rab", "saed"]
+    return Band("latch", Half("p", net["vdd_sense"], upper, tap_gap=600), Half("n", net["vss"], lower, tap_gap=900), rows,
                 channel=len(rows) * TRACK_PITCH, jumpers=[CENTRE - 1160, CENTRE + 1160])
 
 
 # Bands from the bottom edge up
 def bands(net):
-    return [latch_band(net), output_band(net), drive_band(net), write_band(net),
+    return [output_band(net), latch_band(net), drive_band(net), write_band(net),
             mux_band(net, "mux n", "n", 420, "cs"), mux_band(net, "mux p", "p", 1500, "csb"), precharge_band(net)]
 
 
-# Spines, metal3: net, x, the bands it serves. dlb reaches as high as dl, to match it.
-SENSE = ["drive", "output", "latch"]
+# Spines: net, x, the bands it serves, layer. dlb reaches as high as dl, to match it. The data
+# lines keep 1 um to their vss shields in metal3, and the sense amplifier's own nets run in metal4.
+SENSE = ["drive", "latch", "output"]
+SHIELDED = ["write", "drive", "latch", "output"]
+DATA = ["mux p", "mux n", "write", "drive", "latch"]
 SPINES = [
-    ("pre_n", CENTRE, ["precharge", "drive", "latch"]),
-    ("vss", CENTRE - 650, ["mux p", "mux n", "write", "drive", "output", "latch"]),
-    ("vss", CENTRE + 650, ["mux p", "mux n", "write", "drive", "output", "latch"]),
-    ("dl", CENTRE - 1300, ["mux p", "mux n", "write", "drive", "latch"]),
-    ("dlb", CENTRE + 1300, ["mux p", "mux n", "write", "drive", "latch"]),
-    ("vss", CENTRE - 1950, ["mux p", "mux n", "write", "drive", "output", "latch"]),
-    ("vss", CENTRE + 1950, ["mux p", "mux n", "write", "drive", "output", "latch"]),
-    ("iso", CENTRE - 2600, ["drive", "latch"]),
-    ("iso", CENTRE + 2600, ["drive", "latch"]),
-    ("saed", CENTRE - 3250, ["drive", "latch"]),
-    ("saed", CENTRE + 3250, ["drive", "latch"]),
-    ("ra", CENTRE - 3900, ["output", "latch"]),
-    ("rab", CENTRE + 3900, ["output", "latch"]),
-    ("sae", CENTRE + 3900, ["drive", "output"]),
-    ("vdd_sense", CENTRE - 4550, SENSE),
-    ("din", CENTRE - 4550, ["write"]),
-    ("q", CENTRE + 4550, ["output"]),
+    ("pre_n", CENTRE, ["precharge", "drive", "latch"], "met3"),
+    ("vss", CENTRE - 650, SHIELDED, "met3"),
+    ("vss", CENTRE + 650, SHIELDED, "met3"),
+    ("dl", CENTRE - 1980, DATA, "met3"),
+    ("dlb", CENTRE + 1980, DATA, "met3"),
+    ("vss", CENTRE - 3310, SHIELDED, "met3"),
+    ("vss", CENTRE + 3310, SHIELDED, "met3"),
+    ("vdd_sense", 330, SENSE, "met3"),
+    ("sae", WIDTH - 330, ["drive", "output"], "met3"),
+    ("iso", CENTRE - 2650, ["drive", "latch"], "met4"),
+    ("iso", CENTRE + 2650, ["drive", "latch"], "met4"),
+    ("saed", CENTRE - 1300, ["drive", "latch"], "met4"),
+    ("saed", CENTRE + 1300, ["drive", "latch"], "met4"),
+    ("ra", CENTRE - 4000, ["latch", "output"], "met4"),
+    ("rab", CENTRE + 4000, ["latch", "output"], "met4"),
+    ("din", 500, ["write"], "met3"),
+    ("q", CENTRE + 2650, ["output"], "met3"),
 ]
 MATCHED = {"dlb": "dl"}
 
 # Ports on the bottom edge, metal4 over the sense bands
-BOTTOM_PORTS = [("din", CENTRE - 4550, "write"), ("q", CENTRE + 4550, "output")]
+BOTTOM_PORTS = [("din", 500, "write"), ("q", CENTRE + 2650, "output")]
 
 
 def draw_bit(name="aurt_bit", net=BIT):
     drawing = Drawing(name)
-    spines = [(net.get(n, n), x, names) for n, x, names in SPINES]
+    spines = [(net.get(n, n), x, names, layer) for n, x, names, layer in SPINES]
+    layers = {(net.get(n, n), x): layer for n, x, _, layer in SPINES}
     y, placed = 0, {}
     previous = None
     for band in bands(net):
@@ -227,7 +233,7 @@ def draw_bit(name="aurt_bit", net=BIT):
             if key[0] == net.get(spine_net, spine_net):
                 reach[key][1] = max(ends)
     for (spine_net, x), (low, high) in reach.items():
-        drawing.spine(spine_net, x, low, high)
+        drawing.spine(spine_net, x, low, high, layers[(spine_net, x)])
 
     # Draw the bitlines from the top edge to their lowest contact
     for c in range(4):
@@ -241,9 +247,8 @@ def draw_bit(name="aurt_bit", net=BIT):
     # Bring din and q to the bottom edge in metal4
     for port, x, band_name in BOTTOM_PORTS:
         y_track = drawing.landings[(net.get(port, port), x)][0]
-        drawing.square("via3", x, y_track, 200)
-        drawing.box("met3", x - 180, y_track - 350, x + 180, y_track + 350)
-        drawing.box("met4", x - 165, 0, x + 165, y_track + 165)
+        drawing.via3(net.get(port, port), x, y_track)
+        drawing.box("met4", x - 165, 0, x + 165, y_track + 165, net.get(port, port))
         drawing.label("met4", net[port], x, 200)
 
     # Label the control lines and supplies on their tracks and rails

@@ -42,7 +42,8 @@ WELL_OVER = 300        # nwell beyond diffusion or tap
 IMPLANT_OVER = 125
 WELL_TAP = 200         # n-tap inside the well's edge
 
-SPACE = {"li": 170, "met1": 140, "met2": 140, "met3": 300, "mcon": 190, "via1": 170, "via2": 200}
+SPACE = {"li": 170, "met1": 140, "met2": 140, "met3": 300, "met4": 300, "mcon": 190, "via1": 170, "via2": 200,
+         "via3": 200}
 
 
 def grid(value):
@@ -97,14 +98,20 @@ class Drawing:
         self.box("met2", x - 185, y - 140, x + 185, y + 140, net)
         self.box("met3", x - M3_HALF, y - M3_HALF, x + M3_HALF, y + M3_HALF, net)
 
+    def via3(self, net, x, y):
+        """A via3 on a metal3 pad large enough for the area rule."""
+        self.square("via3", x, y, 200, net)
+        self.box("met3", x - 180, y - 350, x + 180, y + 350, net)
+        self.box("met4", x - 165, y - 165, x + 165, y + 165, net)
+
     def column(self, net, x, y0, y1):
         self.box("met1", x - M1_HALF, min(y0, y1), x + M1_HALF, max(y0, y1), net)
 
     def track(self, net, y, x0, x1):
         self.box("met2", min(x0, x1) - M2_OVER, y - M2_HALF, max(x0, x1) + M2_OVER, y + M2_HALF, net)
 
-    def spine(self, net, x, y0, y1):
-        self.box("met3", x - M3_HALF, min(y0, y1) - M3_OVER, x + M3_HALF, max(y0, y1) + M3_OVER, net)
+    def spine(self, net, x, y0, y1, layer="met3"):
+        self.box(layer, x - M3_HALF, min(y0, y1) - M3_OVER, x + M3_HALF, max(y0, y1) + M3_OVER, net)
 
     def li(self, net, x0, y0, x1, y1):
         """An li path of minimum width between two points, horizontal then vertical."""
@@ -368,7 +375,8 @@ class Band:
 def draw_band(drawing, band, bottom, width, spines):
     """Draw a band from its bottom; returns the y of every track and rail by net, and the top.
 
-    spines lists (net, x, bands) for the metal3 spines; each landing is added to drawing.landings."""
+    spines lists (net, x, bands, layer) for the spines in metal3 or metal4; each landing is added to
+    drawing.landings."""
     lower, upper = band.lower, band.upper
     levels = {}
 
@@ -451,7 +459,7 @@ def draw_band(drawing, band, bottom, width, spines):
                 drawing.box("met1", left, rows[index] - M1_OVER, right, rows[index] + M1_OVER, net)
 
     # Land the spines that serve this band
-    for net, x, names in spines:
+    for net, x, names, layer in spines:
         if band.name not in names:
             continue
         landed = False
@@ -463,6 +471,8 @@ def draw_band(drawing, band, bottom, width, spines):
                 if detail == "met1":
                     drawing.via1(net, x, y)
                 drawing.via2(net, x, y)
+            if layer == "met4":
+                drawing.via3(net, x, y)
             drawing.landings.setdefault((net, x), []).append(y)
             landed = True
         if not landed:
