@@ -28,8 +28,9 @@ build/gds/aurt_slice.gds: layout/aurt_slice.py
 build/gds/aurt_bit.gds: layout/aurt_bit.py layout/periphery.py
 	$(PYTHON) layout/aurt_bit.py $@
 
-picture: build/gds/aurt_slice.gds layout/plot_slice.py
+picture: build/gds/aurt_slice.gds layout/plot_slice.py layout/plot_bit.py
 	$(PYTHON) layout/plot_slice.py $< doc/aurt_slice.png
+	$(PYTHON) layout/plot_bit.py doc/aurt_bit.png doc/aurt_bit_latch.png
 
 clean:
 	rm -rf build/rtl build/logic build/gds

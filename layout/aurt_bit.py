@@ -75,8 +75,8 @@ def mux_band(net, name, kind, width, select):
                            x=blb - 860, bar_pads=[blb - 860]))
     bulk = net["vdd_precharge"] if kind == "p" else net["vss"]
     rows = ["dlb", ""] + [f"{select}{c}*" for c in range(4)] + ["", "dl"]
-    return Band(name, Half(kind, bulk, lower, tap=False), Half(kind, bulk, upper, tap=False), rows,
-                channel=len(rows) * TRACK_PITCH, start=230)
+    lower_half = Half(kind, bulk, lower, tap=kind == "n", tap_gap=600)
+    return Band(name, lower_half, Half(kind, bulk, upper, tap=False), rows, channel=len(rows) * TRACK_PITCH, start=230)
 
 
 # Write driver: NMOS below the channel, PMOS above, an inverter's devices on the same columns
@@ -207,6 +207,7 @@ BOTTOM_PORTS = [("din", 500, "write"), ("q", CENTRE + 2650, "output")]
 
 def draw_bit(name="aurt_bit", net=BIT):
     drawing = Drawing(name)
+    drawing.bands = {}
     spines = [(net.get(n, n), x, names, layer) for n, x, names, layer in SPINES]
     layers = {(net.get(n, n), x): layer for n, x, _, layer in SPINES}
     y, placed = 0, {}
@@ -220,6 +221,7 @@ def draw_bit(name="aurt_bit", net=BIT):
                 drawing.box("nsdm", 0, y - 200, WIDTH, y + 200)
         levels, top = draw_band(drawing, band, y, WIDTH, spines)
         placed[band.name] = (y, top, levels)
+        drawing.bands[band.name] = (y, top, {net: [y for y, kind, _ in found if kind == "track"] for net, found in levels.items()})
         y, previous = top, band
     top_edge = y + TOP_MARGIN
 
