@@ -244,7 +244,7 @@ def draw_bit(name="aurt_bit", net=BIT):
             x = bitline_x(side, c)
             mcons = [shape.bbox().center().y for shape in drawing.nets["mcon"][bitline].each() if abs(shape.bbox().center().x - x) < 100]
             drawing.box("met1", x - BITLINE_HALF, min(mcons) - 145, x + BITLINE_HALF, top_edge, bitline)
-            drawing.label("met1", bitline, x, top_edge - 100, half=BITLINE_HALF - 10)
+            drawing.label("met1", bitline, x, top_edge - 110, half=BITLINE_HALF - 10)
 
     # Bring din and q to the bottom edge in metal4
     for port, x, band_name in BOTTOM_PORTS:
@@ -265,6 +265,9 @@ def draw_bit(name="aurt_bit", net=BIT):
         drawing.label(layer, net[port], 300, y_rail)
 
     drawing.box("boundary", 0, 0, WIDTH, top_edge)
+    box = drawing.cell.bbox()
+    if (box.left, box.bottom, box.right) != (0, 0, WIDTH) or box.top != top_edge:
+        raise SystemExit(f"{name}: drawing reaches {box}, outside 0 0 {WIDTH} {top_edge}")
     check_spacing(drawing, name)
     return drawing, top_edge
 

@@ -478,9 +478,12 @@ def draw_band(drawing, band, bottom, width, spines):
         if not landed:
             raise SystemExit(f"{band.name}: the spine of {net} at {x} finds no track or rail")
 
-    # Draw the tracks
+    # Draw the tracks, those that run from edge to edge ending exactly at the edges
     for (index, net), xs in spans.items():
         if not xs:
             raise SystemExit(f"{band.name}: track {index} of {net} serves nothing")
-        drawing.track(net, rows[index], min(xs), max(xs))
+        if min(xs) == 0 and max(xs) == width:
+            drawing.box("met2", 0, rows[index] - M2_HALF, width, rows[index] + M2_HALF, net)
+        else:
+            drawing.track(net, rows[index], min(xs), max(xs))
     return levels, top
