@@ -1,39 +1,28 @@
-Column slice layout
-===================
+Bit periphery layout
+====================
 
-The column slice, aurt_slice, holds the periphery of bit 0 (four bitline
-precharges, the column mux, the sense amplifier and the write driver) and the
-replica column. It is drawn by one KLayout script from the kit's layers, with no
-PCell, generator library or router.
+aurt_bit is the periphery of one bit: the precharge of four bitline pairs, the
+column mux, the write driver and the sense amplifier. It is drawn exactly four
+array columns wide (10.4 um at the 2.6 um column pitch), so that four bits stand
+side by side under the 16 columns of the array, and its eight bitline pins sit on
+its top edge where the bit cell's bitlines land. Neighbouring bits abut left to
+right, and every control line and supply runs from edge to edge to meet the next
+bit's. The cell is 54.75 um tall (569.4 um2) and holds 113 devices as drawn,
+counting each finger and the two latch dummies.
 
-.. image:: aurt_slice.png
-   :width: 400
+``layout/aurt_bit.py`` draws it from tables, with the strips, contacts, taps,
+wells and rules of ``layout/periphery.py``. There is no router and no search:
+every strip's place, every channel's rows and every spine's x is written in the
+tables, and one spacing check over all routing layers refuses a table that would
+put two nets too close.
+
+.. image:: aurt_bit.png
+   :width: 300
 
 Floorplan
 ---------
 
-The devices stand in bands, one block or part of a block to a band. A band has
-two halves that face each other across a channel: a lower half whose devices
-have their gates toward the channel above them, and an upper half drawn upside
-down. Each half is one or more segments, an NMOS segment in the substrate or a
-PMOS segment in an n-well of its own, with a tap strip along its outer edge.
-Every device has vertical poly, so its source, gate and drain are three columns
-0.56 um apart. Devices that share a diffusion net are drawn as one strip, and
-both halves of a band are centred on one axis.
-
-A terminal on its segment's bulk net (a source on vss or on the supply, a dummy
-gate) is tied to the tap in li and takes no track. Every other column is
-brought up in metal1 to a horizontal metal2 track. Most nets have a track in the
-band's channel, where a column that faces a column of the other half must end
-on a lower track than that one. A band may also give the nets that only one of
-its halves uses tracks beyond that half's tap, so that the channel holds only
-the nets that need it. Metal1 covers the whole of a diffusion wider than 1 um;
-on a narrower one it covers only the contacts nearest the channel. A net used in
-more than one band continues on its track to a vertical metal3 spine, one spine
-for each such net, and the spines of a mirrored pair of nets stand at mirrored
-places.
-
-From the top, the bands are:
+The bit is a stack of bands, from the bottom edge up:
 
 .. list-table::
    :header-rows: 1
@@ -41,221 +30,244 @@ From the top, the bands are:
    * - Band
      - Lower half
      - Upper half
-   * - precharge
-     - the four bitline pull-ups of each side, true bitlines left, vdd_precharge
-     - the four equalizers, vdd_precharge
-   * - write
-     - write driver NMOS
-     - write driver PMOS, vdd_write
-   * - mux
-     - column mux NMOS and the write pull-downs, dl left and dlb right
-     - column mux PMOS, vdd_precharge; data-line precharge, vdd_sense
-   * - isolation
-     - rd inverter and transmission gate NMOS
-     - rd inverter, transmission gate PMOS and the isolation hold-off, vdd_sense
-   * - latch
-     - latch-node buffers, the tail's two fingers, latch pair and dummies
-     - isolation, buffers, latch PMOS, latch-node precharge, vdd_sense
-   * - delay
-     - the two sae delay stages
-     - the same, vdd_sense
+     - Channel rows, bottom first
    * - output
-     - set and reset gates, output latch, q driver
-     - the same gates, vdd_sense
-   * - replica cells, four bands
-     - two cell pairs, their bitline contacts in the middle; the last band
-       holds the trip inverter between them
-     - the same cells, vdda; the trip inverter, vdd_replica
-   * - replica mux
-     - mux copy and the idle write pull-downs
-     - mux copy, precharge and data-line precharge, vdd_replica
-   * - replica latch
-     - the latch band's NMOS with the replica's nets
-     - the latch band's PMOS, vdd_replica
-   * - replica write
-     - idle write driver NMOS
-     - idle write driver PMOS, vdd_replica
+     - set and reset NAND, SR latch and q driver NMOS
+     - the same gates' PMOS, vdd_sense
+     - q, ra rab, qbi, qi, resetn setn, sae
+   * - latch
+     - isolation, latch PMOS, latch-node precharge, buffer PMOS, vdd_sense
+     - latch pair with its tail halves and dummies, buffer NMOS
+     - dl dlb, iso, pre_n, sab, vss, sa, vss, sab, ra rab, saed
+   * - drive
+     - rd inverter, isolation gate and tail-delay NMOS
+     - the same PMOS, isolation hold-off and data-line precharge, vdd_sense
+     - saed, iso, sae, rd, rdn saedn, vss, dlb, vss, dl, vss, pre_n
+   * - write
+     - write driver NMOS and data-line pull-downs
+     - write driver PMOS, vdd_write
+     - vss, dl dlb, vss, gl glb, wrn, dinn, din, wr
+   * - mux n
+     - mux NMOS of each blb, p-tap
+     - mux NMOS of each bl
+     - dlb, cs0 to cs3, dl
+   * - mux p
+     - mux PMOS of each blb, vdd_precharge well
+     - mux PMOS of each bl
+     - dlb, csb0 to csb3, dl
+   * - precharge
+     - bitline equalizers
+     - bitline pull-ups and their n-tap, vdd_precharge
+     - pre_n
+
+Each half is a row of strips, a strip being devices with vertical gates on one
+diffusion. Its gates are contacted on the channel side, and a strip's end contacts
+are brought half a gate pitch outward in li, so that every routed terminal has a
+metal1 column of its own. A column runs to its net's nearest metal2 row in the
+channel. A terminal on the half's bulk net goes to the tap in li and takes no
+column. Diffusions are drawn at the contacted minimum (0.285 um past a gate at an
+end, 0.28 um between two gates), so the netlists' junction areas are those of the
+drawing.
+
+A net used by more than one band runs in a vertical spine between them, metal3
+for the data lines, their shields, pre_n, sae and vdd_sense, and metal4 for iso,
+saed, ra and rab. din and q leave on the bottom edge in metal4, din at x = 0.5 um
+and q at x = 7.85 um.
+
+The bitlines come down in metal1 at the bit cell's places (0.59 and 2.01 um in each
+column, 0.23 um wide, columns not mirrored, as ``layout/aurt_bitcell.py`` gives
+them). The precharge and mux devices contact them from below, and no other metal1
+column comes within 0.4 um of a bitline.
 
 Latch core
 ----------
 
-The latch band holds every device on sa or sab and nothing else, so that both
-latch nodes stay in one band without a spine. It is a mirror image about its
-middle, with the devices of sa on the left and those of sab on the right. Its
-channel holds only the two latch nodes, a vss shield below sa and another above
-sab, and the buffer outputs ra and rab. The tail and saed run beyond the lower
-tap, and iso, the data lines, pre_n and vdd_sense beyond the upper tap. No other
-net's spine crosses the latch band between the latch-node columns, and the sae
-and iso drives sit in bands of their own, below and above it.
+.. image:: aurt_bit_latch.png
+   :width: 600
 
-Note that the two latch nodes must keep a shield of one net on both sides. A
-track of any other net beside only one of them couples to that node alone, and
-a coupling from sae that reaches one latch node only offsets the latch
-(``doc/failures/slice-latch-node-coupling.rst``).
+The latch pair is one diffusion of 0.75 um fingers, drawn as D A A B B B B A A D,
+where A is a finger of xna (drain sa), B one of xnab (drain sab) and D a dummy
+whose gate and outer diffusion are on vss. The two 2 um halves of the tail (T in
+the picture) stand at both ends, each sharing its vss diffusion with a latch-node
+buffer NMOS. Both latch nodes own two inner drains and the same end effect, and
+both sides have one centroid. The B gates meet in a poly bar nearest the diffusion
+with one contact at the centre, the A gates in a second bar beyond it with two
+contacts, so that sa's columns stand at 3.46, 5.2 and 6.94 um and sab's at 4.04,
+4.62, 5.78 and 6.36 um, each set symmetric about the centre. The tail contacts are
+joined in metal1 past the pair's far side. The netlist has the same four fingers a
+side and the two dummies.
 
-Matching
---------
+The channel has two rows of sab, with sa between them and a vss row on each side
+of sa, because a column of sa faces a column of sab from the other half on both
+sides of the pair. The sab columns at 4.04 and 6.36 um join both sab rows.
 
-The latch pair of the sense amplifier and of its replica copy is drawn as one
-strip of four fingers in the order A B B A, so that both devices have one
-centroid. The strip's outer ends are the drains of A and its middle the drain
-of B, with the shared tail between. A dummy device of the pair's size stands at
-each end on a diffusion of its own, with its gate, source and drain on vss.
-Note that LVS drops a dummy only when all three terminals are on one net, so the
-dummies can't share the pair's end diffusion, which is a latch node.
+Note that the isolation devices, the latch PMOS and the precharge are mirror
+images of each other about the centre, with sa left and sab right, while the pair
+itself is common-centroid. The two latch nodes therefore do not have mirrored
+routes, and their capacitances differ (see below).
 
-The column mux shares its data-line diffusion between columns 0 and 1 and
-between columns 2 and 3, as its schematic's junction areas assume. The replica
-cells stand in pairs that share their bitline contacts, as two mirrored cells
-of a column do.
+Shielding
+---------
 
-Building and checking
----------------------
-
-You write the GDS with ``make layout`` (``build/gds/aurt_slice.gds``) and the
-picture above with ``make picture``. A strip is one line of the tables at the
-top of ``layout/aurt_slice.py``, written in the order in which it is drawn, and
-``bit_bands`` and ``replica_bands`` place the strips in bands and give each
-band's track plan. The configuration
-``signoff/aurt_slice.toml`` judges the drawn slice:
-
-.. code-block:: sh
-
-   signoff extract signoff/aurt_slice.toml aurt_slice
-   signoff run signoff/aurt_slice.toml --only drc,lvs,pex
-
-The first takes seconds and is the quick loop for LVS. It writes the extracted
-netlist to ``build/extracted/aurt_slice.spice``.
+The data-line spines run in metal3 at 3.22 and 7.18 um with a vss spine 1 um away
+on each side. dlb lands in the mux one band lower than dl, so its spine is carried
+up to dl's height to keep the two alike. pre_n runs at the centre between the inner vss spines, and sae at
+the bit's right edge, away from both data lines. Inside the bands the data-line
+rows have vss rows beside them in the write and drive bands. The mux bands have no
+shield rows; there an empty row separates each data line from the select lines,
+which do not switch during a read.
 
 Ports
 -----
 
-Every port is labelled on its metal2 track in the top cell.
+Every port is labelled in the top cell.
 
 .. list-table::
    :header-rows: 1
 
    * - Port
-     - Use
-   * - din, wr
-     - write data and write enable
-   * - rd, sae, pre_n
-     - read enable, sense enable and precharge, active low
-   * - cs0 to cs3, csb0 to csb3
-     - column selects and their complements
+     - Where
    * - bl0 to bl3, blb0 to blb3
-     - bitlines of the four columns
-   * - q
-     - read data
-   * - rwl, trip
-     - replica wordline and the replica's trip output
+     - metal1 on the top edge, at 2.6 c + 0.59 and 2.6 c + 2.01 um
+   * - pre_n, cs0 to cs3, csb0 to csb3, wr, rd, sae
+     - metal2 rows from edge to edge, labelled at x = 0.3 um
+   * - din, q
+     - metal4 on the bottom edge
    * - vdd_precharge
-     - the four precharges and the mux n-well
-   * - vdd_sense, vdd_write
-     - the sense amplifier and the write driver
-   * - vdd_replica
-     - every periphery device of the replica column
-   * - vdda
-     - the replica cells
-   * - vss
-     - ground and substrate
+     - metal2 rail over the precharge n-tap
+   * - vdd_write, vdd_sense, vss
+     - metal1 rails over the write and drive bands' taps
 
-Results
--------
+Extracted capacitance
+---------------------
 
-The slice is 27.86 um wide and 132.59 um tall (3694 um2) and holds 245 devices
-and 4 dummies. The kit's KLayout deck and Magic's full rules find no violation,
-and LVS matches 234 devices (after parallel devices are merged and the dummies
-dropped) and 30 ports.
-
-The table gives the extracted wire on each net, the sum of every capacitor on
-it to all other nets (``signoff extract signoff/aurt_slice.toml aurt_slice``).
-The first column is the slice drawn in rows, before the band layout.
+The figures below are the extracted wire capacitance of commit 474fa81, capacitance
+only, as ``signoff extract`` gives it for a configuration of kind analog that lists
+aurt_bit alone (layout ``build/gds/aurt_bit.gds``, the schematics of aurt_bit and
+its four blocks, ``parasitics = "c"``). A net's figure is the sum of every
+capacitor on it, to all other nets; junctions are not included, since they are
+device parameters. Totals and couplings are printed by
+``scripts/net_caps.py build/extracted/aurt_bit.spice --nets ... --pairs a:b``.
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - Schematic estimate
-     - Drawn in rows
-     - Drawn in bands
-   * - sa, sab of bit 0
-     - none
-     - 22.1 fF, 20.1 fF
-     - 7.6 fF, 7.2 fF
-   * - dl, dlb of bit 0
-     - 4 fF
-     - 26.7 fF, 21.6 fF
-     - 11.4 fF, 10.4 fF
-   * - saed, saedn, iso
-     - none
-     - 16.0, 16.1, 16.9 fF
-     - 5.0, 1.8, 6.8 fF
-   * - ra, rab, rdn
-     - none
-     - 15.4, 16.0, 14.2 fF
-     - 6.6, 5.1, 1.9 fF
-   * - sae
-     - none
-     - 24.1 fF
-     - 10.8 fF
-   * - rbl, rblb
-     - 8 fF
-     - 33.3 fF, 25.4 fF
-     - 16.2 fF, 18.8 fF
-   * - rdl, rdlb
-     - 4 fF
-     - 21.6 fF, 21.5 fF
-     - 9.2 fF, 8.2 fF
-   * - rsa, rsab
-     - none
-     - 14.8 fF, 15.6 fF
-     - 7.1 fF, 6.7 fF
-   * - bl0 to bl3, blb0 to blb3
-     - none
-     - 10.6 to 11.9 fF
-     - 7.0 to 8.8 fF
+     - Aim
+     - Extracted
+     - Met
+   * - sa, sab
+     - at most 3 fF each
+     - 8.19 fF, 9.14 fF
+     - no
+   * - sa against sab
+     - within 0.1 fF
+     - 0.95 fF apart
+     - no
+   * - sa to sab
+     - under 0.5 fF
+     - 2.10 fF
+     - no
+   * - dl, dlb
+     - 3 to 5 fF
+     - 14.65 fF, 14.84 fF
+     - no
+   * - dl against dlb
+     - within 0.2 fF
+     - 0.19 fF apart
+     - yes
+   * - bl0 to bl3
+     - at most 2 fF
+     - 2.56 to 2.88 fF
+     - no
+   * - blb0 to blb3
+     - at most 2 fF
+     - 3.29 to 3.74 fF
+     - no
 
-In the band layout sa and sab each have 0.01 and 0.06 fF to sae, 0.04 and 0.03
-fF to saed, and 2.2 fF to each other. Their couplings to every other net agree
-within 0.42 fF; the largest differences are to ra and rab (0.42 fF to the
-node's own buffer output, none to the other) and to vss (3.2 against 2.8 fF,
-since sa has the pair's two outer drains).
-
-The slice bench on the extracted slice at fs, 1.55 V, 70 C (``signoff sim signoff/aurt_slice.toml
-slice --corner fs``) gives:
+The couplings that decide the read, in fF:
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Drawn in rows
-     - Drawn in bands
-   * - latch input at sae, latch_mv
-     - 198 mV
-     - 177 mV
-   * - bitline differential at sae
-     - 259 mV
-     - 206 mV
-   * - sae after the wordline
-     - 801 ps
-     - 618 ps
-   * - margin_mv
-     - 184 mV
-     - 167 mV
+   * - From
+     - dl
+     - dlb
+     - sa
+     - sab
+   * - sae
+     - 0.081
+     - 0.080
+     - 0.008
+     - 0.041
+   * - pre_n
+     - 1.008
+     - 0.877
+     - 0.320
+     - 0.516
+   * - saed
+     -
+     -
+     - 0.332
+     - 0.628
+   * - iso
+     -
+     -
+     - 0.447
+     - 0.660
+   * - vss
+     - 4.81
+     - 5.07
+     - 2.95
+     - 3.30
 
-The latch now holds 86% of the bitline differential at sae, against 76%. The
-differential itself is smaller because the lighter replica bitline trips about
-180 ps sooner, and the configuration's 150 mV still holds. Note that the replica
-bitline has lost half its wire while an accessed bitline has lost a third, so
-the replica's cell count and the bench's lead are set for the old loads.
+Most of each data line's load is its own length. It crosses four mux rows of
+about 8 um of metal2, beside the select lines, and it runs a spine of 39 um from
+the mux through the write and drive bands to the isolation devices, with vss on
+both sides. The latch nodes are long for a similar reason: the latch band's
+channel has ten rows, and the buffers at the bit's edges stretch the sa and sab
+rows across most of its width. Meeting the aims needs a shorter floorplan rather
+than a change of tables: the sense core beside the mux instead of under the write
+and drive bands, buffers next to the pair, and fewer channel rows.
 
-Wire loads
-----------
+Building and checking
+---------------------
 
-The slice's schematic carries no wire capacitors, because extraction supplies
-them. Bit 0 is an instance of aurt_bit_drawn, which has the instances of
-aurt_bit without its two data-line capacitors, and the replica column has lost
-its four. Bits 1 to 3 of the macro keep the data-line capacitors of aurt_bit.
-Until the macro's configuration simulates the extracted slice, the macro
-benches see bit 0 and the replica column without any wire load.
+You write the GDS with ``make layout`` (``build/gds/aurt_bit.gds``, and
+``build/gds/aurt_bit_pair.gds`` with two bits abutted) and the pictures with ``make
+picture``. The script runs its spacing check every time and stops on the first
+table that breaks it.
+
+To check the drawing, list aurt_bit in a scratch configuration of kind analog under
+``build/`` and run:
+
+.. code-block:: sh
+
+   signoff extract CONFIG aurt_bit
+   signoff run CONFIG --only drc,lvs,pex
+
+The first takes seconds and is the quick loop for LVS. For the joint, list the cell
+``aurt_bit_pair`` of ``build/gds/aurt_bit_pair.gds`` the same way and run
+``--only drc``. At commit 474fa81 aurt_bit has zero DRC errors in the kit's KLayout
+deck and Magic's full rules and matches its schematic, and two abutted bits have
+zero DRC errors.
+
+Drawing the replica's periphery
+-------------------------------
+
+Every table takes a net map: ``BIT`` maps each of aurt_bit's nets to itself, and
+the band functions look up every net through it. The replica's periphery (one
+precharge column, the four-gate mux copy whose three off gates face precharged
+stubs, the data lines, the idle write driver, the sense-input copy in its read
+state and the trip inverter, as netlist/aurt_replica.sp has them) is meant to be
+drawn from the same band functions with a map that ties the off selects and the
+stubs to their supplies, and with one column's strips kept. That map and the trip
+inverter's strip are not written yet.
+
+Not done yet
+------------
+
+The slice top, aurt_slice, and the replica's periphery are not redrawn. The old
+slice drawing, ``layout/aurt_slice.py``, no longer matches the schematic, because
+aurt_sense now holds the pair's four fingers a side and its two dummies, which that
+drawing lacks.
