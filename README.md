@@ -183,14 +183,14 @@ pending. The clean-clone run of c7ca4df took 170 CPU minutes in all.
 
 ## Layout
 
-The column slice (bit 0 of the periphery and the replica column) is drawn from the kit's
-layers by one KLayout script. `make layout` writes its GDS, and `signoff run
-signoff/aurt_slice.toml` checks it for DRC and LVS and extracts it. Its floorplan,
-matching, ports and extracted wire loads are described in the document "Column slice
-layout". The macro benches still simulate the slice's schematic. It has lost its wire
-capacitors to the extraction, so the macro and the slice bench place the estimates of
-aurt_bit and an array column on its nodes from the level above. The extracted wires are
-3 to 7 times those estimates, and the macro with the extracted slice is not run yet.
+One bit's periphery, aurt_bit, is drawn four array columns (10.4 um) wide by
+`layout/aurt_bit.py`, with its bitline pins on the top edge at the bit cell's
+bitlines. `make layout` writes its GDS. Its bands, matching, ports and extracted
+wire loads are in the document "Bit periphery layout". aurt_bit's schematic carries
+no data-line wire capacitors, because extraction supplies them. The column slice
+drawing, `layout/aurt_slice.py`, is not redrawn around aurt_bit yet and no longer
+matches the schematic of the sense amplifier, whose latch pair now has four fingers
+a side and two dummies.
 
 ## Changes to the plan
 
