@@ -2,11 +2,22 @@
 
 PDK_ROOT ?= /opt/pdk
 KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-PYTHON ?= python3
+VENV ?= .venv
+PYTHON ?= $(VENV)/bin/python
+PACKAGES := numpy scipy pytest klayout
+
+# Command benches call python3 from PATH, so signoff runs with the environment's bin first.
+SIGNOFF := PATH="$(abspath $(VENV))/bin:$$PATH" signoff
 
 export PDK_ROOT
 
-.PHONY: rtl logic layout picture clean
+.PHONY: setup rtl logic layout picture clean
+
+# Make the virtual environment with every Python package the project imports
+setup:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python -m pip install -q --disable-pip-version-check $(PACKAGES)
+	$(VENV)/bin/python -c "import numpy, scipy, pytest, klayout.db"
 
 rtl: build/rtl/aurt_ctrl.sp
 
@@ -42,7 +53,7 @@ benches: netlists
 	$(PYTHON) scripts/gen_benches.py bench
 
 test:
-	$(PYTHON) -m pip install -q --disable-pip-version-check numpy scipy pytest
+	@test -x $(PYTHON) || { echo "no $(PYTHON): run make setup first"; exit 1; }
 	$(PYTHON) -m pytest -q
 
 # Run as many simulations at once as the cores and the free memory allow.
@@ -54,7 +65,7 @@ signoff: rtl netlists layout
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "signoff run $$config"; \
-	    signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
+	    $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 # Records outside CI; each writes its runs under build/records and prints a summary
@@ -68,7 +79,7 @@ step-halving: rtl netlists
 	    for bound in bench halved; do \
 	        case $$bound in bench) benches=bench ;; *) benches=build/records/halved ;; esac; \
 	        out=build/records/halving/$$1-$$bound; \
-	        signoff sim signoff/aurt.toml read pattern --corner $$1 --at vdd=$$2 --at temp=$$3 \
+	        $(SIGNOFF) sim signoff/aurt.toml read pattern --corner $$1 --at vdd=$$2 --at temp=$$3 \
 	            -D benches=$$benches --out $$out > $$out.log 2>&1 & \
 	    done; \
 	done; wait
@@ -81,7 +92,7 @@ crossings: rtl netlists
 	@mkdir -p build/records/crossings
 	@for point in $(CROSSINGS); do set -- $$point; \
 	    out=build/records/crossings/$$1-$$2-$$3; \
-	    signoff sim signoff/aurt.toml read snm offset slice --corner $$1 --at vdd=$$2 --at temp=$$3 \
+	    $(SIGNOFF) sim signoff/aurt.toml read snm offset slice --corner $$1 --at vdd=$$2 --at temp=$$3 \
 	        --samples 10 -j 1 --out $$out > $$out.log 2>&1 & \
 	done; wait
 	@for point in $(CROSSINGS); do set -- $$point; \
@@ -91,6 +102,6 @@ crossings: rtl netlists
 # Read the slice with 100 fixed-seed mismatch samples at fs, 1.55 V, 70 C
 slice-mismatch: netlists
 	@mkdir -p build/records
-	signoff sim signoff/aurt.toml slice --corner fs --at vdd=1.55 --samples 100 \
+	$(SIGNOFF) sim signoff/aurt.toml slice --corner fs --at vdd=1.55 --samples 100 \
 	    -j $(SIGNOFF_JOBS) --out build/records/slice-mismatch > build/records/slice-mismatch.log 2>&1
 	$(PYTHON) scripts/slice_samples.py build/records/slice-mismatch

@@ -90,18 +90,31 @@ samples) are in `doc/records.rst`.
 
 ## Setting up and running
 
-On a fresh machine two commands do all the set-up and work. The first runs the tests,
-the second builds everything from source and runs the sign-off on every configuration
-under `signoff/`:
+The machine must have ngspice, Yosys, Icarus Verilog (iverilog and vvp), Magic, Netgen,
+KLayout, `signoff`, make and python3 with its venv module, and the PDK under `PDK_ROOT`
+(`/opt/pdk` by default). On a fresh machine one command sets up the project and a second
+runs the tests:
 
 ```
+make setup
 make test
+```
+
+`make setup` makes a virtual environment in `.venv` and installs numpy, scipy, pytest and
+klayout into it. Every Python step of the Makefile runs with its Python, and `make test`
+installs nothing. The main job builds everything from source and runs the sign-off on
+every configuration under `signoff/`:
+
+```
 make signoff
 ```
 
-`.ci/run` checks for the tools, installs the Python packages (numpy, scipy, pytest) and
-runs these two commands, then prints `signoff/pending`. The tools it expects on the
-machine are ngspice, Yosys, Icarus Verilog, Magic, Netgen, KLayout and `signoff`.
+The command benches of `signoff/aurt.toml` call `python3` from `PATH`, so the Makefile
+runs `signoff` with the virtual environment's `bin` first on `PATH`, and so does
+`.ci/run`. `.ci/run` installs any missing tool with apt-get (the packages make, ngspice,
+yosys, iverilog, magic, netgen-lvs, klayout and python3-venv; `signoff` comes with the
+machine), then runs these three commands and prints `signoff/pending`. A failed apt-get
+or pip step fails the run.
 
 `signoff` is the project's sign-off tool (`signoff help` describes it). Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything
@@ -114,6 +127,12 @@ While you work on one bench, run it alone at one corner:
 ```
 make rtl
 signoff sim signoff/aurt.toml read --corner tt --samples 0
+```
+
+A command bench (snm, offset or logic) needs the virtual environment's Python:
+
+```
+PATH="$PWD/.venv/bin:$PATH" signoff sim signoff/aurt.toml offset --corner tt
 ```
 
 ## Benches
