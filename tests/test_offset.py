@@ -163,3 +163,103 @@ def test_short_search_fails():
     lines = lines[: STEPS - 1] + lines[STEPS + 1 : 2 * STEPS]
     with pytest.raises(offset.OffsetError, match="wider than"):
         measure(lines)
+
+
+# tolerances at their edges
+# The limits are typed in here, so that a change to a constant of aurt.offset shows.
+
+
+def trial(side, x, q, settled=None):
+    return offset.Trial(side, x, side * SUPPLY, q, x if settled is None else settled)
+
+
+def two_searches(low_0, high_0, low_1, high_1):
+    """Trials whose brackets are (low_0, high_0) after a 0 and (low_1, high_1) after a 1."""
+    trials = []
+    for side, low, high in ((0, low_0, high_0), (1, low_1, high_1)):
+        trials += [trial(side, -RANGE, 0.0), trial(side, low, 0.0), trial(side, high, SUPPLY), trial(side, RANGE, SUPPLY)]
+    return trials
+
+
+@pytest.mark.parametrize("wide_side", [0, 1])
+def test_bracket_width_at_its_limit(wide_side):
+    print(f"offset: bracket of one step, and of 1.01 steps in search {wide_side}")
+    low = 0.0040
+    trials = two_searches(low, low + RESOLUTION, low, low + RESOLUTION)
+    assert offset.bracket(trials, wide_side, SUPPLY, RESOLUTION) == pytest.approx((low, low + RESOLUTION))
+    assert offset.offset(trials[::-1], SUPPLY, RESOLUTION) == pytest.approx(low + RESOLUTION / 2)
+
+    bounds = [low, low + RESOLUTION, low, low + RESOLUTION]
+    bounds[2 * wide_side + 1] = low + 1.01 * RESOLUTION
+    trials = two_searches(*bounds)
+    for order in (trials, trials[::-1]):
+        with pytest.raises(offset.OffsetError, match=f"search {wide_side}: bracket .* wider than"):
+            offset.offset(order, SUPPLY, RESOLUTION)
+
+
+def test_bracket_of_two_steps_fails():
+    print("offset: bisection stopped one step early in both searches")
+    lines = search_log(0.0023)
+    lines = lines[:STEPS] + lines[STEPS + 1 : 2 * STEPS + 1]
+    with pytest.raises(offset.OffsetError, match="wider than"):
+        measure(lines)
+
+
+@pytest.mark.parametrize("later", [0, 1])
+def test_searches_at_the_disagreement_limit(later):
+    print(f"offset: search {later} one step higher, then 1.01 steps higher")
+    low = -0.0075
+    for apart, agree in ((RESOLUTION, True), (1.01 * RESOLUTION, False)):
+        shifted = low + apart
+        bounds = [low, low + RESOLUTION, shifted, shifted + RESOLUTION]
+        if not later:
+            bounds = bounds[2:] + bounds[:2]
+        trials = two_searches(*bounds)
+        for order in (trials, trials[::-1]):
+            if agree:
+                assert offset.offset(order, SUPPLY, RESOLUTION) == pytest.approx(low + RESOLUTION)
+            else:
+                with pytest.raises(offset.OffsetError, match="disagree"):
+                    offset.offset(order, SUPPLY, RESOLUTION)
+
+
+def test_searches_two_steps_apart_fail():
+    print("offset: thresholds two steps apart from a bisection, in both orders")
+    with pytest.raises(offset.OffsetError, match="disagree"):
+        measure(search_log(0.0051, 0.0051 + 2 * RESOLUTION))
+    with pytest.raises(offset.OffsetError, match="disagree"):
+        measure(search_log(0.0051 + 2 * RESOLUTION, 0.0051))
+
+
+@pytest.mark.parametrize("supply", [1.55, 1.8, 1.95])
+def test_decision_at_a_tenth_of_the_supply(supply):
+    print(f"offset: q at 9.9 and 10.1 percent from each rail of {supply} V")
+    assert offset.decision(0.099 * supply, supply) == 0
+    assert offset.decision(0.901 * supply, supply) == 1
+    for q in (0.101 * supply, 0.899 * supply, 0.2 * supply, 0.8 * supply):
+        with pytest.raises(offset.OffsetError, match="undecided"):
+            offset.decision(q, supply)
+
+
+def test_trial_a_fifth_of_the_supply_from_its_rail_fails():
+    print("offset: trial left at 0.36 V, then at 1.44 V")
+    for q in (0.2 * SUPPLY, 0.8 * SUPPLY):
+        lines = search_log(0.002)
+        fields = lines[6].split()
+        fields[4] = f"{q:g}"
+        lines[6] = " ".join(fields)
+        with pytest.raises(offset.OffsetError, match="undecided"):
+            measure(lines)
+
+
+# The allowance is a quarter step plus 0.5 percent of the input: 0.125 mV at 0 and
+# 0.445 mV at either end of the range.
+@pytest.mark.parametrize("x, allowance", [(0.0, 0.000125), (RANGE, 0.000445), (-RANGE, 0.000445)])
+def test_settled_input_at_its_allowance(x, allowance):
+    print(f"offset: input at sae off by 0.99 and 1.01 of {1e3 * allowance:.3f} mV at x = {1e3 * x:g} mV")
+    for sign in (1, -1):
+        inside = [trial(0, x, 0.0, x + sign * 0.99 * allowance), trial(0, x + RESOLUTION, SUPPLY)]
+        assert offset.bracket(inside, 0, SUPPLY, RESOLUTION) == pytest.approx((x, x + RESOLUTION))
+        outside = [trial(0, x, 0.0, x + sign * 1.01 * allowance), trial(0, x + RESOLUTION, SUPPLY)]
+        with pytest.raises(offset.OffsetError, match="differs from the applied"):
+            offset.bracket(outside, 0, SUPPLY, RESOLUTION)

@@ -140,9 +140,13 @@ def deck(reads):
 
 def simulate(folder, reads):
     """Run the deck and return the printed figures in order and the log."""
+    return run_deck(folder, deck(reads))
+
+
+def run_deck(folder, text):
     assert shutil.which("ngspice"), "ngspice is not on the path"
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\n")
-    (folder / "read.sp").write_text(deck(reads))
+    (folder / "read.sp").write_text(text)
     result = subprocess.run(["ngspice", "-b", "read.sp"], cwd=folder, capture_output=True,
                             text=True, timeout=120)
     log = result.stdout + result.stderr
@@ -273,3 +277,57 @@ def test_missing_sae_in_the_last_read(tmp_path):
 def test_missing_sae_ahead_of_another_read(tmp_path):
     print("timing a read whose sae never rises, then a good read")
     check_missing_sae(tmp_path, broken_first=True)
+
+
+# wordline enable behind the predecode
+
+PREDECODE = (("xmacro.xdec.pa0", 0), ("xmacro.xdec.pa3", VDD), ("xmacro.xdec.pb1", 0), ("xmacro.xdec.pb0", VDD))
+
+
+def predecode_lines():
+    """The read deck's lines that time the enable behind the predecode, and their clock edge (ns)."""
+    bench = benches.read_deck().splitlines()
+    start = next(index for index, line in enumerate(bench) if "predecode" in line and line.startswith("*"))
+    stop = bench.index("", start)
+    lines = bench[start:stop]
+    edges = {float(edge) for edge in re.findall(r"from=([-\d.]+)n", "\n".join(lines))}
+    assert len(edges) == 1, f"the predecode lines search from {sorted(edges)}"
+    return lines, edges.pop()
+
+
+def predecode_deck(enable_ns, settle_ns):
+    """Enable rising enable_ns after the edge, each predecode line switching at its settle_ns."""
+    bench = benches.read_deck().splitlines()
+    lines, edge = predecode_lines()
+    waves = {"xmacro.xdec.wen": (0.0, enable_ns)}
+    waves.update({node: (start, settle) for (node, start), settle in zip(PREDECODE, settle_ns)})
+    deck = ["predecode margin on known waveforms", "", "vsupply vdd 0 1.8", "rsupply vdd 0 1k"]
+    for index, (node, (start, time)) in enumerate(waves.items()):
+        wave = Wave(start)
+        wave.at(edge + 0.2, start)
+        wave.ramp(edge + time, VDD - start)
+        deck += [f"vnode{index} {node} 0 {wave.source()}", f"rnode{index} {node} 0 1k"]
+    deck += [".control", "set num_threads=1"]
+    deck += [line for line in bench if line.startswith(("option ", "tran ", "let half"))]
+    deck += lines + [".endc", ".end"]
+    return "\n".join(deck) + "\n"
+
+
+# Each line is the latest once with the others rising in time, and once with them falling.
+SETTLE_NS = (0.9, 1.05, 1.2, 1.35)
+ROTATIONS = [[SETTLE_NS[(index + shift) % 4] for index in range(4)] for shift in range(4)]
+ORDERS = ROTATIONS + [order[::-1] for order in ROTATIONS]
+
+
+def order_name(index, settle_ns):
+    latest = PREDECODE[settle_ns.index(max(settle_ns))][0].rsplit(".", 1)[1]
+    return f"latest_{latest}_" + ("forward" if index < len(ROTATIONS) else "reversed")
+
+
+@pytest.mark.parametrize("settle_ns", ORDERS, ids=[order_name(index, order) for index, order in enumerate(ORDERS)])
+@pytest.mark.parametrize("enable_ns, margin_ps", [(1.6, 250.0), (1.25, -100.0)], ids=["after", "before"])
+def test_enable_behind_the_latest_predecode(tmp_path, settle_ns, enable_ns, margin_ps):
+    print(f"timing the enable at {enable_ns} ns against predecode lines at {settle_ns} ns")
+    figures, log = run_deck(tmp_path, predecode_deck(enable_ns, settle_ns))
+    assert figures == [("margin_enable_after_predecode_ps", pytest.approx(margin_ps, abs=2.0))]
+    assert failed_measures(log) == []

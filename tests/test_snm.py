@@ -88,6 +88,25 @@ def test_simulated_cell_matches_direct_search():
     assert q_low == pytest.approx(q_high, abs=1e-4)
 
 
+def stepped_inverter(first, level, second):
+    """Output falling from VDD to level at first and from level to 0 at second."""
+    return np.interp(SWEEP, [0.0, first, first + 0.05, second, second + 0.05, VDD], [VDD, VDD, level, level, 0.0, 0.0])
+
+
+@pytest.mark.parametrize("level", [0.8, 0.7, 0.9])
+def test_three_stable_points_fail(level):
+    # A plateau in both curves adds a stable point between the lobes, so qb(q) falls
+    # below q(qb) twice.
+    print(f"snm: inverters with a plateau at {level} V, in both orders")
+    narrow = stepped_inverter(0.5, level, 1.05)
+    wide = stepped_inverter(0.45, level, 1.1)
+    for forward, backward in ((narrow, narrow), (narrow, wide), (wide, narrow)):
+        with pytest.raises(snm.CurveError, match="2 metastable points"):
+            snm.butterfly_lobes(SWEEP, forward, SWEEP, backward)
+        with pytest.raises(snm.CurveError, match="metastable points"):
+            snm.read_snm(SWEEP, forward, SWEEP, backward)
+
+
 # garbled butterflies
 
 
