@@ -69,7 +69,7 @@ signoff: rtl netlists layout
 	done
 
 # Records outside CI; each writes its runs under build/records and prints a summary
-.PHONY: step-halving crossings slice-mismatch
+.PHONY: step-halving crossings slice-mismatch cost
 
 # Halve every sense-window step bound, at ss 1.55 V 0 C and fs 1.55 V 70 C
 step-halving: rtl netlists
@@ -105,3 +105,16 @@ slice-mismatch: netlists
 	$(SIGNOFF) sim signoff/aurt.toml slice --corner fs --at vdd=1.55 --samples 100 \
 	    -j $(SIGNOFF_JOBS) --out build/records/slice-mismatch > build/records/slice-mismatch.log 2>&1
 	$(PYTHON) scripts/slice_samples.py build/records/slice-mismatch
+
+# Run one bench at one point with ngspice's solver counts (rusage all)
+COST_BENCH ?= pattern
+COST_POINT ?= tt 1.8 25
+
+cost: rtl netlists
+	@mkdir -p build/records/cost/decks
+	sed 's/^rusage time$$/rusage all/' bench/$(COST_BENCH).sp > build/records/cost/decks/$(COST_BENCH).sp
+	@set -- $(COST_POINT); \
+	echo "$(COST_BENCH) at $$1, $$2 V, $$3 C"; \
+	$(SIGNOFF) sim signoff/aurt.toml $(COST_BENCH) --corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0 -j 1 \
+	    -D benches=build/records/cost/decks --out build/records/cost/run > build/records/cost/run.log 2>&1
+	$(PYTHON) scripts/solver_counts.py build/records/cost/run/spec/$(COST_BENCH)/*/run.log
