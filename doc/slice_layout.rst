@@ -257,5 +257,6 @@ The slice's schematic carries no wire capacitors, because extraction supplies
 them. Bit 0 is an instance of aurt_bit_drawn, which has the instances of
 aurt_bit without its two data-line capacitors, and the replica column has lost
 its four. Bits 1 to 3 of the macro keep the data-line capacitors of aurt_bit.
-Until the macro's configuration simulates the extracted slice, the macro
-benches see bit 0 and the replica column without any wire load.
+The macro and the slice bench place the same estimates on the slice's data
+lines and replica nodes from the level above (the cslice capacitors), so bit 0
+and the replica column carry the estimated wire loads of the other bits.

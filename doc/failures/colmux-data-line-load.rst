@@ -19,3 +19,9 @@ Fix
 Columns 0 and 1, and columns 2 and 3, share their data-line diffusion, so each
 device has half a contacted diffusion on that side. The load is now 2.7 fF at tt
 and 2.8 fF at ss. The drawn slice must keep this sharing.
+
+Runs
+----
+
+The capacitances were taken on the schematic while the first landing (2baea4d) was
+designed. The commit and command of those runs are not recorded.

@@ -26,3 +26,10 @@ The delay is now one sky130_fd_sc_hd__clkdlybuf4s50_1, whose delay in the same
 models goes from 402 ps at tt to 769 ps at ss, in step with a flop and its buffer.
 The margin of acc behind the address is now about 200 ps at tt, 380 ps at ss and
 155 ps at ff. The cost is a clock-to-acc delay of 1.13 ns at ss.
+
+Runs
+----
+
+Every figure comes from ``bench/ctrl_timing.sp`` on the synthesised control, run
+while the first landing (2baea4d) was designed. The commit that each run read and
+its command line are not recorded.

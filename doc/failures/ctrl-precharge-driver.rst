@@ -21,3 +21,10 @@ Fix
 pre_n now comes from an a22oi_2 driving a clkinv_8, which took 312 ps at tt,
 541 ps at ss and 252 ps at ff in the same test. pre_n now leads the start of acc
 by 190 ps at tt, 440 ps at ss and 120 ps at ff.
+
+Runs
+----
+
+The figures come from runs of the control's pre_n driver into 100 fF made while the
+first landing (2baea4d) was designed. The commit, bench and command of those runs
+are not recorded.

@@ -21,3 +21,10 @@ Fix
 Each dummy cell now has bitline stubs of its own that connect to nothing else, as
 they would with the bitline cut in the layout. They charge once and then carry no
 current. The power bench then printed 219 uW.
+
+Runs
+----
+
+Both power figures come from the power bench at tt, 1.8 V, run while the first
+landing (2baea4d) was designed, before and after the fix. The commits and commands
+of those runs are not recorded.

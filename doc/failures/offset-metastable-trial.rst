@@ -22,3 +22,11 @@ Fix
 q is now sampled 2.35 ns after sae, which leaves more than 30 time constants. An
 undecided q still fails the sample. In a read the input is at least 100 mV, so
 the normal access is not affected.
+
+Runs
+----
+
+The failing run was the offset bench (``bench/offset.py``) at tt with mismatch
+sample 1, made while the first landing (2baea4d) was designed. Its commit and
+command are not recorded. The log of a later run of the same sample, after the fix,
+is kept as ``tests/cases/offset_tt_sample1.log``.

@@ -10,20 +10,28 @@ schematic) has never met the specification's 150 uW. The attempts so far:
 =====================================================  ===========  ================================
 Attempt                                                Power (uW)   Run
 =====================================================  ===========  ================================
-dummy row given bitline stubs of its own               864 to 218   first landing
-                                                                    (``dummy-row-read-current.rst``)
+dummy row given bitline stubs of its own               864 to 218   power bench while the first
+                                                                    landing (2baea4d) was designed,
+                                                                    commit and command not recorded
+                                                                    (failure note "Dummy row drew a
+                                                                    read current for the whole
+                                                                    write")
 column decoded behind two flops instead of eight       210          clean-clone CI of 9f27d78
-replica in reads only, one trip inverter, no copy      206          power bench, split by block
-buffers in the replica
-timing copies at half size, 0.5 um precharge           181          power bench, split by block
-pull-ups
+replica in reads only, one trip inverter, no copy      206          power bench split by block, on
+buffers in the replica                                              the circuits that led to
+                                                                    8ce57ef, commit and command not
+                                                                    recorded
+timing copies at half size, 0.5 um precharge           181          power bench split by block,
+pull-ups                                                            recorded with e400d2c; the
+                                                                    clean-clone CI of c7ca4df gave
+                                                                    181.3 uW
 =====================================================  ===========  ================================
 
 Cause
 -----
 
-The split by block of the last attempt is in the README. Three shares are set by the
-architecture rather than by device sizes:
+The split by block of the last attempt, from the clean-clone CI run of c7ca4df, is in
+the README. Three shares are set by the architecture rather than by device sizes:
 
 - The write wordline lasts the high half of the clock, so the twelve half-selected
   columns of the row discharge one bitline each to 0 V in every write, as the four

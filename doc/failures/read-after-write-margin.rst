@@ -50,3 +50,12 @@ was kept until the read path was reworked. The reworked path has one isolation d
 side, whose gate is held at vdd while rd is low, so that device carries the isolation in
 writes. The read bench now times each read right after a write of the opposite word to
 the other column of the row.
+
+Runs
+----
+
+The 96 wrong bits came from the pattern bench at sf, 1.55 V, 0 C on the circuits of
+the first landing (2baea4d). The three-case deck and the 88-cycle cut of the pattern
+bench were run on the same circuits for the cause given here, which was recorded
+with 9f02328. Those decks were not committed, and their command lines are not
+recorded.

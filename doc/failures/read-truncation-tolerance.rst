@@ -75,3 +75,11 @@ The read bench sets ``trtol=1``, which agrees with the 12.5 ps run within 10 ps 
 2 mV at twice the default run's iterations. The pattern bench keeps the default
 tolerance because it checks only the data bits; its step-halving run is listed in
 ``signoff/pending``.
+
+Runs
+----
+
+Every run in the table is the first landing's 39-cycle read bench on its own
+circuits (2baea4d) at ss, 1.55 V, 0 C, changed only in its ``tran`` line or options,
+and recorded with 9f27d78. The altered decks and their command lines were not
+committed.

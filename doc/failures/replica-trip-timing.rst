@@ -39,3 +39,10 @@ load, into the rwl lead together with the sae gates, and six sae loads on the co
 up for the acc copy's last inverter that rwl waits for and the lead does not. Seven
 replica cells drive the replica bitline. In the same cut read bench the lead then
 matched trip to sae within 17 ps at every point, and the latch held 177 to 239 mV at sae.
+
+Runs
+----
+
+The runs are the read bench cut after its first timed read, on the versions of the
+trip that led to 8ce57ef, at the points named above. The cut deck, the commit of
+each version and the command lines are not recorded.

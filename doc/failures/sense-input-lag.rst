@@ -31,3 +31,9 @@ This is only partly fixed. The wider mux that would remove the lag breaks the
 data-line budget, and a smaller pair raises the offset. sae must therefore be
 timed on the latch node, not on the bitline, for example by taking the replica's
 trip from its copy of the sense-amplifier input node.
+
+Runs
+----
+
+The figures come from a one-cell read deck of aurt_bit run while the first landing
+(2baea4d) was designed. The deck, its commit and its command are not recorded.

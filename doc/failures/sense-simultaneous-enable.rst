@@ -25,3 +25,10 @@ Fix
 The tail is now driven through two inverters from sae, about 50 ps behind it, so the
 isolation has opened before the latch starts to regenerate. The same read then
 resolved correctly at sf, 1.55 V with 131 mV on the latch nodes at sae.
+
+Runs
+----
+
+The failing read and the read after the fix come from the macro read bench at sf,
+1.55 V, run while the first landing (2baea4d) was designed. The commits and commands
+of those runs are not recorded.

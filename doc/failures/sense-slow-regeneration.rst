@@ -21,3 +21,10 @@ Fix
 The pair was made 6 x 0.3 um (later 5 x 0.3 um) for about the same gate area and
 threshold mismatch, the PMOS pair 1.5 x 0.3 um and the tail 4 um. The same bench
 now gives 153 ps to half the supply and 450 ps to q at ss.
+
+Runs
+----
+
+Both results come from ``bench/sense.sp`` at ss, 1.55 V, 0 C, run while the first
+landing (2baea4d) was designed. The commits and command lines of those runs are not
+recorded.

@@ -32,9 +32,19 @@ routes should be drawn as mirror images when the slice is next reworked.
 Later
 -----
 
-The band layout of ``doc/slice_layout.rst`` draws the latch core as a mirror
+The band layout of the document "Column slice layout" draws the latch core as a mirror
 image, with the latch nodes alone in its channel between two vss shields. Each
 latch node has under 0.1 fF to sae, and their couplings to every other net agree
 within 0.42 fF. The planted fault ``tests/faults/sense_row_latch_nodes_apart.patch``
 now brings the tail delay between the latch-node devices and runs sa between two
 tracks of sae, which gives 3.4 fF from sae into sa and 145 mV at the same corner.
+
+Runs
+----
+
+The 126 mV and the couplings before the fix come from ``signoff sim
+signoff/aurt_slice.toml slice --corner fs --at vdd=1.55`` and the slice's extraction
+on the layout of 4498d00. The figures after the fix (191 mV) come from the same
+command on the layout of 67a5edc, recorded with 5804dbc. The band layout's couplings
+and the fault's 145 mV were recorded with 1de0ef3 and aa45943, from the slice's
+extraction and the same slice bench; the command of the fault run is not recorded.

@@ -24,3 +24,10 @@ crossing where qb(q) passes from above q(qb) to below it. The q-low lobe lies be
 it and the q-high lobe after it. Without such a crossing the cell has no margin and
 both lobes are 0. More than one such crossing raises an error. The test
 ``test_single_stable_point_has_no_margin`` covers this case.
+
+Runs
+----
+
+The case of two straight-line inverters is the test
+``test_single_stable_point_has_no_margin`` in ``tests/test_snm.py``, which ``make
+test`` runs. The first measurement's 400 mV on that case was not kept in a test log.

@@ -21,3 +21,10 @@ Fix
 The noise margin deck sets ``reltol=1e-6``, ``vntol=1e-9`` and ``abstol=1e-15``.
 The flat top then stays within 2 uV of vdda and the curves are smooth. A run still
 takes about 1.3 s a sample.
+
+Runs
+----
+
+The curves come from ``bench/snm.py`` at tt, 1.55 V, 25 C, run while the first
+landing (2baea4d) was designed, before and after the tolerances were tightened. The
+commits and command lines of those runs are not recorded.

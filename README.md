@@ -15,8 +15,9 @@ trip inverter, custom gates fire sense enable (sae) and end the wordline enable,
 wordline falls one gate after sae. The replica wordline leaves the decoder ahead of the
 array wordlines by a copy of the trip inverter and the sae gates with their loads, so
 that their delay drops out of the differential ("Design Validation of Single Port SRAM
-Compiler", section 4.2.2). The accessed bitline then holds 250 to 485 mV at sae and the
-sense latch 157 to 211 mV, over every corner and both ends of the supply range.
+Compiler", section 4.2.2). In the clean-clone CI run of c7ca4df (schematic) the accessed
+bitline held 259 to 461 mV at sae and the sense latch at least 157 mV, over every corner
+and both ends of the supply range.
 
 ## Block diagram
 
@@ -44,13 +45,17 @@ exit 0, `SIGNOFF OPEN` for `signoff/aurt.toml` (only rows of `signoff/pending` f
 `SIGNOFF PASS` for `signoff/aurt_slice.toml`, in 35.1 minutes on 8 cores and 170 CPU
 minutes. Every figure of `aurt.toml` comes from the schematic (hand-written netlists with
 junction areas and estimated wire loads, the control as synthesised onto kit cells).
-The drawn slice is judged in `aurt_slice.toml` (DRC 0, LVS match) and its slice-bench
-row on the extracted layout gave 190.9 mV; the macro benches do not read it yet.
+The drawn slice is judged in `aurt_slice.toml` (DRC 0, LVS match). On the band layout its
+slice-bench row gave 177.0 mV on the extraction at fs, 1.55 V, 70 C (`signoff sim
+signoff/aurt_slice.toml slice --corner fs`, described with commit 1de0ef3), and the
+same figure came back in the review of the drawn slice on 2d4cc7b. The macro benches do
+not read the extraction, so the access row below is met on the schematic only and stays
+listed in `signoff/pending` until it comes from the extraction.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
 | pattern_typical and pattern, every corner | 0 bits | 0 bits | tt, ss, ff, sf, fs | met |
-| access_time, clock to Q | at most 6 ns | 3.30 ns | ss, 1.55 V, 0 C | met |
+| access_time, clock to Q | at most 6 ns | 3.30 ns | ss, 1.55 V, 0 C | met on the schematic, pending on the extraction |
 | vdiff, smallest bitline differential at sae | at least 100 mV | 259 mV | fs, 1.55 V | met |
 | vdiff_largest | at most 1950 mV | 461 mV | sf, 1.55 V | met |
 | vdiff_ratio | at most 2.0 | 1.78 | all corners and supplies | met |
@@ -70,7 +75,8 @@ row on the extracted layout gave 190.9 mV; the macro benches do not read it yet.
 
 Power by block at tt, 1.8 V, from the power bench (schematic), beside the plan's revised
 budget. The first column is the same bench on the circuits before the read path was
-reworked, with the supply pins already split.
+reworked, with the supply pins already split; the commit and command of that run are not
+recorded.
 
 | Block | Before the rework (uW) | Now, CI of c7ca4df (uW) | Budget (uW) |
 |---|---|---|---|
@@ -84,9 +90,10 @@ reworked, with the supply pins already split.
 | array supply | 0.6 | 0.6 | 1 |
 | Total | 209.9 | 181.3 | 140 |
 
-Why the power row is still missed is in `doc/failures/power-over-budget.rst`. The runs
-made outside CI (step bound halved, the crossings of the ranges, 100 slice mismatch
-samples) are in `doc/records.rst`.
+Why the power row is still missed is in the failure note "Average power above the
+specification's 150 uW". The runs made outside CI (step bound halved, the crossings of
+the ranges, 100 slice mismatch samples, the cost of the pattern run) are in the document
+"Records outside CI".
 
 ## Setting up and running
 
@@ -151,10 +158,11 @@ PATH="$PWD/.venv/bin:$PATH" signoff sim signoff/aurt.toml offset --corner tt
 The macro decks are written by `scripts/gen_benches.py` (`make benches`), and a test
 checks that the committed decks equal its output. Inputs change on the falling clock
 edge, 10 ns ahead of the rising edge that takes them. The read deck runs with
-`trtol=1`, because at ngspice's default the access at ss came out 270 ps late
-(`doc/failures/read-truncation-tolerance.rst`), and the same default had made reads
-after a write fail (`doc/failures/read-after-write-margin.rst`). A breakpoint source
-holds the time step to 20 ps in every sense window of the read deck and to 80 ps in the
+`trtol=1`, because at ngspice's default the access came out 269 ps late in the first
+landing's read bench at ss, 1.55 V, 0 C (failure note "Read timing that moved with the
+solver's truncation tolerance"), and the same default had made reads after a write fail
+(failure note "Reads right after a write of 1 failed at sf"). A breakpoint source holds
+the time step to 20 ps in every sense window of the read deck and to 80 ps in the
 pattern deck. `make step-halving` reruns both with the bounds halved. Every measured
 quantity in the read deck has its own name, is preset to -1 and is searched within its
 own clock period, and `tests/test_read_measures.py` runs the generated lines on PWL
@@ -165,40 +173,26 @@ run with `signoff sim` from a scratch configuration while a block is designed.
 ## Simulation time
 
 One pattern run simulates 5.5 us of the whole macro (about 2,900 transistors) and is the
-longest bench. KLU and device bypass (`option klu bypass=1`) brought it from 56 minutes
-to about 23 minutes of one thread at tt. Two changes then took a sixth off: the inputs
+longest bench. It runs with KLU and device bypass (`option klu bypass=1`), its inputs
 change on the falling clock edge, so that the solver restarts its step twice a cycle
 instead of three times, and the column is decoded behind two flops instead of eight.
 Looser tolerances (reltol 2e-3, trtol 12, chgtol 1e-13) were faster but gave wrong read
-data, and Gear integration was slower, so none is used. Each macro simulation holds
-about 2.5 GB, so `make signoff` runs as many at once as the cores and the free memory
-allow (`SIGNOFF_JOBS` overrides it).
+data, and Gear integration was slower, so none is used. The runs that compared these
+settings (56 minutes of one thread at tt without KLU and bypass, about 23 with them, and
+a sixth less after the last two changes) are not recorded beyond these figures. Each
+macro simulation holds about 2.5 GB, so `make signoff` runs as many at once as the cores
+and the free memory allow (`SIGNOFF_JOBS` overrides it).
 
-| Pattern run | Analysis seconds, run of 4ab9ade | Analysis seconds, run of 9f27d78 | Analysis seconds, first landing |
-|---|---|---|---|
-| tt, 1.8 V, 25 C | 1127 | 1260 | 1501 |
-| ss, 1.55 V, 0 C | 1158 | 1295 | 1585 |
-| ff, 1.95 V, 70 C | 1178 | 1311 | 1578 |
-| sf, 1.55 V, 0 C | 1131 | 1273 | 1555 |
-| fs, 1.55 V, 70 C | 1095 | 1220 | 1441 |
-| ss, 1.45 V, 0 C | 959 | 1263 | 1400 (alone) |
-
-The figures are ngspice's analysis time from the two clean-clone runs above, each with
-up to eight simulations at once, and from the first landing's run with seven. The same
-deck took 10% longer in one run than in the other, so the load on the machine moves
-these figures by about as much as the last change to the bench did. Loading the netlist
-adds about 20 to 30 s a run; from deck written to log closed, the pattern runs of
-4ab9ade took 979 to 1197 s. With two pattern runs and up to four read runs at once, the
-same deck took 1023 s at tt. One pattern run is thus about 17 minutes of an unloaded
-thread and 16 to 22 minutes on a loaded machine, at the 20 minutes that the plan allows
-it, so it stays on the pending list. A read run took 60 to 73 s of analysis in the run
-of 9f27d78 and 74 to 91 s from deck to log in the run of 4ab9ade.
-
-The table above predates the sense-window step bound. With it (80 ps in the pattern
-deck, steps of up to 2 ns elsewhere), the pattern runs of the step-halving record took
-1247 s at fs and 1258 s at ss of analysis with up to eight simulations at once
-(`doc/records.rst`), so one pattern run is still near the 20 minutes allowed it and stays
-pending. The clean-clone run of c7ca4df took 170 CPU minutes in all.
+The seconds of a run move with the load on the machine. The same decks took about 10
+percent longer in the clean-clone CI run of 9f27d78 than in that of 4ab9ade, which is as
+much as a change to a bench may cost. A slowdown is therefore judged by accepted time
+points and iterations, from two versions run at once with `make cost`. Every record of
+the pattern run is listed in "Records outside CI", section "Pattern run cost". With the
+sense windows bounded, the pattern runs of the step-halving record (ddb06fc) took 1247 s
+at fs and 1258 s at ss of analysis with up to eight simulations at once, near the 20
+minutes that the plan allows one pattern run, so that aim stays pending. The clean-clone
+CI run of c7ca4df took 35.1 minutes on 8 cores and 170 CPU minutes in all, past the
+specification's 30-minute aim, which is listed in `signoff/pending`.
 
 ## Layout
 
@@ -208,10 +202,17 @@ signoff/aurt_slice.toml` checks it for DRC and LVS and extracts it. Its floorpla
 matching, ports and extracted wire loads are described in the document "Column slice
 layout". The macro benches still simulate the slice's schematic. It has lost its wire
 capacitors to the extraction, so the macro and the slice bench place the estimates of
-aurt_bit and an array column on its nodes from the level above. The extracted wires are
-3 to 7 times those estimates, and the macro with the extracted slice is not run yet.
+aurt_bit and an array column on its nodes from the level above. The macro's read bench
+was run with the extracted slice in place of the schematic one on the resized circuits
+of 71d0104, and in the review of the drawn slice on 2d4cc7b. Both times bit 0 missed
+latch_input at 1.55 V (125 mV at sf on 71d0104, 137 mV at fs 70 C on 2d4cc7b), as the
+failure note "Read timing broken by the drawn slice's wires" and the document "Design
+review" (R27) describe.
 
 ## Changes to the plan
+
+The figures in this table come from block runs made while each change was designed, and
+their commands are not recorded.
 
 | Item | Change | Reason |
 |---|---|---|
@@ -219,11 +220,11 @@ aurt_bit and an array column on its nodes from the level above. The extracted wi
 | aurt_bit | takes rd after wr | the sense amplifier needs rd to hold its isolation off in writes |
 | aurt_selftime | ports trip rd sae vdd vss, no wl_off | the trip itself ends the wordline enable, one gate shorter than a reset from sae |
 | aurt_decoder | ports ra0..3 acc rd trip rwl wl0..15 vdd vss; the wordline enable is a NOR of the lead-gated acc and the trip; rwl runs in reads only; the lead copies the trip inverter and the sae gates at half size | the wordline must fall within 150 ps of sae, a write needs no replica, and half-size copies keep their delay at half the power |
-| aurt_replica | seven driven cells; one trip inverter on the replica bitline, its NMOS twice its PMOS; the copy buffers on the latch-node copy replaced by gate loads | a trip behind the data-line or latch-node copy came too late to time the read (`doc/failures/replica-trip-timing.rst`) |
-| aurt_sense | one 3 um isolation PMOS a side, gated by sae through a transmission gate in reads and held off otherwise; latch pair 3 x 0.3 um; the tail follows sae through two inverters | the latch followed the bitline too slowly through two isolation devices and a heavy node (`doc/failures/sense-simultaneous-enable.rst` for the tail) |
+| aurt_replica | seven driven cells; one trip inverter on the replica bitline, its NMOS twice its PMOS; the copy buffers on the latch-node copy replaced by gate loads | a trip behind the data-line or latch-node copy came too late to time the read (failure note "Replica trip came too late to time the read") |
+| aurt_sense | one 3 um isolation PMOS a side, gated by sae through a transmission gate in reads and held off otherwise; latch pair 3 x 0.3 um; the tail follows sae through two inverters | the latch followed the bitline too slowly through two isolation devices and a heavy node (failure note "Sense latch lost its input when sae opened the isolation and the tail together", for the tail) |
 | aurt_colmux | 3 um PMOS and 0.84 um NMOS | the data line and latch node lag the bitline by under 100 ps; this puts about 4 fF on the data line against the plan's 3 fF |
 | aurt_precharge | 0.5 um pull-ups | a lighter pre_n, with the bitline still restored well inside the precharge half |
 | aurt_ctrl | the select is held in a latch that is transparent while clk is low, and acc = latch & clk & clk delayed by a clkdlybuf4s50 | a select flop cleared while clk is low violates recovery at every access, and a flopped select ANDed with clk pulses acc at a deselected edge |
 
-Design failures met along the way are kept in `doc/failures/`, each with its cause and
-fix. The review of the plan is in `doc/design_review.rst`.
+Design failures met along the way are kept as failure notes in `doc/failures/`, each
+with its cause and fix. The reviews of the plan are in the document "Design review".
