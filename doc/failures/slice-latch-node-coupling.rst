@@ -46,5 +46,6 @@ The 126 mV and the couplings before the fix come from ``signoff sim
 signoff/aurt_slice.toml slice --corner fs --at vdd=1.55`` and the slice's extraction
 on the layout of 4498d00. The figures after the fix (191 mV) come from the same
 command on the layout of 67a5edc, recorded with 5804dbc. The band layout's couplings
-and the fault's 145 mV were recorded with 1de0ef3 and aa45943, from the slice's
-extraction and the same slice bench; the command of the fault run is not recorded.
+and the 145 mV of the fault planted in aa45943 were recorded with 1de0ef3, from the
+slice's extraction and the same slice bench; the command of the fault run is not
+recorded.
