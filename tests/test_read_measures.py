@@ -281,6 +281,7 @@ def test_missing_sae_ahead_of_another_read(tmp_path):
 
 # wordline enable behind the predecode
 
+# Row 3 to row 4 raises pa0 and pb1 and drops pa3 and pb0.
 PREDECODE = (("xmacro.xdec.pa0", 0), ("xmacro.xdec.pa3", VDD), ("xmacro.xdec.pb1", 0), ("xmacro.xdec.pb0", VDD))
 
 
