@@ -2,8 +2,9 @@ Records outside CI
 ==================
 
 These runs are too long for CI and are made by make targets. Every figure below is from
-the schematic (hand-written netlists with estimated wire loads, control as synthesised)
-and was made on commit ddb06fc's circuits.
+the schematic (hand-written netlists with estimated wire loads, control as synthesised).
+The step-halving, crossing and slice-mismatch runs were made with the make target named in
+their section on the circuits of commit ddb06fc.
 
 Step bound halved
 -----------------
@@ -27,9 +28,10 @@ fs, 1.55 V, 70 C         pattern    0 errors with both bounds
 
 The one figure past its limit is a diagnostic one, the latch differential at the moment
 the trip inverter switches, when the latch has barely started to follow its bitline. It is
-written down here as a miss of the 2 percent rule. The pattern runs took 1247 and 1258 s
-of analysis with the committed bound and 1653 and 1673 s with the halved one, with up to
-eight simulations at once.
+written down here as a miss of the 2 percent rule. The pattern runs took 1247 s at fs and
+1258 s at ss of analysis with the committed bound, and 1653 and 1673 s with the halved
+one, with up to eight simulations at once. The pattern deck printed ``rusage time`` only,
+so these runs have seconds and no time points or iterations.
 
 Crossings of the ranges
 -----------------------
@@ -58,7 +60,7 @@ Two results are listed as open:
 
 - The offset search of sample 5 at ss, 1.55 V, 0 C failed. Its trial at -11.5 mV, within
   0.5 mV of that sample's threshold, left q at 0.99 V when it was sampled, which the bench
-  refuses as undecided (the case of ``failures/offset-metastable-trial.rst``, now at the
+  refuses as undecided (the case of the failure note "Undecided trials in the offset search", now at the
   slowest regeneration of the ranges). The other nine samples gave their offsets.
 - The slice bench's latch input falls to 63 to 124 mV at the four fast or high-supply
   crossings, against 150 mV at fs 1.55 V 70 C, where its own row is set. Its rwl lead is a
@@ -76,3 +78,89 @@ smallest latch input that the sample still reads, found by moving rwl earlier in
 steps. ``scripts/slice_samples.py`` lists them. The latch input ranged over 126.6 to
 190.4 mV and the smallest input read over -2.6 to 15.4 mV, so every sample read with at
 least 113.7 mV to spare (sample 69), and no read was wrong.
+
+Pattern run cost
+----------------
+
+The pattern bench is the longest run of CI, and the plan allows it 20 minutes of one
+thread. Its seconds move with the load on the machine, so a record is compared by the
+solver's accepted time points and iterations where it has them. ``make cost`` runs one
+bench at one point on one thread with ngspice's ``rusage all`` in place of the deck's
+``rusage time``, and ``scripts/solver_counts.py`` prints the counts. Its first runs read
+the decks and netlists of 39e397f and a39320c, which equal those of 2d4cc7b:
+
+===================================  =================  ============  ==========  ==========
+Run                                  Point              Accepted      Iterations  Analysis
+                                                        time points               (s)
+===================================  =================  ============  ==========  ==========
+``make cost`` on a39320c             tt, 1.8 V, 25 C    40628         190951      1845
+``make cost COST_BENCH=read`` on     tt, 1.8 V, 25 C    3428          13299       115
+39e397f with the target of a39320c
+===================================  =================  ============  ==========  ==========
+
+Both ran on one thread while up to eight other simulations shared the machine's 8 cores,
+so their seconds are high. The pattern run made its 132 reads with 0 errors. The review
+of the drawn slice ran a 25-cycle part of the pattern bench on the circuits of 2d4cc7b
+and on the reverted resize of 71d0104 side by side. It recorded accepted time points
+alone, and its command is not recorded:
+
+=================  ===============  ===============  ==========
+Point              2d4cc7b          71d0104          Change
+=================  ===============  ===============  ==========
+tt                 3126             3172             +1.5 %
+ss                 3096             3190             +3.0 %
+=================  ===============  ===============  ==========
+
+Every earlier record of the pattern run has seconds only, because its deck printed
+``rusage time``. The clean-clone CI runs ran up to eight simulations at once, and the run
+of the first landing ran seven, one of them alone:
+
+=================  ==========  ==========  ==========  ==============
+Point              First       9f27d78     4ab9ade     Step-halving
+                   landing     (s)         (s)         ddb06fc (s)
+                   (s)
+=================  ==========  ==========  ==========  ==============
+tt, 1.8 V, 25 C    1501        1260        1127
+ss, 1.55 V, 0 C    1585        1295        1158        1258
+ff, 1.95 V, 70 C   1578        1311        1178
+sf, 1.55 V, 0 C    1555        1273        1131
+fs, 1.55 V, 70 C   1441        1220        1095        1247
+ss, 1.45 V, 0 C    1400        1263        959
+=================  ==========  ==========  ==========  ==============
+
+The first landing's column is the clean-clone CI run recorded with 19252eb, whose
+commit is not recorded. The step-halving column has the committed bound, and the halved
+bound took 1653 and 1673 s at the same two points. In the clean-clone CI run of 71d0104,
+with the read path resized for the drawn wires, each pattern run took 2150 to 2350 s; the
+figure of each point is not recorded. In the run of 4ab9ade, loading the netlist added
+about 20 to 30 s a run, and from deck written to log closed the pattern runs took 979 to
+1197 s. With two pattern runs and up to four read runs at once, the same deck took
+1023 s at tt (a run of 4ab9ade whose command is not recorded). A read run took 60 to
+73 s of analysis in the run of 9f27d78 and 74 to 91 s from deck to log in the run of
+4ab9ade.
+
+Comparing two versions
+~~~~~~~~~~~~~~~~~~~~~~
+
+A slowdown is shown by two versions run at once on one machine, and judged by their
+accepted time points and iterations, not by seconds taken in different runs. To compare
+your version with another:
+
+1. Clone the other version into a folder under ``build/`` and run ``make setup`` there.
+2. Start ``make cost`` in both folders at the same time. ``COST_BENCH`` picks the bench
+   (pattern by default) and ``COST_POINT`` the corner, supply and temperature
+   (``tt 1.8 25`` by default).
+3. Set the two runs side by side::
+
+     .venv/bin/python scripts/solver_counts.py \
+         OTHER/build/records/cost/run/spec/pattern/*/run.log \
+         build/records/cost/run/spec/pattern/*/run.log
+
+   It prints the accepted and rejected time points, the iterations and the analysis
+   seconds of both runs, and the ratio of the second to the first.
+
+A change in accepted time points or iterations is the cost of the change itself. Seconds
+are compared only between two runs made together. A version older than the ``cost``
+target is run the same way from a copy of its deck with ``rusage time`` replaced by
+``rusage all``, passed to ``signoff sim`` with ``-D benches=FOLDER``.
+
