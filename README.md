@@ -187,7 +187,9 @@ The seconds of a run move with the load on the machine. The same decks took abou
 percent longer in the clean-clone CI run of 9f27d78 than in that of 4ab9ade, which is as
 much as a change to a bench may cost. A slowdown is therefore judged by accepted time
 points and iterations, from two versions run at once with `make cost`. Every record of
-the pattern run is listed in "Records outside CI", section "Pattern run cost". With the
+the pattern run is listed in "Records outside CI", section "Pattern run cost". The first
+with solver counts, `make cost` on a39320c at tt, 1.8 V, 25 C, took 40628 accepted time
+points and 190951 iterations (1845 s on one thread of a loaded machine). With the
 sense windows bounded, the pattern runs of the step-halving record (ddb06fc) took 1247 s
 at fs and 1258 s at ss of analysis with up to eight simulations at once, near the 20
 minutes that the plan allows one pattern run, so that aim stays pending. The clean-clone
