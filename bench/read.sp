@@ -143,7 +143,7 @@ rwindow window 0 1k
 
 .control
 set num_threads=1
-save clk q0 q1 q2 q3 vdd xmacro.pre_n xmacro.rwl xmacro.wl15 xmacro.wl3 xmacro.wl4 xmacro.trip xmacro.sae xmacro.wr xmacro.xdec.wen xmacro.xdec.pa0 xmacro.xdec.pa3 xmacro.xdec.pb0 xmacro.xdec.pb1 xmacro.bl2 xmacro.bl3 xmacro.bl6 xmacro.bl7 xmacro.bl10 xmacro.bl11 xmacro.bl14 xmacro.bl15 xmacro.blb2 xmacro.blb3 xmacro.blb6 xmacro.blb7 xmacro.blb10 xmacro.blb11 xmacro.blb14 xmacro.blb15 xmacro.xbit0.dl xmacro.xbit0.dlb xmacro.xbit1.dl xmacro.xbit1.dlb xmacro.xbit2.dl xmacro.xbit2.dlb xmacro.xbit3.dl xmacro.xbit3.dlb xmacro.xbit0.xsense.sa xmacro.xbit0.xsense.sab xmacro.xbit0.xsense.saed xmacro.xbit1.xsense.sa xmacro.xbit1.xsense.sab xmacro.xbit1.xsense.saed xmacro.xbit2.xsense.sa xmacro.xbit2.xsense.sab xmacro.xbit2.xsense.saed xmacro.xbit3.xsense.sa xmacro.xbit3.xsense.sab xmacro.xbit3.xsense.saed
+save clk q0 q1 q2 q3 vdd xmacro.pre_n xmacro.rwl xmacro.wl15 xmacro.wl3 xmacro.wl4 xmacro.trip xmacro.sae xmacro.wr xmacro.xdec.wen xmacro.xdec.pa0 xmacro.xdec.pa3 xmacro.xdec.pb0 xmacro.xdec.pb1 xmacro.bl2 xmacro.bl3 xmacro.bl6 xmacro.bl7 xmacro.bl10 xmacro.bl11 xmacro.bl14 xmacro.bl15 xmacro.blb2 xmacro.blb3 xmacro.blb6 xmacro.blb7 xmacro.blb10 xmacro.blb11 xmacro.blb14 xmacro.blb15 xmacro.xbit0.dl xmacro.xbit0.dlb xmacro.xbit1.dl xmacro.xbit1.dlb xmacro.xbit2.dl xmacro.xbit2.dlb xmacro.xbit3.dl xmacro.xbit3.dlb xmacro.xbit0.xsense_sa xmacro.xbit0.xsense_sab xmacro.xbit0.xsense_saed xmacro.xbit1.xsense_sa xmacro.xbit1.xsense_sab xmacro.xbit1.xsense_saed xmacro.xbit2.xsense_sa xmacro.xbit2.xsense_sab xmacro.xbit2.xsense_saed xmacro.xbit3.xsense_sa xmacro.xbit3.xsense_sab xmacro.xbit3.xsense_saed
 * Tighten the truncation error to time the read
 * With the default trtol of 7, access at ss came out 269 ps late against a run
 * held to 12.5 ps steps. trtol=1 agrees with it within 10 ps, at twice the cost.
@@ -232,19 +232,19 @@ meas tran r4_trip_lodl0 find v(xmacro.xbit0.dl) at=$&r4_trip
 let r4_trip_dl0 = (r4_trip_hidl0 - r4_trip_lodl0) * 1e3
 echo "dataline_at_trip_mv = $&r4_trip_dl0"
 let r4_sae_hisa0 = -1
-meas tran r4_sae_hisa0 find v(xmacro.xbit0.xsense.sab) at=$&r4_sae
+meas tran r4_sae_hisa0 find v(xmacro.xbit0.xsense_sab) at=$&r4_sae
 let r4_sae_losa0 = -1
-meas tran r4_sae_losa0 find v(xmacro.xbit0.xsense.sa) at=$&r4_sae
+meas tran r4_sae_losa0 find v(xmacro.xbit0.xsense_sa) at=$&r4_sae
 let r4_sae_sa0 = (r4_sae_hisa0 - r4_sae_losa0) * 1e3
 echo "latch_mv = $&r4_sae_sa0"
 let r4_trip_hisa0 = -1
-meas tran r4_trip_hisa0 find v(xmacro.xbit0.xsense.sab) at=$&r4_trip
+meas tran r4_trip_hisa0 find v(xmacro.xbit0.xsense_sab) at=$&r4_trip
 let r4_trip_losa0 = -1
-meas tran r4_trip_losa0 find v(xmacro.xbit0.xsense.sa) at=$&r4_trip
+meas tran r4_trip_losa0 find v(xmacro.xbit0.xsense_sa) at=$&r4_trip
 let r4_trip_sa0 = (r4_trip_hisa0 - r4_trip_losa0) * 1e3
 echo "latch_at_trip_mv = $&r4_trip_sa0"
 let r4_tail0 = -1
-meas tran r4_tail0 when v(xmacro.xbit0.xsense.saed)=$&half rise=1 from=100.000n to=120.000n
+meas tran r4_tail0 when v(xmacro.xbit0.xsense_saed)=$&half rise=1 from=100.000n to=120.000n
 let r4_tailgap0 = (r4_tail0 - r4_sae) * 1e12
 echo "margin_tail_after_sae_ps = $&r4_tailgap0"
 let r4_q1 = -1
@@ -276,19 +276,19 @@ meas tran r4_trip_lodl1 find v(xmacro.xbit1.dl) at=$&r4_trip
 let r4_trip_dl1 = (r4_trip_hidl1 - r4_trip_lodl1) * 1e3
 echo "dataline_at_trip_mv = $&r4_trip_dl1"
 let r4_sae_hisa1 = -1
-meas tran r4_sae_hisa1 find v(xmacro.xbit1.xsense.sab) at=$&r4_sae
+meas tran r4_sae_hisa1 find v(xmacro.xbit1.xsense_sab) at=$&r4_sae
 let r4_sae_losa1 = -1
-meas tran r4_sae_losa1 find v(xmacro.xbit1.xsense.sa) at=$&r4_sae
+meas tran r4_sae_losa1 find v(xmacro.xbit1.xsense_sa) at=$&r4_sae
 let r4_sae_sa1 = (r4_sae_hisa1 - r4_sae_losa1) * 1e3
 echo "latch_mv = $&r4_sae_sa1"
 let r4_trip_hisa1 = -1
-meas tran r4_trip_hisa1 find v(xmacro.xbit1.xsense.sab) at=$&r4_trip
+meas tran r4_trip_hisa1 find v(xmacro.xbit1.xsense_sab) at=$&r4_trip
 let r4_trip_losa1 = -1
-meas tran r4_trip_losa1 find v(xmacro.xbit1.xsense.sa) at=$&r4_trip
+meas tran r4_trip_losa1 find v(xmacro.xbit1.xsense_sa) at=$&r4_trip
 let r4_trip_sa1 = (r4_trip_hisa1 - r4_trip_losa1) * 1e3
 echo "latch_at_trip_mv = $&r4_trip_sa1"
 let r4_tail1 = -1
-meas tran r4_tail1 when v(xmacro.xbit1.xsense.saed)=$&half rise=1 from=100.000n to=120.000n
+meas tran r4_tail1 when v(xmacro.xbit1.xsense_saed)=$&half rise=1 from=100.000n to=120.000n
 let r4_tailgap1 = (r4_tail1 - r4_sae) * 1e12
 echo "margin_tail_after_sae_ps = $&r4_tailgap1"
 let r4_q2 = -1
@@ -320,19 +320,19 @@ meas tran r4_trip_lodl2 find v(xmacro.xbit2.dl) at=$&r4_trip
 let r4_trip_dl2 = (r4_trip_hidl2 - r4_trip_lodl2) * 1e3
 echo "dataline_at_trip_mv = $&r4_trip_dl2"
 let r4_sae_hisa2 = -1
-meas tran r4_sae_hisa2 find v(xmacro.xbit2.xsense.sab) at=$&r4_sae
+meas tran r4_sae_hisa2 find v(xmacro.xbit2.xsense_sab) at=$&r4_sae
 let r4_sae_losa2 = -1
-meas tran r4_sae_losa2 find v(xmacro.xbit2.xsense.sa) at=$&r4_sae
+meas tran r4_sae_losa2 find v(xmacro.xbit2.xsense_sa) at=$&r4_sae
 let r4_sae_sa2 = (r4_sae_hisa2 - r4_sae_losa2) * 1e3
 echo "latch_mv = $&r4_sae_sa2"
 let r4_trip_hisa2 = -1
-meas tran r4_trip_hisa2 find v(xmacro.xbit2.xsense.sab) at=$&r4_trip
+meas tran r4_trip_hisa2 find v(xmacro.xbit2.xsense_sab) at=$&r4_trip
 let r4_trip_losa2 = -1
-meas tran r4_trip_losa2 find v(xmacro.xbit2.xsense.sa) at=$&r4_trip
+meas tran r4_trip_losa2 find v(xmacro.xbit2.xsense_sa) at=$&r4_trip
 let r4_trip_sa2 = (r4_trip_hisa2 - r4_trip_losa2) * 1e3
 echo "latch_at_trip_mv = $&r4_trip_sa2"
 let r4_tail2 = -1
-meas tran r4_tail2 when v(xmacro.xbit2.xsense.saed)=$&half rise=1 from=100.000n to=120.000n
+meas tran r4_tail2 when v(xmacro.xbit2.xsense_saed)=$&half rise=1 from=100.000n to=120.000n
 let r4_tailgap2 = (r4_tail2 - r4_sae) * 1e12
 echo "margin_tail_after_sae_ps = $&r4_tailgap2"
 let r4_q3 = -1
@@ -364,19 +364,19 @@ meas tran r4_trip_lodl3 find v(xmacro.xbit3.dl) at=$&r4_trip
 let r4_trip_dl3 = (r4_trip_hidl3 - r4_trip_lodl3) * 1e3
 echo "dataline_at_trip_mv = $&r4_trip_dl3"
 let r4_sae_hisa3 = -1
-meas tran r4_sae_hisa3 find v(xmacro.xbit3.xsense.sab) at=$&r4_sae
+meas tran r4_sae_hisa3 find v(xmacro.xbit3.xsense_sab) at=$&r4_sae
 let r4_sae_losa3 = -1
-meas tran r4_sae_losa3 find v(xmacro.xbit3.xsense.sa) at=$&r4_sae
+meas tran r4_sae_losa3 find v(xmacro.xbit3.xsense_sa) at=$&r4_sae
 let r4_sae_sa3 = (r4_sae_hisa3 - r4_sae_losa3) * 1e3
 echo "latch_mv = $&r4_sae_sa3"
 let r4_trip_hisa3 = -1
-meas tran r4_trip_hisa3 find v(xmacro.xbit3.xsense.sab) at=$&r4_trip
+meas tran r4_trip_hisa3 find v(xmacro.xbit3.xsense_sab) at=$&r4_trip
 let r4_trip_losa3 = -1
-meas tran r4_trip_losa3 find v(xmacro.xbit3.xsense.sa) at=$&r4_trip
+meas tran r4_trip_losa3 find v(xmacro.xbit3.xsense_sa) at=$&r4_trip
 let r4_trip_sa3 = (r4_trip_hisa3 - r4_trip_losa3) * 1e3
 echo "latch_at_trip_mv = $&r4_trip_sa3"
 let r4_tail3 = -1
-meas tran r4_tail3 when v(xmacro.xbit3.xsense.saed)=$&half rise=1 from=100.000n to=120.000n
+meas tran r4_tail3 when v(xmacro.xbit3.xsense_saed)=$&half rise=1 from=100.000n to=120.000n
 let r4_tailgap3 = (r4_tail3 - r4_sae) * 1e12
 echo "margin_tail_after_sae_ps = $&r4_tailgap3"
 let r4_wlpre = (r4_wl - r4_pre) * 1e12
@@ -454,19 +454,19 @@ meas tran r6_trip_lodl0 find v(xmacro.xbit0.dlb) at=$&r6_trip
 let r6_trip_dl0 = (r6_trip_hidl0 - r6_trip_lodl0) * 1e3
 echo "dataline_at_trip_mv = $&r6_trip_dl0"
 let r6_sae_hisa0 = -1
-meas tran r6_sae_hisa0 find v(xmacro.xbit0.xsense.sa) at=$&r6_sae
+meas tran r6_sae_hisa0 find v(xmacro.xbit0.xsense_sa) at=$&r6_sae
 let r6_sae_losa0 = -1
-meas tran r6_sae_losa0 find v(xmacro.xbit0.xsense.sab) at=$&r6_sae
+meas tran r6_sae_losa0 find v(xmacro.xbit0.xsense_sab) at=$&r6_sae
 let r6_sae_sa0 = (r6_sae_hisa0 - r6_sae_losa0) * 1e3
 echo "latch_mv = $&r6_sae_sa0"
 let r6_trip_hisa0 = -1
-meas tran r6_trip_hisa0 find v(xmacro.xbit0.xsense.sa) at=$&r6_trip
+meas tran r6_trip_hisa0 find v(xmacro.xbit0.xsense_sa) at=$&r6_trip
 let r6_trip_losa0 = -1
-meas tran r6_trip_losa0 find v(xmacro.xbit0.xsense.sab) at=$&r6_trip
+meas tran r6_trip_losa0 find v(xmacro.xbit0.xsense_sab) at=$&r6_trip
 let r6_trip_sa0 = (r6_trip_hisa0 - r6_trip_losa0) * 1e3
 echo "latch_at_trip_mv = $&r6_trip_sa0"
 let r6_tail0 = -1
-meas tran r6_tail0 when v(xmacro.xbit0.xsense.saed)=$&half rise=1 from=140.000n to=160.000n
+meas tran r6_tail0 when v(xmacro.xbit0.xsense_saed)=$&half rise=1 from=140.000n to=160.000n
 let r6_tailgap0 = (r6_tail0 - r6_sae) * 1e12
 echo "margin_tail_after_sae_ps = $&r6_tailgap0"
 let r6_q1 = -1
@@ -498,19 +498,19 @@ meas tran r6_trip_lodl1 find v(xmacro.xbit1.dlb) at=$&r6_trip
 let r6_trip_dl1 = (r6_trip_hidl1 - r6_trip_lodl1) * 1e3
 echo "dataline_at_trip_mv = $&r6_trip_dl1"
 let r6_sae_hisa1 = -1
-meas tran r6_sae_hisa1 find v(xmacro.xbit1.xsense.sa) at=$&r6_sae
+meas tran r6_sae_hisa1 find v(xmacro.xbit1.xsense_sa) at=$&r6_sae
 let r6_sae_losa1 = -1
-meas tran r6_sae_losa1 find v(xmacro.xbit1.xsense.sab) at=$&r6_sae
+meas tran r6_sae_losa1 find v(xmacro.xbit1.xsense_sab) at=$&r6_sae
 let r6_sae_sa1 = (r6_sae_hisa1 - r6_sae_losa1) * 1e3
 echo "latch_mv = $&r6_sae_sa1"
 let r6_trip_hisa1 = -1
-meas tran r6_trip_hisa1 find v(xmacro.xbit1.xsense.sa) at=$&r6_trip
+meas tran r6_trip_hisa1 find v(xmacro.xbit1.xsense_sa) at=$&r6_trip
 let r6_trip_losa1 = -1
-meas tran r6_trip_losa1 find v(xmacro.xbit1.xsense.sab) at=$&r6_trip
+meas tran r6_trip_losa1 find v(xmacro.xbit1.xsense_sab) at=$&r6_trip
 let r6_trip_sa1 = (r6_trip_hisa1 - r6_trip_losa1) * 1e3
 echo "latch_at_trip_mv = $&r6_trip_sa1"
 let r6_tail1 = -1
-meas tran r6_tail1 when v(xmacro.xbit1.xsense.saed)=$&half rise=1 from=140.000n to=160.000n
+meas tran r6_tail1 when v(xmacro.xbit1.xsense_saed)=$&half rise=1 from=140.000n to=160.000n
 let r6_tailgap1 = (r6_tail1 - r6_sae) * 1e12
 echo "margin_tail_after_sae_ps = $&r6_tailgap1"
 let r6_q2 = -1
@@ -542,19 +542,19 @@ meas tran r6_trip_lodl2 find v(xmacro.xbit2.dlb) at=$&r6_trip
 let r6_trip_dl2 = (r6_trip_hidl2 - r6_trip_lodl2) * 1e3
 echo "dataline_at_trip_mv = $&r6_trip_dl2"
 let r6_sae_hisa2 = -1
-meas tran r6_sae_hisa2 find v(xmacro.xbit2.xsense.sa) at=$&r6_sae
+meas tran r6_sae_hisa2 find v(xmacro.xbit2.xsense_sa) at=$&r6_sae
 let r6_sae_losa2 = -1
-meas tran r6_sae_losa2 find v(xmacro.xbit2.xsense.sab) at=$&r6_sae
+meas tran r6_sae_losa2 find v(xmacro.xbit2.xsense_sab) at=$&r6_sae
 let r6_sae_sa2 = (r6_sae_hisa2 - r6_sae_losa2) * 1e3
 echo "latch_mv = $&r6_sae_sa2"
 let r6_trip_hisa2 = -1
-meas tran r6_trip_hisa2 find v(xmacro.xbit2.xsense.sa) at=$&r6_trip
+meas tran r6_trip_hisa2 find v(xmacro.xbit2.xsense_sa) at=$&r6_trip
 let r6_trip_losa2 = -1
-meas tran r6_trip_losa2 find v(xmacro.xbit2.xsense.sab) at=$&r6_trip
+meas tran r6_trip_losa2 find v(xmacro.xbit2.xsense_sab) at=$&r6_trip
 let r6_trip_sa2 = (r6_trip_hisa2 - r6_trip_losa2) * 1e3
 echo "latch_at_trip_mv = $&r6_trip_sa2"
 let r6_tail2 = -1
-meas tran r6_tail2 when v(xmacro.xbit2.xsense.saed)=$&half rise=1 from=140.000n to=160.000n
+meas tran r6_tail2 when v(xmacro.xbit2.xsense_saed)=$&half rise=1 from=140.000n to=160.000n
 let r6_tailgap2 = (r6_tail2 - r6_sae) * 1e12
 echo "margin_tail_after_sae_ps = $&r6_tailgap2"
 let r6_q3 = -1
@@ -586,19 +586,19 @@ meas tran r6_trip_lodl3 find v(xmacro.xbit3.dlb) at=$&r6_trip
 let r6_trip_dl3 = (r6_trip_hidl3 - r6_trip_lodl3) * 1e3
 echo "dataline_at_trip_mv = $&r6_trip_dl3"
 let r6_sae_hisa3 = -1
-meas tran r6_sae_hisa3 find v(xmacro.xbit3.xsense.sa) at=$&r6_sae
+meas tran r6_sae_hisa3 find v(xmacro.xbit3.xsense_sa) at=$&r6_sae
 let r6_sae_losa3 = -1
-meas tran r6_sae_losa3 find v(xmacro.xbit3.xsense.sab) at=$&r6_sae
+meas tran r6_sae_losa3 find v(xmacro.xbit3.xsense_sab) at=$&r6_sae
 let r6_sae_sa3 = (r6_sae_hisa3 - r6_sae_losa3) * 1e3
 echo "latch_mv = $&r6_sae_sa3"
 let r6_trip_hisa3 = -1
-meas tran r6_trip_hisa3 find v(xmacro.xbit3.xsense.sa) at=$&r6_trip
+meas tran r6_trip_hisa3 find v(xmacro.xbit3.xsense_sa) at=$&r6_trip
 let r6_trip_losa3 = -1
-meas tran r6_trip_losa3 find v(xmacro.xbit3.xsense.sab) at=$&r6_trip
+meas tran r6_trip_losa3 find v(xmacro.xbit3.xsense_sab) at=$&r6_trip
 let r6_trip_sa3 = (r6_trip_hisa3 - r6_trip_losa3) * 1e3
 echo "latch_at_trip_mv = $&r6_trip_sa3"
 let r6_tail3 = -1
-meas tran r6_tail3 when v(xmacro.xbit3.xsense.saed)=$&half rise=1 from=140.000n to=160.000n
+meas tran r6_tail3 when v(xmacro.xbit3.xsense_saed)=$&half rise=1 from=140.000n to=160.000n
 let r6_tailgap3 = (r6_tail3 - r6_sae) * 1e12
 echo "margin_tail_after_sae_ps = $&r6_tailgap3"
 let r6_wlpre = (r6_wl - r6_pre) * 1e12

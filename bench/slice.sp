@@ -167,7 +167,7 @@ cload q 0 5f
 .ic v(xc10_0.q)=0 v(xc10_0.qb)={vdd} v(xc10_1.q)={vdd} v(xc10_1.qb)=0 v(xc10_2.q)={vdd} v(xc10_2.qb)=0 v(xc10_3.q)={vdd} v(xc10_3.qb)=0 v(xc11_0.q)={vdd} v(xc11_0.qb)=0 v(xc11_1.q)=0 v(xc11_1.qb)={vdd} v(xc11_2.q)={vdd} v(xc11_2.qb)=0 v(xc11_3.q)={vdd} v(xc11_3.qb)=0
 .ic v(xc12_0.q)=0 v(xc12_0.qb)={vdd} v(xc12_1.q)={vdd} v(xc12_1.qb)=0 v(xc12_2.q)={vdd} v(xc12_2.qb)=0 v(xc12_3.q)={vdd} v(xc12_3.qb)=0 v(xc13_0.q)={vdd} v(xc13_0.qb)=0 v(xc13_1.q)=0 v(xc13_1.qb)={vdd} v(xc13_2.q)={vdd} v(xc13_2.qb)=0 v(xc13_3.q)={vdd} v(xc13_3.qb)=0
 .ic v(xc14_0.q)=0 v(xc14_0.qb)={vdd} v(xc14_1.q)={vdd} v(xc14_1.qb)=0 v(xc14_2.q)={vdd} v(xc14_2.qb)=0 v(xc14_3.q)={vdd} v(xc14_3.qb)=0 v(xc15_0.q)={vdd} v(xc15_0.qb)=0 v(xc15_1.q)=0 v(xc15_1.qb)={vdd} v(xc15_2.q)=0 v(xc15_2.qb)={vdd} v(xc15_3.q)=0 v(xc15_3.qb)={vdd}
-.ic v(xslice.xbit.xsense.qi)={vdd} v(xslice.xbit.xsense.qbi)=0
+.ic v(xslice.xbit.xsense_qi)={vdd} v(xslice.xbit.xsense_qbi)=0
 
 * time-step bound in each sense window
 vwindow window 0 pwl(
@@ -198,7 +198,7 @@ rwindow window 0 1k
 
 .control
 set num_threads=1
-save q sae trip wl15 rwl bl3 blb3 xslice.xbit.xsense.sa xslice.xbit.xsense.sab vdd
+save q sae trip wl15 rwl bl3 blb3 xslice.xbit.xsense_sa xslice.xbit.xsense_sab vdd
 option klu trtol=1
 
 * read at the nominal lead
@@ -211,9 +211,9 @@ meas tran nom_bl find v(bl3) at=$&nom_sae
 let nom_blb = -1
 meas tran nom_blb find v(blb3) at=$&nom_sae
 let nom_sa = -1
-meas tran nom_sa find v(xslice.xbit.xsense.sa) at=$&nom_sae
+meas tran nom_sa find v(xslice.xbit.xsense_sa) at=$&nom_sae
 let nom_sab = -1
-meas tran nom_sab find v(xslice.xbit.xsense.sab) at=$&nom_sae
+meas tran nom_sab find v(xslice.xbit.xsense_sab) at=$&nom_sae
 let nom_q = 1
 meas tran nom_q find v(q) at=33.000n
 let nom_latch = (nom_sab - nom_sa) * 1e3
@@ -251,9 +251,9 @@ meas tran try_bl find v(bl3) at=$&try_sae
 let try_blb = -1
 meas tran try_blb find v(blb3) at=$&try_sae
 let try_sa = -1
-meas tran try_sa find v(xslice.xbit.xsense.sa) at=$&try_sae
+meas tran try_sa find v(xslice.xbit.xsense_sa) at=$&try_sae
 let try_sab = -1
-meas tran try_sab find v(xslice.xbit.xsense.sab) at=$&try_sae
+meas tran try_sab find v(xslice.xbit.xsense_sab) at=$&try_sae
 let try_q = 1
 meas tran try_q find v(q) at=33.000n
 if try_q lt half

@@ -75,7 +75,9 @@ def extracted(config, cells):
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH, so the drawn cells can't be extracted")
     subprocess.run(["make", "-s", "layout"], cwd=ROOT, check=True)
-    subprocess.run(["signoff", "extract", config, *sorted(cells)], cwd=ROOT, check=True, capture_output=True)
+    run = subprocess.run(["signoff", "extract", config, *sorted(cells)], cwd=ROOT, capture_output=True, text=True)
+    if run.returncode:
+        pytest.fail(f"signoff extract {config} failed:\n{run.stdout}{run.stderr}")
     found = {}
     for cell in cells:
         read_subcircuits((ROOT / "build" / "extracted" / f"{cell}.spice").read_text(), found)
