@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import klayout.db as db
 
-from periphery import (Band, Drawing, Half, Strip, check_spacing, draw_band, M3_HALF, M3_OVER, TRACK_PITCH)
+from periphery import (CUT, M2_HALF, TRACK_PITCH, Band, Drawing, Half, Strip, check_spacing, draw_band, draw_tap)
 
 # Array pitch and the bit cell's bitlines, metal1, as layout/aurt_bitcell.py gives them
 # (CELL_WIDTH, BITLINE_X, BITLINE_WIDTH, COLUMNS_MIRROR)
@@ -18,7 +18,9 @@ BITLINE_HALF = 115
 MIRRORED_COLUMNS = False
 
 CENTRE = WIDTH // 2
-TOP_MARGIN = 300
+
+# Room between a channel's top row and the gate contacts of the half above it
+CHANNEL_TOP = 100
 BAND_GAP = 600
 
 
@@ -47,77 +49,223 @@ def strip(net, name, kind, terms, route, width, length=150, **place):
     return Strip(name, kind, " ".join(net.get(term, term) for term in terms.split()), route, width, length, **place)
 
 
-# Precharge: an equalizer and the two pull-ups of each column, pre_n in the channel
-def precharge_band(net):
-    equalizers, pullups = [], []
+# Column tile: precharge and mux of one column, depths below the top edge in nm. The bl devices
+# stand under bl and the blb devices under blb, on horizontal gates shared by both; the 3 um
+# PMOS is four 0.75 um fingers and the 0.84 um NMOS two 0.42 um fingers.
+TAP_DEPTH = 885
+WELL_TOP = 500
+PRECHARGE_ROWS = (1535, 1965)
+PRECHARGE_GATE = 1750
+PMOS_ROWS = {"bl": (2525, 3385, 4245), "dl": (2955, 3815)}
+PMOS_GATES = (2740, 3170, 3600, 4030)
+NMOS_ROWS = {"bl": (5135, 5995), "dl": (5565,)}
+NMOS_GATES = (5350, 5780)
+SELECT = {"csb": (4675, (2525, 3385, 4245, 4675)), "cs": (6415, (5135, 5565, 5995, 6415))}
+SELECT_X = 2415
+DATA_X = {"dl": 1000, "dlb": 1600}
+PRE_N_X = (2620, 5220, 7820)
+TILE_DEPTH = 6615
+
+# Boxes: name layer net left top right bottom, a column's own nets
+TILE = """
+pullup_bl    diff  -     340 1390  840 2110
+equalizer    diff  -    1110 1390 1530 2110
+pullup_blb   diff  -    1800 1390 2300 2110
+pmos_bl      diff  -     235 2380  985 4390
+pmos_blb     diff  -    1455 2380 2205 4390
+nmos_bl      diff  -     380 4990  800 6140
+nmos_blb     diff  -    1800 4990 2220 6140
+pmos_strap   poly  -    2345 2665 2495 4675
+nmos_strap   poly  -    2345 5275 2495 6415
+up_bl        li    vdd_precharge  505  885  675 1700
+up_blb       li    vdd_precharge 1965  885 2135 1700
+jog_bl       met1  bl    590 1405 1450 1665
+jog_blb      met1  blb  1190 1835 2010 2095
+dl_column    met1  dl    870 2810 1130 5710
+dlb_column   met1  dlb  1470 2810 1730 5710
+"""
+
+# Contacts: licon x, li span, mcon x, row depths
+TILE_CONTACTS = [
+    ("vdd_precharge", (590, 2050), None, None, PRECHARGE_ROWS[:1]),
+    ("bl", (590,), (425, 755), 590, PRECHARGE_ROWS[1:]),
+    ("blb", (2050,), (1885, 2215), 2010, PRECHARGE_ROWS[1:]),
+    ("bl", (1320,), (1150, 1490), 1320, PRECHARGE_ROWS[:1]),
+    ("blb", (1320,), (1150, 1490), 1320, PRECHARGE_ROWS[1:]),
+    ("bl", (440, 780), (275, 945), 590, PMOS_ROWS["bl"]),
+    ("blb", (1660, 2000), (1495, 2165), 2010, PMOS_ROWS["bl"]),
+    ("dl", (440, 780), (275, 1085), DATA_X["dl"], PMOS_ROWS["dl"]),
+    ("dlb", (1660, 2000), (1495, 2165), DATA_X["dlb"], PMOS_ROWS["dl"]),
+    ("bl", (590,), (420, 760), 590, NMOS_ROWS["bl"]),
+    ("blb", (2010,), (1840, 2180), 2010, NMOS_ROWS["bl"]),
+    ("dl", (590,), (420, 1085), DATA_X["dl"], NMOS_ROWS["dl"]),
+    ("dlb", (2010,), (1515, 2180), DATA_X["dlb"], NMOS_ROWS["dl"]),
+]
+
+# Metal2 rows of the tile, depth and span; a span of None runs from edge to edge
+TILE_TRACKS = [("vdd_precharge", TAP_DEPTH, None), ("pre_n", PRECHARGE_GATE, None),
+               ("dl", 2955, "data"), ("dlb", 3815, "data")]
+TILE_TRACKS += [(f"{kind}{c}", SELECT[kind][1][c], None) for kind in SELECT for c in range(4)]
+
+
+def draw_tile(drawing, net, top):
+    """Precharge and mux of the four columns, hanging from the top edge."""
+    def y(depth):
+        return top - depth
+
+    # Draw the columns from the table
     for c in range(4):
-        bl, blb = bitline_x("bl", c), bitline_x("blb", c)
-        middle = (bl + blb) // 2
-        equalizers.append(strip(net, f"xpre{c}.eq", "p", f"bl{c} pre_n blb{c}", "x c x", 420, x=middle - 215,
-                                jogs={0: bl, 2: blb}))
-        pullups.append(strip(net, f"xpre{c}.up", "p", f"bl{c} pre_n vdd_precharge pre_n blb{c}", "x b t b x", 500,
-                             x=middle - 430, bar_pads=[middle], jogs={0: bl, 4: blb}))
-    vias = [(bitline_x("bl", c) + bitline_x("blb", c)) // 2 for c in range(4)]
-    return Band("precharge", Half("p", net["vdd_precharge"], equalizers, tap=False),
-                Half("p", net["vdd_precharge"], pullups, rail="met2", rail_vias=vias),
-                ["pre_n*"], channel=1200, start=600)
+        left = c * COLUMN
+        names = {"bl": net[f"bl{c}"], "blb": net[f"blb{c}"], "dl": net["dl"], "dlb": net["dlb"],
+                 "vdd_precharge": net["vdd_precharge"]}
+        for line in TILE.strip().splitlines():
+            _, layer, name, x0, d0, x1, d1 = line.split()
+            drawing.box(layer, left + int(x0), y(int(d0)), left + int(x1), y(int(d1)), None if name == "-" else names[name])
+        for gates, start in ((PMOS_GATES, 105), (NMOS_GATES, 250)):
+            for gate in gates:
+                drawing.box("poly", left + start, y(gate - 75), left + 2495, y(gate + 75))
+        for name, licons, li, mcon_x, depths in TILE_CONTACTS:
+            for depth in depths:
+                for x in licons:
+                    drawing.square("licon", left + x, y(depth), CUT)
+                if li:
+                    drawing.box("li", left + li[0], y(depth) - 85, left + li[1], y(depth) + 85, names[name])
+                if mcon_x is not None:
+                    drawing.mcon(names[name], left + mcon_x, y(depth))
+        for depth in PMOS_ROWS["dl"][:1]:
+            drawing.via1(names["dl"], left + DATA_X["dl"], y(depth))
+        for depth in PMOS_ROWS["dl"][1:]:
+            drawing.via1(names["dlb"], left + DATA_X["dlb"], y(depth))
 
+        # Contact each column's select gates and climb to its own row
+        for kind, (contact, rows) in SELECT.items():
+            select = net[f"{kind}{c}"]
+            x = left + SELECT_X
+            drawing.poly_contact(select, x, y(contact))
+            drawing.mcon(select, x, y(contact))
+            drawing.box("met1", x - 130, y(rows[c]) + 160, x + 130, y(contact) - 145, select)
+            drawing.via1(select, x, y(rows[c]))
 
-# Column mux: the bl side's gates above the channel, the blb side's below, two fingers each.
-# Each strip has its bitline over one end contact, and its gate contact over the other end.
-def mux_band(net, name, kind, width, select):
-    upper, lower = [], []
+    # Draw the shared pre_n gate, its contacts and the tap
+    drawing.box("poly", 0, y(PRECHARGE_GATE + 75), WIDTH, y(PRECHARGE_GATE - 75))
+    for x in PRE_N_X:
+        drawing.poly_contact(net["pre_n"], x, y(PRECHARGE_GATE))
+        drawing.mcon(net["pre_n"], x, y(PRECHARGE_GATE))
+        drawing.via1(net["pre_n"], x, y(PRECHARGE_GATE))
+    draw_tap(drawing, "p", net["vdd_precharge"], 0, WIDTH, y(TAP_DEPTH), rail=None)
     for c in range(4):
-        bl, blb = bitline_x("bl", c), bitline_x("blb", c)
-        upper.append(strip(net, f"xmux.{kind}{c}", kind, f"bl{c} {select}{c} dl {select}{c} bl{c}", "K b c b u", width,
-                           x=bl, bar_pads=[bl + 860]))
-        lower.append(strip(net, f"xmux.{kind}b{c}", kind, f"blb{c} {select}{c} dlb {select}{c} blb{c}", "u b c b K", width,
-                           x=blb - 860, bar_pads=[blb - 860]))
-    bulk = net["vdd_precharge"] if kind == "p" else net["vss"]
-    rows = ["dlb", ""] + [f"{select}{c}*" for c in range(4)] + ["", "dl"]
-    lower_half = Half(kind, bulk, lower, tap=kind == "n", tap_gap=600)
-    return Band(name, lower_half, Half(kind, bulk, upper, tap=False), rows, channel=len(rows) * TRACK_PITCH, start=230)
+        drawing.mcon(net["vdd_precharge"], c * COLUMN + 1300, y(TAP_DEPTH))
+        drawing.via1(net["vdd_precharge"], c * COLUMN + 1300, y(TAP_DEPTH))
+
+    # Draw the rows
+    levels = {}
+    for name, depth, span in TILE_TRACKS:
+        row_net = net.get(name, name)
+        half = 150 if name == "vdd_precharge" else M2_HALF
+        if span is None:
+            drawing.box("met2", 0, y(depth) - half, WIDTH, y(depth) + half, row_net)
+        else:
+            xs = [c * COLUMN + DATA_X[name] for c in range(4)]
+            drawing.track(row_net, y(depth), min(xs), max(xs))
+        levels.setdefault(row_net, []).append((y(depth), "track", None))
+
+    # Draw the well and the implants
+    drawing.box("nwell", 0, y(WELL_TOP), WIDTH, y(4570))
+    drawing.box("nsdm", 0, y(0), WIDTH, y(1240))
+    drawing.box("psdm", 0, y(1240), WIDTH, y(4515))
+    drawing.box("nsdm", 0, y(4865), WIDTH, y(6265))
+    return levels
 
 
-# Write driver: NMOS below the channel, PMOS above, an inverter's devices on the same columns
-def write_band(net):
+# Data band: the write pull-downs over the channel, the data-line precharge and the isolation
+# devices under it; dl and dlb come down from the mux at columns 1 and 2
+DATA_ENTRIES = [("dl", COLUMN + DATA_X["dl"]), ("dlb", 2 * COLUMN + DATA_X["dlb"])]
+
+
+def data_band(net):
     upper = [
-        strip(net, "xwrite.n1", "n", "wrn wr vss din dinn", "l c t C r", 420, x=contact(-10)),
-        strip(net, "xwrite.n2", "n", "gl din vss wrn gl", "l c t C r", 420, x=contact(-6)),
-        strip(net, "xwrite.pdl", "n", "dl gl vss", "l c t", 1000, x=contact(-2)),
-        strip(net, "xwrite.pdlb", "n", "vss glb dlb", "t c r", 1000, x=contact(1)),
-        strip(net, "xwrite.n3", "n", "glb dinn vss wrn glb", "l c t C r", 420, x=contact(4)),
+        strip(net, "xwrite.pd", "n", "dl gl vss glb dlb", "l c t c r", 1000, x=4735, xs=[0, 215, 465, 715, 930]),
     ]
     lower = [
+        strip(net, "xsense.iso", "p", "dl iso sa iso dl", "c b d b c", 1500, x=2705, bar_pads=[3135]),
+        strip(net, "xsense.pdl", "p", "vdd_sense pre_n dl pre_n dlb pre_n vdd_sense", "t b c b c b t", 500,
+              x=4520, xs=[0, 215, 430, 680, 930, 1145, 1360], bar_pads=[4520, 5880]),
+        strip(net, "xsense.isob", "p", "dlb iso sab iso dlb", "c b d b c", 1500, x=6835, bar_pads=[7265]),
+    ]
+    rows = ["pre_n", "iso", "vss", "dl dlb", "vss", "gl glb"]
+    entries = [(net[name], x, "top") for name, x in DATA_ENTRIES]
+    return Band("data", Half("p", net["vdd_sense"], lower, tap=False),
+                Half("n", net["vss"], upper, rail="met2", rail_vias=[1000, 9400]),
+                rows, channel=len(rows) * TRACK_PITCH + CHANNEL_TOP, entries=entries)
+
+
+# Latch: the pair as tail, A A B B B B A A, tail with dummies, where A is a finger of xnab
+# (drain sab) and B one of xna (drain sa); the buffers' NMOS beside the pair share their vss
+# with the tail halves, and every PMOS of the latch nodes stands over the pair
+PAIR = ("vss D tail A sab A tail B sa B tail B sa B tail A sab A tail D vss",
+        "t c d B c B d b c b d b c b d B c B d c t")
+LATCH_ENTRIES = [("sa", 3135), ("sab", 7265)]
+
+
+def latch_band(net):
+    terms = " ".join({"D": "vss", "A": "sa", "B": "sab"}.get(term, term) for term in PAIR[0].split())
+    lower = [
+        strip(net, "xsense.left", "n", "vss saed tail saed vss sa ra", "t b d b t c r", [1000, 1000, 840],
+              x=405, xs=[0, 215, 430, 645, 860, 1120, 1335], bar_pads=[835]),
+        strip(net, "xsense.pair", "n", terms, PAIR[1], 750, length=300, x=2300,
+              bar_pads=[CENTRE - 1160, CENTRE, CENTRE + 1160], near_pads=[CENTRE]),
+        strip(net, "xsense.right", "n", "rab sab vss saed tail saed vss", "l c t b d b t", [840, 1000, 1000],
+              x=8660, xs=[0, 215, 475, 690, 905, 1120, 1335], bar_pads=[9565]),
+    ]
+    upper = [
+        strip(net, "xsense.ba_p", "p", "vdd_sense sa ra", "t c r", 840, x=1310),
+        strip(net, "xsense.pa", "p", "sa sab vdd_sense", "l c t", 1000, length=300, x=3350),
+        strip(net, "xsense.psa", "p", "vdd_sense pre_n sa pre_n sab pre_n vdd_sense", "t b c b c b t", 500,
+              x=4520, bar_pads=[4520, 5810]),
+        strip(net, "xsense.pab", "p", "vdd_sense sa sab", "t c r", 1000, length=300, x=6470),
+        strip(net, "xsense.bab_p", "p", "rab sab vdd_sense", "l c t", 840, x=8660),
+    ]
+    rows = ["saed", "ra rab", "sab", "vss", "sa", "pre_n"]
+    entries = [(name, x, "top") for name, x in LATCH_ENTRIES]
+    return Band("latch", Half("n", net["vss"], lower, tap_gap=900), Half("p", net["vdd_sense"], upper, rail="met2", rail_vias=[600, 9800]),
+                rows, channel=len(rows) * TRACK_PITCH + CHANNEL_TOP, entries=entries)
+
+
+# Write driver logic: NMOS below the channel, PMOS above, an inverter's devices on the same columns
+def write_band(net):
+    lower = [
+        strip(net, "xwrite.n1", "n", "wrn wr vss din dinn", "l c t C r", 420, x=contact(-10)),
+        strip(net, "xwrite.n2", "n", "gl din vss wrn gl", "l c t C r", 420, x=contact(-6)),
+        strip(net, "xwrite.n3", "n", "glb dinn vss wrn glb", "l c t C r", 420, x=contact(4)),
+    ]
+    upper = [
         strip(net, "xwrite.p1", "p", "wrn wr vdd_write din dinn", "l c t C r", 840, x=contact(-10)),
         strip(net, "xwrite.p2", "p", "vdd_write din xgl wrn gl", "t c - C r", 840, x=contact(-6)),
         strip(net, "xwrite.p3", "p", "vdd_write dinn xglb wrn glb", "t c - C r", 840, x=contact(4)),
     ]
-    rows = ["vss", "dl dlb", "vss", "gl glb", "wrn", "dinn", "din", "wr*"]
-    return Band("write", Half("n", net["vss"], upper), Half("p", net["vdd_write"], lower), rows,
-                channel=len(rows) * TRACK_PITCH)
+    rows = ["gl glb", "wrn", "dinn", "din", "wr*"]
+    return Band("write", Half("n", net["vss"], lower), Half("p", net["vdd_write"], upper), rows,
+                channel=len(rows) * TRACK_PITCH + CHANNEL_TOP)
 
 
-# Isolation drive, data-line precharge and the tail delay
+# Isolation gate drive and the tail delay
 def drive_band(net):
-    upper = [
+    lower = [
         strip(net, "xsense.rdn_n", "n", "rdn rd vss", "l c t", 420, x=contact(-11)),
         strip(net, "xsense.tg_n", "n", "iso rd sae", "l c r", 840, x=contact(-8)),
         strip(net, "xsense.sd1_n", "n", "saedn sae vss", "l c t", 420, x=contact(5)),
         strip(net, "xsense.sd2_n", "n", "saed saedn vss", "l c t", 1000, x=contact(8)),
     ]
-    lower = [
+    upper = [
         strip(net, "xsense.rdn_p", "p", "rdn rd vdd_sense", "l c t", 840, x=contact(-11)),
         strip(net, "xsense.tg_p", "p", "iso rdn sae", "l c r", 840, x=contact(-8)),
         strip(net, "xsense.iso_off", "p", "iso rd vdd_sense", "l c t", 420, x=contact(-5)),
-        strip(net, "xsense.pdl", "p", "vdd_sense pre_n dl pre_n dlb pre_n vdd_sense", "t b c b c b t", 500,
-              x=CENTRE - 645, bar_pads=[CENTRE - 645, CENTRE + 645]),
         strip(net, "xsense.sd1_p", "p", "saedn sae vdd_sense", "l c t", 840, x=contact(5)),
         strip(net, "xsense.sd2_p", "p", "saed saedn vdd_sense", "l c t", 2000, x=contact(8)),
     ]
-    rows = ["saed", "iso", "sae*", "rd*", "rdn saedn", "vss", "dlb", "vss", "dl", "vss", "pre_n"]
-    return Band("drive", Half("n", net["vss"], upper), Half("p", net["vdd_sense"], lower), rows,
-                channel=len(rows) * TRACK_PITCH)
+    rows = ["saed", "iso", "sae*", "rd*", "rdn saedn"]
+    return Band("drive", Half("n", net["vss"], lower), Half("p", net["vdd_sense"], upper), rows,
+                channel=len(rows) * TRACK_PITCH + CHANNEL_TOP)
 
 
 # Set and reset gates, output latch and q driver
@@ -138,71 +286,37 @@ def output_band(net):
     ]
     rows = ["q", "ra rab", "qbi", "qi", "resetn setn", "sae*"]
     return Band("output", Half("n", net["vss"], lower), Half("p", net["vdd_sense"], upper), rows,
-                channel=len(rows) * TRACK_PITCH)
+                channel=len(rows) * TRACK_PITCH + CHANNEL_TOP)
 
 
-# Latch: the pair as tail, A A B B B B A A, tail with dummies, over the isolation and PMOS
-PAIR = ("vss D tail A sa A tail B sab B tail B sab B tail A sa A tail D vss",
-        "t c d B c B d b c b d b c b d B c B d c t")
-
-
-def latch_band(net):
-    terms = " ".join({"D": "vss", "A": "sab", "B": "sa"}.get(term, term) for term in PAIR[0].split())
-    lower = [
-        strip(net, "xsense.left", "n", "ra sa vss saed tail", "l c t C d", [840, 2000], x=835, xs=[0, 215, 430, 690, 905]),
-        strip(net, "xsense.pair", "n", terms, PAIR[1], 750, length=300, x=2300,
-              bar_pads=[CENTRE - 1160, CENTRE, CENTRE + 1160], near_pads=[CENTRE]),
-        strip(net, "xsense.right", "n", "tail saed vss sab rab", "d C t c r", [2000, 840], x=8660, xs=[0, 215, 475, 690, 905]),
-    ]
-    upper = [
-        strip(net, "xsense.ba_p", "p", "ra sa vdd_sense", "l c t", 840, x=835),
-        strip(net, "xsense.iso", "p", "dl iso sa iso dl", "u b c b U", 1500, x=1825, bar_pads=[1610]),
-        strip(net, "xsense.pa", "p", "sa sab vdd_sense", "l c t", 1000, length=300, x=3330),
-        strip(net, "xsense.psa", "p", "vdd_sense pre_n sa pre_n sab pre_n vdd_sense", "t b c b c b t", 500,
-              x=CENTRE - 645, bar_pads=[CENTRE - 645, CENTRE + 645]),
-        strip(net, "xsense.pab", "p", "vdd_sense sa sab", "t c r", 1000, length=300, x=6490),
-        strip(net, "xsense.isob", "p", "dlb iso sab iso dlb", "U b c b u", 1500, x=7715, bar_pads=[8790]),
-        strip(net, "xsense.bab_p", "p", "vdd_sense sab rab", "t c r", 840, x=9135),
-    ]
-    rows = ["dl dlb", "iso", "pre_n", "sab", "vss", "sa", "vss", "sab", "ra rab", "saed"]
-    return Band("latch", Half("p", net["vdd_sense"], upper, tap_gap=600), Half("n", net["vss"], lower, tap_gap=900), rows,
-                channel=len(rows) * TRACK_PITCH, jumpers=[CENTRE - 1160, CENTRE + 1160])
-
-
-# Bands from the bottom edge up
+# Bands from the bottom edge up; the column tile stands on the data band
 def bands(net):
-    return [output_band(net), latch_band(net), drive_band(net), write_band(net),
-            mux_band(net, "mux n", "n", 420, "cs"), mux_band(net, "mux p", "p", 1500, "csb"), precharge_band(net)]
+    return [output_band(net), write_band(net), drive_band(net), latch_band(net), data_band(net)]
 
 
-# Spines: net, x, the bands it serves, layer. dlb reaches as high as dl, to match it. The data
-# lines keep 1 um to their vss shields in metal3, and the sense amplifier's own nets run in metal4.
-SENSE = ["drive", "latch", "output"]
-SHIELDED = ["write", "drive", "latch", "output"]
-DATA = ["mux p", "mux n", "write", "drive", "latch"]
+# Spines: net, x, the bands it serves, layer. pre_n runs down the middle between the data lines,
+# the vss spines stand outside both latch-node rows, and every spine that crosses the latch band
+# crosses sa and sab alike or as mirror images.
 SPINES = [
-    ("pre_n", CENTRE, ["precharge", "drive", "latch"], "met3"),
-    ("vss", CENTRE - 650, SHIELDED, "met3"),
-    ("vss", CENTRE + 650, SHIELDED, "met3"),
-    ("dl", CENTRE - 1980, DATA, "met3"),
-    ("dlb", CENTRE + 1980, DATA, "met3"),
-    ("vss", CENTRE - 3310, SHIELDED, "met3"),
-    ("vss", CENTRE + 3310, SHIELDED, "met3"),
-    ("vdd_sense", 330, SENSE, "met3"),
-    ("sae", WIDTH - 330, ["drive", "output"], "met3"),
-    ("iso", CENTRE - 2650, ["drive", "latch"], "met4"),
-    ("iso", CENTRE + 2650, ["drive", "latch"], "met4"),
-    ("saed", CENTRE - 1300, ["drive", "latch"], "met4"),
-    ("saed", CENTRE + 1300, ["drive", "latch"], "met4"),
-    ("ra", CENTRE - 4000, ["latch", "output"], "met4"),
-    ("rab", CENTRE + 4000, ["latch", "output"], "met4"),
-    ("din", 500, ["write"], "met3"),
-    ("q", CENTRE + 2650, ["output"], "met3"),
+    ("pre_n", CENTRE, ["tile", "data", "latch"], "met3"),
+    ("vss", 1000, ["output", "write", "drive", "latch", "data"], "met3"),
+    ("vss", 9400, ["output", "write", "drive", "latch", "data"], "met3"),
+    ("vdd_sense", 330, ["output", "drive", "latch"], "met3"),
+    ("sae", WIDTH - 330, ["output", "drive"], "met3"),
+    ("gl", 2400, ["write", "data"], "met3"),
+    ("glb", 8000, ["write", "data"], "met3"),
+    ("q", 4800, ["output"], "met3"),
+    ("din", 3200, ["write"], "met4"),
+    ("ra", 1700, ["output", "latch"], "met4"),
+    ("saed", 3100, ["drive", "latch"], "met4"),
+    ("iso", 3800, ["drive", "data"], "met4"),
+    ("iso", 6600, ["drive", "data"], "met4"),
+    ("saed", 7300, ["drive", "latch"], "met4"),
+    ("rab", 8700, ["output", "latch"], "met4"),
 ]
-MATCHED = {"dlb": "dl"}
 
-# Ports on the bottom edge, metal4 over the sense bands
-BOTTOM_PORTS = [("din", 500, "write"), ("q", CENTRE + 2650, "output")]
+# Ports on the bottom edge, metal4 under the logic bands
+BOTTOM_PORTS = [("din", 3200, "write"), ("q", 4800, "output")]
 
 
 def draw_bit(name="aurt_bit", net=BIT):
@@ -211,31 +325,42 @@ def draw_bit(name="aurt_bit", net=BIT):
     spines = [(net.get(n, n), x, names, layer) for n, x, names, layer in SPINES]
     layers = {(net.get(n, n), x): layer for n, x, _, layer in SPINES}
     y, placed = 0, {}
-    previous = None
+    previous, upper_tap = None, None
     for band in bands(net):
         if previous is not None:
             touching = previous.upper.kind == band.lower.kind == "p" and previous.upper.bulk == band.lower.bulk
             y += 0 if touching else BAND_GAP
-            if touching and previous.upper.tap and band.lower.tap:
-                # Join the two n-tap implants, which would otherwise stand too close
-                drawing.box("nsdm", 0, y - 200, WIDTH, y + 200)
-        levels, top = draw_band(drawing, band, y, WIDTH, spines)
+        levels, top = draw_band(drawing, band, y, WIDTH, spines, tap_below=upper_tap)
         placed[band.name] = (y, top, levels)
         drawing.bands[band.name] = (y, top, {net: [y for y, kind, _ in found if kind == "track"] for net, found in levels.items()})
+        rails = [level for level, kind, _ in levels.get(band.upper.bulk, []) if kind == "rail"]
+        upper_tap = max(rails) if band.upper.tap else None
         y, previous = top, band
-    top_edge = y + TOP_MARGIN
+
+    # Hang the column tile from the top edge, over the data band
+    data_top = y
+    top_edge = data_top + TILE_DEPTH
+    tile_levels = draw_tile(drawing, net, top_edge)
+    drawing.bands["tile"] = (data_top, top_edge, {n: [y for y, _, _ in found] for n, found in tile_levels.items()})
+    for spine_net, x, names, layer in spines:
+        if "tile" in names:
+            for level, _, _ in tile_levels[spine_net]:
+                drawing.via2(spine_net, x, level)
+                drawing.landings.setdefault((spine_net, x), []).append(level)
+
+    # Bring dl and dlb down from the mux into the data band, and sa and sab from the isolation
+    # devices into the latch band
+    mux_end = top_edge - 5710
+    for entry, x in DATA_ENTRIES:
+        drawing.column(net[entry], x, mux_end, data_top)
+    latch_top = placed["latch"][1]
+    for entry, x in LATCH_ENTRIES:
+        entry = net.get(entry, entry)
+        drawing.column(entry, x, drawing.far_points[(entry, x)], latch_top)
 
     # Draw the spines between their lowest and highest landings
-    reach = {}
     for (spine_net, x), ys in drawing.landings.items():
-        reach[(spine_net, x)] = [min(ys), max(ys)]
-    for spine_net, other in MATCHED.items():
-        ends = [high for (n, _), (_, high) in reach.items() if n == net.get(other, other)]
-        for key in reach:
-            if key[0] == net.get(spine_net, spine_net):
-                reach[key][1] = max(ends)
-    for (spine_net, x), (low, high) in reach.items():
-        drawing.spine(spine_net, x, low, high, layers[(spine_net, x)])
+        drawing.spine(spine_net, x, min(ys), max(ys), layers[(spine_net, x)])
 
     # Draw the bitlines from the top edge to their lowest contact
     for c in range(4):
@@ -248,19 +373,21 @@ def draw_bit(name="aurt_bit", net=BIT):
 
     # Bring din and q to the bottom edge in metal4
     for port, x, band_name in BOTTOM_PORTS:
-        y_track = drawing.landings[(net.get(port, port), x)][0]
-        drawing.via3(net.get(port, port), x, y_track)
+        y_track = min(drawing.landings[(net.get(port, port), x)])
+        if layers[(net.get(port, port), x)] != "met4":
+            drawing.via3(net.get(port, port), x, y_track)
         drawing.box("met4", x - 165, 0, x + 165, y_track + 165, net.get(port, port))
         drawing.label("met4", net[port], x, 200)
 
     # Label the control lines and supplies on their tracks and rails
-    across = [("pre_n", "precharge"), ("wr", "write"), ("rd", "drive"), ("sae", "drive")]
-    across += [(f"cs{c}", "mux n") for c in range(4)] + [(f"csb{c}", "mux p") for c in range(4)]
+    across = [("wr", "write"), ("rd", "drive"), ("sae", "drive")]
     for port, band_name in across:
         y_track = next(y for y, kind, _ in placed[band_name][2][net[port]] if kind == "track")
         drawing.label("met2", net[port], 300, y_track)
-    for port, band_name, layer in [("vdd_precharge", "precharge", "met2"), ("vdd_write", "write", "met1"),
-                                   ("vdd_sense", "drive", "met1"), ("vss", "write", "met1")]:
+    for port in ["pre_n"] + [f"cs{c}" for c in range(4)] + [f"csb{c}" for c in range(4)]:
+        drawing.label("met2", net[port], 300, tile_levels[net[port]][0][0])
+    drawing.label("met2", net["vdd_precharge"], 300, tile_levels[net["vdd_precharge"]][0][0])
+    for port, band_name, layer in [("vdd_write", "write", "met1"), ("vdd_sense", "drive", "met1"), ("vss", "write", "met1")]:
         y_rail = next(y for y, kind, _ in placed[band_name][2][net[port]] if kind == "rail")
         drawing.label(layer, net[port], 300, y_rail)
 

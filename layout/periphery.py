@@ -27,6 +27,7 @@ PAD_FAR = PAD_NEAR + 540
 PAD_X = 135            # half widths of the poly around a gate contact
 PAD_Y = 165
 NPC_OVER = 100
+NPC_SPACE = 270
 LI_HALF = 85
 LI_OVER = 80           # li beyond a licon along the li
 M1_HALF = 130          # metal1 columns are 0.26 um wide
@@ -68,6 +69,7 @@ class Drawing:
         self.layers = {key: self.layout.layer(*value) for key, value in LAYER.items()}
         self.nets = {}
         self.landings = {}
+        self.far_points = {}
 
     def box(self, layer, left, bottom, right, top, net=None):
         shape = db.Box(grid(min(left, right)), grid(min(bottom, top)), grid(max(left, right)), grid(max(bottom, top)))
@@ -355,11 +357,14 @@ class Band:
 
     tracks lists the channel's rows from the bottom, each a string of nets; a net marked * runs
     from edge to edge. A row starts at start above the lower diffusion edge, one TRACK_PITCH apart.
-    A column goes to its net's nearest row, or to every row of its net if its x is in jumpers."""
+    A column goes to its net's nearest row, or to every row of its net if its x is in jumpers.
+    entries lists (net, x, side) for metal1 columns that come in from the band's top or bottom
+    edge and stop at the net's nearest row."""
 
-    def __init__(self, name, lower, upper, tracks, channel=2260, start=230, jumpers=()):
+    def __init__(self, name, lower, upper, tracks, channel=2260, start=230, jumpers=(), entries=()):
         self.name, self.lower, self.upper, self.tracks = name, lower, upper, tracks
         self.channel, self.start, self.jumpers = channel, start, set(jumpers)
+        self.entries = list(entries)
 
     def outline(self):
         """Heights below the lower diffusion edge and above the upper one."""
@@ -372,11 +377,12 @@ class Band:
         return lower + self.channel + upper
 
 
-def draw_band(drawing, band, bottom, width, spines):
+def draw_band(drawing, band, bottom, width, spines, tap_below=None):
     """Draw a band from its bottom; returns the y of every track and rail by net, and the top.
 
     spines lists (net, x, bands, layer) for the spines in metal3 or metal4; each landing is added to
-    drawing.landings."""
+    drawing.landings. tap_below is the y of the tap that a lower half without its own tap uses,
+    the upper tap of the band below."""
     lower, upper = band.lower, band.upper
     levels = {}
 
@@ -390,6 +396,8 @@ def draw_band(drawing, band, bottom, width, spines):
     top = (upper_tap + TAP_HEIGHT / 2 if upper.tap else upper_far) + upper.margin()
 
     attaches = []
+    if lower_tap is None:
+        lower_tap = tap_below
     for half, edge, far, tap, sign in ((lower, lower_edge, lower_far, lower_tap, 1), (upper, upper_edge, upper_far, upper_tap, -1)):
         for strip in half.strips:
             attaches += draw_strip(drawing, strip, edge, sign, tap, half.deepest())
@@ -411,8 +419,11 @@ def draw_band(drawing, band, bottom, width, spines):
             outer = (tap - sign * (TAP_HEIGHT / 2 + WELL_OVER)) if half.tap else far - sign * WELL_OVER
             inner = edge + sign * (band.channel if lower.kind == upper.kind == "p" else WELL_OVER)
             drawing.box("nwell", 0, outer, width, inner)
+        # Run the npc to the cell's edge when the neighbour's would stand closer than its spacing
         xs = [x for strip in half.strips for x in strip.xs()]
-        drawing.box("npc", max(0, min(xs) - 400), edge + sign * (PAD_NEAR - 185), min(width, max(xs) + 400), edge + sign * (PAD_FAR + 185))
+        left, right = min(xs) - 400, max(xs) + 400
+        left, right = (0 if left < NPC_SPACE else left), (width if right > width - NPC_SPACE else right)
+        drawing.box("npc", left, edge + sign * (PAD_NEAR - 185), right, edge + sign * (PAD_FAR + 185))
 
     # Place the tracks
     rows = [lower_edge + band.start + index * TRACK_PITCH for index in range(len(band.tracks))]
@@ -426,6 +437,7 @@ def draw_band(drawing, band, bottom, width, spines):
     # Bring each channel attach to its net's nearest row, or every row at a jumper
     far = {}
     vias = {}
+    attaches += [(net, x, top if side == "top" else bottom, "channel") for net, x, side in band.entries]
     for net, x, y, where in attaches:
         if where == "far":
             far.setdefault(net, []).append((x, y))
@@ -450,6 +462,8 @@ def draw_band(drawing, band, bottom, width, spines):
             raise SystemExit(f"{band.name}: {net} is brought past the far side at more than one height")
         y = ys.pop()
         drawing.box("met1", min(x for x, _ in points) - M1_HALF, y - 145, max(x for x, _ in points) + M1_HALF, y + 145, net)
+        for x, _ in points:
+            drawing.far_points[(net, x)] = y
 
     # Fill the metal1 between two columns of one net that meet a row too close to stand apart
     for (index, net), xs in vias.items():
