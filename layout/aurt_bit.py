@@ -61,8 +61,10 @@ PMOS_GATES = (2740, 3170, 3600, 4030)
 NMOS_ROWS = {"bl": (5135, 5995), "dl": (5565,)}
 NMOS_GATES = (5350, 5780)
 SELECT = {"csb": (4675, (2525, 3385, 4245, 4675)), "cs": (6415, (5135, 5565, 5995, 6415))}
-SELECT_X = 2415
-DATA_X = {"dl": 1000, "dlb": 1600}
+# Select contacts stand midway between columns, except the last column's, which is at the
+# bit's edge and needs no riser
+SELECT_X = (2500, 2500, 2500, 2415)
+DATA_X = {"dl": 1040, "dlb": 1560}
 PRE_N_X = (2620, 5220, 7820)
 TILE_DEPTH = 6615
 
@@ -77,29 +79,29 @@ nmos_bl      diff  -     380 4990  800 6140
 nmos_blb     diff  -    1800 4990 2220 6140
 pmos_strap   poly  -    2345 2665 2495 4675
 nmos_strap   poly  -    2345 5275 2495 6415
-up_bl        li    vdd_precharge  505  885  675 1700
-up_blb       li    vdd_precharge 1965  885 2135 1700
+up_bl        li    vdd_precharge  380  885  550 1700
+up_blb       li    vdd_precharge 2090  885 2260 1700
 jog_bl       met1  bl    590 1405 1450 1665
 jog_blb      met1  blb  1190 1835 2010 2095
-dl_column    met1  dl    870 2810 1130 5710
-dlb_column   met1  dlb  1470 2810 1730 5710
+dl_column    met1  dl    910 2810 1170 5710
+dlb_column   met1  dlb  1430 2810 1690 5710
 """
 
 # Contacts: licon x, li span, mcon x, row depths
 TILE_CONTACTS = [
-    ("vdd_precharge", (590, 2050), None, None, PRECHARGE_ROWS[:1]),
+    ("vdd_precharge", (465, 2175), None, None, PRECHARGE_ROWS[:1]),
     ("bl", (590,), (425, 755), 590, PRECHARGE_ROWS[1:]),
     ("blb", (2050,), (1885, 2215), 2010, PRECHARGE_ROWS[1:]),
     ("bl", (1320,), (1150, 1490), 1320, PRECHARGE_ROWS[:1]),
     ("blb", (1320,), (1150, 1490), 1320, PRECHARGE_ROWS[1:]),
     ("bl", (440, 780), (275, 945), 590, PMOS_ROWS["bl"]),
     ("blb", (1660, 2000), (1495, 2165), 2010, PMOS_ROWS["bl"]),
-    ("dl", (440, 780), (275, 1085), DATA_X["dl"], PMOS_ROWS["dl"]),
-    ("dlb", (1660, 2000), (1495, 2165), DATA_X["dlb"], PMOS_ROWS["dl"]),
+    ("dl", (440, 780), (275, 1125), DATA_X["dl"], PMOS_ROWS["dl"]),
+    ("dlb", (1660, 2000), (1475, 2165), DATA_X["dlb"], PMOS_ROWS["dl"]),
     ("bl", (590,), (420, 760), 590, NMOS_ROWS["bl"]),
     ("blb", (2010,), (1840, 2180), 2010, NMOS_ROWS["bl"]),
-    ("dl", (590,), (420, 1085), DATA_X["dl"], NMOS_ROWS["dl"]),
-    ("dlb", (2010,), (1515, 2180), DATA_X["dlb"], NMOS_ROWS["dl"]),
+    ("dl", (590,), (420, 1125), DATA_X["dl"], NMOS_ROWS["dl"]),
+    ("dlb", (2010,), (1475, 2180), DATA_X["dlb"], NMOS_ROWS["dl"]),
 ]
 
 # Metal2 rows of the tile, depth and span; a span of None runs from edge to edge
@@ -140,7 +142,7 @@ def draw_tile(drawing, net, top):
         # Contact each column's select gates and climb to its own row
         for kind, (contact, rows) in SELECT.items():
             select = net[f"{kind}{c}"]
-            x = left + SELECT_X
+            x = left + SELECT_X[c]
             drawing.poly_contact(select, x, y(contact))
             drawing.mcon(select, x, y(contact))
             drawing.box("met1", x - 130, y(rows[c]) + 160, x + 130, y(contact) - 145, select)

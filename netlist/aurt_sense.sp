@@ -3,9 +3,9 @@
 .subckt aurt_sense dl dlb sae pre_n rd q vdd vss
 * data-line precharge and equalizer, 0.5 um
 * 0.5 um restores a data line left at 0 V by a write long before the precharge half ends
-xpdl dl pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.07 as=0.1425 pd=0.78 ps=1.57
-xpdlb dlb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.07 as=0.1425 pd=0.78 ps=1.57
-xpdeq dl pre_n dlb vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.07 as=0.07 pd=0.78 ps=0.78
+xpdl dl pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.0788 as=0.1425 pd=0.815 ps=1.57
+xpdlb dlb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.0788 as=0.1425 pd=0.815 ps=1.57
+xpdeq dl pre_n dlb vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.0788 as=0.0788 pd=0.815 ps=0.815
 
 * isolation gate
 * While rd is high the gate follows sae through a transmission gate, and otherwise it is
@@ -66,16 +66,16 @@ xsd2_p saed saedn vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.57 as=0.57 p
 
 * tail
 * 4 um leaves the pair, not the tail, to set the regeneration speed at ss; drawn as two
-* 2 um halves at the ends of the pair
-xtail tail saed vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.14 as=0.563 pd=9.14 ps=4.65
+* halves of two 1 um fingers at the ends of the pair
+xtail tail saed vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.56 as=0.883 pd=5.12 ps=7.79
 
 * latch-node buffers, 0.84 um, a light equal load on both latch nodes
 * The weaker PMOS puts the threshold below mid-supply, so the winning node, which dips to
 * 0.91 V at sf 1.55 V, never switches its buffer. The NMOS share their vss diffusion with
 * the tail halves.
-xba_n ra sa vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2815 pd=2.25 ps=2.325
+xba_n ra sa vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.1565 pd=2.25 ps=1.325
 xba_p ra sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
-xbab_n rab sab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2815 pd=2.25 ps=2.325
+xbab_n rab sab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.1565 pd=2.25 ps=1.325
 xbab_p rab sab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
 
 * set and reset gated by sae

@@ -22,6 +22,6 @@ xglb_pb glb wrn xglb vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.11
 
 * data-line pull-downs
 * 1 um is several times the 0.42 um mux NMOS in series, so the mux sets the write time
-xpdl dl gl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.285 as=0.285 pd=2.57 ps=2.57
-xpdlb dlb glb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.285 as=0.285 pd=2.57 ps=2.57
+xpdl dl gl vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.285 as=0.175 pd=2.57 ps=1.35
+xpdlb dlb glb vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.285 as=0.175 pd=2.57 ps=1.35
 .ends aurt_write
