@@ -7,14 +7,20 @@ array columns wide (10.4 um at the 2.6 um column pitch), so that four bits stand
 side by side under the 16 columns of the array, and its eight bitline pins sit on
 its top edge where the bit cell's bitlines land. Neighbouring bits abut left to
 right, and every control line and supply runs from edge to edge to meet the next
-bit's. The cell is 54.75 um tall (569.4 um2) and holds 113 devices as drawn,
+bit's. The cell is 42.61 um tall (443.1 um2) and holds 131 devices as drawn,
 counting each finger and the two latch dummies.
+
+The sensitive nets are kept short by the order of the blocks. The mux hangs from
+the top edge, the data lines drop straight into a band that holds everything on
+them, the latch band under it holds only devices on the latch nodes, and the
+logic that drives the sense amplifier and the write driver is placed below,
+where its nets are not sensitive.
 
 ``layout/aurt_bit.py`` draws it from tables, with the strips, contacts, taps,
 wells and rules of ``layout/periphery.py``. There is no router and no search:
-every strip's place, every channel's rows and every spine's x is written in the
-tables, and one spacing check over all routing layers refuses a table that would
-put two nets too close.
+every box of the column tile, every strip's place, every channel's rows and every
+spine's x is written in the tables, and one spacing check over all routing layers
+refuses a table that would put two nets too close.
 
 .. image:: aurt_bit.png
    :width: 300
@@ -22,62 +28,75 @@ put two nets too close.
 Floorplan
 ---------
 
-The bit is a stack of bands, from the bottom edge up:
+From the top edge down:
 
 .. list-table::
    :header-rows: 1
 
-   * - Band
-     - Lower half
-     - Upper half
+   * - Block
+     - Holds
      - Channel rows, bottom first
-   * - output
-     - set and reset NAND, SR latch and q driver NMOS
-     - the same gates' PMOS, vdd_sense
-     - q, ra rab, qbi, qi, resetn setn, sae
-   * - latch
-     - isolation, latch PMOS, latch-node precharge, buffer PMOS, vdd_sense
-     - latch pair with its tail halves and dummies, buffer NMOS
-     - dl dlb, iso, pre_n, sab, vss, sa, vss, sab, ra rab, saed
+   * - column tile (mux in the picture), four columns
+     - vdd_precharge tap, bitline pull-ups and equalizer, mux PMOS, mux NMOS
+     - metal2 over the devices: vdd_precharge, pre_n, csb0, dl, csb1, dlb, csb2,
+       csb3, cs0 to cs3
+   * - data band
+     - write pull-downs (NMOS) over the channel; isolation PMOS, data-line
+       precharge and equalizer under it, on vdd_sense
+     - pre_n, iso, vss, dl dlb, vss, gl glb
+   * - latch band
+     - buffer PMOS, latch PMOS, latch-node precharge and equalizer over the
+       channel; tail halves, buffer NMOS and the latch pair under it
+     - saed, ra rab, sab, vss, sa, pre_n
    * - drive
-     - rd inverter, isolation gate and tail-delay NMOS
-     - the same PMOS, isolation hold-off and data-line precharge, vdd_sense
-     - saed, iso, sae, rd, rdn saedn, vss, dlb, vss, dl, vss, pre_n
+     - rd inverter, isolation gate, tail delay
+     - saed, iso, sae, rd, rdn saedn
    * - write
-     - write driver NMOS and data-line pull-downs
-     - write driver PMOS, vdd_write
-     - vss, dl dlb, vss, gl glb, wrn, dinn, din, wr
-   * - mux n
-     - mux NMOS of each blb, p-tap
-     - mux NMOS of each bl
-     - dlb, cs0 to cs3, dl
-   * - mux p
-     - mux PMOS of each blb, vdd_precharge well
-     - mux PMOS of each bl
-     - dlb, csb0 to csb3, dl
-   * - precharge
-     - bitline equalizers
-     - bitline pull-ups and their n-tap, vdd_precharge
-     - pre_n
+     - write driver logic (wrn, dinn, gl and glb gates), vdd_write
+     - gl glb, wrn, dinn, din, wr
+   * - output
+     - set and reset NAND, SR latch and q driver
+     - q, ra rab, qbi, qi, resetn setn, sae
 
-Each half is a row of strips, a strip being devices with vertical gates on one
-diffusion. Its gates are contacted on the channel side, and a strip's end contacts
-are brought half a gate pitch outward in li, so that every routed terminal has a
-metal1 column of its own. A column runs to its net's nearest metal2 row in the
-channel. A terminal on the half's bulk net goes to the tap in li and takes no
-column. Diffusions are drawn at the contacted minimum (0.285 um past a gate at an
-end, 0.28 um between two gates), so the netlists' junction areas are those of the
-drawing.
+The data band's PMOS and the latch band's PMOS share one n-well and the latch
+band's vdd_sense tap, which stands between them.
 
-A net used by more than one band runs in a vertical spine between them, metal3
-for the data lines, their shields, pre_n, sae and vdd_sense, and metal4 for iso,
-saed, ra and rab. din and q leave on the bottom edge in metal4, din at x = 0.5 um
-and q at x = 7.85 um.
+Column tile
+-----------
 
-The bitlines come down in metal1 at the bit cell's places (0.59 and 2.01 um in each
-column, 0.23 um wide, columns not mirrored, as ``layout/aurt_bitcell.py`` gives
-them). The precharge and mux devices contact them from below, and no other metal1
-column comes within 0.4 um of a bitline.
+Each column's precharge and mux is one tile, drawn from the box table ``TILE``
+and the contact table ``TILE_CONTACTS`` at depths below the top edge. The mux
+devices have horizontal gates shared by the bl and blb devices of a column, the
+bl device under bl and the blb device under blb, so that each bitline's metal1
+comes down straight over its own contacts. The 3 um PMOS is four 0.75 um fingers
+and the 0.84 um NMOS two 0.42 um fingers, with the data line on the inner
+diffusions. A poly strap at the column's right end joins its gates, and a
+contact under the strap climbs in metal1 to the column's own select row, so the
+four columns reach four different rows without a jog in metal2. The pull-ups
+stand under their bitlines on a pre_n gate that runs from edge to edge, and the
+equalizer between them is jogged to both bitlines in metal1.
+
+The bitlines end at the mux NMOS, 6.1 um below the top edge. The dl and dlb rows
+run over the mux PMOS, each joined to its column's risers; columns 1 and 2 carry
+dl and dlb on down into the data band.
+
+The top edge abuts the array's bottom row, which is drawn mirrored so that its
+bitline contacts and access diffusion (0.125 um past the cell edge) face the
+periphery. The tile's n-well (vdd_precharge) starts 0.5 um below the edge, to keep
+the n-well rule's distance to that diffusion, and its nsdm runs up to the edge to
+merge with the cells'.
+
+Data band
+---------
+
+dl and dlb arrive from the mux on metal1 at 3.64 and 6.76 um and land on one row,
+dl on the left half and dlb on the right, with a vss row on each side. The
+isolation PMOS stand right under their data line's column, as two 1.5 um fingers
+with the latch node in the middle. The data-line precharge trio is centred, and
+the write pull-downs are one strip over the channel, with gl and glb on the top
+row. pre_n and iso run on the two bottom rows, away from the data lines and under
+both alike. Each isolation device's latch-node contact is brought past its far
+side and down on metal1 into the latch band.
 
 Latch core
 ----------
@@ -86,36 +105,21 @@ Latch core
    :width: 600
 
 The latch pair is one diffusion of 0.75 um fingers, drawn as D A A B B B B A A D,
-where A is a finger of xna (drain sa), B one of xnab (drain sab) and D a dummy
-whose gate and outer diffusion are on vss. The two 2 um halves of the tail (T in
-the picture) stand at both ends, each sharing its vss diffusion with a latch-node
-buffer NMOS. Both latch nodes own two inner drains and the same end effect, and
-both sides have one centroid. The B gates meet in a poly bar nearest the diffusion
-with one contact at the centre, the A gates in a second bar beyond it with two
-contacts, so that sa's columns stand at 3.46, 5.2 and 6.94 um and sab's at 4.04,
-4.62, 5.78 and 6.36 um, each set symmetric about the centre. The tail contacts are
-joined in metal1 past the pair's far side. The netlist has the same four fingers a
-side and the two dummies.
+where A is a finger of xnab (drain sab), B one of xna (drain sa) and D a dummy
+whose gate and outer diffusion are on vss. Both latch nodes own two inner drains
+and the same end effect, and both sides have one centroid. The B gates meet in a
+poly bar nearest the diffusion with one contact at the centre, the A gates in a
+second bar beyond it with two contacts. The tail halves (T in the picture) are
+two 1 um fingers at each end, and each shares its vss diffusion with a buffer NMOS
+whose gate stands next to the pair.
 
-The channel has two rows of sab, with sa between them and a vss row on each side
-of sa, because a column of sa faces a column of sab from the other half on both
-sides of the pair. The sab columns at 4.04 and 6.36 um join both sab rows.
-
-Note that the isolation devices, the latch PMOS and the precharge are mirror
-images of each other about the centre, with sa left and sab right, while the pair
-itself is common-centroid. The two latch nodes therefore do not have mirrored
-routes, and their capacitances differ (see below).
-
-Shielding
----------
-
-The data-line spines run in metal3 at 3.22 and 7.18 um with a vss spine 1 um away
-on each side. dlb lands in the mux one band lower than dl, so its spine is carried
-up to dl's height to keep the two alike. pre_n runs at the centre between the inner vss spines, and sae at
-the bit's right edge, away from both data lines. Inside the bands the data-line
-rows have vss rows beside them in the write and drive bands. The mux bands have no
-shield rows; there an empty row separates each data line from the select lines,
-which do not switch during a read.
+Every PMOS on the latch nodes stands over the pair: the buffer PMOS aligned with
+their NMOS, so that gate and output each run in one straight column, the cross
+pair, and the precharge and equalizer trio in the middle. The channel has a vss
+row between sa and sab. The rows are ordered so that a column from one half never
+passes a column of another net from the other half closer than the metal1 pitch:
+sab's row is the lower one, and every column of sab from the PMOS side stands at
+least 0.4 um from the pair's sa and vss columns.
 
 Ports
 -----
@@ -132,21 +136,21 @@ Every port is labelled in the top cell.
    * - pre_n, cs0 to cs3, csb0 to csb3, wr, rd, sae
      - metal2 rows from edge to edge, labelled at x = 0.3 um
    * - din, q
-     - metal4 on the bottom edge
+     - metal4 on the bottom edge, din at x = 3.2 um and q at x = 4.8 um
    * - vdd_precharge
-     - metal2 rail over the precharge n-tap
+     - metal2 rail over the column tile's n-tap
    * - vdd_write, vdd_sense, vss
      - metal1 rails over the write and drive bands' taps
 
 Extracted capacitance
 ---------------------
 
-The figures below are the extracted wire capacitance of commit 474fa81, capacitance
-only, as ``signoff extract`` gives it for a configuration of kind analog that lists
-aurt_bit alone (layout ``build/gds/aurt_bit.gds``, the schematics of aurt_bit and
-its four blocks, ``parasitics = "c"``). A net's figure is the sum of every
-capacitor on it, to all other nets; junctions are not included, since they are
-device parameters. Totals and couplings are printed by
+The figures below are the extracted wire capacitance of commit 5a4ce36,
+capacitance only, as ``signoff extract`` gives it for a configuration of kind
+analog that lists aurt_bit alone (layout ``build/gds/aurt_bit.gds``, the
+schematics of aurt_bit and its four blocks, ``parasitics = "c"``). A net's figure
+is the sum of every capacitor on it, to all other nets; junctions are not
+included, since they are device parameters. Totals and couplings are printed by
 ``scripts/net_caps.py build/extracted/aurt_bit.spice --nets ... --pairs a:b``.
 
 .. list-table::
@@ -158,32 +162,32 @@ device parameters. Totals and couplings are printed by
      - Met
    * - sa, sab
      - at most 3 fF each
-     - 8.19 fF, 9.14 fF
+     - 6.91 fF, 6.43 fF
      - no
    * - sa against sab
      - within 0.1 fF
-     - 0.95 fF apart
+     - 0.47 fF apart
      - no
    * - sa to sab
      - under 0.5 fF
-     - 2.10 fF
+     - 1.78 fF
      - no
    * - dl, dlb
      - 3 to 5 fF
-     - 14.65 fF, 14.84 fF
+     - 10.30 fF, 10.24 fF
      - no
    * - dl against dlb
      - within 0.2 fF
-     - 0.19 fF apart
+     - 0.06 fF apart
      - yes
    * - bl0 to bl3
      - at most 2 fF
-     - 2.56 to 2.88 fF
-     - no
+     - 1.88, 2.10, 2.08, 2.04 fF
+     - bl0 only
    * - blb0 to blb3
      - at most 2 fF
-     - 3.29 to 3.74 fF
-     - no
+     - 2.12, 2.10, 2.06, 1.89 fF
+     - blb3 only
 
 The couplings that decide the read, in fF:
 
@@ -196,39 +200,92 @@ The couplings that decide the read, in fF:
      - sa
      - sab
    * - sae
-     - 0.081
-     - 0.080
-     - 0.008
-     - 0.041
+     - 0
+     - 0
+     - 0
+     - 0
    * - pre_n
-     - 1.008
-     - 0.877
-     - 0.320
-     - 0.516
+     - 0.28
+     - 0.27
+     - 0.42
+     - 0.18
+   * - iso
+     - 0.31
+     - 0.31
+     - 0.17
+     - 0.14
    * - saed
      -
      -
-     - 0.332
-     - 0.628
-   * - iso
-     -
-     -
-     - 0.447
-     - 0.660
+     - 0.28
+     - 0.57
+   * - gl, glb (own side)
+     - 0.22
+     - 0.22
+     - 0.12
+     - 0.11
    * - vss
-     - 4.81
-     - 5.07
-     - 2.95
-     - 3.30
+     - 1.64
+     - 1.64
+     - 2.29
+     - 1.89
 
-Most of each data line's load is its own length. It crosses four mux rows of
-about 8 um of metal2, beside the select lines, and it runs a spine of 39 um from
-the mux through the write and drive bands to the isolation devices, with vss on
-both sides. The latch nodes are long for a similar reason: the latch band's
-channel has ten rows, and the buffers at the bit's edges stretch the sa and sab
-rows across most of its width. Meeting the aims needs a shorter floorplan rather
-than a change of tables: the sense core beside the mux instead of under the write
-and drive bands, buffers next to the pair, and fewer channel rows.
+The drawings tried so far, all from ``signoff extract`` on the same
+configuration:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - Drawing
+     - sa, sab
+     - sa to sab
+     - dl, dlb
+     - Bitlines
+   * - 474fa81
+     - bands spread over 54.75 um, a 39 um data-line spine
+     - 8.19, 9.14
+     - 2.10
+     - 14.65, 14.84
+     - 2.56 to 3.74
+   * - 4051686
+     - this floorplan, 42.61 um
+     - 6.91, 6.43
+     - 1.78
+     - 10.23, 10.18
+     - 1.91 to 2.19
+   * - 5a4ce36
+     - data-line risers further from the bitlines, select contacts between columns
+     - 6.91, 6.43
+     - 1.78
+     - 10.30, 10.24
+     - 1.88 to 2.12
+
+What stays missed
+-----------------
+
+The latch nodes are still more than twice their aim. Each carries about 18 um of
+metal1, 8 um of li and 6 um of metal2. The channel keeps six rows, because the
+common-centroid pair spreads each node over 3.5 to 4 um and the PMOS over it
+needs its own columns. The isolation devices stand in the data band, so each
+node also comes about 3 um down through the latch band's tap. Most of the sa to
+sab coupling is 8 um of metal1 where a column of one node passes a column of the
+other 0.4 to 0.5 um away across the channel. sa is heavier than sab because sa has
+five columns from the NMOS side against four, and pre_n's row lies beside sa
+only. Meeting 3 fF needs a latch band that holds the isolation devices in its own
+PMOS row with the latch-node contacts aligned over the pair, so that each node
+becomes a few straight columns and one short row; that is not drawn yet.
+
+The data lines are twice their aim because of the mux itself. In each column the
+data line joins two PMOS rows and the NMOS row with a 2.9 um riser beside the
+bitline and beside the other data line's riser, so dl carries 1.68 fF to dlb,
+0.60 to 0.69 fF to each bitline, and about 1 fF to each of the two select rows
+beside its row. The dl and dlb figures match.
+
+Six of the eight bitlines exceed 2 fF by up to 0.12 fF. Of a bitline's 2.1 fF,
+0.60 to 0.69 fF is coupling to its data line's riser 0.2 um away, and 0.24 to
+0.32 fF to the vdd_precharge tap and rail it crosses. Columns 0 to 2 of blb also
+pass their select riser.
 
 Building and checking
 ---------------------
@@ -248,9 +305,13 @@ To check the drawing, list aurt_bit in a scratch configuration of kind analog un
 
 The first takes seconds and is the quick loop for LVS. For the joint, list the cell
 ``aurt_bit_pair`` of ``build/gds/aurt_bit_pair.gds`` the same way and run
-``--only drc``. At commit 474fa81 aurt_bit has zero DRC errors in the kit's KLayout
-deck and Magic's full rules and matches its schematic, and two abutted bits have
-zero DRC errors.
+``--only drc``. At commit 5a4ce36 aurt_bit has zero DRC errors in the kit's KLayout
+deck and Magic's full rules and matches its schematic, two abutted bits have zero
+DRC errors, and aurt_bit under one mirrored row of four bit cells (the cell of
+``layout/aurt_bitcell.py``, placed with its bitline contacts on aurt_bit's top
+edge) has zero DRC errors. LVS of that last joint was not run to a match: the
+cells' vss rail meets the periphery's vss only through the substrate there, and
+the strap that joins them belongs to the level above.
 
 Drawing the replica's periphery
 -------------------------------
@@ -270,4 +331,4 @@ Not done yet
 The slice top, aurt_slice, and the replica's periphery are not redrawn. The old
 slice drawing, ``layout/aurt_slice.py``, no longer matches the schematic, because
 aurt_sense now holds the pair's four fingers a side and its two dummies, which that
-drawing lacks.
+drawing lacks. No bench has been run on the redrawn bit's extraction.

@@ -62,7 +62,7 @@ def main():
     frames = layout.layer(*FRAME)
     for name, (bottom, top, _) in drawing.bands.items():
         cell.shapes(frames).insert(db.Path([db.Point(0, int(bottom)), db.Point(WIDTH, int(bottom))], 20))
-        note(cell, layout, name, -2.6, (bottom + top) / 2000)
+        note(cell, layout, {"tile": "mux"}.get(name, name), -2.6, (bottom + top) / 2000)
     for net, x, names, layer in SPINES:
         top = max(drawing.bands[name][1] for name in names)
         note(cell, layout, net, x / 1000 - 0.2, top / 1000 + 0.3)
@@ -77,9 +77,9 @@ def main():
     bottom, top, rows = drawing.bands["latch"]
     for index, term in enumerate(PAIR[0].split()):
         if index % 2:
-            note(cell, layout, term, (2300 + index * 290) / 1000 - 0.08, top / 1000 - 0.9)
-    for x in (1525, 8875):
-        note(cell, layout, "T", x / 1000 - 0.08, top / 1000 - 0.9)
+            note(cell, layout, term, (2300 + index * 290) / 1000 - 0.08, bottom / 1000 + 0.9)
+    for x in (835, 9565):
+        note(cell, layout, "T", x / 1000 - 0.08, bottom / 1000 + 0.9)
     by_row = {}
     for net, ys in rows.items():
         for y in ys:
