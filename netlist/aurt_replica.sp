@@ -1,14 +1,14 @@
 * AURT replica column
 
 * replica cell, far node tied high so it always holds 0 toward rbl
-* device sizes of aurt_bitcell, so that its read current and loading match
+* device sizes and drawn junction areas of aurt_bitcell, so that its read current and loading match
 .subckt aurt_replica_cell rbl rblb rwl vdda vss
-xpgl rbl rwl q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.061 as=0.118 pd=0.71 ps=1.40
-xpgr rblb rwl vdda vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.061 as=0.118 pd=0.71 ps=1.40
-xpdl q vdda vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xpdr vdda q vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.145 as=0.145 pd=1.29 ps=1.29
-xpul q vdda vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.061 as=0.061 pd=0.71 ps=0.71
-xpur vdda q vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.061 as=0.061 pd=0.71 ps=0.71
+xpgl rbl rwl q vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.0588 as=0.1428 pd=0.28 ps=0.68
+xpgr rblb rwl vdda vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.0588 as=0.1428 pd=0.28 ps=0.68
+xpdl q vdda vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.495 as=0.275 pd=1.57 ps=0.55
+xpdr vdda q vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.495 as=0.275 pd=1.57 ps=0.55
+xpul q vdda vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1407 as=0.1134 pd=1.09 ps=0.51
+xpur vdda q vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1407 as=0.1134 pd=1.09 ps=0.51
 .ends aurt_replica_cell
 
 .subckt aurt_replica rwl pre_n trip vdd vdda vss
