@@ -260,55 +260,55 @@ xc15_13 bl13 blb13 wl15 vdda vss aurt_bitcell
 xc15_14 bl14 blb14 wl15 vdda vss aurt_bitcell
 xc15_15 bl15 blb15 wl15 vdda vss aurt_bitcell
 
-* bitline wire, 16 rows of 3.6 um met1 at 0.14 fF/um
-cbl0 bl0 vss 8f
-cblb0 blb0 vss 8f
-cbl1 bl1 vss 8f
-cblb1 blb1 vss 8f
-cbl2 bl2 vss 8f
-cblb2 blb2 vss 8f
-cbl3 bl3 vss 8f
-cblb3 blb3 vss 8f
-cbl4 bl4 vss 8f
-cblb4 blb4 vss 8f
-cbl5 bl5 vss 8f
-cblb5 blb5 vss 8f
-cbl6 bl6 vss 8f
-cblb6 blb6 vss 8f
-cbl7 bl7 vss 8f
-cblb7 blb7 vss 8f
-cbl8 bl8 vss 8f
-cblb8 blb8 vss 8f
-cbl9 bl9 vss 8f
-cblb9 blb9 vss 8f
-cbl10 bl10 vss 8f
-cblb10 blb10 vss 8f
-cbl11 bl11 vss 8f
-cblb11 blb11 vss 8f
-cbl12 bl12 vss 8f
-cblb12 blb12 vss 8f
-cbl13 bl13 vss 8f
-cblb13 blb13 vss 8f
-cbl14 bl14 vss 8f
-cblb14 blb14 vss 8f
-cbl15 bl15 vss 8f
-cblb15 blb15 vss 8f
+* bitline wire, 16 drawn cells
+cbl0 bl0 vss 9.54f
+cblb0 blb0 vss 9.23f
+cbl1 bl1 vss 9.54f
+cblb1 blb1 vss 9.23f
+cbl2 bl2 vss 9.54f
+cblb2 blb2 vss 9.23f
+cbl3 bl3 vss 9.54f
+cblb3 blb3 vss 9.23f
+cbl4 bl4 vss 9.54f
+cblb4 blb4 vss 9.23f
+cbl5 bl5 vss 9.54f
+cblb5 blb5 vss 9.23f
+cbl6 bl6 vss 9.54f
+cblb6 blb6 vss 9.23f
+cbl7 bl7 vss 9.54f
+cblb7 blb7 vss 9.23f
+cbl8 bl8 vss 9.54f
+cblb8 blb8 vss 9.23f
+cbl9 bl9 vss 9.54f
+cblb9 blb9 vss 9.23f
+cbl10 bl10 vss 9.54f
+cblb10 blb10 vss 9.23f
+cbl11 bl11 vss 9.54f
+cblb11 blb11 vss 9.23f
+cbl12 bl12 vss 9.54f
+cblb12 blb12 vss 9.23f
+cbl13 bl13 vss 9.54f
+cblb13 blb13 vss 9.23f
+cbl14 bl14 vss 9.54f
+cblb14 blb14 vss 9.23f
+cbl15 bl15 vss 9.54f
+cblb15 blb15 vss 9.23f
 
-* wordline wire, 16 columns of 2.6 um met1 strapping the poly gates
-cwl0 wl0 vss 7f
-cwl1 wl1 vss 7f
-cwl2 wl2 vss 7f
-cwl3 wl3 vss 7f
-cwl4 wl4 vss 7f
-cwl5 wl5 vss 7f
-cwl6 wl6 vss 7f
-cwl7 wl7 vss 7f
-cwl8 wl8 vss 7f
-cwl9 wl9 vss 7f
-cwl10 wl10 vss 7f
-cwl11 wl11 vss 7f
-cwl12 wl12 vss 7f
-cwl13 wl13 vss 7f
-cwl14 wl14 vss 7f
-cwl15 wl15 vss 7f
+* wordline wire, 16 drawn cells, poly strapped in met2
+cwl0 wl0 vss 13.17f
+cwl1 wl1 vss 13.17f
+cwl2 wl2 vss 13.17f
+cwl3 wl3 vss 13.17f
+cwl4 wl4 vss 13.17f
+cwl5 wl5 vss 13.17f
+cwl6 wl6 vss 13.17f
+cwl7 wl7 vss 13.17f
+cwl8 wl8 vss 13.17f
+cwl9 wl9 vss 13.17f
+cwl10 wl10 vss 13.17f
+cwl11 wl11 vss 13.17f
+cwl12 wl12 vss 13.17f
+cwl13 wl13 vss 13.17f
+cwl14 wl14 vss 13.17f
+cwl15 wl15 vss 13.17f
 .ends aurt_array

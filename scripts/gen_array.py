@@ -5,6 +5,13 @@ import sys
 ROWS = 16
 COLUMNS = 16
 
+# Wire on each net of one cell, fF, summed over every capacitor on it
+# From Magic's extraction of aurt_bitcell alone as drawn at commit 2f5f64d (signoff extract on a
+# configuration of kind analog that lists the cell, capacitance only). Couplings to the cell's own
+# nodes and to the other lines are put to vss.
+BITLINE_PER_CELL = {"bl": 0.596, "blb": 0.577}
+WORDLINE_PER_CELL = 0.823
+
 
 def array_netlist():
     ports = [f"bl{c}" for c in range(COLUMNS)] + [f"blb{c}" for c in range(COLUMNS)]
@@ -17,14 +24,14 @@ def array_netlist():
         for c in range(COLUMNS):
             lines.append(f"xc{r}_{c} bl{c} blb{c} wl{r} vdda vss aurt_bitcell")
     lines.append("")
-    lines.append("* bitline wire, 16 rows of 3.6 um met1 at 0.14 fF/um")
+    lines.append(f"* bitline wire, {ROWS} drawn cells")
     for c in range(COLUMNS):
-        lines.append(f"cbl{c} bl{c} vss 8f")
-        lines.append(f"cblb{c} blb{c} vss 8f")
+        lines.append(f"cbl{c} bl{c} vss {ROWS * BITLINE_PER_CELL['bl']:.2f}f")
+        lines.append(f"cblb{c} blb{c} vss {ROWS * BITLINE_PER_CELL['blb']:.2f}f")
     lines.append("")
-    lines.append("* wordline wire, 16 columns of 2.6 um met1 strapping the poly gates")
+    lines.append(f"* wordline wire, {COLUMNS} drawn cells, poly strapped in met2")
     for r in range(ROWS):
-        lines.append(f"cwl{r} wl{r} vss 7f")
+        lines.append(f"cwl{r} wl{r} vss {COLUMNS * WORDLINE_PER_CELL:.2f}f")
     lines.append(".ends aurt_array")
     return "\n".join(lines) + "\n"
 

@@ -25,3 +25,16 @@ def test_every_cell_sits_on_its_own_row_and_column():
         assert wordline == f"wl{row}"
         seen.add((int(row), int(column)))
     assert seen == {(r, c) for r in range(16) for c in range(16)}
+
+
+def test_wire_capacitors_carry_the_drawn_cell_figures():
+    print("checking the bitline and wordline capacitors against the per-cell figures")
+    netlist = gen_array.array_netlist()
+    values = {(kind, int(column)): float(value) for kind, column, value in
+              re.findall(r"^cbl(b?)(\d+) \S+ vss (\S+)f$", netlist, flags=re.M)}
+    assert len(values) == 32
+    for column in range(16):
+        assert values[("", column)] == 9.54
+        assert values[("b", column)] == 9.23
+    wordlines = [float(value) for value in re.findall(r"^cwl\d+ wl\d+ vss (\S+)f$", netlist, flags=re.M)]
+    assert wordlines == [13.17] * 16
