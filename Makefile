@@ -20,13 +20,16 @@ build/rtl/aurt_ctrl.sp: build/rtl/aurt_ctrl.json scripts/netlist_to_spice.py
 logic: rtl
 	$(PYTHON) bench/logic.py
 
-layout: build/gds/aurt_slice.gds build/gds/aurt_bitcell.gds
+layout: build/gds/aurt_slice.gds build/gds/aurt_bitcell.gds build/gds/aurt_replica_cells.gds
 
 build/gds/aurt_slice.gds: layout/aurt_slice.py
 	$(PYTHON) layout/aurt_slice.py $@
 
 build/gds/aurt_bitcell.gds build/gds/aurt_bitcell_tile.gds &: layout/aurt_bitcell.py
 	$(PYTHON) layout/aurt_bitcell.py build/gds
+
+build/gds/aurt_replica_cells.gds: layout/aurt_replica.py layout/aurt_bitcell.py
+	$(PYTHON) layout/aurt_replica.py $@
 
 picture: build/gds/aurt_slice.gds layout/plot_slice.py
 	$(PYTHON) layout/plot_slice.py $< doc/aurt_slice.png
