@@ -33,6 +33,7 @@ build/gds/aurt_replica_cells.gds: layout/aurt_replica.py layout/aurt_bitcell.py
 
 picture: build/gds/aurt_slice.gds layout/plot_slice.py
 	$(PYTHON) layout/plot_slice.py $< doc/aurt_slice.png
+	$(PYTHON) layout/plot_cells.py
 
 clean:
 	rm -rf build/rtl build/logic build/gds
