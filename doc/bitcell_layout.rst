@@ -293,8 +293,12 @@ gates excluded.
      - less than a bit cell's 0.823, because the wordline stops short of the edges
 
 The decoder's rwl load is a copy of a wordline driver into a dummy row of nine
-schematic cells and an estimate of its wire. The drawing now holds 7.8 fF of rwl
-wire, so that estimate should keep only what lies outside the column: the dummy
-row's own wordline (9 x 0.823 = 7.4 fF) and the route from the decoder to the
-column's bottom edge. rwl then carries about 15.2 fF of wire before that route,
-against 13.17 fF on an array wordline, and the spine's 2.8 fF is the difference.
+schematic cells and an estimate of the wire. While the macro reads the
+schematic replica column, that estimate holds the dummy row's own wordline
+(9 x 0.823 = 7.4 fF) and the column's drawn rwl (7.8 fF), 15.2 fF in all, and
+the macro puts the column's drawn 9.13 and 9.12 fF on rbl and rblb. Once the
+macro reads the column's extraction, the 7.8 fF and the rbl and rblb estimates
+must go. rwl then carries about 2 fF more wire than an array wordline (the
+spine), which the read bench at fs, 1.55 V, 70 C prefers: 160.8 mV on the latch
+against 155.3 mV with rwl at a wordline's 13.17 fF
+(``doc/failures/drawn-array-wire-tracking.rst``).
