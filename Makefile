@@ -31,7 +31,7 @@ build/rtl/aurt_ctrl.sp: build/rtl/aurt_ctrl.json scripts/netlist_to_spice.py
 logic: rtl
 	$(PYTHON) bench/logic.py
 
-layout: build/gds/aurt_slice.gds build/gds/aurt_bit.gds
+layout: build/gds/aurt_slice.gds build/gds/aurt_bit.gds build/gds/aurt_bitcell.gds build/gds/aurt_replica_cells.gds
 
 build/gds/aurt_slice.gds: layout/aurt_slice.py
 	$(PYTHON) layout/aurt_slice.py $@
@@ -39,9 +39,16 @@ build/gds/aurt_slice.gds: layout/aurt_slice.py
 build/gds/aurt_bit.gds: layout/aurt_bit.py layout/periphery.py
 	$(PYTHON) layout/aurt_bit.py $@
 
-picture: build/gds/aurt_slice.gds layout/plot_slice.py layout/plot_bit.py
+build/gds/aurt_bitcell.gds build/gds/aurt_bitcell_tile.gds &: layout/aurt_bitcell.py
+	$(PYTHON) layout/aurt_bitcell.py build/gds
+
+build/gds/aurt_replica_cells.gds: layout/aurt_replica.py layout/aurt_bitcell.py
+	$(PYTHON) layout/aurt_replica.py $@
+
+picture: build/gds/aurt_slice.gds layout/plot_slice.py layout/plot_bit.py layout/plot_cells.py
 	$(PYTHON) layout/plot_slice.py $< doc/aurt_slice.png
 	$(PYTHON) layout/plot_bit.py doc/aurt_bit.png doc/aurt_bit_latch.png
+	$(PYTHON) layout/plot_cells.py
 
 clean:
 	rm -rf build/rtl build/logic build/gds
