@@ -295,10 +295,8 @@ gates excluded.
 The decoder's rwl load is a copy of a wordline driver into a dummy row of nine
 schematic cells and an estimate of the wire. While the macro reads the
 schematic replica column, that estimate holds the dummy row's own wordline
-(9 x 0.823 = 7.4 fF) and the column's drawn rwl (7.8 fF), 15.2 fF in all, and
-the macro puts the column's drawn 9.13 and 9.12 fF on rbl and rblb. Once the
-macro reads the column's extraction, the 7.8 fF and the rbl and rblb estimates
-must go. rwl then carries about 2 fF more wire than an array wordline (the
-spine), which the read bench at fs, 1.55 V, 70 C prefers: 160.8 mV on the latch
-against 155.3 mV with rwl at a wordline's 13.17 fF
+(9 x 0.823 = 7.4 fF) and the column's drawn rwl (7.8 fF), 15.2 fF in all. Once
+the macro reads the column's extraction, the 7.8 fF must go. rwl then carries
+about 2 fF more wire than an array wordline, the spine's share. The macro still
+puts 8 fF on rbl and rblb, against the column's drawn 9.13 and 9.12 fF
 (``doc/failures/drawn-array-wire-tracking.rst``).

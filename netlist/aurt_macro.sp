@@ -34,9 +34,8 @@ xslice din0 wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl0 bl1 bl2 bl3 
 * placed on its nodes from here; they must go when the extracted slice takes its place.
 cslice_dl xslice.xbit.dl vss 4f
 cslice_dlb xslice.xbit.dlb vss 4f
-* The replica bitlines take the drawn replica column's extracted wire.
-cslice_rbl xslice.xreplica.rbl vss 9.13f
-cslice_rblb xslice.xreplica.rblb vss 9.12f
+cslice_rbl xslice.xreplica.rbl vss 8f
+cslice_rblb xslice.xreplica.rblb vss 8f
 cslice_rdl xslice.xreplica.rdl vss 4f
 cslice_rdlb xslice.xreplica.rdlb vss 4f
 

@@ -22,8 +22,14 @@ early and sae came with a smaller differential.
 Fix
 ---
 
-The replica bitlines take the drawn column's extracted wire (9.13 and 9.12 fF),
-and the decoder's rwl wire is the dummy row's own wordline (9 x 0.823 fF) plus
-the drawn column's rwl (7.82 fF), 15.2 fF in all. The read bench at fs, 1.55 V,
-70 C then gave 160.8 mV on the latch and 263 mV on the bitline. With rwl at a
-wordline's 13.17 fF instead it gave 155.3 mV.
+The decoder's rwl wire is now the dummy row's own wordline (9 x 0.823 fF) plus
+the drawn replica column's rwl (7.82 fF), 15.2 fF in all. The read bench then
+gave 156.4 mV on the latch and 257 mV on the bitline at fs, 1.55 V, 70 C, and
+168.6 mV, 366 mV and 3.33 ns access at ss, 1.55 V, 0 C.
+
+Giving rbl and rblb the drawn column's 9.13 and 9.12 fF in the macro as well
+gave 160.8 mV at fs, 172.6 mV at ss and at most 459 mV of bitline differential
+at sf, 1.55 V. That change was not kept, because the slice bench's writer copies
+the macro's replica estimates into its deck. Those estimates (8 fF) should take
+the drawn figures when the slice bench is next written. With rwl at a plain
+wordline's 13.17 fF and the drawn rbl, fs gave 155.3 mV.
