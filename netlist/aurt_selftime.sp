@@ -11,8 +11,9 @@ xnn1 saen trip nmid vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.87 as=0.45 pd=
 xnn2 nmid rd vss vss sky130_fd_pr__nfet_01v8 w=3.0 l=0.15 ad=0.45 as=0.87 pd=3.30 ps=6.58
 
 * sae driver
-* sized for four sense amplifiers and 50 um of wire, about 60 fF
-xdp sae saen vdd vdd sky130_fd_pr__pfet_01v8 w=8.0 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xdn sae saen vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The four drawn bits put their isolation gates and sae wire on this net. 12 um took
+* trip to sae 20 ps closer to the lead copy at ss 1.55 V than 8 um did.
+xdp sae saen vdd vdd sky130_fd_pr__pfet_01v8 w=12.0 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xdn sae saen vss vss sky130_fd_pr__nfet_01v8 w=6.0 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
 .ends aurt_selftime

@@ -109,7 +109,9 @@ module aurt_ctrl (
     assign {din3, din2, din1, din0} = data_q;
     assign acc                      = access;
 
-    sky130_fd_sc_hd__buf_2 rd_driver (.A(read_access),  .X(rd));
+    // rd crosses all four drawn bits, and the replica wordline waits for it: on a buf_2
+    // it came 200 ps late at ss, 1.55 V and rwl lost its lead over the wordline.
+    sky130_fd_sc_hd__buf_8 rd_driver (.A(read_access),  .X(rd));
     sky130_fd_sc_hd__buf_2 wr_driver (.A(write_access), .X(wr));
 
     sky130_fd_sc_hd__buf_2 cs0_driver  (.A(select[0]), .X(cs0));
