@@ -45,8 +45,17 @@ BIT |= {"vdd_precharge": "vdd_precharge", "vdd_write": "vdd_write", "vdd_sense":
 
 
 def strip(net, name, kind, terms, route, width, length=150, **place):
-    """A strip with its nets mapped; inner nets keep their own names."""
-    return Strip(name, kind, " ".join(net.get(term, term) for term in terms.split()), route, width, length, **place)
+    """A strip with its nets mapped; inner nets keep their own names.
+
+    A key "strip:term" in the map names one device's terminal apart from the net's other uses."""
+    mapped = [net.get(f"{name}:{term}", net.get(term, term)) for term in terms.split()]
+    return Strip(name, kind, " ".join(mapped), route, width, length, **place)
+
+
+def rows_of(net, rows):
+    """A channel's rows with their nets mapped, the edge-to-edge mark kept."""
+    return [" ".join(net.get(name.rstrip("*"), name.rstrip("*")) + "*" * name.endswith("*") for name in row.split())
+            for row in rows]
 
 
 # Column tile: precharge and mux of one column, depths below the top edge in nm. The bl devices
@@ -110,8 +119,15 @@ TILE_TRACKS = [("vdd_precharge", TAP_DEPTH, None), ("pre_n", PRECHARGE_GATE, Non
 TILE_TRACKS += [(f"{kind}{c}", SELECT[kind][1][c], None) for kind in SELECT for c in range(4)]
 
 
-def draw_tile(drawing, net, top):
-    """Precharge and mux of the four columns, hanging from the top edge."""
+# Tile rows that stop short of the edges when their net is tied off, so that they never meet the
+# neighbour's select rows; the landing of a spine 0.33 um from an edge still fits
+ROW_INSET = 145
+
+
+def draw_tile(drawing, net, top, edge_rows=None):
+    """Precharge and mux of the four columns, hanging from the top edge.
+
+    edge_rows names the rows (by the bit's nets) that run from edge to edge; by default all do."""
     def y(depth):
         return top - depth
 
@@ -164,8 +180,10 @@ def draw_tile(drawing, net, top):
     for name, depth, span in TILE_TRACKS:
         row_net = net.get(name, name)
         half = 150 if name == "vdd_precharge" else M2_HALF
-        if span is None:
+        if span is None and (edge_rows is None or name in edge_rows):
             drawing.box("met2", 0, y(depth) - half, WIDTH, y(depth) + half, row_net)
+        elif span is None:
+            drawing.box("met2", ROW_INSET, y(depth) - half, WIDTH - ROW_INSET, y(depth) + half, row_net)
         else:
             xs = [c * COLUMN + DATA_X[name] for c in range(4)]
             drawing.track(row_net, y(depth), min(xs), max(xs))
@@ -198,7 +216,7 @@ def data_band(net):
     entries = [(net[name], x, "top") for name, x in DATA_ENTRIES]
     return Band("data", Half("p", net["vdd_sense"], lower, tap=False),
                 Half("n", net["vss"], upper, rail="met2", rail_vias=[1000, 9400]),
-                rows, channel=len(rows) * TRACK_PITCH + CHANNEL_TOP, entries=entries)
+                rows_of(net, rows), channel=len(rows) * TRACK_PITCH + CHANNEL_TOP, entries=entries)
 
 
 # Latch: the pair as tail, A A B B B B A A, tail with dummies, where A is a finger of xnab
@@ -228,9 +246,9 @@ def latch_band(net):
         strip(net, "xsense.bab_p", "p", "rab sab vdd_sense", "l c t", 840, x=8660),
     ]
     rows = ["saed", "ra rab", "sab", "vss", "sa", "pre_n"]
-    entries = [(name, x, "top") for name, x in LATCH_ENTRIES]
+    entries = [(net.get(name, name), x, "top") for name, x in LATCH_ENTRIES]
     return Band("latch", Half("n", net["vss"], lower, tap_gap=900), Half("p", net["vdd_sense"], upper, rail="met2", rail_vias=[600, 9800]),
-                rows, channel=len(rows) * TRACK_PITCH + CHANNEL_TOP, entries=entries)
+                rows_of(net, rows), channel=len(rows) * TRACK_PITCH + CHANNEL_TOP, entries=entries)
 
 
 # Write driver logic: NMOS below the channel, PMOS above, an inverter's devices on the same columns
@@ -246,7 +264,7 @@ def write_band(net):
         strip(net, "xwrite.p3", "p", "vdd_write dinn xglb wrn glb", "t c - C r", 840, x=contact(4)),
     ]
     rows = ["gl glb", "wrn", "dinn", "din", "wr*"]
-    return Band("write", Half("n", net["vss"], lower), Half("p", net["vdd_write"], upper), rows,
+    return Band("write", Half("n", net["vss"], lower), Half("p", net["vdd_write"], upper), rows_of(net, rows),
                 channel=len(rows) * TRACK_PITCH + CHANNEL_TOP)
 
 
@@ -266,7 +284,7 @@ def drive_band(net):
         strip(net, "xsense.sd2_p", "p", "saed saedn vdd_sense", "l c t", 2000, x=contact(8)),
     ]
     rows = ["saed", "iso", "sae*", "rd*", "rdn saedn"]
-    return Band("drive", Half("n", net["vss"], lower), Half("p", net["vdd_sense"], upper), rows,
+    return Band("drive", Half("n", net["vss"], lower), Half("p", net["vdd_sense"], upper), rows_of(net, rows),
                 channel=len(rows) * TRACK_PITCH + CHANNEL_TOP)
 
 
@@ -287,7 +305,7 @@ def output_band(net):
         strip(net, "xsense.gs_n", "n", "vss rab xgs sae setn", "t C - c r", 840, x=contact(8)),
     ]
     rows = ["q", "ra rab", "qbi", "qi", "resetn setn", "sae*"]
-    return Band("output", Half("n", net["vss"], lower), Half("p", net["vdd_sense"], upper), rows,
+    return Band("output", Half("n", net["vss"], lower), Half("p", net["vdd_sense"], upper), rows_of(net, rows),
                 channel=len(rows) * TRACK_PITCH + CHANNEL_TOP)
 
 
@@ -321,14 +339,19 @@ SPINES = [
 BOTTOM_PORTS = [("din", 3200, "write"), ("q", 4800, "output")]
 
 
-def draw_bit(name="aurt_bit", net=BIT):
-    drawing = Drawing(name)
+def draw_periphery(drawing, net, band_list, spine_table, edge_rows=None, bitline_vias=(), spine_tops=()):
+    """Stack the bands, hang the column tile from the top edge and draw the spines and bitlines.
+
+    Bitlines mapped onto the precharge supply are stubs that end on its row. bitline_vias lists
+    (net, x, depth) where a bitline steps up to its net's spine, and spine_tops (net, x) the
+    spines that run on to the top edge to meet the level above. Returns the bands' places
+    and levels, the tile's levels and the top edge."""
     drawing.bands = {}
-    spines = [(net.get(n, n), x, names, layer) for n, x, names, layer in SPINES]
-    layers = {(net.get(n, n), x): layer for n, x, _, layer in SPINES}
+    spines = [(net.get(n, n), x, names, layer) for n, x, names, layer in spine_table]
+    layers = {(net.get(n, n), x): layer for n, x, _, layer in spine_table}
     y, placed = 0, {}
     previous, upper_tap = None, None
-    for band in bands(net):
+    for band in band_list:
         if previous is not None:
             touching = previous.upper.kind == band.lower.kind == "p" and previous.upper.bulk == band.lower.bulk
             y += 0 if touching else BAND_GAP
@@ -342,7 +365,7 @@ def draw_bit(name="aurt_bit", net=BIT):
     # Hang the column tile from the top edge, over the data band
     data_top = y
     top_edge = data_top + TILE_DEPTH
-    tile_levels = draw_tile(drawing, net, top_edge)
+    tile_levels = draw_tile(drawing, net, top_edge, edge_rows)
     drawing.bands["tile"] = (data_top, top_edge, {n: [y for y, _, _ in found] for n, found in tile_levels.items()})
     for spine_net, x, names, layer in spines:
         if "tile" in names:
@@ -360,18 +383,48 @@ def draw_bit(name="aurt_bit", net=BIT):
         entry = net.get(entry, entry)
         drawing.column(entry, x, drawing.far_points[(entry, x)], latch_top)
 
+    # Step a bitline up to the layer of the spine that takes it down, jogging in metal2 to the spine
+    for bitline, x, depth in bitline_vias:
+        spine_x = next(at for (spine_net, at) in layers if spine_net == bitline)
+        drawing.via1(bitline, x, top_edge - depth)
+        drawing.track(bitline, top_edge - depth, x, spine_x)
+        drawing.via2(bitline, spine_x, top_edge - depth)
+        if layers[(bitline, spine_x)] == "met4":
+            drawing.via3(bitline, spine_x, top_edge - depth)
+        drawing.landings.setdefault((bitline, spine_x), []).append(top_edge - depth)
+    for spine_net, x in spine_tops:
+        drawing.landings[(spine_net, x)].append(top_edge)
+
     # Draw the spines between their lowest and highest landings
     for (spine_net, x), ys in drawing.landings.items():
         drawing.spine(spine_net, x, min(ys), max(ys), layers[(spine_net, x)])
 
-    # Draw the bitlines from the top edge to their lowest contact
+    # Draw the bitlines from the top edge to their lowest contact, a stub only up to the supply row
+    supply = net["vdd_precharge"]
     for c in range(4):
         for side in ("bl", "blb"):
             bitline = net[f"{side}{c}"]
             x = bitline_x(side, c)
-            mcons = [shape.bbox().center().y for shape in drawing.nets["mcon"][bitline].each() if abs(shape.bbox().center().x - x) < 100]
-            drawing.box("met1", x - BITLINE_HALF, min(mcons) - 145, x + BITLINE_HALF, top_edge, bitline)
-            drawing.label("met1", bitline, x, top_edge - 110, half=BITLINE_HALF - 10)
+            mcons = [shape.bbox().center().y for shape in drawing.nets["mcon"][bitline].each()
+                     if abs(shape.bbox().center().x - x) < 100 and shape.bbox().center().y > top_edge - TILE_DEPTH]
+            if bitline == supply:
+                row = top_edge - TAP_DEPTH
+                drawing.box("met1", x - BITLINE_HALF, min(mcons) - 145, x + BITLINE_HALF, row, bitline)
+                drawing.via1(bitline, x, row)
+            else:
+                drawing.box("met1", x - BITLINE_HALF, min(mcons) - 145, x + BITLINE_HALF, top_edge, bitline)
+    return placed, tile_levels, top_edge
+
+
+def draw_bit(name="aurt_bit", net=BIT):
+    drawing = Drawing(name)
+    placed, tile_levels, top_edge = draw_periphery(drawing, net, bands(net), SPINES)
+    layers = {(net.get(n, n), x): layer for n, x, _, layer in SPINES}
+
+    # Label the bitlines on the top edge
+    for c in range(4):
+        for side in ("bl", "blb"):
+            drawing.label("met1", net[f"{side}{c}"], bitline_x(side, c), top_edge - 110, half=BITLINE_HALF - 10)
 
     # Bring din and q to the bottom edge in metal4
     for port, x, band_name in BOTTOM_PORTS:

@@ -36,43 +36,58 @@ xload6 rbl rblb vss vdda vss aurt_replica_cell
 xload7 rbl rblb vss vdda vss aurt_replica_cell
 xload8 rbl rblb vss vdda vss aurt_replica_cell
 
-* The column is drawn in the slice, so its bitline and data-line wires come from its extraction.
-
-* precharge, as an array column
+* precharge, as an array column, and the three stub columns' precharge, drawn as in a bit
 xpre rbl rblb pre_n vdd aurt_precharge
+xprestub1 vdd vdd pre_n vdd aurt_precharge
+xprestub2 vdd vdd pre_n vdd aurt_precharge
+xprestub3 vdd vdd pre_n vdd aurt_precharge
 
-* accessed path copy: an on mux gate, the data lines and an idle write driver
-* The other three gates of the mux are off and face precharged stubs, as in a bit.
-xmux rbl vdd vdd vdd rblb vdd vdd vdd vdd vss vss vss vss vdd vdd vdd rdl rdlb vdd vss aurt_colmux
-xwrite vss vss rdl rdlb vdd vss aurt_write
+* accessed path copy: an on mux gate and the data lines
+* The periphery is a bit's drawing placed mirrored, so rbl stands on the mux's blb side and its
+* data line rdl is the mux's dlb. The other three gates are off and face stubs on vdd.
+xmux rblb vdd vdd vdd rbl vdd vdd vdd vdd vss vss vss vss vdd vdd vdd rdlb rdl vdd vss aurt_colmux
+
+* idle write driver, its pull-downs with their gates on vss
+xwpd rdl vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.285 as=0.175 pd=2.57 ps=1.35
+xwpdb rdlb vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.285 as=0.175 pd=2.57 ps=1.35
 
 * sense amplifier input copy, in its read state (isolation on, tail off)
-xpdl rdl pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpdlb rdlb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpdeq rdl pre_n rdlb vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xiso rdl vss rsa vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xisob rdlb vss rsab vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xpsa rsa pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpsab rsab pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xpseq rsa pre_n rsab vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-xna rsa rsab rtail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.435 as=0.87 pd=3.58 ps=7.16
-xnab rsab rsa rtail vss sky130_fd_pr__nfet_01v8 w=3 l=0.3 ad=0.435 as=0.87 pd=3.58 ps=7.16
-xpa rsa rsab vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpab rsab rsa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xtail rtail vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The devices and junctions of aurt_sense's drawn latch core, on the replica's nets.
+xpdl rdl pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.0788 as=0.1425 pd=0.815 ps=1.57
+xpdlb rdlb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.0788 as=0.1425 pd=0.815 ps=1.57
+xpdeq rdl pre_n rdlb vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.0788 as=0.0788 pd=0.815 ps=0.815
+xiso rdl vss rsa vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.855 as=0.42 pd=7.14 ps=3.56
+xisob rdlb vss rsab vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.855 as=0.42 pd=7.14 ps=3.56
+xpsa rsa pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.07 as=0.1425 pd=0.78 ps=1.57
+xpsab rsab pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.07 as=0.1425 pd=0.78 ps=1.57
+xpseq rsa pre_n rsab vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.07 as=0.07 pd=0.78 ps=0.78
+xna1 rsa rsab rtail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
+xna2 rsa rsab rtail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
+xna3 rsa rsab rtail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
+xna4 rsa rsab rtail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
+xnab1 rsab rsa rtail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
+xnab2 rsab rsa rtail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
+xnab3 rsab rsa rtail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
+xnab4 rsab rsa rtail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
+xdummy1 rtail vss vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.2137 pd=1.03 ps=2.07
+xdummy2 rtail vss vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.2137 pd=1.03 ps=2.07
+xpa rsa rsab vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
+xpab rsab rsa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
+xtail rtail vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.56 as=0.883 pd=5.12 ps=7.79
 * latch-node buffer inputs as gate loads only
 * A buffer on a copy node that stops near a threshold voltage would conduct through both
-* devices for the whole read.
-xba_n vss rsa vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xba_p vdd rsa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xbab_n vss rsab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-xbab_p vdd rsab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* devices for the whole read, so each drain is on its own device's supply.
+xba_n vss rsa vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.1565 pd=2.25 ps=1.325
+xba_p vdd rsa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+xbab_n vss rsab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.1565 pd=2.25 ps=1.325
+xbab_p vdd rsab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
 
 * trip inverter on the replica bitline
 * The bitline copy has no pass device ahead of it, so the inverter sees a steep edge and
 * drives the sae gate, the wordline enable and 50 um of wire in one stage. The NMOS twice
 * as wide as the PMOS sets a threshold 0.8 to 1.3 V below vdd over the corners and
 * supplies, a spread of 1.7 against 2 for a mid-supply inverter.
-xtripp trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xtripn trip rbl vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Drawn as two 1.25 um PMOS and four 1 um NMOS fingers, the drains inside.
+xtripp trip rbl vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.15 ad=0.35 as=0.7125 pd=3.06 ps=6.14
+xtripn trip rbl vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15 ad=0.56 as=0.85 pd=5.12 ps=7.70
 .ends aurt_replica
