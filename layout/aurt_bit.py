@@ -416,8 +416,8 @@ def draw_periphery(drawing, net, band_list, spine_table, edge_rows=None, bitline
     return placed, tile_levels, top_edge
 
 
-def draw_bit(name="aurt_bit", net=BIT):
-    drawing = Drawing(name)
+def draw_bit(name="aurt_bit", net=BIT, layout=None):
+    drawing = Drawing(name, layout)
     placed, tile_levels, top_edge = draw_periphery(drawing, net, bands(net), SPINES)
     layers = {(net.get(n, n), x): layer for n, x, _, layer in SPINES}
 

@@ -123,8 +123,11 @@ REPLICA |= {"xsense.left:ra": "vss", "xsense.right:rab": "vss"}
 EDGE_ROWS = {"vdd_precharge", "pre_n"}
 
 # Trip inverter: four 1 um NMOS fingers under the channel and two 1.25 um PMOS fingers over it,
-# gate pads and drains on shared columns, near the rbl spine
-TRIP_X = 1500
+# gate pads and drains on shared columns, near the rbl spine. The band starts 1.4 um in from the
+# edge where bit 0 abuts, so that its taps and implants stay clear of bit 0's drive band and its
+# n-well keeps the well spacing from bit 0's.
+TRIP_X = 1900
+TRIP_LEFT = 1400
 
 
 def trip_band(net):
@@ -133,7 +136,7 @@ def trip_band(net):
     upper = [bit.strip(net, "xtripp", "p", "vdd_sense rbl trip rbl vdd_sense", "t b c b t", 1250,
                        x=TRIP_X, bar_pads=[TRIP_X, TRIP_X + 860])]
     return Band("trip", Half("n", net["vss"], lower), Half("p", net["vdd_sense"], upper), bit.rows_of(net, ["rbl", "trip"]),
-                channel=1480)
+                channel=1480, left=TRIP_LEFT)
 
 
 def bands(net):
@@ -141,15 +144,16 @@ def bands(net):
 
 
 # Spines of the periphery, x in the unmirrored drawing. vss at 0.33 um continues the column's vss
-# spine. rbl leaves its bitline 0.45 um below the top edge, jogs 0.51 um in metal2 clear of the
+# spine, and a second one at 9.4 um reaches the trip inverter's tap. rbl leaves its bitline 0.45 um below the top edge, jogs 0.51 um in metal2 clear of the
 # column's rwl spine, and goes down to the trip inverter in metal4, which couples less to the
 # bands' metal2 tracks than metal3 does.
 RBL_X = bit.bitline_x("blb", 0)
 RBL_DEPTH = 450
-RBL_SPINE_X = TRIP_X
+RBL_SPINE_X = 1500
 PERIPHERY_SPINES = [
     ("pre_n", bit.CENTRE, ["tile", "data", "latch"], "met3"),
-    ("vss", 330, ["tile", "data", "latch", "trip"], "met3"),
+    ("vss", 330, ["tile", "data", "latch"], "met3"),
+    ("vss", 9400, ["latch", "trip"], "met3"),
     ("vdd_sense", bit.WIDTH - 330, ["tile", "latch", "trip"], "met3"),
     ("rbl", RBL_SPINE_X, ["trip"], "met4"),
 ]

@@ -359,12 +359,14 @@ class Band:
     from edge to edge. A row starts at start above the lower diffusion edge, one TRACK_PITCH apart.
     A column goes to its net's nearest row, or to every row of its net if its x is in jumpers.
     entries lists (net, x, side) for metal1 columns that come in from the band's top or bottom
-    edge and stop at the net's nearest row."""
+    edge and stop at the net's nearest row. left is where the band's wells, implants, taps and
+    edge-to-edge tracks start, for a band that stays clear of its neighbour on the left."""
 
-    def __init__(self, name, lower, upper, tracks, channel=2260, start=230, jumpers=(), entries=()):
+    def __init__(self, name, lower, upper, tracks, channel=2260, start=230, jumpers=(), entries=(), left=0):
         self.name, self.lower, self.upper, self.tracks = name, lower, upper, tracks
         self.channel, self.start, self.jumpers = channel, start, set(jumpers)
         self.entries = list(entries)
+        self.left = left
 
     def outline(self):
         """Heights below the lower diffusion edge and above the upper one."""
@@ -384,6 +386,7 @@ def draw_band(drawing, band, bottom, width, spines, tap_below=None):
     drawing.landings. tap_below is the y of the tap that a lower half without its own tap uses,
     the upper tap of the band below."""
     lower, upper = band.lower, band.upper
+    left_edge = band.left
     levels = {}
 
     # Place the halves
@@ -405,24 +408,24 @@ def draw_band(drawing, band, bottom, width, spines, tap_below=None):
         # Draw the tap, the implants, the well and the npc of the gate contacts
         implant = "nsdm" if half.kind == "n" else "psdm"
         split = far - sign * min(half.tap_gap, TAP_GAP) / 2 if half.tap else far - sign * half.margin()
-        drawing.box(implant, 0, split, width, edge + sign * IMPLANT_OVER)
+        drawing.box(implant, left_edge, split, width, edge + sign * IMPLANT_OVER)
         if half.tap:
-            draw_tap(drawing, half.kind, half.bulk, 0, width, tap, half.rail)
-            drawing.box("psdm" if half.kind == "n" else "nsdm", 0, split, width, tap - sign * (TAP_HEIGHT / 2 + IMPLANT_OVER))
+            draw_tap(drawing, half.kind, half.bulk, left_edge, width, tap, half.rail)
+            drawing.box("psdm" if half.kind == "n" else "nsdm", left_edge, split, width, tap - sign * (TAP_HEIGHT / 2 + IMPLANT_OVER))
             if half.rail == "met2":
                 for x in half.rail_vias:
                     drawing.mcon(half.bulk, x, tap)
                     drawing.via1(half.bulk, x, tap)
-                drawing.box("met2", 0, tap - 150, width, tap + 150, half.bulk)
+                drawing.box("met2", left_edge, tap - 150, width, tap + 150, half.bulk)
             levels.setdefault(half.bulk, []).append((tap, "rail", half.rail))
         if half.kind == "p":
             outer = (tap - sign * (TAP_HEIGHT / 2 + WELL_OVER)) if half.tap else far - sign * WELL_OVER
             inner = edge + sign * (band.channel if lower.kind == upper.kind == "p" else WELL_OVER)
-            drawing.box("nwell", 0, outer, width, inner)
+            drawing.box("nwell", left_edge, outer, width, inner)
         # Run the npc to the cell's edge when the neighbour's would stand closer than its spacing
         xs = [x for strip in half.strips for x in strip.xs()]
         left, right = min(xs) - 400, max(xs) + 400
-        left, right = (0 if left < NPC_SPACE else left), (width if right > width - NPC_SPACE else right)
+        left, right = (left_edge if left < left_edge + NPC_SPACE else left), (width if right > width - NPC_SPACE else right)
         drawing.box("npc", left, edge + sign * (PAD_NEAR - 185), right, edge + sign * (PAD_FAR + 185))
 
     # Place the tracks
@@ -431,7 +434,7 @@ def draw_band(drawing, band, bottom, width, spines, tap_below=None):
     for index, row in enumerate(band.tracks):
         for name in row.split():
             net = name.rstrip("*")
-            spans[(index, net)] = [0, width] if name.endswith("*") else []
+            spans[(index, net)] = [left_edge, width] if name.endswith("*") else []
             levels.setdefault(net, []).append((rows[index], "track", index))
 
     # Bring each channel attach to its net's nearest row, or every row at a jumper
@@ -496,8 +499,8 @@ def draw_band(drawing, band, bottom, width, spines, tap_below=None):
     for (index, net), xs in spans.items():
         if not xs:
             raise SystemExit(f"{band.name}: track {index} of {net} serves nothing")
-        if min(xs) == 0 and max(xs) == width:
-            drawing.box("met2", 0, rows[index] - M2_HALF, width, rows[index] + M2_HALF, net)
+        if min(xs) == left_edge and max(xs) == width:
+            drawing.box("met2", left_edge, rows[index] - M2_HALF, width, rows[index] + M2_HALF, net)
         else:
             drawing.track(net, rows[index], min(xs), max(xs))
     return levels, top
