@@ -31,18 +31,21 @@ build/rtl/aurt_ctrl.sp: build/rtl/aurt_ctrl.json scripts/netlist_to_spice.py
 logic: rtl
 	$(PYTHON) bench/logic.py
 
-layout: build/gds/aurt_slice.gds build/gds/aurt_bit.gds build/gds/aurt_bitcell.gds build/gds/aurt_replica_cells.gds
+layout: build/gds/aurt_bitcell.gds build/gds/aurt_replica.gds build/gds/aurt_bit.gds build/gds/aurt_slice.gds
 
-build/gds/aurt_slice.gds: layout/aurt_slice.py
+PERIPHERY := layout/aurt_bit.py layout/periphery.py
+REPLICA := layout/aurt_replica.py layout/aurt_bitcell.py $(PERIPHERY)
+
+build/gds/aurt_slice.gds: layout/aurt_slice.py $(REPLICA)
 	$(PYTHON) layout/aurt_slice.py $@
 
-build/gds/aurt_bit.gds: layout/aurt_bit.py layout/periphery.py
+build/gds/aurt_bit.gds: $(PERIPHERY)
 	$(PYTHON) layout/aurt_bit.py $@
 
 build/gds/aurt_bitcell.gds build/gds/aurt_bitcell_tile.gds &: layout/aurt_bitcell.py
 	$(PYTHON) layout/aurt_bitcell.py build/gds
 
-build/gds/aurt_replica_cells.gds: layout/aurt_replica.py layout/aurt_bitcell.py
+build/gds/aurt_replica.gds: $(REPLICA)
 	$(PYTHON) layout/aurt_replica.py $@
 
 picture: build/gds/aurt_slice.gds layout/plot_slice.py layout/plot_bit.py layout/plot_cells.py

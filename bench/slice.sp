@@ -27,7 +27,8 @@ xbpre_n pre_n_src 0 0 vddio vddio pre_n sky130_fd_sc_hd__buf_2
 vwr wr_src 0 pwl(0 0 5.500n 0 5.650n {vdd} 14.000n {vdd} 14.150n 0)
 xbwr wr_src 0 0 vddio vddio wr sky130_fd_sc_hd__buf_2
 vdin din_src 0 pwl(0 {vdd})
-xbdin din_src 0 0 vddio vddio din sky130_fd_sc_hd__buf_2
+xbdin0 din_src 0 0 vddio vddio din0 sky130_fd_sc_hd__buf_2
+xbdin1 din_src 0 0 vddio vddio din1 sky130_fd_sc_hd__buf_2
 vrd rd_src 0 pwl(0 0 25.300n 0 25.450n {vdd} 34.000n {vdd} 34.150n 0)
 xbrd rd_src 0 0 vddio vddio rd sky130_fd_sc_hd__buf_2
 vcs2 cs2_src 0 pwl(0 {vdd} 25.000n {vdd} 25.150n 0)
@@ -45,10 +46,9 @@ xicsb1 0 0 0 vddio vddio csb1 sky130_fd_sc_hd__inv_2
 xicsb2 cs2 0 0 vddio vddio csb2 sky130_fd_sc_hd__inv_2
 xicsb3 cs3 0 0 vddio vddio csb3 sky130_fd_sc_hd__inv_2
 
-* wordline and replica wordline from kit drivers
+* wordline and replica wordline from kit drivers, each with its row's other cells
 * The trip ends the read wordline, as in the decoder.
 xdwl en_n trip 0 0 vddio vddio wl15 sky130_fd_sc_hd__nor2_4
-cwl wl15 0 7f
 xwdummy0 wdbl0 wdblb0 wl15 vdda 0 aurt_bitcell
 xwdummy1 wdbl1 wdblb1 wl15 vdda 0 aurt_bitcell
 xwdummy2 wdbl2 wdblb2 wl15 vdda 0 aurt_bitcell
@@ -57,12 +57,7 @@ xwdummy4 wdbl4 wdblb4 wl15 vdda 0 aurt_bitcell
 xwdummy5 wdbl5 wdblb5 wl15 vdda 0 aurt_bitcell
 xwdummy6 wdbl6 wdblb6 wl15 vdda 0 aurt_bitcell
 xwdummy7 wdbl7 wdblb7 wl15 vdda 0 aurt_bitcell
-xwdummy8 wdbl8 wdblb8 wl15 vdda 0 aurt_bitcell
-xwdummy9 wdbl9 wdblb9 wl15 vdda 0 aurt_bitcell
-xwdummy10 wdbl10 wdblb10 wl15 vdda 0 aurt_bitcell
-xwdummy11 wdbl11 wdblb11 wl15 vdda 0 aurt_bitcell
 xdrwl ren_n 0 0 0 vddio vddio rwl sky130_fd_sc_hd__nor2_4
-crwl rwl 0 7f
 xrdummy0 rdbl0 rdblb0 rwl vdda 0 aurt_bitcell
 xrdummy1 rdbl1 rdblb1 rwl vdda 0 aurt_bitcell
 xrdummy2 rdbl2 rdblb2 rwl vdda 0 aurt_bitcell
@@ -72,102 +67,180 @@ xrdummy5 rdbl5 rdblb5 rwl vdda 0 aurt_bitcell
 xrdummy6 rdbl6 rdblb6 rwl vdda 0 aurt_bitcell
 xrdummy7 rdbl7 rdblb7 rwl vdda 0 aurt_bitcell
 xrdummy8 rdbl8 rdblb8 rwl vdda 0 aurt_bitcell
+* wordline wire of the schematic cells, from scripts/gen_array.py
+cwl wl15 0 13.17f
+crwl rwl 0 7.41f
 
-* four columns of 16 cells, row 15 accessed, the others held off
-xc0_0 bl0 blb0 0 vdda 0 aurt_bitcell
-xc0_1 bl1 blb1 0 vdda 0 aurt_bitcell
-xc0_2 bl2 blb2 0 vdda 0 aurt_bitcell
-xc0_3 bl3 blb3 0 vdda 0 aurt_bitcell
+* rows 1 to 15 of 8 columns on the slice's bitlines, row 15 accessed, the others held off
 xc1_0 bl0 blb0 0 vdda 0 aurt_bitcell
 xc1_1 bl1 blb1 0 vdda 0 aurt_bitcell
 xc1_2 bl2 blb2 0 vdda 0 aurt_bitcell
 xc1_3 bl3 blb3 0 vdda 0 aurt_bitcell
+xc1_4 bl4 blb4 0 vdda 0 aurt_bitcell
+xc1_5 bl5 blb5 0 vdda 0 aurt_bitcell
+xc1_6 bl6 blb6 0 vdda 0 aurt_bitcell
+xc1_7 bl7 blb7 0 vdda 0 aurt_bitcell
 xc2_0 bl0 blb0 0 vdda 0 aurt_bitcell
 xc2_1 bl1 blb1 0 vdda 0 aurt_bitcell
 xc2_2 bl2 blb2 0 vdda 0 aurt_bitcell
 xc2_3 bl3 blb3 0 vdda 0 aurt_bitcell
+xc2_4 bl4 blb4 0 vdda 0 aurt_bitcell
+xc2_5 bl5 blb5 0 vdda 0 aurt_bitcell
+xc2_6 bl6 blb6 0 vdda 0 aurt_bitcell
+xc2_7 bl7 blb7 0 vdda 0 aurt_bitcell
 xc3_0 bl0 blb0 0 vdda 0 aurt_bitcell
 xc3_1 bl1 blb1 0 vdda 0 aurt_bitcell
 xc3_2 bl2 blb2 0 vdda 0 aurt_bitcell
 xc3_3 bl3 blb3 0 vdda 0 aurt_bitcell
+xc3_4 bl4 blb4 0 vdda 0 aurt_bitcell
+xc3_5 bl5 blb5 0 vdda 0 aurt_bitcell
+xc3_6 bl6 blb6 0 vdda 0 aurt_bitcell
+xc3_7 bl7 blb7 0 vdda 0 aurt_bitcell
 xc4_0 bl0 blb0 0 vdda 0 aurt_bitcell
 xc4_1 bl1 blb1 0 vdda 0 aurt_bitcell
 xc4_2 bl2 blb2 0 vdda 0 aurt_bitcell
 xc4_3 bl3 blb3 0 vdda 0 aurt_bitcell
+xc4_4 bl4 blb4 0 vdda 0 aurt_bitcell
+xc4_5 bl5 blb5 0 vdda 0 aurt_bitcell
+xc4_6 bl6 blb6 0 vdda 0 aurt_bitcell
+xc4_7 bl7 blb7 0 vdda 0 aurt_bitcell
 xc5_0 bl0 blb0 0 vdda 0 aurt_bitcell
 xc5_1 bl1 blb1 0 vdda 0 aurt_bitcell
 xc5_2 bl2 blb2 0 vdda 0 aurt_bitcell
 xc5_3 bl3 blb3 0 vdda 0 aurt_bitcell
+xc5_4 bl4 blb4 0 vdda 0 aurt_bitcell
+xc5_5 bl5 blb5 0 vdda 0 aurt_bitcell
+xc5_6 bl6 blb6 0 vdda 0 aurt_bitcell
+xc5_7 bl7 blb7 0 vdda 0 aurt_bitcell
 xc6_0 bl0 blb0 0 vdda 0 aurt_bitcell
 xc6_1 bl1 blb1 0 vdda 0 aurt_bitcell
 xc6_2 bl2 blb2 0 vdda 0 aurt_bitcell
 xc6_3 bl3 blb3 0 vdda 0 aurt_bitcell
+xc6_4 bl4 blb4 0 vdda 0 aurt_bitcell
+xc6_5 bl5 blb5 0 vdda 0 aurt_bitcell
+xc6_6 bl6 blb6 0 vdda 0 aurt_bitcell
+xc6_7 bl7 blb7 0 vdda 0 aurt_bitcell
 xc7_0 bl0 blb0 0 vdda 0 aurt_bitcell
 xc7_1 bl1 blb1 0 vdda 0 aurt_bitcell
 xc7_2 bl2 blb2 0 vdda 0 aurt_bitcell
 xc7_3 bl3 blb3 0 vdda 0 aurt_bitcell
+xc7_4 bl4 blb4 0 vdda 0 aurt_bitcell
+xc7_5 bl5 blb5 0 vdda 0 aurt_bitcell
+xc7_6 bl6 blb6 0 vdda 0 aurt_bitcell
+xc7_7 bl7 blb7 0 vdda 0 aurt_bitcell
 xc8_0 bl0 blb0 0 vdda 0 aurt_bitcell
 xc8_1 bl1 blb1 0 vdda 0 aurt_bitcell
 xc8_2 bl2 blb2 0 vdda 0 aurt_bitcell
 xc8_3 bl3 blb3 0 vdda 0 aurt_bitcell
+xc8_4 bl4 blb4 0 vdda 0 aurt_bitcell
+xc8_5 bl5 blb5 0 vdda 0 aurt_bitcell
+xc8_6 bl6 blb6 0 vdda 0 aurt_bitcell
+xc8_7 bl7 blb7 0 vdda 0 aurt_bitcell
 xc9_0 bl0 blb0 0 vdda 0 aurt_bitcell
 xc9_1 bl1 blb1 0 vdda 0 aurt_bitcell
 xc9_2 bl2 blb2 0 vdda 0 aurt_bitcell
 xc9_3 bl3 blb3 0 vdda 0 aurt_bitcell
+xc9_4 bl4 blb4 0 vdda 0 aurt_bitcell
+xc9_5 bl5 blb5 0 vdda 0 aurt_bitcell
+xc9_6 bl6 blb6 0 vdda 0 aurt_bitcell
+xc9_7 bl7 blb7 0 vdda 0 aurt_bitcell
 xc10_0 bl0 blb0 0 vdda 0 aurt_bitcell
 xc10_1 bl1 blb1 0 vdda 0 aurt_bitcell
 xc10_2 bl2 blb2 0 vdda 0 aurt_bitcell
 xc10_3 bl3 blb3 0 vdda 0 aurt_bitcell
+xc10_4 bl4 blb4 0 vdda 0 aurt_bitcell
+xc10_5 bl5 blb5 0 vdda 0 aurt_bitcell
+xc10_6 bl6 blb6 0 vdda 0 aurt_bitcell
+xc10_7 bl7 blb7 0 vdda 0 aurt_bitcell
 xc11_0 bl0 blb0 0 vdda 0 aurt_bitcell
 xc11_1 bl1 blb1 0 vdda 0 aurt_bitcell
 xc11_2 bl2 blb2 0 vdda 0 aurt_bitcell
 xc11_3 bl3 blb3 0 vdda 0 aurt_bitcell
+xc11_4 bl4 blb4 0 vdda 0 aurt_bitcell
+xc11_5 bl5 blb5 0 vdda 0 aurt_bitcell
+xc11_6 bl6 blb6 0 vdda 0 aurt_bitcell
+xc11_7 bl7 blb7 0 vdda 0 aurt_bitcell
 xc12_0 bl0 blb0 0 vdda 0 aurt_bitcell
 xc12_1 bl1 blb1 0 vdda 0 aurt_bitcell
 xc12_2 bl2 blb2 0 vdda 0 aurt_bitcell
 xc12_3 bl3 blb3 0 vdda 0 aurt_bitcell
+xc12_4 bl4 blb4 0 vdda 0 aurt_bitcell
+xc12_5 bl5 blb5 0 vdda 0 aurt_bitcell
+xc12_6 bl6 blb6 0 vdda 0 aurt_bitcell
+xc12_7 bl7 blb7 0 vdda 0 aurt_bitcell
 xc13_0 bl0 blb0 0 vdda 0 aurt_bitcell
 xc13_1 bl1 blb1 0 vdda 0 aurt_bitcell
 xc13_2 bl2 blb2 0 vdda 0 aurt_bitcell
 xc13_3 bl3 blb3 0 vdda 0 aurt_bitcell
+xc13_4 bl4 blb4 0 vdda 0 aurt_bitcell
+xc13_5 bl5 blb5 0 vdda 0 aurt_bitcell
+xc13_6 bl6 blb6 0 vdda 0 aurt_bitcell
+xc13_7 bl7 blb7 0 vdda 0 aurt_bitcell
 xc14_0 bl0 blb0 0 vdda 0 aurt_bitcell
 xc14_1 bl1 blb1 0 vdda 0 aurt_bitcell
 xc14_2 bl2 blb2 0 vdda 0 aurt_bitcell
 xc14_3 bl3 blb3 0 vdda 0 aurt_bitcell
+xc14_4 bl4 blb4 0 vdda 0 aurt_bitcell
+xc14_5 bl5 blb5 0 vdda 0 aurt_bitcell
+xc14_6 bl6 blb6 0 vdda 0 aurt_bitcell
+xc14_7 bl7 blb7 0 vdda 0 aurt_bitcell
 xc15_0 bl0 blb0 wl15 vdda 0 aurt_bitcell
 xc15_1 bl1 blb1 wl15 vdda 0 aurt_bitcell
 xc15_2 bl2 blb2 wl15 vdda 0 aurt_bitcell
 xc15_3 bl3 blb3 wl15 vdda 0 aurt_bitcell
-cbl0 bl0 0 8f
-cblb0 blb0 0 8f
-cbl1 bl1 0 8f
-cblb1 blb1 0 8f
-cbl2 bl2 0 8f
-cblb2 blb2 0 8f
-cbl3 bl3 0 8f
-cblb3 blb3 0 8f
+xc15_4 bl4 blb4 wl15 vdda 0 aurt_bitcell
+xc15_5 bl5 blb5 wl15 vdda 0 aurt_bitcell
+xc15_6 bl6 blb6 wl15 vdda 0 aurt_bitcell
+xc15_7 bl7 blb7 wl15 vdda 0 aurt_bitcell
+* bitline wire of the schematic cells, from scripts/gen_array.py
+cbl0 bl0 0 8.94f
+cblb0 blb0 0 8.65f
+cbl1 bl1 0 8.94f
+cblb1 blb1 0 8.65f
+cbl2 bl2 0 8.94f
+cblb2 blb2 0 8.65f
+cbl3 bl3 0 8.94f
+cblb3 blb3 0 8.65f
+cbl4 bl4 0 8.94f
+cblb4 blb4 0 8.65f
+cbl5 bl5 0 8.94f
+cblb5 blb5 0 8.65f
+cbl6 bl6 0 8.94f
+cblb6 blb6 0 8.65f
+cbl7 bl7 0 8.94f
+cblb7 blb7 0 8.65f
 
-* slice, self-timing and the sae load of three more bits
-xslice din wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl0 bl1 bl2 bl3 blb0 blb1 blb2 blb3 q rwl trip vdd vdd vdd vdd vdda 0 aurt_slice
+* slice, its row 0 held off, self-timing and the sae load of two more bits
+xslice din0 din1 wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 q0 q1 0 rwl trip vdd vdd vdda 0 aurt_slice
 xselftime trip rd sae vdd 0 aurt_selftime
 xsaeload0 sae vdd 0 aurt_dec_saeload
 xsaeload1 sae vdd 0 aurt_dec_saeload
-xsaeload2 sae vdd 0 aurt_dec_saeload
 csae sae 0 8f
 ctrip trip 0 8f
-xload 0 q 0 0 vddio vddio qload sky130_fd_sc_hd__dfxtp_1
-cload q 0 5f
+xload0 0 q0 0 0 vddio vddio qload0 sky130_fd_sc_hd__dfxtp_1
+cload0 q0 0 5f
+xload1 0 q1 0 0 vddio vddio qload1 sky130_fd_sc_hd__dfxtp_1
+cload1 q1 0 5f
 
 * words held from the start, q at 1
-.ic v(xc0_0.q)=0 v(xc0_0.qb)={vdd} v(xc0_1.q)={vdd} v(xc0_1.qb)=0 v(xc0_2.q)={vdd} v(xc0_2.qb)=0 v(xc0_3.q)={vdd} v(xc0_3.qb)=0 v(xc1_0.q)={vdd} v(xc1_0.qb)=0 v(xc1_1.q)=0 v(xc1_1.qb)={vdd} v(xc1_2.q)={vdd} v(xc1_2.qb)=0 v(xc1_3.q)={vdd} v(xc1_3.qb)=0
-.ic v(xc2_0.q)=0 v(xc2_0.qb)={vdd} v(xc2_1.q)={vdd} v(xc2_1.qb)=0 v(xc2_2.q)={vdd} v(xc2_2.qb)=0 v(xc2_3.q)={vdd} v(xc2_3.qb)=0 v(xc3_0.q)={vdd} v(xc3_0.qb)=0 v(xc3_1.q)=0 v(xc3_1.qb)={vdd} v(xc3_2.q)={vdd} v(xc3_2.qb)=0 v(xc3_3.q)={vdd} v(xc3_3.qb)=0
-.ic v(xc4_0.q)=0 v(xc4_0.qb)={vdd} v(xc4_1.q)={vdd} v(xc4_1.qb)=0 v(xc4_2.q)={vdd} v(xc4_2.qb)=0 v(xc4_3.q)={vdd} v(xc4_3.qb)=0 v(xc5_0.q)={vdd} v(xc5_0.qb)=0 v(xc5_1.q)=0 v(xc5_1.qb)={vdd} v(xc5_2.q)={vdd} v(xc5_2.qb)=0 v(xc5_3.q)={vdd} v(xc5_3.qb)=0
-.ic v(xc6_0.q)=0 v(xc6_0.qb)={vdd} v(xc6_1.q)={vdd} v(xc6_1.qb)=0 v(xc6_2.q)={vdd} v(xc6_2.qb)=0 v(xc6_3.q)={vdd} v(xc6_3.qb)=0 v(xc7_0.q)={vdd} v(xc7_0.qb)=0 v(xc7_1.q)=0 v(xc7_1.qb)={vdd} v(xc7_2.q)={vdd} v(xc7_2.qb)=0 v(xc7_3.q)={vdd} v(xc7_3.qb)=0
-.ic v(xc8_0.q)=0 v(xc8_0.qb)={vdd} v(xc8_1.q)={vdd} v(xc8_1.qb)=0 v(xc8_2.q)={vdd} v(xc8_2.qb)=0 v(xc8_3.q)={vdd} v(xc8_3.qb)=0 v(xc9_0.q)={vdd} v(xc9_0.qb)=0 v(xc9_1.q)=0 v(xc9_1.qb)={vdd} v(xc9_2.q)={vdd} v(xc9_2.qb)=0 v(xc9_3.q)={vdd} v(xc9_3.qb)=0
-.ic v(xc10_0.q)=0 v(xc10_0.qb)={vdd} v(xc10_1.q)={vdd} v(xc10_1.qb)=0 v(xc10_2.q)={vdd} v(xc10_2.qb)=0 v(xc10_3.q)={vdd} v(xc10_3.qb)=0 v(xc11_0.q)={vdd} v(xc11_0.qb)=0 v(xc11_1.q)=0 v(xc11_1.qb)={vdd} v(xc11_2.q)={vdd} v(xc11_2.qb)=0 v(xc11_3.q)={vdd} v(xc11_3.qb)=0
-.ic v(xc12_0.q)=0 v(xc12_0.qb)={vdd} v(xc12_1.q)={vdd} v(xc12_1.qb)=0 v(xc12_2.q)={vdd} v(xc12_2.qb)=0 v(xc12_3.q)={vdd} v(xc12_3.qb)=0 v(xc13_0.q)={vdd} v(xc13_0.qb)=0 v(xc13_1.q)=0 v(xc13_1.qb)={vdd} v(xc13_2.q)={vdd} v(xc13_2.qb)=0 v(xc13_3.q)={vdd} v(xc13_3.qb)=0
-.ic v(xc14_0.q)=0 v(xc14_0.qb)={vdd} v(xc14_1.q)={vdd} v(xc14_1.qb)=0 v(xc14_2.q)={vdd} v(xc14_2.qb)=0 v(xc14_3.q)={vdd} v(xc14_3.qb)=0 v(xc15_0.q)={vdd} v(xc15_0.qb)=0 v(xc15_1.q)=0 v(xc15_1.qb)={vdd} v(xc15_2.q)=0 v(xc15_2.qb)={vdd} v(xc15_3.q)=0 v(xc15_3.qb)={vdd}
-.ic v(xslice.xbit.xsense_qi)={vdd} v(xslice.xbit.xsense_qbi)=0
+.ic v(xslice.xcell0.q)=0 v(xslice.xcell0.qb)={vdd} v(xslice.xcell1.q)={vdd} v(xslice.xcell1.qb)=0 v(xslice.xcell2.q)={vdd} v(xslice.xcell2.qb)=0 v(xslice.xcell3.q)={vdd} v(xslice.xcell3.qb)=0 v(xslice.xcell4.q)=0 v(xslice.xcell4.qb)={vdd} v(xslice.xcell5.q)={vdd} v(xslice.xcell5.qb)=0 v(xslice.xcell6.q)={vdd} v(xslice.xcell6.qb)=0 v(xslice.xcell7.q)={vdd} v(xslice.xcell7.qb)=0
+.ic v(xc1_0.q)={vdd} v(xc1_0.qb)=0 v(xc1_1.q)=0 v(xc1_1.qb)={vdd} v(xc1_2.q)={vdd} v(xc1_2.qb)=0 v(xc1_3.q)={vdd} v(xc1_3.qb)=0 v(xc1_4.q)={vdd} v(xc1_4.qb)=0 v(xc1_5.q)=0 v(xc1_5.qb)={vdd} v(xc1_6.q)={vdd} v(xc1_6.qb)=0 v(xc1_7.q)={vdd} v(xc1_7.qb)=0
+.ic v(xc2_0.q)=0 v(xc2_0.qb)={vdd} v(xc2_1.q)={vdd} v(xc2_1.qb)=0 v(xc2_2.q)={vdd} v(xc2_2.qb)=0 v(xc2_3.q)={vdd} v(xc2_3.qb)=0 v(xc2_4.q)=0 v(xc2_4.qb)={vdd} v(xc2_5.q)={vdd} v(xc2_5.qb)=0 v(xc2_6.q)={vdd} v(xc2_6.qb)=0 v(xc2_7.q)={vdd} v(xc2_7.qb)=0
+.ic v(xc3_0.q)={vdd} v(xc3_0.qb)=0 v(xc3_1.q)=0 v(xc3_1.qb)={vdd} v(xc3_2.q)={vdd} v(xc3_2.qb)=0 v(xc3_3.q)={vdd} v(xc3_3.qb)=0 v(xc3_4.q)={vdd} v(xc3_4.qb)=0 v(xc3_5.q)=0 v(xc3_5.qb)={vdd} v(xc3_6.q)={vdd} v(xc3_6.qb)=0 v(xc3_7.q)={vdd} v(xc3_7.qb)=0
+.ic v(xc4_0.q)=0 v(xc4_0.qb)={vdd} v(xc4_1.q)={vdd} v(xc4_1.qb)=0 v(xc4_2.q)={vdd} v(xc4_2.qb)=0 v(xc4_3.q)={vdd} v(xc4_3.qb)=0 v(xc4_4.q)=0 v(xc4_4.qb)={vdd} v(xc4_5.q)={vdd} v(xc4_5.qb)=0 v(xc4_6.q)={vdd} v(xc4_6.qb)=0 v(xc4_7.q)={vdd} v(xc4_7.qb)=0
+.ic v(xc5_0.q)={vdd} v(xc5_0.qb)=0 v(xc5_1.q)=0 v(xc5_1.qb)={vdd} v(xc5_2.q)={vdd} v(xc5_2.qb)=0 v(xc5_3.q)={vdd} v(xc5_3.qb)=0 v(xc5_4.q)={vdd} v(xc5_4.qb)=0 v(xc5_5.q)=0 v(xc5_5.qb)={vdd} v(xc5_6.q)={vdd} v(xc5_6.qb)=0 v(xc5_7.q)={vdd} v(xc5_7.qb)=0
+.ic v(xc6_0.q)=0 v(xc6_0.qb)={vdd} v(xc6_1.q)={vdd} v(xc6_1.qb)=0 v(xc6_2.q)={vdd} v(xc6_2.qb)=0 v(xc6_3.q)={vdd} v(xc6_3.qb)=0 v(xc6_4.q)=0 v(xc6_4.qb)={vdd} v(xc6_5.q)={vdd} v(xc6_5.qb)=0 v(xc6_6.q)={vdd} v(xc6_6.qb)=0 v(xc6_7.q)={vdd} v(xc6_7.qb)=0
+.ic v(xc7_0.q)={vdd} v(xc7_0.qb)=0 v(xc7_1.q)=0 v(xc7_1.qb)={vdd} v(xc7_2.q)={vdd} v(xc7_2.qb)=0 v(xc7_3.q)={vdd} v(xc7_3.qb)=0 v(xc7_4.q)={vdd} v(xc7_4.qb)=0 v(xc7_5.q)=0 v(xc7_5.qb)={vdd} v(xc7_6.q)={vdd} v(xc7_6.qb)=0 v(xc7_7.q)={vdd} v(xc7_7.qb)=0
+.ic v(xc8_0.q)=0 v(xc8_0.qb)={vdd} v(xc8_1.q)={vdd} v(xc8_1.qb)=0 v(xc8_2.q)={vdd} v(xc8_2.qb)=0 v(xc8_3.q)={vdd} v(xc8_3.qb)=0 v(xc8_4.q)=0 v(xc8_4.qb)={vdd} v(xc8_5.q)={vdd} v(xc8_5.qb)=0 v(xc8_6.q)={vdd} v(xc8_6.qb)=0 v(xc8_7.q)={vdd} v(xc8_7.qb)=0
+.ic v(xc9_0.q)={vdd} v(xc9_0.qb)=0 v(xc9_1.q)=0 v(xc9_1.qb)={vdd} v(xc9_2.q)={vdd} v(xc9_2.qb)=0 v(xc9_3.q)={vdd} v(xc9_3.qb)=0 v(xc9_4.q)={vdd} v(xc9_4.qb)=0 v(xc9_5.q)=0 v(xc9_5.qb)={vdd} v(xc9_6.q)={vdd} v(xc9_6.qb)=0 v(xc9_7.q)={vdd} v(xc9_7.qb)=0
+.ic v(xc10_0.q)=0 v(xc10_0.qb)={vdd} v(xc10_1.q)={vdd} v(xc10_1.qb)=0 v(xc10_2.q)={vdd} v(xc10_2.qb)=0 v(xc10_3.q)={vdd} v(xc10_3.qb)=0 v(xc10_4.q)=0 v(xc10_4.qb)={vdd} v(xc10_5.q)={vdd} v(xc10_5.qb)=0 v(xc10_6.q)={vdd} v(xc10_6.qb)=0 v(xc10_7.q)={vdd} v(xc10_7.qb)=0
+.ic v(xc11_0.q)={vdd} v(xc11_0.qb)=0 v(xc11_1.q)=0 v(xc11_1.qb)={vdd} v(xc11_2.q)={vdd} v(xc11_2.qb)=0 v(xc11_3.q)={vdd} v(xc11_3.qb)=0 v(xc11_4.q)={vdd} v(xc11_4.qb)=0 v(xc11_5.q)=0 v(xc11_5.qb)={vdd} v(xc11_6.q)={vdd} v(xc11_6.qb)=0 v(xc11_7.q)={vdd} v(xc11_7.qb)=0
+.ic v(xc12_0.q)=0 v(xc12_0.qb)={vdd} v(xc12_1.q)={vdd} v(xc12_1.qb)=0 v(xc12_2.q)={vdd} v(xc12_2.qb)=0 v(xc12_3.q)={vdd} v(xc12_3.qb)=0 v(xc12_4.q)=0 v(xc12_4.qb)={vdd} v(xc12_5.q)={vdd} v(xc12_5.qb)=0 v(xc12_6.q)={vdd} v(xc12_6.qb)=0 v(xc12_7.q)={vdd} v(xc12_7.qb)=0
+.ic v(xc13_0.q)={vdd} v(xc13_0.qb)=0 v(xc13_1.q)=0 v(xc13_1.qb)={vdd} v(xc13_2.q)={vdd} v(xc13_2.qb)=0 v(xc13_3.q)={vdd} v(xc13_3.qb)=0 v(xc13_4.q)={vdd} v(xc13_4.qb)=0 v(xc13_5.q)=0 v(xc13_5.qb)={vdd} v(xc13_6.q)={vdd} v(xc13_6.qb)=0 v(xc13_7.q)={vdd} v(xc13_7.qb)=0
+.ic v(xc14_0.q)=0 v(xc14_0.qb)={vdd} v(xc14_1.q)={vdd} v(xc14_1.qb)=0 v(xc14_2.q)={vdd} v(xc14_2.qb)=0 v(xc14_3.q)={vdd} v(xc14_3.qb)=0 v(xc14_4.q)=0 v(xc14_4.qb)={vdd} v(xc14_5.q)={vdd} v(xc14_5.qb)=0 v(xc14_6.q)={vdd} v(xc14_6.qb)=0 v(xc14_7.q)={vdd} v(xc14_7.qb)=0
+.ic v(xc15_0.q)={vdd} v(xc15_0.qb)=0 v(xc15_1.q)=0 v(xc15_1.qb)={vdd} v(xc15_2.q)=0 v(xc15_2.qb)={vdd} v(xc15_3.q)=0 v(xc15_3.qb)={vdd} v(xc15_4.q)={vdd} v(xc15_4.qb)=0 v(xc15_5.q)=0 v(xc15_5.qb)={vdd} v(xc15_6.q)=0 v(xc15_6.qb)={vdd} v(xc15_7.q)=0 v(xc15_7.qb)={vdd}
+.ic v(xslice.xbit0.xsense_qi)={vdd} v(xslice.xbit0.xsense_qbi)=0
+.ic v(xslice.xbit1.xsense_qi)={vdd} v(xslice.xbit1.xsense_qbi)=0
 
 * time-step bound in each sense window
 vwindow window 0 pwl(
@@ -198,7 +271,7 @@ rwindow window 0 1k
 
 .control
 set num_threads=1
-save q sae trip wl15 rwl bl3 blb3 xslice.xbit.xsense_sa xslice.xbit.xsense_sab vdd
+save q0 q1 sae trip wl15 rwl bl3 blb3 xslice.xbit0.xsense_sa xslice.xbit0.xsense_sab vdd
 option klu trtol=1
 
 * read at the nominal lead
@@ -211,11 +284,11 @@ meas tran nom_bl find v(bl3) at=$&nom_sae
 let nom_blb = -1
 meas tran nom_blb find v(blb3) at=$&nom_sae
 let nom_sa = -1
-meas tran nom_sa find v(xslice.xbit.xsense_sa) at=$&nom_sae
+meas tran nom_sa find v(xslice.xbit0.xsense_sa) at=$&nom_sae
 let nom_sab = -1
-meas tran nom_sab find v(xslice.xbit.xsense_sab) at=$&nom_sae
+meas tran nom_sab find v(xslice.xbit0.xsense_sab) at=$&nom_sae
 let nom_q = 1
-meas tran nom_q find v(q) at=33.000n
+meas tran nom_q find v(q0) at=33.000n
 let nom_latch = (nom_sab - nom_sa) * 1e3
 echo "latch_mv = $&nom_latch"
 let nom_vdiff = (nom_blb - nom_bl) * 1e3
@@ -251,11 +324,11 @@ meas tran try_bl find v(bl3) at=$&try_sae
 let try_blb = -1
 meas tran try_blb find v(blb3) at=$&try_sae
 let try_sa = -1
-meas tran try_sa find v(xslice.xbit.xsense_sa) at=$&try_sae
+meas tran try_sa find v(xslice.xbit0.xsense_sa) at=$&try_sae
 let try_sab = -1
-meas tran try_sab find v(xslice.xbit.xsense_sab) at=$&try_sae
+meas tran try_sab find v(xslice.xbit0.xsense_sab) at=$&try_sae
 let try_q = 1
-meas tran try_q find v(q) at=33.000n
+meas tran try_q find v(q0) at=33.000n
 if try_q lt half
 set low = "$middle"
 let try_latch = (try_sab - try_sa) * 1e3

@@ -5,6 +5,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gen_array  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 
 PERIOD_NS = 20.0
@@ -544,13 +547,20 @@ def leakage_deck():
     return "\n".join(lines) + "\n"
 
 
-# Slice bench: a write of 1 to column 2 of row 15, then a timed read of 0 from column 3
+# Slice bench: a write of 1 to column 2 of row 15, then a timed read of 0 from column 3, in both bits
 SLICE_WRITE_NS = 5.0
 SLICE_READ_NS = 25.0
 SLICE_STOP_NS = 36.0
 SLICE_LEAD_PS = 125
 SLICE_SEARCH_STEPS = 6
 SLICE_SEARCH_SPAN_PS = 600
+SLICE_BITS = 2
+SLICE_COLUMNS = 4 * SLICE_BITS
+# The slice draws the row next to the periphery; the bench hangs the other fifteen on its bitlines.
+SLICE_ROWS = 16
+# Cells on the accessed wordline and on rwl, as in the macro: a row of 16 and the decoder's dummy row of 9
+WORDLINE_CELLS = 16
+RWL_DUMMY_CELLS = 9
 
 
 def slice_sources():
@@ -582,6 +592,13 @@ def level_pwl(changes, shift=None):
     return "pwl(" + " ".join(points) + ")"
 
 
+def slice_value(row, column):
+    """The word held in a cell of the slice bench: the read and written columns hold 1 but in row 15."""
+    if column % 4 in (2, 3):
+        return 0 if row == 15 else 1
+    return (row + column) % 2
+
+
 def slice_deck(drawn):
     """The slice read bench, its probes named for a configuration whose drawn cells are drawn."""
     lines = ["AURT column slice read bench (written by scripts/gen_benches.py)", ""]
@@ -603,7 +620,11 @@ def slice_deck(drawn):
     sources = slice_sources()
     for pin, changes in sources.items():
         lines.append(f"v{pin} {pin}_src 0 {level_pwl(changes)}")
-        lines.append(f"xb{pin} {pin}_src 0 0 vddio vddio {pin} sky130_fd_sc_hd__buf_2")
+        if pin == "din":
+            for bit in range(SLICE_BITS):
+                lines.append(f"xbdin{bit} din_src 0 0 vddio vddio din{bit} sky130_fd_sc_hd__buf_2")
+        else:
+            lines.append(f"xb{pin} {pin}_src 0 0 vddio vddio {pin} sky130_fd_sc_hd__buf_2")
     # the replica wordline runs in reads only, as in the decoder
     read_enable = [(0, 1)] + [change for change in sources["en_n"] if change[0] >= SLICE_READ_NS]
     lines.append(f"vren ren_src 0 {level_pwl(read_enable, 'lead')}")
@@ -614,59 +635,67 @@ def slice_deck(drawn):
         source = "0" if column < 2 else f"cs{column}"
         lines.append(f"xicsb{column} {source} 0 0 vddio vddio csb{column} sky130_fd_sc_hd__inv_2")
     lines.append("")
-    lines.append("* wordline and replica wordline from kit drivers")
+
+    # Array wire: a drawn bit cell carries its own, a schematic one takes the array's per-cell figures
+    cell_wire = "aurt_bitcell" not in drawn
+    lines.append("* wordline and replica wordline from kit drivers, each with its row's other cells")
     lines.append("* The trip ends the read wordline, as in the decoder.")
     lines.append("xdwl en_n trip 0 0 vddio vddio wl15 sky130_fd_sc_hd__nor2_4")
-    lines.append("cwl wl15 0 7f")
-    for index in range(12):
+    for index in range(WORDLINE_CELLS - SLICE_COLUMNS):
         lines.append(f"xwdummy{index} wdbl{index} wdblb{index} wl15 vdda 0 aurt_bitcell")
     lines.append("xdrwl ren_n 0 0 0 vddio vddio rwl sky130_fd_sc_hd__nor2_4")
-    lines.append("crwl rwl 0 7f")
-    for index in range(9):
+    for index in range(RWL_DUMMY_CELLS):
         lines.append(f"xrdummy{index} rdbl{index} rdblb{index} rwl vdda 0 aurt_bitcell")
+    if cell_wire:
+        lines.append("* wordline wire of the schematic cells, from scripts/gen_array.py")
+        lines.append(f"cwl wl15 0 {WORDLINE_CELLS * gen_array.WORDLINE_PER_CELL:.2f}f")
+        lines.append(f"crwl rwl 0 {RWL_DUMMY_CELLS * gen_array.WORDLINE_PER_CELL:.2f}f")
     lines.append("")
-    lines.append("* four columns of 16 cells, row 15 accessed, the others held off")
-    for row in range(16):
-        for column in range(4):
+    lines.append(f"* rows 1 to 15 of {SLICE_COLUMNS} columns on the slice's bitlines, row 15 accessed, the others held off")
+    for row in range(1, SLICE_ROWS):
+        for column in range(SLICE_COLUMNS):
             wordline = "wl15" if row == 15 else "0"
             lines.append(f"xc{row}_{column} bl{column} blb{column} {wordline} vdda 0 aurt_bitcell")
-    for column in range(4):
-        lines.append(f"cbl{column} bl{column} 0 8f")
-        lines.append(f"cblb{column} blb{column} 0 8f")
+    if cell_wire:
+        lines.append("* bitline wire of the schematic cells, from scripts/gen_array.py")
+        for column in range(SLICE_COLUMNS):
+            for side in ("bl", "blb"):
+                wire = (SLICE_ROWS - 1) * gen_array.BITLINE_PER_CELL[side]
+                lines.append(f"c{side}{column} {side}{column} 0 {wire:.2f}f")
     lines.append("")
-    lines.append("* slice, self-timing and the sae load of three more bits")
-    lines.append("xslice din wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl0 bl1 bl2 bl3 "
-                 "blb0 blb1 blb2 blb3 q rwl trip vdd vdd vdd vdd vdda 0 aurt_slice")
+    lines.append("* slice, its row 0 held off, self-timing and the sae load of two more bits")
+    bitlines = " ".join(f"bl{column}" for column in range(SLICE_COLUMNS))
+    bitlines_bar = " ".join(f"blb{column}" for column in range(SLICE_COLUMNS))
+    lines.append("xslice din0 din1 wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae "
+                 f"{bitlines} {bitlines_bar} q0 q1 0 rwl trip vdd vdd vdda 0 aurt_slice")
     lines.append("xselftime trip rd sae vdd 0 aurt_selftime")
-    for index in range(3):
+    for index in range(4 - SLICE_BITS):
         lines.append(f"xsaeload{index} sae vdd 0 aurt_dec_saeload")
     lines.append("csae sae 0 8f")
     lines.append("ctrip trip 0 8f")
-    lines.append("xload 0 q 0 0 vddio vddio qload sky130_fd_sc_hd__dfxtp_1")
-    lines.append("cload q 0 5f")
+    for bit in range(SLICE_BITS):
+        lines.append(f"xload{bit} 0 q{bit} 0 0 vddio vddio qload{bit} sky130_fd_sc_hd__dfxtp_1")
+        lines.append(f"cload{bit} q{bit} 0 5f")
     lines.append("")
     lines.append("* words held from the start, q at 1")
     points = []
-    for row in range(16):
-        for column in range(4):
-            if column == 3:
-                value = 0 if row == 15 else 1
-            elif column == 2:
-                value = 0 if row == 15 else 1
-            else:
-                value = (row + column) % 2
-            high, low = ("{vdd}", "0") if value else ("0", "{vdd}")
-            points.append(f"v(xc{row}_{column}.q)={high} v(xc{row}_{column}.qb)={low}")
+    for row in range(SLICE_ROWS):
+        for column in range(SLICE_COLUMNS):
+            high, low = ("{vdd}", "0") if slice_value(row, column) else ("0", "{vdd}")
+            cell = f"xslice.xcell{column}" if row == 0 else f"xc{row}_{column}"
+            points.append(f"v({node(cell + '.q', drawn)})={high} v({node(cell + '.qb', drawn)})={low}")
     for start in range(0, len(points), 8):
         lines.append(".ic " + " ".join(points[start:start + 8]))
-    lines.append(f".ic v({node('xslice.xbit.xsense.qi', drawn)})={{vdd}} v({node('xslice.xbit.xsense.qbi', drawn)})=0")
+    for bit in range(SLICE_BITS):
+        lines.append(f".ic v({node(f'xslice.xbit{bit}.xsense.qi', drawn)})={{vdd}} "
+                     f"v({node(f'xslice.xbit{bit}.xsense.qbi', drawn)})=0")
     lines.append("")
     lines += window_source([SLICE_READ_NS], WINDOW_STEP_PS)
     read = SLICE_READ_NS
-    latch, latch_bar = node("xslice.xbit.xsense.sa", drawn), node("xslice.xbit.xsense.sab", drawn)
+    latch, latch_bar = node("xslice.xbit0.xsense.sa", drawn), node("xslice.xbit0.xsense.sab", drawn)
     lines.append(".control")
     lines.append("set num_threads=1")
-    lines.append(f"save q sae trip wl15 rwl bl3 blb3 {latch} {latch_bar} vdd")
+    lines.append(f"save q0 q1 sae trip wl15 rwl bl3 blb3 {latch} {latch_bar} vdd")
     lines.append("option klu trtol=1")
 
     def read_lines(tag):
@@ -675,7 +704,7 @@ def slice_deck(drawn):
         body += meas_time(f"{tag}_sae", "sae", "rise", read)
         body += meas_value(f"{tag}_bl", "bl3", f"{tag}_sae") + meas_value(f"{tag}_blb", "blb3", f"{tag}_sae")
         body += meas_value(f"{tag}_sa", latch, f"{tag}_sae") + meas_value(f"{tag}_sab", latch_bar, f"{tag}_sae")
-        body += [f"let {tag}_q = 1", f"meas tran {tag}_q find v(q) at={read + 8:.3f}n"]
+        body += [f"let {tag}_q = 1", f"meas tran {tag}_q find v(q0) at={read + 8:.3f}n"]
         return body
 
     lines.append("")
