@@ -49,7 +49,7 @@ build/gds/aurt_replica.gds: $(REPLICA)
 	$(PYTHON) layout/aurt_replica.py $@
 
 picture: build/gds/aurt_slice.gds layout/plot_slice.py layout/plot_bit.py layout/plot_cells.py
-	$(PYTHON) layout/plot_slice.py $< doc/aurt_slice.png
+	$(PYTHON) layout/plot_slice.py doc/aurt_slice.png
 	$(PYTHON) layout/plot_bit.py doc/aurt_bit.png doc/aurt_bit_latch.png
 	$(PYTHON) layout/plot_cells.py
 

@@ -67,9 +67,6 @@ xrdummy5 rdbl5 rdblb5 rwl vdda 0 aurt_bitcell
 xrdummy6 rdbl6 rdblb6 rwl vdda 0 aurt_bitcell
 xrdummy7 rdbl7 rdblb7 rwl vdda 0 aurt_bitcell
 xrdummy8 rdbl8 rdblb8 rwl vdda 0 aurt_bitcell
-* wordline wire of the schematic cells, from scripts/gen_array.py
-cwl wl15 0 13.17f
-crwl rwl 0 7.41f
 
 * rows 1 to 15 of 8 columns on the slice's bitlines, row 15 accessed, the others held off
 xc1_0 bl0 blb0 0 vdda 0 aurt_bitcell
@@ -192,23 +189,6 @@ xc15_4 bl4 blb4 wl15 vdda 0 aurt_bitcell
 xc15_5 bl5 blb5 wl15 vdda 0 aurt_bitcell
 xc15_6 bl6 blb6 wl15 vdda 0 aurt_bitcell
 xc15_7 bl7 blb7 wl15 vdda 0 aurt_bitcell
-* bitline wire of the schematic cells, from scripts/gen_array.py
-cbl0 bl0 0 8.94f
-cblb0 blb0 0 8.65f
-cbl1 bl1 0 8.94f
-cblb1 blb1 0 8.65f
-cbl2 bl2 0 8.94f
-cblb2 blb2 0 8.65f
-cbl3 bl3 0 8.94f
-cblb3 blb3 0 8.65f
-cbl4 bl4 0 8.94f
-cblb4 blb4 0 8.65f
-cbl5 bl5 0 8.94f
-cblb5 blb5 0 8.65f
-cbl6 bl6 0 8.94f
-cblb6 blb6 0 8.65f
-cbl7 bl7 0 8.94f
-cblb7 blb7 0 8.65f
 
 * slice, its row 0 held off, self-timing and the sae load of two more bits
 xslice din0 din1 wr rd pre_n cs0 cs1 cs2 cs3 csb0 csb1 csb2 csb3 sae bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 q0 q1 0 rwl trip vdd vdd vdda 0 aurt_slice

@@ -55,12 +55,14 @@ def place(row):
     return db.Trans(db.Vector(0, -bitcell.HEIGHT)) * bitcell.place(row + 1, 0)
 
 
-def draw_replica_column(layout, name="aurt_replica_cells"):
+def draw_replica_column(layout, name="aurt_replica_cells", labels=False):
     """Draws the replica column into a layout as a cell of its own and returns that cell.
 
     The column's bottom edge (y = 0) holds row 0's bitline contacts, where rbl and rblb go on
     down in metal1 into the replica's precharge. The vss spine reaches 0.165 um past the edge to
-    meet the periphery's; rwl and vdda start at their lowest landing."""
+    meet the periphery's; rwl and vdda start at their lowest landing. labels names the nets in
+    the column's own cell, for a picture of the column alone; in aurt_replica the top cell
+    labels its ports."""
     cell_of_row = bitcell.draw_cell(layout, "aurt_replica_cell", replica=True)
     column = layout.create_cell(name)
     spines, rails, driven = read_table(SPINES), read_table(RAILS), driven_rows()
@@ -98,6 +100,10 @@ def draw_replica_column(layout, name="aurt_replica_cells"):
                                 ends.get(net, top + SPINE_END)))
     bitcell.check_spacing(shapes, name)
     bitcell.draw_shapes(layout, column, [s for s in shapes if s.layer in ("met3", "via2")])
+    if labels:
+        ports = [f"{side} met1 {bitcell.BITLINE_X[side[1:]] * 1000:.0f} 500" for side in ("rbl", "rblb")]
+        ports += [f"{net} met3 {x} {lowest[net] if net in starts else 0}" for net, x in spines.items()]
+        bitcell.draw_labels(layout, column, "\n".join(ports))
     column.shapes(layout.layer(*bitcell.LAYER["boundary"])).insert(db.Box(0, 0, bitcell.WIDTH, top))
     column.lowest = lowest
     return column

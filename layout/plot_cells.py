@@ -37,7 +37,7 @@ def build(name):
     elif name == "aurt_bitcell_tile":
         cell = bitcell.draw_tile(layout, bitcell.draw_cell(layout, "aurt_bitcell"))
     else:
-        column = replica.draw_replica_column(layout, name)
+        column = replica.draw_replica_column(layout, name, labels=True)
         cell = layout.create_cell(f"{name}_turned")
         cell.insert(db.CellInstArray(column.cell_index(), db.Trans(db.Trans.R270, db.Vector(0, 0))))
         label_layers(layout, column, cell, db.Trans(db.Trans.R270, db.Vector(0, 0)))
