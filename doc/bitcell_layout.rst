@@ -166,25 +166,11 @@ power-up. Its poly wordline and its metal2 strap stop 0.25 and 0.14 um short of
 both edges, so that the wordline of an array row beside it never joins it.
 
 ``draw_replica_column(layout)`` in ``layout/aurt_replica.py`` draws the column
-into a layout as the cell aurt_replica_cells, rows mirrored as in the array and
-row 0 at the bottom. Three metal3 spines run up the column from its bottom edge
-and land on the rows' metal2 through via2:
-
-.. list-table::
-   :header-rows: 1
-
-   * - Spine
-     - x (um)
-     - Lands on
-   * - rwl
-     - 0.40
-     - the wordline straps of the driven rows, up to the last of them
-   * - vdda
-     - 1.60
-     - every vdda rail
-   * - vss
-     - 2.27
-     - every vss rail and the wordline straps of the other rows
+into a layout as the cell aurt_replica_cells, row 0 at the bottom and mirrored, as
+the array row next to the periphery is, so that every row has the well parity of
+the array row beside it. Three metal3 spines run up the column and land on the
+rows' metal2 through via2. The vss spine starts 0.165 um below the bottom edge to
+meet the periphery's, and the rwl and vdda spines start at their lowest landing:
 
 The number of driven cells is DRIVEN_CELLS (7), and DRIVEN_ORDER lists the rows
 in the order in which they join rwl. Today rows 0 to 6, nearest the periphery,
@@ -194,16 +180,16 @@ array column 0, abutting it, so that rbl and rblb are metal1 bitlines of the
 array's length (16 rows, 50.08 um) on the array's bitline grid.
 
 The replica's precharge, accessed-path copy and trip inverter go below the
-column. Its bottom edge is row 0's n-well edge, where you reach rbl and rblb in
-metal1 at x = 0.59 and 2.01 um, rwl, vdda and vss at the spines' ends in metal3,
-and the vdda rail in metal2.
+column, and the two form the cell aurt_replica (the document "Bit periphery
+layout", section "Replica periphery"). The column's bottom edge holds row 0's
+bitline contacts, where rbl and rblb go on down in metal1 at x = 0.59 and 2.01 um.
 
 Building and checking
 ---------------------
 
-You write the GDS with ``make layout`` (``build/gds/aurt_bitcell.gds``,
-``aurt_bitcell_tile.gds`` and ``aurt_replica_cells.gds``) and the pictures with
-``make picture``. Each script stops before writing if two shapes of different
+You write the GDS with ``make layout`` (``build/gds/aurt_bitcell.gds`` and
+``aurt_bitcell_tile.gds``, and the column inside ``aurt_replica.gds``) and the
+pictures with ``make picture``. Each script stops before writing if two shapes of different
 nets on one layer come closer than that layer's spacing, which checks the cell,
 the tile's joints and the column's.
 
@@ -241,7 +227,10 @@ Results
 -------
 
 From ``signoff run CONFIG --only drc,lvs,pex`` on the drawing of commit f857245
-(the bit cell is unchanged since 2f5f64d).
+(the bit cell is unchanged since 2f5f64d). The column has since been redrawn with
+row 0 mirrored, and it is now judged inside aurt_replica in
+``signoff/aurt_slice.toml``, where the whole replica has zero DRC errors and
+matches its schematic. In that drawing rwl carries 7.29 fF of wire.
 The kit's KLayout deck and Magic's full rules find no violation in any of them.
 
 .. list-table::

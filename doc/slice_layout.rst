@@ -290,9 +290,10 @@ pass their select riser.
 Building and checking
 ---------------------
 
-You write the GDS with ``make layout`` (``build/gds/aurt_bit.gds``, and
-``build/gds/aurt_bit_pair.gds`` with two bits abutted) and the pictures with ``make
-picture``. The script runs its spacing check every time and stops on the first
+You write the GDS with ``make layout`` (``build/gds/aurt_bit.gds``,
+``build/gds/aurt_bit_pair.gds`` with two bits abutted, ``aurt_replica.gds``,
+``aurt_slice.gds`` and the bit cell's) and the pictures with ``make picture``.
+``signoff/aurt_slice.toml`` checks every drawn cell and the slice top. The script runs its spacing check every time and stops on the first
 table that breaks it.
 
 To check the drawing, list aurt_bit in a scratch configuration of kind analog under
@@ -311,24 +312,248 @@ DRC errors, and aurt_bit under one mirrored row of four bit cells (the cell of
 ``layout/aurt_bitcell.py``, placed with its bitline contacts on aurt_bit's top
 edge) has zero DRC errors. LVS of that last joint was not run to a match: the
 cells' vss rail meets the periphery's vss only through the substrate there, and
-the strap that joins them belongs to the level above.
+the strap that joins them belongs to the level above. The slice top now draws that
+strap, and its LVS matches.
 
-Drawing the replica's periphery
--------------------------------
+Replica periphery
+-----------------
 
-Every table takes a net map: ``BIT`` maps each of aurt_bit's nets to itself, and
-the band functions look up every net through it. The replica's periphery (one
-precharge column, the four-gate mux copy whose three off gates face precharged
-stubs, the data lines, the idle write driver, the sense-input copy in its read
-state and the trip inverter, as netlist/aurt_replica.sp has them) is meant to be
-drawn from the same band functions with a map that ties the off selects and the
-stubs to their supplies, and with one column's strips kept. That map and the trip
-inverter's strip are not written yet.
+The replica's periphery is the bit's drawing with the replica's nets. Every band
+function and the column tile take a net map, ``REPLICA`` in
+``layout/aurt_replica.py``, so the copy's devices, diffusions, rows and spines are
+the bit's own. The replica draws the column tile, the data band and the latch band,
+and leaves out the write, drive and output bands. One more band below the latch
+band holds the trip inverter. The periphery is 10.4 um wide and 26.99 um tall,
+and its top three bands stand at the same heights as the bit's.
 
-Not done yet
-------------
+It is placed mirrored in x, so that its column 0 stands at its right edge under the
+replica column, which abuts array column 0. The mirror puts the bit's bl0 contacts
+under rblb and its blb0 contacts under rbl, so rbl reaches the sense-input copy on
+the drawing's dlb side. Because the bit is drawn as a mirror image about its centre,
+that side carries the same wire as the accessed dl side of a bit.
 
-The slice top, aurt_slice, and the replica's periphery are not redrawn. The old
-slice drawing, ``layout/aurt_slice.py``, no longer matches the schematic, because
-aurt_sense now holds the pair's four fingers a side and its two dummies, which that
-drawing lacks. No bench has been run on the redrawn bit's extraction.
+.. list-table::
+   :header-rows: 1
+
+   * - Bit net
+     - Replica net
+     - Why
+   * - blb0, bl0
+     - rbl, rblb
+     - the column's bitlines, straight down in metal1
+   * - bl1 to bl3, blb1 to blb3
+     - vdd
+     - stubs behind the off mux gates, tied to the precharge row by a via
+   * - cs0, csb0
+     - vdd, vss
+     - mux gate 0 always on
+   * - cs1 to cs3, csb1 to csb3
+     - vss, vdd
+     - the other gates always off
+   * - dlb, dl, sab, sa
+     - rdl, rdlb, rsa, rsab
+     - the copy's data lines and latch nodes
+   * - iso, saed
+     - vss
+     - isolation on, tail off
+   * - gl, glb
+     - vss
+     - the write pull-downs idle
+   * - ra, rab at the buffer PMOS; at the buffer NMOS
+     - vdd; vss
+     - each buffer device is a gate load with its drain on its own supply
+   * - vdd_precharge, vdd_sense
+     - vdd
+     - one supply
+
+A key of the form ``strip:term`` in a net map names one device's terminal apart
+from the net's other uses, which the buffer drains need. The tied-off select rows
+stop 0.145 um short of the cell's edges (``EDGE_ROWS`` lists the rows that still
+run from edge to edge, pre_n and the precharge supply), so that they never meet
+bit 0's select rows.
+
+The trip inverter is four 1 um NMOS fingers under a two-row channel and two 1.25 um
+PMOS fingers over it, with the drains inside. Its band starts 1.4 um in from the
+edge that abuts bit 0 (see the failure note "Trip band too close to bit 0's drive
+band"). rbl leaves its bitline 0.45 um below the top edge through via1, jogs
+0.51 um in metal2 clear of the column's rwl spine, and runs down to the inverter in
+metal4. vss comes down the column's spine at 0.33 um, which runs on to the top edge
+(see the failure note "Replica cells' vss reached only through the substrate"), and
+a second vss spine at 9.4 um serves the latch and trip bands. vdd runs at 10.07 um.
+
+The replica cell column (``draw_replica_column``) starts with a mirrored row, as the
+array row beside it does, so that its bitline contacts stand on the periphery's top
+edge and every row has the well parity of the array row next to it. The assembled
+cell, aurt_replica, is 10.4 by 77.32 um and matches ``netlist/aurt_replica.sp``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Where
+   * - rwl
+     - metal3, the column's rwl spine at its lowest landing (x = 8.2 um)
+   * - vdda
+     - metal3, the column's vdda spine (x = 9.4 um)
+   * - pre_n
+     - metal2, the tile's pre_n row, which runs from edge to edge
+   * - trip
+     - metal2, the trip inverter's output row
+   * - vdd, vss
+     - metal1, the trip band's tap rails
+
+Slice top
+---------
+
+.. image:: aurt_slice.png
+   :width: 600
+
+aurt_slice places leaves only, from the table ``LEAVES`` in
+``layout/aurt_slice.py``: aurt_replica at x = -10.4 um, bit 0 at 0 and bit 1 at
+10.4 um, every top edge at 42.61 um, and one row of eight aurt_bitcell over the two
+bits. The row is mirrored, so that its bitline contacts and access diffusions stand
+on the bits' top edge. The picture shows the drawing of the slice (not an
+extraction) up to the third replica row, made by ``layout/plot_slice.py``.
+
+The joints that the macro relies on are all drawn:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Joint
+     - How it is joined
+   * - bit 0 and bit 1
+     - by abutment, every control row and rail from edge to edge
+   * - replica periphery and bit 0
+     - by abutment: the column tiles' n-wells, the pre_n and precharge supply rows,
+       and the data and latch bands' wells and rails meet
+   * - replica column and array column 0
+     - by abutment, rows of the same parity, the replica cells' wordline stopping
+       short of the edge; the row's vss and vdda rails meet the replica cells'
+   * - array row and the bits
+     - the row's bitlines land on the bits' bitline pins
+   * - array row vss and the bits' vss
+     - a metal3 strap on each of the bits' vss spines (x = 1.0 and 9.4 um of each
+       bit) up to the row's vss rail, drawn in the top because the level above
+       owns it
+
+Because the replica's n-wells meet bit 0's, its vdd is bit 0's vdd_precharge and
+vdd_sense in the drawing, and ``netlist/aurt_slice.sp`` has one vdd for the three.
+The bits' vdd_write stays apart.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Where
+   * - din0, din1, q0, q1
+     - metal4 on the bottom edge of each bit
+   * - wr, rd, sae, pre_n, cs0 to cs3, csb0 to csb3
+     - metal2, bit 0's rows at x = 0.3 um
+   * - bl0 to bl7, blb0 to blb7
+     - metal1, the row's bitlines
+   * - wl
+     - metal2, the row's wordline strap
+   * - rwl, trip, vdd, vdda, vss
+     - the replica's ports
+   * - vdd_write
+     - metal1, bit 0's write band rail
+
+Replica and slice wire
+----------------------
+
+The figures are the wire on each net, every capacitor on it summed, from
+``signoff extract signoff/aurt_slice.toml aurt_bit aurt_replica aurt_slice`` on the
+drawing of commit da964f3 (unchanged through b3e1800), capacitance only, printed by
+``scripts/net_caps.py``. The replica's nets are set beside the bit's nets that they
+copy. For a read of column 3 the bit's accessed path is bl3, dl and sa.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Replica net
+     - aurt_replica alone (fF)
+     - Bit net
+     - aurt_bit alone (fF)
+   * - rbl
+     - 15.98
+     - bl3
+     - 2.04
+   * - rblb
+     - 11.08
+     - blb3
+     - 1.90
+   * - rdl
+     - 9.65
+     - dl
+     - 10.30
+   * - rdlb
+     - 9.93
+     - dlb
+     - 10.24
+   * - rsa
+     - 6.43
+     - sa
+     - 6.91
+   * - rsab
+     - 6.71
+     - sab
+     - 6.43
+   * - rsa to rsab
+     - 1.76
+     - sa to sab
+     - 1.78
+
+rbl and rblb hold the column's sixteen cells (9.13 and 9.12 fF alone). rblb's
+further 1.95 fF is the bit's bitline wire in the periphery, and rbl carries about
+4.9 fF more than rblb: the rbl spine down to the trip inverter, its via stacks and
+the inverter's own wiring, 0.75 fF of it to trip. That extra wire is not in any
+bitline of the array, so the replica falls later than the schematic assumed. The
+copy's data lines are 0.6 fF lighter than the bit's, because the stub bitlines
+beside them are quiet supply lines. The copy's latch nodes are within 0.5 fF of the
+bit's.
+
+In the slice top, bl3 and blb3 carry 2.67 and 2.64 fF (the bit's wire and the
+drawn row's cell), the row's wordline 6.95 fF for eight cells, and every other
+figure above moves by under 0.1 fF.
+
+Slice read
+----------
+
+``signoff run signoff/aurt_slice.toml`` runs DRC, LVS and extraction on aurt_bitcell,
+aurt_replica, aurt_bit and aurt_slice, and the slice bench (``bench/slice_drawn.sp``)
+on the extracted top at fs, 1.55 V, 70 C. The bench hangs rows 1 to 15 of the eight
+columns on the row's bitlines and reads column 3 of both bits. In that
+configuration the bit cell is a drawn leaf, so the bench's own cells are simulated
+from the lone cell's extraction and carry their own wire; in ``signoff/aurt.toml``
+they are schematic and take the array's per-cell wire from ``scripts/gen_array.py``.
+
+The whole configuration, ``signoff run signoff/aurt_slice.toml`` on commit b3e1800,
+ends in ``SIGNOFF PASS`` in 5.5 minutes: zero DRC errors and an LVS match for all
+four cells, and these figures from the extracted top at fs, 1.55 V, 70 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Without a fault
+     - With the planted fault
+   * - latch_mv, the row slice_latch_input (at least 150 mV)
+     - 167.2
+     - 128.8
+   * - vdiff_mv
+     - 187.8
+     - 147.8
+   * - margin_mv
+     - 159.1
+     - 135.0
+
+The planted layout fault, ``tests/faults/tile_select_rows_out_of_order.patch``,
+lists the tile's csb rows out of order, so that column 2's row runs beside dl and
+column 3's beside dlb. The read of column 3 after a write to column 2 raises csb2
+and lowers csb3 as the precharge lets go of the data lines, and the latch input
+falls by 38 mV, 21 mV under the row. A first try that moved only column 2's row
+beside dl gave 140.6 mV, too close to the row to stand as a fault. The figures
+without a fault and with the second try also come from ``signoff sim
+signoff/aurt_slice.toml slice --corner fs --at vdd=1.55 --samples 0``, the first try's
+from the same command on a patched copy; none of them was run at another corner.

@@ -48,7 +48,11 @@ junction areas and estimated wire loads, the control as synthesised onto kit cel
 The drawn slice is judged in `aurt_slice.toml` (DRC 0, LVS match). On the band layout its
 slice-bench row gave 177.0 mV on the extraction at fs, 1.55 V, 70 C (`signoff sim
 signoff/aurt_slice.toml slice --corner fs`, described with commit 1de0ef3), and the
-same figure came back in the review of the drawn slice on 2d4cc7b. The macro benches do
+same figure came back in the review of the drawn slice on 2d4cc7b. The slice top has
+since been redrawn from its leaves (the replica, bits 0 and 1, one row of cells), and
+`signoff run signoff/aurt_slice.toml` on b3e1800 gives `SIGNOFF PASS` with 167.2 mV on
+that row and the planted layout fault caught at 128.8 mV (document "Bit periphery
+layout", section "Slice read"); the whole CI was not rerun. The macro benches do
 not read the extraction, so the access row below is met on the schematic only and stays
 listed in `signoff/pending` until it comes from the extraction.
 
@@ -150,7 +154,7 @@ PATH="$PWD/.venv/bin:$PATH" signoff sim signoff/aurt.toml offset --corner tt
 | read | macro deck | starts with row 15 of columns 2 and 3 holding 1111 and 0000 against the opposite in every other row (initial conditions), writes row 3 and reads row 4 to time the enable behind the predecode, then twice writes the opposite word to one column of row 15 and reads the other; prints for each timed read the access time, the bitline, data-line and latch differentials at trip and at sae, the tail's delay after sae and the cycle ordering margins | access_time, vdiff, vdiff_largest, latch_input, bitline_cap, wordline_end, order_* |
 | power | macro deck | alternating writes and reads of changing data, supply current averaged over 14 cycles after warm-up, with a 0 V source on each block's supply pin; prints the total and each block's power | power |
 | leakage | array deck | array with its precharge and row decoder in standby, checkerboard held, current into vdda and the bitline precharge supply after 200 ns | leakage |
-| slice | slice deck | the column slice with four columns of 16 cells, the self-timing and three more sae loads, wordline and rwl from kit drivers; writes 1 to column 2 of row 15 and reads 0 from column 3; then moves rwl earlier step by step to find the smallest latch differential at sae that the sample still reads | slice_latch_input, slice_margin, slice_read |
+| slice | slice deck | the column slice (the replica, bits 0 and 1 and the array row next to them) with rows 1 to 15 of its eight columns, the self-timing and two more sae loads, wordline and rwl from kit drivers; writes 1 to column 2 of row 15 and reads 0 from column 3 of both bits; then moves rwl earlier step by step to find the smallest latch differential at sae that the sample still reads | slice_latch_input, slice_margin, slice_read |
 | snm | command | butterfly curves and write sweep of the bit cell, one mismatch sample a run | read_snm, write_margin |
 | offset | command | sense amplifier input differential searched from both sides in one ngspice run a sample | offset_sigma |
 | logic | command | Icarus testbench around a reference model, and a reset test, on the RTL and the gate netlist | logic_bench, logic_reset |
@@ -202,10 +206,12 @@ One bit's periphery, aurt_bit, is drawn four array columns (10.4 um) wide by
 `layout/aurt_bit.py`, with its bitline pins on the top edge at the bit cell's
 bitlines. `make layout` writes its GDS. Its bands, matching, ports and extracted
 wire loads are in the document "Bit periphery layout". aurt_bit's schematic carries
-no data-line wire capacitors, because extraction supplies them. The column slice
-drawing, `layout/aurt_slice.py`, is not redrawn around aurt_bit yet and no longer
-matches the schematic of the sense amplifier, whose latch pair now has four fingers
-a side and two dummies.
+no data-line wire capacitors, because extraction supplies them. The replica,
+aurt_replica, is its column of replica cells over a periphery drawn from aurt_bit's
+tables with the replica's nets (`layout/aurt_replica.py`). The slice top,
+aurt_slice, places the replica beside bits 0 and 1 under one row of eight cells
+(`layout/aurt_slice.py`) and is judged in `signoff/aurt_slice.toml` with every
+drawn leaf. Both are described in the document "Bit periphery layout".
 
 ## Changes to the plan
 
