@@ -341,13 +341,15 @@ fix is still being built say "pending" and name what will cover them.
      - medium
      - Every band lists its tracks and every spine its position in a table, with one
        overlap check.
-     - pending: reading the script of the redrawn slice
+     - ``layout/aurt_slice.py`` places leaves from a table, with no router or search
+       (b3e1800)
    * - R32
      - With the planted layout fault the slice row gives 145.0 mV against its 150 mV, so
        a later resize could hide the fault.
      - medium
      - The fault is aimed so that it misses its row clearly.
-     - pending: the fault run on the redrawn slice
+     - the faults check of ``signoff/aurt_slice.toml`` on b3e1800: 128.8 mV with the
+       fault against 167.2 mV without it
    * - R33
      - The cslice capacitors of the macro netlist and the slice bench hang on dl, dlb,
        rbl, rblb, rdl and rdlb, which keep their names in a leaf's flat extraction, so
@@ -438,7 +440,8 @@ fix is still being built say "pending" and name what will cover them.
      - Every drawn leaf is its own cell of the analog configuration, and the judged top
        draws the joints that the macro relies on (a leaf beside its neighbour, the
        periphery under a row of bit cells).
-     - pending: DRC and LVS of each leaf and of the judged top
+     - ``signoff/aurt_slice.toml`` lists aurt_bitcell, aurt_replica, aurt_bit and
+       aurt_slice; on b3e1800 each has zero DRC errors and matches its schematic
    * - R42
      - A drawn cell carries its wordline to both edges so that rows form by abutment. A
        replica column of it beside column 0 joins rwl to the wordlines of the driven

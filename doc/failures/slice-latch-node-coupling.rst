@@ -38,6 +38,9 @@ latch node has under 0.1 fF to sae, and their couplings to every other net agree
 within 0.42 fF. The planted fault ``tests/faults/sense_row_latch_nodes_apart.patch``
 now brings the tail delay between the latch-node devices and runs sa between two
 tracks of sae, which gives 3.4 fF from sae into sa and 145 mV at the same corner.
+That fault went with the routed slice drawing when the slice top was redrawn from
+its leaves. The layout fault planted since is described in the document "Bit
+periphery layout", section "Slice read".
 
 Runs
 ----
