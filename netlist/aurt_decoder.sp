@@ -185,8 +185,7 @@ xdummy5 dbl5 dblb5 rwl vdd vss aurt_bitcell
 xdummy6 dbl6 dblb6 rwl vdd vss aurt_bitcell
 xdummy7 dbl7 dblb7 rwl vdd vss aurt_bitcell
 xdummy8 dbl8 dblb8 rwl vdd vss aurt_bitcell
-* rwl wire: the dummy row's own wordline (9 cells at 0.823 fF) and the drawn replica column's
-* rwl (7.82 fF, its seven driven wordlines and their metal3 strap). The second part goes when
-* the macro reads the column's extraction.
-crwl rwl vss 15.2f
+* dummy row's wordline wire, 9 cells at the drawn cell's 0.823 fF
+* The replica column's driven wordlines and their strap come with its extraction.
+crwl rwl vss 7.4f
 .ends aurt_decoder
