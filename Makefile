@@ -124,11 +124,10 @@ slice-mismatch: netlists
 COST_BENCH ?= pattern
 COST_POINT ?= tt 1.8 25
 
-cost: rtl netlists
-	@mkdir -p build/records/cost/decks
-	sed 's/^rusage time$$/rusage all/' bench/$(COST_BENCH).sp > build/records/cost/decks/$(COST_BENCH).sp
+cost: rtl netlists layout
+	@mkdir -p build/records/cost
 	@set -- $(COST_POINT); \
 	echo "$(COST_BENCH) at $$1, $$2 V, $$3 C"; \
 	$(SIGNOFF) sim signoff/aurt.toml $(COST_BENCH) --corner $$1 --at vdd=$$2 --at temp=$$3 --samples 0 -j 1 \
-	    -D benches=build/records/cost/decks --out build/records/cost/run > build/records/cost/run.log 2>&1
+	    --out build/records/cost/run > build/records/cost/run.log 2>&1
 	$(PYTHON) scripts/solver_counts.py build/records/cost/run/spec/$(COST_BENCH)/*/run.log

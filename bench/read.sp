@@ -624,6 +624,6 @@ echo "trip_after_wordline_ps = $&r6_tripwl"
 let r6_saewl = (r6_sae - r6_wl) * 1e12
 echo "sae_after_wordline_ps = $&r6_saewl"
 
-rusage time traniter tranpoints accept rejected
+rusage time traniter tranpoints accept rejected trantime
 .endc
 .end

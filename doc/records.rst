@@ -84,9 +84,10 @@ Pattern run cost
 
 The pattern bench is the longest run of CI, and the plan allows it 20 minutes of one
 thread. Its seconds move with the load on the machine, so a record is compared by the
-solver's accepted time points and iterations where it has them. ``make cost`` runs one
-bench at one point on one thread with ngspice's ``rusage all`` in place of the deck's
-``rusage time``, and ``scripts/solver_counts.py`` prints the counts. Its first runs read
+solver's accepted time points and iterations where it has them. The pattern and read decks
+print the solver's counts themselves (``rusage`` with the time points, iterations and
+analysis time), ``make cost`` runs one bench at one point on one thread, and
+``scripts/solver_counts.py`` prints the counts. Its first runs read
 the decks and netlists of 39e397f and a39320c, which equal those of 2d4cc7b:
 
 ===================================  =================  ============  ==========  ==========
@@ -160,7 +161,7 @@ your version with another:
    seconds of both runs, and the ratio of the second to the first.
 
 A change in accepted time points or iterations is the cost of the change itself. Seconds
-are compared only between two runs made together. A version older than the ``cost``
-target is run the same way from a copy of its deck with ``rusage time`` replaced by
-``rusage all``, passed to ``signoff sim`` with ``-D benches=FOLDER``.
+are compared only between two runs made together. A version whose decks print only
+``rusage time`` is run the same way from a copy of its decks with ``rusage all`` in its
+place, passed to ``signoff sim`` with ``-D benches=FOLDER``.
 

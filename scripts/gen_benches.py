@@ -223,7 +223,7 @@ def pattern_deck(step_ps=PATTERN_STEP_PS):
     lines += data_checks(cycles)
     lines.append('echo "errors = $&errors"')
     lines.append('echo "reads = $&reads"')
-    lines.append("rusage time traniter tranpoints accept rejected")
+    lines.append("rusage time traniter tranpoints accept rejected trantime")
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"
@@ -447,7 +447,7 @@ def read_deck(step_ps=WINDOW_STEP_PS):
         lines.append(f"* read {cycle.expect:04b}, row 15, column {column}, after a write to column {5 - column}")
         lines += read_measures(f"r{index}", edge_ns(index), cycle.expect, column)
         lines.append("")
-    lines.append("rusage time traniter tranpoints accept rejected")
+    lines.append("rusage time traniter tranpoints accept rejected trantime")
     lines.append(".endc")
     lines.append(".end")
     return "\n".join(lines) + "\n"

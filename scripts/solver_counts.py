@@ -4,7 +4,7 @@ import re
 import sys
 from pathlib import Path
 
-# Lines that ngspice's rusage all prints, and the names they are given here
+# Lines that ngspice's rusage prints, and the names they are given here
 COUNTS = {
     "Accepted timepoints": "accepted_time_points",
     "Rejected timepoints": "rejected_time_points",
@@ -26,7 +26,7 @@ def counts(log):
             found[key] = float(match.group(2))
     missing = [name for name, key in COUNTS.items() if key not in found]
     if missing:
-        raise ValueError(f"{log} lacks {', '.join(missing)}; was the deck run with rusage all?")
+        raise ValueError(f"{log} lacks {', '.join(missing)}; did the deck print its rusage counts?")
     return found
 
 

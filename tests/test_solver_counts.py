@@ -48,7 +48,7 @@ def test_log_with_time_only_fails(tmp_path):
     print("reading a log of rusage time")
     path = tmp_path / "a.log"
     path.write_text("errors = 0\nTotal analysis time (seconds) = 1247\n")
-    with pytest.raises(ValueError, match="rusage all"):
+    with pytest.raises(ValueError, match="lacks"):
         solver_counts.counts(path)
 
 
