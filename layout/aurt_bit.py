@@ -255,15 +255,15 @@ def drive_band(net):
     lower = [
         strip(net, "xsense.rdn_n", "n", "rdn rd vss", "l c t", 420, x=contact(-11)),
         strip(net, "xsense.tg_n", "n", "iso rd sae", "l c r", 840, x=contact(-8)),
-        strip(net, "xsense.sd1_n", "n", "saedn sae vss", "l c t", 420, x=contact(5)),
-        strip(net, "xsense.sd2_n", "n", "saed saedn vss", "l c t", 1000, x=contact(8)),
+        strip(net, "xsense.sd1_n", "n", "saedn sae vss", "l c t", 840, x=contact(5)),
+        strip(net, "xsense.sd2_n", "n", "saed saedn vss", "l c t", 1500, x=contact(8)),
     ]
     upper = [
         strip(net, "xsense.rdn_p", "p", "rdn rd vdd_sense", "l c t", 840, x=contact(-11)),
         strip(net, "xsense.tg_p", "p", "iso rdn sae", "l c r", 840, x=contact(-8)),
         strip(net, "xsense.iso_off", "p", "iso rd vdd_sense", "l c t", 420, x=contact(-5)),
-        strip(net, "xsense.sd1_p", "p", "saedn sae vdd_sense", "l c t", 840, x=contact(5)),
-        strip(net, "xsense.sd2_p", "p", "saed saedn vdd_sense", "l c t", 2000, x=contact(8)),
+        strip(net, "xsense.sd1_p", "p", "saedn sae vdd_sense", "l c t", 1680, x=contact(5)),
+        strip(net, "xsense.sd2_p", "p", "saed saedn vdd_sense", "l c t", 3000, x=contact(8)),
     ]
     rows = ["saed", "iso", "sae*", "rd*", "rdn saedn"]
     return Band("drive", Half("n", net["vss"], lower), Half("p", net["vdd_sense"], upper), rows,

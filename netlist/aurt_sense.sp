@@ -54,15 +54,17 @@ xpa sa sab vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.285 as=0.285 pd=2.57 p
 xpab sab sa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
 
 * tail enable, two gates after sae, each PMOS twice its NMOS
-* The isolation closes on sae itself and the tail follows about 50 ps later, so the latch
-* regenerates off the data lines. With both on one edge, the data lines pulled on the
-* latch nodes unevenly while the tail drew them down, and a 100 mV input was lost.
-* minimum first stage, it adds little load to sae
-xsd1_n saedn sae vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
-xsd1_p saedn sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+* The isolation closes on sae itself and the tail follows, so the latch regenerates off the
+* data lines. With both on one edge, the data lines pulled on the latch nodes unevenly while
+* the tail drew them down, and a 100 mV input was lost. On the drawn bit's extraction in the
+* macro's read bench (signoff sim signoff/aurt.toml read) the tail follows sae by 150 to
+* 178 ps at 1.55 V and by 86 to 109 ps at 1.8 and 1.95 V.
+* first stage kept small for the load on sae
+xsd1_n saedn sae vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+xsd1_p saedn sae vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4788 as=0.4788 pd=3.93 ps=3.93
 * drives the 4 um tail gate
-xsd2_n saed saedn vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.285 as=0.285 pd=2.57 ps=2.57
-xsd2_p saed saedn vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.57 as=0.57 pd=4.57 ps=4.57
+xsd2_n saed saedn vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.4275 as=0.4275 pd=3.57 ps=3.57
+xsd2_p saed saedn vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.855 as=0.855 pd=6.57 ps=6.57
 
 * tail
 * 4 um leaves the pair, not the tail, to set the regeneration speed at ss; drawn as two
