@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import klayout.db as db
 
-from periphery import (CUT, M2_HALF, TRACK_PITCH, Band, Drawing, Half, Strip, check_spacing, draw_band, draw_tap)
+from periphery import (COLUMN_HALF, CUT, TRACK_HALF, TRACK_PITCH, Band, Drawing, Half, Strip, check_spacing, draw_band, draw_tap)
 
 # Array pitch and the bit cell's bitlines, metal1, as layout/aurt_bitcell.py gives them
 # (CELL_WIDTH, BITLINE_X, BITLINE_WIDTH, COLUMNS_MIRROR)
@@ -83,8 +83,8 @@ up_bl        li    vdd_precharge  380  885  550 1700
 up_blb       li    vdd_precharge 2090  885 2260 1700
 jog_bl       met1  bl    590 1405 1450 1665
 jog_blb      met1  blb  1190 1835 2010 2095
-dl_column    met1  dl    910 2810 1170 5710
-dlb_column   met1  dlb  1430 2810 1690 5710
+dl_column    met1  dl    970 2810 1110 5710
+dlb_column   met1  dlb  1490 2810 1630 5710
 """
 
 # Contacts: licon x, li span, mcon x, row depths
@@ -145,7 +145,7 @@ def draw_tile(drawing, net, top):
             x = left + SELECT_X[c]
             drawing.poly_contact(select, x, y(contact))
             drawing.mcon(select, x, y(contact))
-            drawing.box("met1", x - 130, y(rows[c]) + 160, x + 130, y(contact) - 145, select)
+            drawing.box("met1", x - COLUMN_HALF, y(rows[c]) + 160, x + COLUMN_HALF, y(contact) - 145, select)
             drawing.via1(select, x, y(rows[c]))
 
     # Draw the shared pre_n gate, its contacts and the tap
@@ -163,7 +163,7 @@ def draw_tile(drawing, net, top):
     levels = {}
     for name, depth, span in TILE_TRACKS:
         row_net = net.get(name, name)
-        half = 150 if name == "vdd_precharge" else M2_HALF
+        half = 150 if name == "vdd_precharge" else TRACK_HALF
         if span is None:
             drawing.box("met2", 0, y(depth) - half, WIDTH, y(depth) + half, row_net)
         else:
@@ -385,9 +385,9 @@ def draw_bit(name="aurt_bit", net=BIT):
     across = [("wr", "write"), ("rd", "drive"), ("sae", "drive")]
     for port, band_name in across:
         y_track = next(y for y, kind, _ in placed[band_name][2][net[port]] if kind == "track")
-        drawing.label("met2", net[port], 300, y_track)
+        drawing.label("met2", net[port], 300, y_track, half=TRACK_HALF - 10)
     for port in ["pre_n"] + [f"cs{c}" for c in range(4)] + [f"csb{c}" for c in range(4)]:
-        drawing.label("met2", net[port], 300, tile_levels[net[port]][0][0])
+        drawing.label("met2", net[port], 300, tile_levels[net[port]][0][0], half=TRACK_HALF - 10)
     drawing.label("met2", net["vdd_precharge"], 300, tile_levels[net["vdd_precharge"]][0][0])
     for port, band_name, layer in [("vdd_write", "write", "met1"), ("vdd_sense", "drive", "met1"), ("vss", "write", "met1")]:
         y_rail = next(y for y, kind, _ in placed[band_name][2][net[port]] if kind == "rail")
