@@ -215,7 +215,7 @@ def latch_band(net):
         strip(net, "xsense.left", "n", "vss saed tail saed vss sa ra", "t b d b t c r", [1000, 1000, 840],
               x=405, xs=[0, 215, 430, 645, 860, 1120, 1335], bar_pads=[835]),
         strip(net, "xsense.pair", "n", terms, PAIR[1], 750, length=300, x=2300,
-              bar_pads=[CENTRE - 1160, CENTRE, CENTRE + 1160], near_pads=[CENTRE]),
+              bar_pads=[CENTRE - 1160, CENTRE], near_pads=[CENTRE]),
         strip(net, "xsense.right", "n", "rab sab vss saed tail saed vss", "l c t b d b t", [840, 1000, 1000],
               x=8660, xs=[0, 215, 475, 690, 905, 1120, 1335], bar_pads=[9565]),
     ]
@@ -223,7 +223,7 @@ def latch_band(net):
         strip(net, "xsense.ba_p", "p", "vdd_sense sa ra", "t c r", 840, x=1310),
         strip(net, "xsense.pa", "p", "sa sab vdd_sense", "l c t", 1000, length=300, x=3350),
         strip(net, "xsense.psa", "p", "vdd_sense pre_n sa pre_n sab pre_n vdd_sense", "t b c b c b t", 500,
-              x=4520, bar_pads=[4520, 5810]),
+              x=4555, bar_pads=[4555]),
         strip(net, "xsense.pab", "p", "vdd_sense sa sab", "t c r", 1000, length=300, x=6470),
         strip(net, "xsense.bab_p", "p", "rab sab vdd_sense", "l c t", 840, x=8660),
     ]

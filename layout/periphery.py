@@ -30,7 +30,7 @@ NPC_OVER = 100
 NPC_SPACE = 270
 LI_HALF = 85
 LI_OVER = 80           # li beyond a licon along the li
-M1_HALF = 130          # metal1 columns are 0.26 um wide
+M1_HALF = 130          # metal1 pads at a cut are 0.26 um wide
 M1_OVER = 160          # metal1 beyond a via1 or mcon centre along the column
 COLUMN_HALF = 70       # metal1 columns are 0.14 um wide between their cuts
 M2_HALF = 130          # metal2 pads at a via are 0.26 um tall
@@ -153,22 +153,17 @@ class Strip:
       K U  k or c, and joined as u
       x    a contact joined in li to an mcon at jogs[index], under a metal1 line
       -    nothing past the contact or gate
-    widths gives one width, or one a gate, and length one length, or one a gate; xs may place
-    the terms where a wider or longer device next to another needs more room than the
-    contacted pitch."""
+    widths gives one width, or one a gate; xs may place the terms where a wider device
+    next to a narrower one needs more room than the contacted pitch."""
 
     def __init__(self, name, kind, terms, route, width, length, x=0, xs=None, bar_pads=(), near_pads=(), jogs=None):
-        self.name, self.kind = name, kind
+        self.name, self.kind, self.length = name, kind, length
         self.terms, self.route = terms.split(), route.replace(" ", "")
         count = len(self.terms) // 2
         self.widths = list(width) if isinstance(width, (list, tuple)) else [width] * count
-        self.lengths = list(length) if isinstance(length, (list, tuple)) else [length] * count
-        self.length = max(self.lengths)
-        assert xs or len(set(self.lengths)) == 1, f"{name}: gates of several lengths need their places"
         self.x, self.given = x, xs
         self.bar_pads, self.near_pads, self.jogs = list(bar_pads), list(near_pads), dict(jogs or {})
         assert len(self.terms) % 2 == 1 and len(self.route) == len(self.terms) and len(self.widths) == count, name
-        assert len(self.lengths) == count, name
 
     def xs(self):
         if self.given:
@@ -192,13 +187,13 @@ def draw_strip(drawing, strip, edge, facing, tap_y=None, depth=None):
     Returns the attach points of its routed terms as (net, x, y, where), where is "channel" for
     a column into the channel and "far" for an mcon past the far side."""
     sign = facing
+    half = strip.length / 2
     xs = strip.xs()
     attach = []
 
     # Draw the diffusion, a wider gate's reaching 0.25 um past its poly
     for index, width in enumerate(strip.widths):
         gate = xs[2 * index + 1]
-        half = strip.lengths[index] / 2
         low = xs[2 * index] - (DIFF_END if index == 0 else 0)
         high = xs[2 * index + 2] + (DIFF_END if index == len(strip.widths) - 1 else 0)
         if index > 0 and width > strip.widths[index - 1]:
@@ -254,7 +249,6 @@ def draw_strip(drawing, strip, edge, facing, tap_y=None, depth=None):
         else:
             # Draw the gate and its contact
             width = strip.widths[index // 2]
-            half = strip.lengths[index // 2] / 2
             far = edge - sign * width
             if route == "t":
                 pad = far - sign * PAD_NEAR
@@ -270,7 +264,7 @@ def draw_strip(drawing, strip, edge, facing, tap_y=None, depth=None):
             elif route in "bB":
                 pad = edge + sign * (PAD_NEAR if route == "b" else PAD_FAR)
                 drawing.box("poly", x - half, far - sign * GATE_OVER, x + half, pad)
-                barred.append((x, net, pad, half))
+                barred.append((x, net, pad))
             else:
                 drawing.box("poly", x - half, far - sign * GATE_OVER, x + half, edge + sign * GATE_OVER)
 
@@ -281,13 +275,12 @@ def draw_strip(drawing, strip, edge, facing, tap_y=None, depth=None):
                     u_far + LI_HALF, net)
 
     # Join the barred gates in poly and contact the bar at its pads
-    for level in sorted({pad for _, _, pad, _ in barred}):
-        on_level = [(x, net, half) for x, net, pad, half in barred if pad == level]
+    for level in sorted({pad for _, _, pad in barred}):
+        on_level = [(x, net) for x, net, pad in barred if pad == level]
         net = on_level[0][1]
         pads = [x for x in strip.bar_pads if not strip.near_pads or (x in strip.near_pads) == (abs(level - edge) == PAD_NEAR)]
-        left = min([x - half for x, _, half in on_level] + [x - PAD_X for x in pads])
-        right = max([x + half for x, _, half in on_level] + [x + PAD_X for x in pads])
-        drawing.box("poly", left, level - PAD_Y, right, level + PAD_Y)
+        xs_all = [x for x, _ in on_level] + pads
+        drawing.box("poly", min(xs_all) - half, level - PAD_Y, max(xs_all) + half, level + PAD_Y)
         for x in pads:
             drawing.poly_contact(net, x, level, npc=False)
             drawing.mcon(net, x, level)
@@ -385,14 +378,12 @@ class Band:
     from edge to edge. A row starts at start above the lower diffusion edge, one TRACK_PITCH apart.
     A column goes to its net's nearest row, or to every row of its net if its x is in jumpers.
     entries lists (net, x, side) for metal1 columns that come in from the band's top or bottom
-    edge and stop at the net's nearest row. links lists the x of columns that join a lower and
-    an upper attach of one net straight across the channel, touching no row."""
+    edge and stop at the net's nearest row."""
 
-    def __init__(self, name, lower, upper, tracks, channel=2260, start=230, jumpers=(), entries=(), links=()):
+    def __init__(self, name, lower, upper, tracks, channel=2260, start=230, jumpers=(), entries=()):
         self.name, self.lower, self.upper, self.tracks = name, lower, upper, tracks
         self.channel, self.start, self.jumpers = channel, start, set(jumpers)
         self.entries = list(entries)
-        self.links = list(links)
 
     def outline(self):
         """Heights below the lower diffusion edge and above the upper one."""
@@ -461,14 +452,6 @@ def draw_band(drawing, band, bottom, width, spines, tap_below=None):
             net = name.rstrip("*")
             spans[(index, net)] = [0, width] if name.endswith("*") else []
             levels.setdefault(net, []).append((rows[index], "track", index))
-
-    # Join the linked attaches straight across the channel
-    for x in band.links:
-        linked = [(net, y) for net, at, y, where in attaches if at == x and where == "channel"]
-        if len(linked) < 2 or len({net for net, _ in linked}) != 1:
-            raise SystemExit(f"{band.name}: the link at {x} joins {linked}, not two attaches of one net")
-        drawing.column(linked[0][0], x, min(y for _, y in linked), max(y for _, y in linked))
-    attaches = [attach for attach in attaches if not (attach[1] in band.links and attach[3] == "channel")]
 
     # Bring each channel attach to its net's nearest row, or every row at a jumper
     far = {}
