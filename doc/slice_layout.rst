@@ -7,7 +7,7 @@ array columns wide (10.4 um at the 2.6 um column pitch), so that four bits stand
 side by side under the 16 columns of the array, and its eight bitline pins sit on
 its top edge where the bit cell's bitlines land. Neighbouring bits abut left to
 right, and every control line and supply runs from edge to edge to meet the next
-bit's. The cell is 42.61 um tall (443.1 um2) and holds 131 devices as drawn,
+bit's. The cell is 44.11 um tall (458.7 um2) and holds 131 devices as drawn,
 counting each finger and the two latch dummies.
 
 The sensitive nets are kept short by the order of the blocks. The mux hangs from
@@ -20,7 +20,10 @@ where its nets are not sensitive.
 wells and rules of ``layout/periphery.py``. There is no router and no search:
 every box of the column tile, every strip's place, every channel's rows and every
 spine's x is written in the tables, and one spacing check over all routing layers
-refuses a table that would put two nets too close.
+refuses a table that would put two nets too close. Metal1 columns and metal2 tracks
+are 0.14 um wide between their cuts and 0.26 um at them. Before the check, gaps
+under the spacing rule between shapes of one net are filled, because a narrow
+column between two close pads of its net would otherwise leave a notch.
 
 .. image:: aurt_bit.png
    :width: 300
@@ -49,7 +52,7 @@ From the top edge down:
        channel; tail halves, buffer NMOS and the latch pair under it
      - saed, ra rab, sab, vss, sa, pre_n
    * - drive
-     - rd inverter, isolation gate, tail delay
+     - rd inverter, isolation gate, tail delay (0.84/1.68 and 1.5/3.0 um)
      - saed, iso, sae, rd, rdn saedn
    * - write
      - write driver logic (wrn, dinn, gl and glb gates), vdd_write
@@ -109,13 +112,15 @@ where A is a finger of xnab (drain sab), B one of xna (drain sa) and D a dummy
 whose gate and outer diffusion are on vss. Both latch nodes own two inner drains
 and the same end effect, and both sides have one centroid. The B gates meet in a
 poly bar nearest the diffusion with one contact at the centre, the A gates in a
-second bar beyond it with two contacts. The tail halves (T in the picture) are
+second bar beyond it with one contact at 4.04 um. One contact is enough for a bar
+that carries gate current only, and a second one made sa 0.15 fF heavier. The tail halves (T in the picture) are
 two 1 um fingers at each end, and each shares its vss diffusion with a buffer NMOS
 whose gate stands next to the pair.
 
 Every PMOS on the latch nodes stands over the pair: the buffer PMOS aligned with
 their NMOS, so that gate and output each run in one straight column, the cross
-pair, and the precharge and equalizer trio in the middle. The channel has a vss
+pair, and the precharge and equalizer trio centred on the bit, its pre_n bar
+contacted once. The channel has a vss
 row between sa and sab. The rows are ordered so that a column from one half never
 passes a column of another net from the other half closer than the metal1 pitch:
 sab's row is the lower one, and every column of sab from the PMOS side stands at
@@ -145,7 +150,7 @@ Every port is labelled in the top cell.
 Extracted capacitance
 ---------------------
 
-The figures below are the extracted wire capacitance of commit 5a4ce36,
+The figures below are the extracted wire capacitance of commit 294c561,
 capacitance only, as ``signoff extract`` gives it for a configuration of kind
 analog that lists aurt_bit alone (layout ``build/gds/aurt_bit.gds``, the
 schematics of aurt_bit and its four blocks, ``parasitics = "c"``). A net's figure
@@ -162,32 +167,32 @@ included, since they are device parameters. Totals and couplings are printed by
      - Met
    * - sa, sab
      - at most 3 fF each
-     - 6.91 fF, 6.43 fF
+     - 6.18 fF, 5.77 fF
      - no
    * - sa against sab
      - within 0.1 fF
-     - 0.47 fF apart
+     - 0.41 fF apart
      - no
    * - sa to sab
      - under 0.5 fF
-     - 1.78 fF
+     - 1.54 fF
      - no
    * - dl, dlb
      - 3 to 5 fF
-     - 10.30 fF, 10.24 fF
+     - 9.07 fF, 9.01 fF
      - no
    * - dl against dlb
      - within 0.2 fF
-     - 0.06 fF apart
+     - 0.05 fF apart
      - yes
    * - bl0 to bl3
      - at most 2 fF
-     - 1.88, 2.10, 2.08, 2.04 fF
-     - bl0 only
+     - 1.80, 2.01, 2.00, 1.95 fF
+     - all but bl1 (0.01 fF over)
    * - blb0 to blb3
      - at most 2 fF
-     - 2.12, 2.10, 2.06, 1.89 fF
-     - blb3 only
+     - 2.03, 2.02, 1.98, 1.81 fF
+     - blb2 and blb3
 
 The couplings that decide the read, in fF:
 
@@ -205,33 +210,33 @@ The couplings that decide the read, in fF:
      - 0
      - 0
    * - pre_n
-     - 0.28
-     - 0.27
-     - 0.42
-     - 0.18
+     - 0.25
+     - 0.24
+     - 0.29
+     - 0.12
    * - iso
-     - 0.31
-     - 0.31
-     - 0.17
+     - 0.25
+     - 0.25
+     - 0.16
      - 0.14
    * - saed
-     -
-     -
-     - 0.28
-     - 0.57
+     - 0
+     - 0
+     - 0.23
+     - 0.49
    * - gl, glb (own side)
-     - 0.22
-     - 0.22
-     - 0.12
-     - 0.11
+     - 0.17
+     - 0.17
+     - 0.10
+     - 0.10
    * - vss
-     - 1.64
-     - 1.64
-     - 2.29
-     - 1.89
+     - 1.46
+     - 1.45
+     - 2.11
+     - 1.74
 
 The drawings tried so far, all from ``signoff extract`` on the same
-configuration:
+configuration (figures in fF):
 
 .. list-table::
    :header-rows: 1
@@ -260,32 +265,70 @@ configuration:
      - 1.78
      - 10.30, 10.24
      - 1.88 to 2.12
+   * - cc84b86
+     - tail-delay inverters widened, 44.11 um
+     - 6.90, 6.43
+     - 1.78
+     - 10.30, 10.24
+     - 1.88 to 2.12
+   * - not kept
+     - isolation devices in the latch band's PMOS row, mirror images beside the
+       buffers, with an iso row in the latch channel and dl and dlb dropping
+       straight onto their sources
+     - 7.33, 7.01
+     - 1.88
+     - 10.43, 10.37
+     - not taken
+   * - 9116137
+     - metal1 columns and metal2 tracks 0.14 um wide between cuts
+     - 6.37, 5.83
+     - 1.57
+     - 9.07, 9.01
+     - 1.80 to 2.03
+   * - 294c561
+     - one contact on the far gate bar and on the pre_n bar, trio centred
+     - 6.18, 5.77
+     - 1.54
+     - 9.07, 9.01
+     - 1.80 to 2.03
 
 What stays missed
 -----------------
 
-The latch nodes are still more than twice their aim. Each carries about 18 um of
-metal1, 8 um of li and 6 um of metal2. The channel keeps six rows, because the
-common-centroid pair spreads each node over 3.5 to 4 um and the PMOS over it
-needs its own columns. The isolation devices stand in the data band, so each
-node also comes about 3 um down through the latch band's tap. Most of the sa to
-sab coupling is 8 um of metal1 where a column of one node passes a column of the
-other 0.4 to 0.5 um away across the channel. sa is heavier than sab because sa has
-five columns from the NMOS side against four, and pre_n's row lies beside sa
-only. Meeting 3 fF needs a latch band that holds the isolation devices in its own
-PMOS row with the latch-node contacts aligned over the pair, so that each node
-becomes a few straight columns and one short row; that is not drawn yet.
+The latch nodes are still about twice their aim, and sa is 0.41 fF heavier than
+sab. Each node carries about 19 um of metal1 columns, 5 um of metal2 row, 7 um of
+li and its gate poly, and the columns cross a channel of six rows. sa to sab is
+mostly those columns passing each other 0.4 to 0.5 um apart across the channel.
+The pair's order sets the rest. sa owns the inner drains and the A gates' far bar
+(3.17 to 7.23 um), sab the outer drains and the shorter near bar, so the two
+nodes are each symmetric about the bit's centre but never mirror images of each
+other. sa has more columns from the pair into the channel, and its row lies beside
+pre_n's, which accounts for most of its 0.37 fF more to vss and 0.17 fF more to
+pre_n.
 
-The data lines are twice their aim because of the mux itself. In each column the
-data line joins two PMOS rows and the NMOS row with a 2.9 um riser beside the
-bitline and beside the other data line's riser, so dl carries 1.68 fF to dlb,
-0.60 to 0.69 fF to each bitline, and about 1 fF to each of the two select rows
-beside its row. The dl and dlb figures match.
+Moving the isolation devices into the latch band's PMOS row, as mirror images
+beside the buffers, made both nodes heavier (the attempt not kept above). Their
+gates need an iso row in the latch channel, and a row of mirror-image PMOS over a
+pair whose nodes are symmetric about the centre lengthens both node rows. Placing
+every PMOS contact over the pair's drains instead (isolation for sa around a dl
+contact at the centre, the latch PMOS split into 0.5 um fingers on the 0.58 um
+contact grid) leaves no room in the row for the precharge and equalizer trio, and
+puts dlb's two isolation sources 4.6 um apart against one central source for dl,
+which would break the data lines' match. Reaching 3 fF needs a latch core that
+does not run the nodes through full rows of the band channel: the gates contacted
+on the drain columns, the cross-coupling joined over the pair, and the buffers and
+the trio placed where the columns already are. That is not drawn.
 
-Six of the eight bitlines exceed 2 fF by up to 0.12 fF. Of a bitline's 2.1 fF,
-0.60 to 0.69 fF is coupling to its data line's riser 0.2 um away, and 0.24 to
-0.32 fF to the vdd_precharge tap and rail it crosses. Columns 0 to 2 of blb also
-pass their select riser.
+The data lines are still nearly twice their aim because of the mux. In each column
+the data line joins two PMOS rows and the NMOS row with a 2.9 um riser between the
+bitline and the other data line's riser, so dl carries 1.48 fF to dlb and 0.57 to
+0.64 fF to each bitline, and its tile row lies 0.29 um from a select row on each
+side (0.81 to 0.87 fF each). Cutting that needs a mux whose data-line contacts
+share one depth, so that each column's riser is short and the rows over it are
+quiet, which the tile's four-finger PMOS with horizontal gates does not allow.
+
+bl1, blb0 and blb1 exceed 2 fF by up to 0.03 fF. About 0.6 fF of each bitline is
+coupling to its data line's riser.
 
 Building and checking
 ---------------------
@@ -305,13 +348,29 @@ To check the drawing, list aurt_bit in a scratch configuration of kind analog un
 
 The first takes seconds and is the quick loop for LVS. For the joint, list the cell
 ``aurt_bit_pair`` of ``build/gds/aurt_bit_pair.gds`` the same way and run
-``--only drc``. At commit 5a4ce36 aurt_bit has zero DRC errors in the kit's KLayout
+``--only drc``. At commit 294c561 aurt_bit has zero DRC errors in the kit's KLayout
 deck and Magic's full rules and matches its schematic, two abutted bits have zero
 DRC errors, and aurt_bit under one mirrored row of four bit cells (the cell of
 ``layout/aurt_bitcell.py``, placed with its bitline contacts on aurt_bit's top
 edge) has zero DRC errors. LVS of that last joint was not run to a match: the
 cells' vss rail meets the periphery's vss only through the substrate there, and
 the strap that joins them belongs to the level above.
+
+After a change that moves diffusion, write the junction areas from the drawing
+into the netlists:
+
+.. code-block:: sh
+
+   signoff extract CONFIG aurt_bit
+   .venv/bin/python scripts/junctions.py build/extracted/aurt_bit.spice aurt_bit \
+       netlist/aurt_bit.sp netlist/aurt_precharge.sp netlist/aurt_colmux.sp \
+       netlist/aurt_sense.sp netlist/aurt_write.sp --write
+
+The script matches every schematic device to its drawn fingers by nets, model and
+length, and fails if any finger or device is left over. Identical devices (the
+pair's four fingers a side) share their fingers' junctions evenly, and a subcircuit
+used more than once takes the mean over its instances. At commit 294c561 the
+netlists hold the areas of that commit's drawing.
 
 Drawing the replica's periphery
 -------------------------------
@@ -331,4 +390,7 @@ Not done yet
 The slice top, aurt_slice, and the replica's periphery are not redrawn. The old
 slice drawing, ``layout/aurt_slice.py``, no longer matches the schematic, because
 aurt_sense now holds the pair's four fingers a side and its two dummies, which that
-drawing lacks. No bench has been run on the redrawn bit's extraction.
+drawing lacks, so the probe tests that extract it fail. The read bench has not
+been run on the extraction of commit 294c561, so the tail delays quoted in
+``netlist/aurt_sense.sp`` come from a drawing with the same tail-delay sizes and
+the wider wires of commit cc84b86.
