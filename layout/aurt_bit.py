@@ -7,7 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import klayout.db as db
 
-from periphery import (CUT, M2_HALF, TRACK_PITCH, Band, Drawing, Half, Strip, check_spacing, draw_band, draw_tap)
+from periphery import (COLUMN_HALF, CUT, TRACK_HALF, TRACK_PITCH, Band, Drawing, Half, Strip, check_spacing, draw_band, draw_tap)
 
 # Array pitch and the bit cell's bitlines, metal1, as layout/aurt_bitcell.py gives them
 # (CELL_WIDTH, BITLINE_X, BITLINE_WIDTH, COLUMNS_MIRROR)
@@ -92,8 +92,8 @@ up_bl        li    vdd_precharge  380  885  550 1700
 up_blb       li    vdd_precharge 2090  885 2260 1700
 jog_bl       met1  bl    590 1405 1450 1665
 jog_blb      met1  blb  1190 1835 2010 2095
-dl_column    met1  dl    910 2810 1170 5710
-dlb_column   met1  dlb  1430 2810 1690 5710
+dl_column    met1  dl    970 2810 1110 5710
+dlb_column   met1  dlb  1490 2810 1630 5710
 """
 
 # Contacts: licon x, li span, mcon x, row depths
@@ -161,7 +161,7 @@ def draw_tile(drawing, net, top, edge_rows=None):
             x = left + SELECT_X[c]
             drawing.poly_contact(select, x, y(contact))
             drawing.mcon(select, x, y(contact))
-            drawing.box("met1", x - 130, y(rows[c]) + 160, x + 130, y(contact) - 145, select)
+            drawing.box("met1", x - COLUMN_HALF, y(rows[c]) + 160, x + COLUMN_HALF, y(contact) - 145, select)
             drawing.via1(select, x, y(rows[c]))
 
     # Draw the shared pre_n gate, its contacts and the tap
@@ -179,7 +179,7 @@ def draw_tile(drawing, net, top, edge_rows=None):
     levels = {}
     for name, depth, span in TILE_TRACKS:
         row_net = net.get(name, name)
-        half = 150 if name == "vdd_precharge" else M2_HALF
+        half = 150 if name == "vdd_precharge" else TRACK_HALF
         if span is None and (edge_rows is None or name in edge_rows):
             drawing.box("met2", 0, y(depth) - half, WIDTH, y(depth) + half, row_net)
         elif span is None:
@@ -233,7 +233,7 @@ def latch_band(net):
         strip(net, "xsense.left", "n", "vss saed tail saed vss sa ra", "t b d b t c r", [1000, 1000, 840],
               x=405, xs=[0, 215, 430, 645, 860, 1120, 1335], bar_pads=[835]),
         strip(net, "xsense.pair", "n", terms, PAIR[1], 750, length=300, x=2300,
-              bar_pads=[CENTRE - 1160, CENTRE, CENTRE + 1160], near_pads=[CENTRE]),
+              bar_pads=[CENTRE - 1160, CENTRE], near_pads=[CENTRE]),
         strip(net, "xsense.right", "n", "rab sab vss saed tail saed vss", "l c t b d b t", [840, 1000, 1000],
               x=8660, xs=[0, 215, 475, 690, 905, 1120, 1335], bar_pads=[9565]),
     ]
@@ -241,7 +241,7 @@ def latch_band(net):
         strip(net, "xsense.ba_p", "p", "vdd_sense sa ra", "t c r", 840, x=1310),
         strip(net, "xsense.pa", "p", "sa sab vdd_sense", "l c t", 1000, length=300, x=3350),
         strip(net, "xsense.psa", "p", "vdd_sense pre_n sa pre_n sab pre_n vdd_sense", "t b c b c b t", 500,
-              x=4520, bar_pads=[4520, 5810]),
+              x=4555, bar_pads=[4555]),
         strip(net, "xsense.pab", "p", "vdd_sense sa sab", "t c r", 1000, length=300, x=6470),
         strip(net, "xsense.bab_p", "p", "rab sab vdd_sense", "l c t", 840, x=8660),
     ]
@@ -273,15 +273,15 @@ def drive_band(net):
     lower = [
         strip(net, "xsense.rdn_n", "n", "rdn rd vss", "l c t", 420, x=contact(-11)),
         strip(net, "xsense.tg_n", "n", "iso rd sae", "l c r", 840, x=contact(-8)),
-        strip(net, "xsense.sd1_n", "n", "saedn sae vss", "l c t", 420, x=contact(5)),
-        strip(net, "xsense.sd2_n", "n", "saed saedn vss", "l c t", 1000, x=contact(8)),
+        strip(net, "xsense.sd1_n", "n", "saedn sae vss", "l c t", 840, x=contact(5)),
+        strip(net, "xsense.sd2_n", "n", "saed saedn vss", "l c t", 1500, x=contact(8)),
     ]
     upper = [
         strip(net, "xsense.rdn_p", "p", "rdn rd vdd_sense", "l c t", 840, x=contact(-11)),
         strip(net, "xsense.tg_p", "p", "iso rdn sae", "l c r", 840, x=contact(-8)),
         strip(net, "xsense.iso_off", "p", "iso rd vdd_sense", "l c t", 420, x=contact(-5)),
-        strip(net, "xsense.sd1_p", "p", "saedn sae vdd_sense", "l c t", 840, x=contact(5)),
-        strip(net, "xsense.sd2_p", "p", "saed saedn vdd_sense", "l c t", 2000, x=contact(8)),
+        strip(net, "xsense.sd1_p", "p", "saedn sae vdd_sense", "l c t", 1680, x=contact(5)),
+        strip(net, "xsense.sd2_p", "p", "saed saedn vdd_sense", "l c t", 3000, x=contact(8)),
     ]
     rows = ["saed", "iso", "sae*", "rd*", "rdn saedn"]
     return Band("drive", Half("n", net["vss"], lower), Half("p", net["vdd_sense"], upper), rows_of(net, rows),
@@ -438,9 +438,9 @@ def draw_bit(name="aurt_bit", net=BIT, layout=None):
     across = [("wr", "write"), ("rd", "drive"), ("sae", "drive")]
     for port, band_name in across:
         y_track = next(y for y, kind, _ in placed[band_name][2][net[port]] if kind == "track")
-        drawing.label("met2", net[port], 300, y_track)
+        drawing.label("met2", net[port], 300, y_track, half=TRACK_HALF - 10)
     for port in ["pre_n"] + [f"cs{c}" for c in range(4)] + [f"csb{c}" for c in range(4)]:
-        drawing.label("met2", net[port], 300, tile_levels[net[port]][0][0])
+        drawing.label("met2", net[port], 300, tile_levels[net[port]][0][0], half=TRACK_HALF - 10)
     drawing.label("met2", net["vdd_precharge"], 300, tile_levels[net["vdd_precharge"]][0][0])
     for port, band_name, layer in [("vdd_write", "write", "met1"), ("vdd_sense", "drive", "met1"), ("vss", "write", "met1")]:
         y_rail = next(y for y, kind, _ in placed[band_name][2][net[port]] if kind == "rail")

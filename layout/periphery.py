@@ -30,9 +30,11 @@ NPC_OVER = 100
 NPC_SPACE = 270
 LI_HALF = 85
 LI_OVER = 80           # li beyond a licon along the li
-M1_HALF = 130          # metal1 columns are 0.26 um wide
+M1_HALF = 130          # metal1 pads at a cut are 0.26 um wide
 M1_OVER = 160          # metal1 beyond a via1 or mcon centre along the column
-M2_HALF = 130          # metal2 tracks are 0.26 um tall
+COLUMN_HALF = 70       # metal1 columns are 0.14 um wide between their cuts
+M2_HALF = 130          # metal2 pads at a via are 0.26 um tall
+TRACK_HALF = 70        # metal2 tracks are 0.14 um tall between their vias
 M2_OVER = 160
 M3_HALF = 165
 M3_OVER = 165
@@ -107,10 +109,10 @@ class Drawing:
         self.box("met4", x - 165, y - 165, x + 165, y + 165, net)
 
     def column(self, net, x, y0, y1):
-        self.box("met1", x - M1_HALF, min(y0, y1), x + M1_HALF, max(y0, y1), net)
+        self.box("met1", x - COLUMN_HALF, min(y0, y1), x + COLUMN_HALF, max(y0, y1), net)
 
     def track(self, net, y, x0, x1):
-        self.box("met2", min(x0, x1) - M2_OVER, y - M2_HALF, max(x0, x1) + M2_OVER, y + M2_HALF, net)
+        self.box("met2", min(x0, x1) - M2_OVER, y - TRACK_HALF, max(x0, x1) + M2_OVER, y + TRACK_HALF, net)
 
     def spine(self, net, x, y0, y1, layer="met3"):
         self.box(layer, x - M3_HALF, min(y0, y1) - M3_OVER, x + M3_HALF, max(y0, y1) + M3_OVER, net)
@@ -313,8 +315,25 @@ def draw_tap(drawing, kind, net, x0, x1, y, rail="met1"):
         drawing.box("met1", rail_x0, y - 150, rail_x1, y + 150, net)
 
 
+def fill_notches(drawing, layer):
+    """Fill the gaps under the layer's spacing between shapes of one net.
+
+    A narrow column between two cut pads of its net leaves such a notch when the pads stand
+    closer than the spacing rule."""
+    gap = SPACE[layer] // 2
+    for net, region in drawing.nets.get(layer, {}).items():
+        merged = region.merged()
+        for polygon in (merged.sized(gap).sized(-gap) - merged).each():
+            drawing.cell.shapes(drawing.layers[layer]).insert(polygon)
+            region.insert(polygon)
+
+
 def check_spacing(drawing, name):
-    """Every routing layer: shapes of different nets must keep the layer's spacing."""
+    """Every routing layer: shapes of different nets must keep the layer's spacing.
+
+    The notches that narrow columns leave are filled first."""
+    for layer in ("met1", "met2"):
+        fill_notches(drawing, layer)
     problems = []
     for layer, by_net in drawing.nets.items():
         merged = {net: region.merged() for net, region in by_net.items()}
@@ -500,7 +519,7 @@ def draw_band(drawing, band, bottom, width, spines, tap_below=None):
         if not xs:
             raise SystemExit(f"{band.name}: track {index} of {net} serves nothing")
         if min(xs) == left_edge and max(xs) == width:
-            drawing.box("met2", left_edge, rows[index] - M2_HALF, width, rows[index] + M2_HALF, net)
+            drawing.box("met2", left_edge, rows[index] - TRACK_HALF, width, rows[index] + TRACK_HALF, net)
         else:
             drawing.track(net, rows[index], min(xs), max(xs))
     return levels, top
