@@ -60,40 +60,40 @@ def rows_of(net, rows):
 
 # Column tile: precharge and mux of one column, depths below the top edge in nm. The bl devices
 # stand under bl and the blb devices under blb, on horizontal gates shared by both; the 3 um
-# PMOS is four 0.75 um fingers and the 0.84 um NMOS two 0.42 um fingers.
+# PMOS is six 0.75 um fingers and the 0.84 um NMOS two 0.42 um fingers.
 TAP_DEPTH = 885
 WELL_TOP = 500
 PRECHARGE_ROWS = (1535, 1965)
 PRECHARGE_GATE = 1750
-PMOS_ROWS = {"bl": (2525, 3385, 4245), "dl": (2955, 3815)}
-PMOS_GATES = (2740, 3170, 3600, 4030)
-NMOS_ROWS = {"bl": (5135, 5995), "dl": (5565,)}
-NMOS_GATES = (5350, 5780)
-SELECT = {"csb": (4675, (2525, 3385, 4245, 4675)), "cs": (6415, (5135, 5565, 5995, 6415))}
+PMOS_ROWS = {"bl": (2525, 3385, 4245, 5105), "dl": (2955, 3815, 4675)}
+PMOS_GATES = (2740, 3170, 3600, 4030, 4460, 4890)
+NMOS_ROWS = {"bl": (5995, 6855), "dl": (6425,)}
+NMOS_GATES = (6210, 6640)
+SELECT = {"csb": (5535, (2525, 3385, 4245, 5535)), "cs": (7275, (5995, 6425, 6855, 7275))}
 # Select contacts stand midway between columns, except the last column's, which is at the
 # bit's edge and needs no riser
 SELECT_X = (2500, 2500, 2500, 2415)
 DATA_X = {"dl": 1040, "dlb": 1560}
 PRE_N_X = (2620, 5220, 7820)
-TILE_DEPTH = 6615
+TILE_DEPTH = 7475
 
 # Boxes: name layer net left top right bottom, a column's own nets
 TILE = """
 pullup_bl    diff  -     340 1390  840 2110
 equalizer    diff  -    1110 1390 1530 2110
 pullup_blb   diff  -    1800 1390 2300 2110
-pmos_bl      diff  -     235 2380  985 4390
-pmos_blb     diff  -    1455 2380 2205 4390
-nmos_bl      diff  -     380 4990  800 6140
-nmos_blb     diff  -    1800 4990 2220 6140
-pmos_strap   poly  -    2345 2665 2495 4675
-nmos_strap   poly  -    2345 5275 2495 6415
+pmos_bl      diff  -     235 2380  985 5250
+pmos_blb     diff  -    1455 2380 2205 5250
+nmos_bl      diff  -     380 5850  800 7000
+nmos_blb     diff  -    1800 5850 2220 7000
+pmos_strap   poly  -    2345 2665 2495 5535
+nmos_strap   poly  -    2345 6135 2495 7275
 up_bl        li    vdd_precharge  380  885  550 1700
 up_blb       li    vdd_precharge 2090  885 2260 1700
 jog_bl       met1  bl    590 1405 1450 1665
 jog_blb      met1  blb  1190 1835 2010 2095
-dl_column    met1  dl    970 2810 1110 5710
-dlb_column   met1  dlb  1490 2810 1630 5710
+dl_column    met1  dl    970 2810 1110 6570
+dlb_column   met1  dlb  1490 2810 1630 6570
 """
 
 # Contacts: licon x, li span, mcon x, row depths
@@ -150,10 +150,8 @@ def draw_tile(drawing, net, top, edge_rows=None):
                     drawing.box("li", left + li[0], y(depth) - 85, left + li[1], y(depth) + 85, names[name])
                 if mcon_x is not None:
                     drawing.mcon(names[name], left + mcon_x, y(depth))
-        for depth in PMOS_ROWS["dl"][:1]:
-            drawing.via1(names["dl"], left + DATA_X["dl"], y(depth))
-        for depth in PMOS_ROWS["dl"][1:]:
-            drawing.via1(names["dlb"], left + DATA_X["dlb"], y(depth))
+        drawing.via1(names["dl"], left + DATA_X["dl"], y(PMOS_ROWS["dl"][0]))
+        drawing.via1(names["dlb"], left + DATA_X["dlb"], y(PMOS_ROWS["dl"][1]))
 
         # Contact each column's select gates and climb to its own row
         for kind, (contact, rows) in SELECT.items():
@@ -190,10 +188,10 @@ def draw_tile(drawing, net, top, edge_rows=None):
         levels.setdefault(row_net, []).append((y(depth), "track", None))
 
     # Draw the well and the implants
-    drawing.box("nwell", 0, y(WELL_TOP), WIDTH, y(4570))
+    drawing.box("nwell", 0, y(WELL_TOP), WIDTH, y(5430))
     drawing.box("nsdm", 0, y(0), WIDTH, y(1240))
-    drawing.box("psdm", 0, y(1240), WIDTH, y(4515))
-    drawing.box("nsdm", 0, y(4865), WIDTH, y(6265))
+    drawing.box("psdm", 0, y(1240), WIDTH, y(5375))
+    drawing.box("nsdm", 0, y(5725), WIDTH, y(7125))
     return levels
 
 
@@ -207,10 +205,10 @@ def data_band(net):
         strip(net, "xwrite.pd", "n", "dl gl vss glb dlb", "l c t c r", 1000, x=4735, xs=[0, 215, 465, 715, 930]),
     ]
     lower = [
-        strip(net, "xsense.iso", "p", "dl iso sa iso dl", "c b d b c", 1500, x=2705, bar_pads=[3135]),
+        strip(net, "xsense.iso", "p", "dl iso sa iso dl", "c b d b c", 2000, x=2705, bar_pads=[3135]),
         strip(net, "xsense.pdl", "p", "vdd_sense pre_n dl pre_n dlb pre_n vdd_sense", "t b c b c b t", 500,
               x=4520, xs=[0, 215, 430, 680, 930, 1145, 1360], bar_pads=[4520, 5880]),
-        strip(net, "xsense.isob", "p", "dlb iso sab iso dlb", "c b d b c", 1500, x=6835, bar_pads=[7265]),
+        strip(net, "xsense.isob", "p", "dlb iso sab iso dlb", "c b d b c", 2000, x=6835, bar_pads=[7265]),
     ]
     rows = ["pre_n", "iso", "vss", "dl dlb", "vss", "gl glb"]
     entries = [(net[name], x, "top") for name, x in DATA_ENTRIES]
@@ -230,20 +228,20 @@ LATCH_ENTRIES = [("sa", 3135), ("sab", 7265)]
 def latch_band(net):
     terms = " ".join({"D": "vss", "A": "sa", "B": "sab"}.get(term, term) for term in PAIR[0].split())
     lower = [
-        strip(net, "xsense.left", "n", "vss saed tail saed vss sa ra", "t b d b t c r", [1000, 1000, 840],
+        strip(net, "xsense.left", "n", "vss saed tail saed vss sa ra", "t b d b t c r", [1000, 1000, 420],
               x=405, xs=[0, 215, 430, 645, 860, 1120, 1335], bar_pads=[835]),
         strip(net, "xsense.pair", "n", terms, PAIR[1], 750, length=300, x=2300,
               bar_pads=[CENTRE - 1160, CENTRE], near_pads=[CENTRE]),
-        strip(net, "xsense.right", "n", "rab sab vss saed tail saed vss", "l c t b d b t", [840, 1000, 1000],
+        strip(net, "xsense.right", "n", "rab sab vss saed tail saed vss", "l c t b d b t", [420, 1000, 1000],
               x=8660, xs=[0, 215, 475, 690, 905, 1120, 1335], bar_pads=[9565]),
     ]
     upper = [
-        strip(net, "xsense.ba_p", "p", "vdd_sense sa ra", "t c r", 840, x=1310),
+        strip(net, "xsense.ba_p", "p", "vdd_sense sa ra", "t c r", 420, x=1310),
         strip(net, "xsense.pa", "p", "sa sab vdd_sense", "l c t", 1000, length=300, x=3350),
         strip(net, "xsense.psa", "p", "vdd_sense pre_n sa pre_n sab pre_n vdd_sense", "t b c b c b t", 500,
               x=4555, bar_pads=[4555]),
         strip(net, "xsense.pab", "p", "vdd_sense sa sab", "t c r", 1000, length=300, x=6470),
-        strip(net, "xsense.bab_p", "p", "rab sab vdd_sense", "l c t", 840, x=8660),
+        strip(net, "xsense.bab_p", "p", "rab sab vdd_sense", "l c t", 420, x=8660),
     ]
     rows = ["saed", "ra rab", "sab", "vss", "sa", "pre_n"]
     entries = [(net.get(name, name), x, "top") for name, x in LATCH_ENTRIES]

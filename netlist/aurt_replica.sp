@@ -56,8 +56,8 @@ xwpdb rdlb vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.285 as=0.175 pd
 xpdl rdl pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.0788 as=0.1425 pd=0.815 ps=1.57
 xpdlb rdlb pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.0788 as=0.1425 pd=0.815 ps=1.57
 xpdeq rdl pre_n rdlb vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.0788 as=0.0788 pd=0.815 ps=0.815
-xiso rdl vss rsa vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.855 as=0.42 pd=7.14 ps=3.56
-xisob rdlb vss rsab vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.855 as=0.42 pd=7.14 ps=3.56
+xiso rdl vss rsa vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.14 as=0.56 pd=9.14 ps=4.56
+xisob rdlb vss rsab vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.14 as=0.56 pd=9.14 ps=4.56
 xpsa rsa pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.07 as=0.1425 pd=0.78 ps=1.57
 xpsab rsab pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.07 as=0.1425 pd=0.78 ps=1.57
 xpseq rsa pre_n rsab vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.07 as=0.07 pd=0.78 ps=0.78
@@ -77,10 +77,10 @@ xtail rtail vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.56 as=0.883 pd=5
 * latch-node buffer inputs as gate loads only
 * A buffer on a copy node that stops near a threshold voltage would conduct through both
 * devices for the whole read, so each drain is on its own device's supply.
-xba_n vss rsa vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.1565 pd=2.25 ps=1.325
-xba_p vdd rsa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
-xbab_n vss rsab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.1565 pd=2.25 ps=1.325
-xbab_p vdd rsab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+xba_n vss rsa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1407 pd=1.41 ps=1.325
+xba_p vdd rsa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+xbab_n vss rsab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1407 pd=1.41 ps=1.325
+xbab_p vdd rsab vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 
 * trip inverter on the replica bitline
 * The bitline copy has no pass device ahead of it, so the inverter sees a steep edge and

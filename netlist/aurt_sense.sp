@@ -21,10 +21,10 @@ xtg_p iso rdn sae vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 
 xiso_off iso rd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 
 * isolation
-* 3 um, near 0.8 kOhm between the data line and the latch node; two fingers each, the latch
+* 4 um, near 0.6 kOhm between the data line and the latch node; two fingers each, the latch
 * node in the middle
-xiso dl iso sa vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.855 as=0.42 pd=7.14 ps=3.56
-xisob dlb iso sab vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.855 as=0.42 pd=7.14 ps=3.56
+xiso dl iso sa vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.14 as=0.56 pd=9.14 ps=4.56
+xisob dlb iso sab vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.14 as=0.56 pd=9.14 ps=4.56
 
 * latch-node precharge and equalizer, 0.5 um
 * 0.5 um restores a latch node from 0 V within the precharge half, and the equalizer starts
@@ -69,16 +69,16 @@ xsd2_p saed saedn vdd vdd sky130_fd_pr__pfet_01v8 w=3.0 l=0.15 ad=0.855 as=0.855
 * tail
 * 4 um leaves the pair, not the tail, to set the regeneration speed at ss; drawn as two
 * halves of two 1 um fingers at the ends of the pair
-xtail tail saed vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.56 as=0.883 pd=5.12 ps=7.79
+xtail tail saed vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.56 as=0.8515 pd=5.12 ps=7.79
 
-* latch-node buffers, 0.84 um, a light equal load on both latch nodes
+* latch-node buffers, minimum, a light equal load on both latch nodes
 * The weaker PMOS puts the threshold below mid-supply, so the winning node, which dips to
 * 0.91 V at sf 1.55 V, never switches its buffer. The NMOS share their vss diffusion with
 * the tail halves.
-xba_n ra sa vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.1565 pd=2.25 ps=1.325
-xba_p ra sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
-xbab_n rab sab vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.1565 pd=2.25 ps=1.325
-xbab_p rab sab vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
+xba_n ra sa vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1407 pd=1.41 ps=1.325
+xba_p ra sa vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
+xbab_n rab sab vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1407 pd=1.41 ps=1.325
+xbab_p rab sab vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.1197 pd=1.41 ps=1.41
 
 * set and reset gated by sae
 * NAND2 with 0.84 um series NMOS, minimum PMOS; the outputs only fall while sae is high,
