@@ -175,7 +175,7 @@ meet the periphery's, and the rwl and vdda spines start at their lowest landing:
 The number of driven cells is DRIVEN_CELLS (7), and DRIVEN_ORDER lists the rows
 in the order in which they join rwl. Today rows 0 to 6, nearest the periphery,
 are driven, so that the rwl spine is as short as it can be
-(``doc/failures/replica-rwl-spine.rst``). The column is placed to the left of
+(failure note "Replica wordline spine heavier than a wordline"). The column is placed to the left of
 array column 0, abutting it, so that rbl and rblb are metal1 bitlines of the
 array's length (16 rows, 50.08 um) on the array's bitline grid.
 
@@ -282,10 +282,9 @@ gates excluded.
      - less than a bit cell's 0.823, because the wordline stops short of the edges
 
 The decoder's rwl load is a copy of a wordline driver into a dummy row of nine
-schematic cells and an estimate of the wire. While the macro reads the
-schematic replica column, that estimate holds the dummy row's own wordline
-(9 x 0.823 = 7.4 fF) and the column's drawn rwl (7.8 fF), 15.2 fF in all. Once
-the macro reads the column's extraction, the 7.8 fF must go. rwl then carries
-about 2 fF more wire than an array wordline, the spine's share. The macro still
-puts 8 fF on rbl and rblb, against the column's drawn 9.13 and 9.12 fF
-(``doc/failures/drawn-array-wire-tracking.rst``).
+schematic cells and an estimate of the wire. The macro reads the replica from
+its extraction, so that estimate holds only the dummy row's own wordline (9 x
+0.823 = 7.4 fF), and the column's drawn rwl (7.8 fF) comes with the extraction.
+rwl then carries about 2 fF more wire than an array wordline, the spine's share.
+rbl and rblb carry their drawn wire, and no estimate is placed on them (failure
+note "Replica left behind by the drawn array wire").

@@ -285,8 +285,8 @@ fix is still being built say "pending" and name what will cover them.
      - One bit's periphery (aurt_bit) is drawn four columns wide, with local connections
        in li at the contacted minimum pitch and its eight bitline pins on the top edge
        at the column pitch.
-     - pending: the drawn width and pin places of aurt_bit in its own DRC and LVS run,
-       and its layout plot
+     - ``tests/test_bit_layout.py`` (width 10.4 um, pins at the bit cell's bitlines);
+       DRC and LVS of aurt_bit in ``signoff/aurt_slice.toml``; ``doc/aurt_bit.png``
    * - R26
      - The sixteen replica cells are drawn as four bands of four, so rbl is 36.5 um of
        metal3 and 19.4 um of metal2 where a real bitline is 57.6 um of metal1, with 1.40
@@ -295,8 +295,8 @@ fix is still being built say "pending" and name what will cover them.
      - high
      - aurt_replica is a column of sixteen drawn bit cells at the array's row pitch,
        placed beside the array.
-     - pending: the read bench on the extraction, goal vdiff_ratio at every corner and
-       supply
+     - the read bench on the extraction at every corner and supply (8af7302): bitline
+       differential 249 to 455 mV, a ratio of 1.83
    * - R27
      - With the drawn slice's extraction in the macro, bit 0 read 0 with 137 mV on the
        latch at fs 1.55 V 70 C and 148 mV at ss 70 C, and its bitline differential
@@ -306,8 +306,11 @@ fix is still being built say "pending" and name what will cover them.
      - high
      - Every bit reads the drawn periphery through its leaf layout key, and every read
        row is met on the extraction.
-     - pending: the read bench with the layout keys at every corner and supply; until
-       then ``slice_analog_config`` and ``access_time_extracted`` in ``signoff/pending``
+     - the read bench with the layout keys of aurt_bit and aurt_replica in
+       ``signoff/aurt.toml`` at every corner and supply; on 8af7302 the latch input is
+       at least 167.5 mV (sf, 1.55 V, 0 C) and access at most 3.89 ns (ss, 1.55 V, 0 C).
+       A background that the bench does not store gives 145.1 mV at sf
+       (``read_background`` in ``signoff/pending``)
    * - R28
      - pre_n puts 1.85 fF into dl and 0.24 fF into dlb, and sae 0.60 fF into dlb alone.
        A read of 0 on bit 0 came out 38 to 63 mV lower on the bitline and 33 to 37 mV
@@ -316,7 +319,9 @@ fix is still being built say "pending" and name what will cover them.
      - high
      - dl and dlb are shielded on both sides, pre_n and sae run away from them and meet
        both alike, and vss runs between sa and sab (2.2 fF apart today).
-     - pending: the slice bench, a read of 0 against a read of 1
+     - extracted couplings in "Bit periphery layout" (pre_n 0.28 and 0.27 fF, sae 0 fF
+       to each data line); the read bench's read of 0 is still 8 to 12 mV below its read
+       of 1 on the latch, and its cause is listed with ``read_background``
    * - R29
      - In A B B A on one diffusion, sa owns both end drains (4.16 um2 and 19.2 um of
        perimeter against 3.73 um2 and 15.6 um on sab), and the A fingers sit 0.56 um
@@ -324,8 +329,8 @@ fix is still being built say "pending" and name what will cover them.
      - medium
      - The pair is drawn as tail, A A B B B B A A, tail (or A B B A over B A A B), with
        dummies on the end diffusions, in the layout and in the netlist.
-     - pending: the extracted latch-node capacitances, and the offset from the model's
-       systematic term
+     - the extracted latch nodes in "Bit periphery layout" (sa and sab 0.41 fF apart on
+       294c561); the model's systematic offset is pending with the model
    * - R30
      - A 3 um mux PMOS is drawn with 1.89 and 1.455 um2 of junction against 0.87 and
        0.435 in the netlist, and the data line's PMOS junctions total 8.2 um2 drawn
@@ -333,7 +338,8 @@ fix is still being built say "pending" and name what will cover them.
      - medium
      - Diffusions are drawn at the contacted minimum, and the netlists' areas are
        written from the drawing.
-     - pending: schematic and extracted reads side by side
+     - ``scripts/junctions.py`` writes every device's areas from the extraction and
+       fails on a device it can't match (``tests/test_junctions.py``)
    * - R31
      - About 275 of the layout script's 794 lines are a left-edge channel router with
        vertical constraints and cycle detection, a nine-offset search and up to four
@@ -348,8 +354,8 @@ fix is still being built say "pending" and name what will cover them.
        a later resize could hide the fault.
      - medium
      - The fault is aimed so that it misses its row clearly.
-     - the faults check of ``signoff/aurt_slice.toml`` on b3e1800: 128.8 mV with the
-       fault against 167.2 mV without it
+     - the faults check of ``signoff/aurt_slice.toml`` on 4ef7038: 136.9 mV with the
+       fault against 168.7 mV without it
    * - R33
      - The cslice capacitors of the macro netlist and the slice bench hang on dl, dlb,
        rbl, rblb, rdl and rdlb, which keep their names in a leaf's flat extraction, so
@@ -357,7 +363,8 @@ fix is still being built say "pending" and name what will cover them.
        27 percent slower). The slice row's 177.0 mV already includes them.
      - medium
      - A block's wire estimates leave every deck once its layout key is set.
-     - pending: reading the macro netlist and the decks of the redrawn slice
+     - the macro netlist and the decks carry no estimate on a drawn leaf;
+       ``tests/test_probed_nodes.py`` reads the decks against the extractions
    * - R34
      - The sense amplifier's tail turns on 143 ps after sae on the schematic at ss and
        230 ps after it on the extracted bit, where its comment says about 50 ps. This is
@@ -365,8 +372,8 @@ fix is still being built say "pending" and name what will cover them.
      - medium
      - The tail-enable stages are sized for the drawn load, and the measured delay is
        stated.
-     - pending: row order_tail_after_sae and ``margin_tail_after_sae_ps`` on the
-       extraction
+     - row order_tail_after_sae on the extraction: the tail follows sae by 84 to 171
+       ps (8af7302), stated beside the tail-delay inverters in ``aurt_sense``
    * - R35
      - On a 25-cycle part of the pattern bench the reverted resize added 1.5 to 3
        percent of accepted time points (3126 to 3172 at tt, 3096 to 3190 at ss), while
@@ -410,8 +417,8 @@ fix is still being built say "pending" and name what will cover them.
      - medium
      - Access is taken from the extraction. Until then the row is listed, and the README
        says where its figure comes from.
-     - ``access_time_extracted`` in ``signoff/pending``; pending: the read bench on the
-       extraction (R27)
+     - access_time from the read bench on the extraction (R27); the README gives its
+       source
    * - R39
      - The planted circuit fault patches the replica's netlist (it removes the idle
        write driver and the sense-input copy). Once the replica has a layout key, the
@@ -421,7 +428,9 @@ fix is still being built say "pending" and name what will cover them.
      - The circuit fault is planted in a block that stays schematic in the macro (the
        decoder's lead copy, for example), and any replica fault patches the layout
        tables and rebuilds the layout.
-     - pending: the faults check of each configuration
+     - the faults check of ``signoff/aurt.toml``: the planted fault
+       ``cell_access_longer_than_replica`` lengthens the array cell's access devices,
+       which stay schematic, and gives 114.4 mV against the slice row's 150 mV (8af7302)
    * - R40
      - signoff renames a probe only when its path starts at the extracted instance, so
        v(xmacro.xbit1.xsense.sa) and .ic v(xslice.xbit.xsense.qi) keep their dots while
@@ -429,8 +438,8 @@ fix is still being built say "pending" and name what will cover them.
        and the .ic is dropped silently (the node started at 0 V instead of 0.5 V).
      - high
      - The bench writer emits each leaf's flat names when its layout key is set.
-     - pending: a pytest that every probed and .ic node of the generated decks exists in
-       the extracted netlists
+     - ``tests/test_probed_nodes.py`` extracts the drawn leaves and finds every probed
+       and .ic node of every deck in the netlists that its configuration reads
    * - R41
      - The macro's configuration (kind models) runs no DRC or LVS, and the slice's
        checks only its listed top. An open inside aurt_bit bridged by a wire of the
@@ -441,7 +450,7 @@ fix is still being built say "pending" and name what will cover them.
        draws the joints that the macro relies on (a leaf beside its neighbour, the
        periphery under a row of bit cells).
      - ``signoff/aurt_slice.toml`` lists aurt_bitcell, aurt_replica, aurt_bit and
-       aurt_slice; on b3e1800 each has zero DRC errors and matches its schematic
+       aurt_slice; on 4ef7038 each has zero DRC errors and matches its schematic
    * - R42
      - A drawn cell carries its wordline to both edges so that rows form by abutment. A
        replica column of it beside column 0 joins rwl to the wordlines of the driven
@@ -452,4 +461,6 @@ fix is still being built say "pending" and name what will cover them.
      - The replica uses a cell variant whose wordline stops short of both edges, the
        array's per-cell figures come from the bit cell extracted alone, and the rwl
        estimate keeps only what the drawing does not hold.
-     - pending: the read bench on the extraction, rwl rise against the wordline's
+     - the replica column's extracted rwl (7.82 fF) comes with its layout key, and the
+       decoder keeps 7.4 fF for the dummy row; the read bench's rwl lead minus trip to
+       sae is -2.5 to 6.3 ps at every corner (8af7302)

@@ -112,6 +112,23 @@ tt                 3126             3172             +1.5 %
 ss                 3096             3190             +3.0 %
 =================  ===============  ===============  ==========
 
+The drawn leaves were compared with the schematic slice in one run, as the next section
+describes: the pattern deck of 2d4cc7b with ``rusage all`` and ``make cost`` on 85da948,
+whose macro reads every bit and the replica from their extractions, started together at
+tt, 1.8 V, 25 C on one thread each, with up to six other simulations on the machine:
+
+=================================  ============  ==========  ==========
+Version                            Accepted      Iterations  Analysis
+                                   time points               (s)
+=================================  ============  ==========  ==========
+2d4cc7b, schematic slice           40628         190951      1624
+85da948, drawn leaves              40208         185059      1824
+=================================  ============  ==========  ==========
+
+The extraction took 1 percent fewer time points and 3 percent fewer iterations, and 12
+percent more seconds, which is the cost of each iteration with the extracted coupling
+capacitors in the matrix. Both runs read 0 errors.
+
 Every earlier record of the pattern run has seconds only, because its deck printed
 ``rusage time``. The clean-clone CI runs ran up to eight simulations at once, and the run
 of the first landing ran seven, one of them alone:
@@ -165,3 +182,30 @@ are compared only between two runs made together. A version whose decks print on
 ``rusage time`` is run the same way from a copy of its decks with ``rusage all`` in its
 place, passed to ``signoff sim`` with ``-D benches=FOLDER``.
 
+
+Read with the other background
+------------------------------
+
+The read bench stores row 15 of columns 2 and 3 as 1111 and 0000 against the opposite
+word in every other row of each column, and reads column 3 after a write to column 2,
+then column 2 after a write to column 3. The same bench with the words of columns 2 and
+3 swapped (every timed read still after a write of the opposite word, and against the
+opposite background) was run at sf, 1.55 V, 0 C on the circuits of 8af7302 with
+``signoff sim signoff/aurt.toml read --corner sf --at vdd=1.55 --at temp=0 -D benches=FOLDER``
+from decks written with that change:
+
+=========================  ===============  ===============  ===============
+Read                       Bitline at trip  Bitline at sae   Latch at sae
+=========================  ===============  ===============  ===============
+column 3, 0, bench         121.8 mV         428.5 mV         167.5 mV
+column 2, 1, bench         134.4 mV         454.3 mV         175.1 mV
+column 3, 1, swapped       110.1 mV         415.3 mV         159.1 mV
+column 2, 0, swapped       99.3 mV          401.6 mV         145.1 mV
+=========================  ===============  ===============  ===============
+
+The replica's timing is the same in both runs (trip 140.6 ps and sae 349.4 ps after the
+wordline), and every bitline and data line stands within 0.1 mV of the supply at the
+edge of the timed reads, so the difference grows during the read itself. Its cause is
+not found. The read of 0 from column 2 against a background of 1111 misses the
+latch_input row's 150 mV, so the bench's background is not the worst one, and this case
+is listed in ``signoff/pending``.

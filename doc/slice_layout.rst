@@ -71,7 +71,7 @@ Each column's precharge and mux is one tile, drawn from the box table ``TILE``
 and the contact table ``TILE_CONTACTS`` at depths below the top edge. The mux
 devices have horizontal gates shared by the bl and blb devices of a column, the
 bl device under bl and the blb device under blb, so that each bitline's metal1
-comes down straight over its own contacts. The 3 um PMOS is four 0.75 um fingers
+comes down straight over its own contacts. The 4.5 um PMOS is six 0.75 um fingers
 and the 0.84 um NMOS two 0.42 um fingers, with the data line on the inner
 diffusions. A poly strap at the column's right end joins its gates, and a
 contact under the strap climbs in metal1 to the column's own select row, so the
@@ -79,7 +79,7 @@ four columns reach four different rows without a jog in metal2. The pull-ups
 stand under their bitlines on a pre_n gate that runs from edge to edge, and the
 equalizer between them is jogged to both bitlines in metal1.
 
-The bitlines end at the mux NMOS, 6.1 um below the top edge. The dl and dlb rows
+The bitlines end at the mux NMOS, 6.96 um below the top edge. The dl and dlb rows
 run over the mux PMOS, each joined to its column's risers; columns 1 and 2 carry
 dl and dlb on down into the data band.
 
@@ -150,7 +150,9 @@ Every port is labelled in the top cell.
 Extracted capacitance
 ---------------------
 
-The figures below are the extracted wire capacitance of commit 294c561,
+The figures below are the extracted wire capacitance of commit 8af7302, whose mux
+PMOS is six fingers instead of four (the read path's retune, failure note "Read path
+retuned for the drawn periphery"),
 capacitance only, as ``signoff extract`` gives it for a configuration of kind
 analog that lists aurt_bit alone (layout ``build/gds/aurt_bit.gds``, the
 schematics of aurt_bit and its four blocks, ``parasitics = "c"``). A net's figure
@@ -167,7 +169,7 @@ included, since they are device parameters. Totals and couplings are printed by
      - Met
    * - sa, sab
      - at most 3 fF each
-     - 6.18 fF, 5.77 fF
+     - 6.22 fF, 5.81 fF
      - no
    * - sa against sab
      - within 0.1 fF
@@ -179,22 +181,22 @@ included, since they are device parameters. Totals and couplings are printed by
      - no
    * - dl, dlb
      - 3 to 5 fF
-     - 9.07 fF, 9.01 fF
+     - 10.50 fF, 10.41 fF
      - no
    * - dl against dlb
      - within 0.2 fF
-     - 0.05 fF apart
+     - 0.09 fF apart
      - yes
    * - bl0 to bl3
      - at most 2 fF
-     - 1.80, 2.01, 2.00, 1.95 fF
-     - all but bl1 (0.01 fF over)
+     - 2.08, 2.32, 2.31, 2.26 fF
+     - no
    * - blb0 to blb3
      - at most 2 fF
-     - 2.03, 2.02, 1.98, 1.81 fF
-     - blb2 and blb3
+     - 2.35, 2.35, 2.30, 2.10 fF
+     - no
 
-The couplings that decide the read, in fF:
+The couplings that decide the read, in fF, on commit 294c561 (four-finger mux):
 
 .. list-table::
    :header-rows: 1
@@ -291,6 +293,13 @@ configuration (figures in fF):
      - 1.54
      - 9.07, 9.01
      - 1.80 to 2.03
+   * - 8af7302
+     - mux PMOS six fingers (4.5 um), isolation PMOS 4 um, minimum latch-node
+       buffers, 45.47 um
+     - 6.22, 5.81
+     - 1.54
+     - 10.50, 10.41
+     - 2.08 to 2.35
 
 What stays missed
 -----------------
@@ -523,7 +532,7 @@ Replica and slice wire
 
 The figures are the wire on each net, every capacitor on it summed, from
 ``signoff extract signoff/aurt_slice.toml aurt_bit aurt_replica aurt_slice`` on the
-drawing of commit da964f3 (unchanged through b3e1800), capacitance only, printed by
+drawing of commit 8af7302, capacitance only, printed by
 ``scripts/net_caps.py``. The replica's nets are set beside the bit's nets that they
 copy. For a read of column 3 the bit's accessed path is bl3, dl and sa.
 
@@ -535,36 +544,36 @@ copy. For a read of column 3 the bit's accessed path is bl3, dl and sa.
      - Bit net
      - aurt_bit alone (fF)
    * - rbl
-     - 15.98
+     - 16.21
      - bl3
-     - 2.04
+     - 2.26
    * - rblb
-     - 11.08
+     - 11.32
      - blb3
-     - 1.90
+     - 2.10
    * - rdl
-     - 9.65
+     - 10.01
      - dl
-     - 10.30
+     - 10.50
    * - rdlb
-     - 9.93
+     - 10.26
      - dlb
-     - 10.24
+     - 10.41
    * - rsa
-     - 6.43
+     - 5.76
      - sa
-     - 6.91
+     - 6.22
    * - rsab
-     - 6.71
+     - 6.03
      - sab
-     - 6.43
+     - 5.81
    * - rsa to rsab
-     - 1.76
+     - 1.53
      - sa to sab
-     - 1.78
+     - 1.54
 
 rbl and rblb hold the column's sixteen cells (9.13 and 9.12 fF alone). rblb's
-further 1.95 fF is the bit's bitline wire in the periphery, and rbl carries about
+further 2.2 fF is the bit's bitline wire in the periphery, and rbl carries about
 4.9 fF more than rblb: the rbl spine down to the trip inverter, its via stacks and
 the inverter's own wiring, 0.75 fF of it to trip. That extra wire is not in any
 bitline of the array, so the replica falls later than the schematic assumed. The
@@ -572,7 +581,7 @@ copy's data lines are 0.6 fF lighter than the bit's, because the stub bitlines
 beside them are quiet supply lines. The copy's latch nodes are within 0.5 fF of the
 bit's.
 
-In the slice top, bl3 and blb3 carry 2.67 and 2.64 fF (the bit's wire and the
+In the slice top, bl3 and blb3 carry 2.90 and 2.86 fF (the bit's wire and the
 drawn row's cell), the row's wordline 6.95 fF for eight cells, and every other
 figure above moves by under 0.1 fF.
 
@@ -587,8 +596,8 @@ configuration the bit cell is a drawn leaf, so the bench's own cells are simulat
 from the lone cell's extraction and carry their own wire; in ``signoff/aurt.toml``
 they are schematic and take the array's per-cell wire from ``scripts/gen_array.py``.
 
-The whole configuration, ``signoff run signoff/aurt_slice.toml`` on commit b3e1800,
-ends in ``SIGNOFF PASS`` in 5.5 minutes: zero DRC errors and an LVS match for all
+The whole configuration, ``signoff run signoff/aurt_slice.toml`` on commit 4ef7038,
+ends in ``SIGNOFF PASS``: zero DRC errors and an LVS match for all
 four cells, and these figures from the extracted top at fs, 1.55 V, 70 C:
 
 .. list-table::
@@ -598,21 +607,21 @@ four cells, and these figures from the extracted top at fs, 1.55 V, 70 C:
      - Without a fault
      - With the planted fault
    * - latch_mv, the row slice_latch_input (at least 150 mV)
-     - 167.2
-     - 128.8
+     - 168.7
+     - 136.9
    * - vdiff_mv
-     - 187.8
-     - 147.8
+     - 180.7
+     - 147.7
    * - margin_mv
-     - 159.1
-     - 135.0
+     - 163.1
+     - 144.4
 
 The planted layout fault, ``tests/faults/tile_select_rows_out_of_order.patch``,
 lists the tile's csb rows out of order, so that column 2's row runs beside dl and
 column 3's beside dlb. The read of column 3 after a write to column 2 raises csb2
 and lowers csb3 as the precharge lets go of the data lines, and the latch input
-falls by 38 mV, 21 mV under the row. A first try that moved only column 2's row
-beside dl gave 140.6 mV, too close to the row to stand as a fault. The figures
-without a fault and with the second try also come from ``signoff sim
-signoff/aurt_slice.toml slice --corner fs --at vdd=1.55 --samples 0``, the first try's
-from the same command on a patched copy; none of them was run at another corner.
+falls by 32 mV, 13 mV under the row. On the four-finger mux of b3e1800 it fell by 38 mV,
+from 167.2 to 128.8 mV, and a first try that moved only column 2's row beside dl gave
+140.6 mV there, too close to the row to stand as a fault (``signoff sim
+signoff/aurt_slice.toml slice --corner fs --at vdd=1.55 --samples 0`` on a patched
+copy). Neither fault was run at another corner.

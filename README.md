@@ -228,7 +228,7 @@ their commands are not recorded.
 | aurt_sense | one 3 um isolation PMOS a side, gated by sae through a transmission gate in reads and held off otherwise; latch pair 3 x 0.3 um; the tail follows sae through two inverters | the latch followed the bitline too slowly through two isolation devices and a heavy node (failure note "Sense latch lost its input when sae opened the isolation and the tail together", for the tail) |
 | aurt_colmux | 3 um PMOS and 0.84 um NMOS | the data line and latch node lag the bitline by under 100 ps; this puts about 4 fF on the data line against the plan's 3 fF |
 | aurt_precharge | 0.5 um pull-ups | a lighter pre_n, with the bitline still restored well inside the precharge half |
-| aurt_bitcell, aurt_array | the cell is drawn 2.6 by 3.13 um instead of the assumed 2.6 by 3.6 um, and the array takes 9.54 and 9.23 fF on each bitline and 13.17 fF on each wordline from its extraction instead of 8 and 7 fF | the logic rules allow 3.13 um with in-cell taps (`doc/bitcell_layout.rst`) |
+| aurt_bitcell, aurt_array | the cell is drawn 2.6 by 3.13 um instead of the assumed 2.6 by 3.6 um, and the array takes 9.54 and 9.23 fF on each bitline and 13.17 fF on each wordline from its extraction instead of 8 and 7 fF | the logic rules allow 3.13 um with in-cell taps (document "Bit cell and replica column layout") |
 | aurt_ctrl | the select is held in a latch that is transparent while clk is low, and acc = latch & clk & clk delayed by a clkdlybuf4s50 | a select flop cleared while clk is low violates recovery at every access, and a flopped select ANDed with clk pulses acc at a deselected edge |
 
 The bit cell and the replica column are drawn as the document "Bit cell and replica column layout" describes.
