@@ -9,42 +9,13 @@ import klayout.lay as lay
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from aurt_bit import PAIR, SPINES, WIDTH, draw_bit  # noqa: E402
-from plot_slice import COLOUR, NUMBER, note_source  # noqa: E402
+from plot_slice import COLOUR, NUMBER, note_source, view_of  # noqa: E402
 
 SHOWN = ["nwell", "diff", "poly", "li", "met1", "met2", "met3", "met4"]
 COLOUR = COLOUR | {"met4": 0x909090}
 NUMBER = NUMBER | {"met4": (71, 20)}
 NOTE = (250, 0)
 FRAME = (250, 1)
-
-
-def view_of(layout, cell, box, width, text_size):
-    """A view of the drawing's main layers, its frames and its notes."""
-    view = lay.LayoutView()
-    index = view.create_layout(False)
-    view.cellview(index).layout().assign(layout)
-    view.select_cell(view.cellview(index).layout().cell(cell.name).cell_index(), index)
-    view.clear_layers()
-    for name in SHOWN + ["frame", "note"]:
-        props = lay.LayerPropertiesNode()
-        layer, datatype = {"frame": FRAME, "note": NOTE}.get(name, NUMBER.get(name))
-        props.source = f"{layer}/{datatype}@1"
-        props.name = name
-        colour = {"frame": 0x000000, "note": 0x000000}.get(name, COLOUR.get(name))
-        props.fill_color = props.frame_color = colour
-        props.dither_pattern = 1 if name in ("nwell", "frame", "note") else 5
-        props.width = 2 if name == "frame" else 1
-        props.transparent = True
-        view.insert_layer(view.end_layers(), props)
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
-    view.set_config("default-text-size", str(text_size))
-    view.set_config("text-color", "#000000")
-    view.max_hier()
-    view.zoom_box(box)
-    height = int(width * box.height() / box.width())
-    return view, height
 
 
 def note(cell, layout, text, x, y):
@@ -67,7 +38,7 @@ def main():
         top = max(drawing.bands[name][1] for name in names)
         note(cell, layout, net, x / 1000 - 0.2, top / 1000 + 0.3)
     box = db.DBox(-3.2, -0.5, WIDTH / 1000 + 0.5, height / 1000 + 1.0)
-    view, pixels = view_of(layout, cell, box, 520, 0.45)
+    view, pixels = view_of(layout, cell, box, 520, 0.45, SHOWN)
     floorplan.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(floorplan), 520, pixels)
     note_source(floorplan, f"Made by layout/plot_bit.py from {source}")
@@ -87,7 +58,7 @@ def main():
     for y, nets in by_row.items():
         note(cell, layout, " ".join(sorted(nets)), 0.05, y / 1000 - 0.1)
     box = db.DBox(0, bottom / 1000, WIDTH / 1000, top / 1000)
-    view, pixels = view_of(layout, cell, box, 900, 0.22)
+    view, pixels = view_of(layout, cell, box, 900, 0.22, SHOWN)
     view.save_image(str(latch), 900, pixels)
     note_source(latch, f"Made by layout/plot_bit.py from {source}")
     print(f"plot_bit: wrote {latch}")

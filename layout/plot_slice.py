@@ -21,6 +21,35 @@ FRAME = (250, 1)
 ROWS_SHOWN = 3
 
 
+def view_of(layout, cell, box, width, text_size, shown=SHOWN):
+    """A view of the drawing's main layers, its frames and its notes."""
+    view = lay.LayoutView()
+    index = view.create_layout(False)
+    view.cellview(index).layout().assign(layout)
+    view.select_cell(view.cellview(index).layout().cell(cell.name).cell_index(), index)
+    view.clear_layers()
+    for name in shown + ["frame", "note"]:
+        props = lay.LayerPropertiesNode()
+        layer, datatype = {"frame": FRAME, "note": NOTE}.get(name, NUMBER.get(name))
+        props.source = f"{layer}/{datatype}@1"
+        props.name = name
+        colour = {"frame": 0x000000, "note": 0x000000}.get(name, COLOUR.get(name))
+        props.fill_color = props.frame_color = colour
+        props.dither_pattern = 1 if name in ("nwell", "frame", "note") else 5
+        props.width = 2 if name == "frame" else 1
+        props.transparent = True
+        view.insert_layer(view.end_layers(), props)
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "true")
+    view.set_config("default-text-size", str(text_size))
+    view.set_config("text-color", "#000000")
+    view.max_hier()
+    view.zoom_box(box)
+    height = int(width * box.height() / box.width())
+    return view, height
+
+
 def note_source(target, text):
     """Add a PNG comment chunk after the header chunk."""
     data = target.read_bytes()
@@ -81,33 +110,11 @@ def main():
     note("vss straps to the row", 2 * width + 1.2, top_um + 2.8)
 
     # Show the main layers, the frames and the notes
-    view = lay.LayoutView()
-    index = view.create_layout(False)
-    view.cellview(index).layout().assign(layout)
-    view.select_cell(view.cellview(index).layout().cell(top.name).cell_index(), index)
-    view.clear_layers()
-    for name in SHOWN + ["frame", "note"]:
-        props = lay.LayerPropertiesNode()
-        layer, datatype = {"frame": FRAME, "note": NOTE}.get(name, NUMBER.get(name))
-        props.source = f"{layer}/{datatype}@1"
-        props.name = name
-        props.fill_color = props.frame_color = {"frame": 0x000000, "note": 0x000000}.get(name, COLOUR.get(name))
-        props.dither_pattern = 1 if name in ("nwell", "frame", "note") else 5
-        props.width = 2 if name == "frame" else 1
-        props.transparent = True
-        view.insert_layer(view.end_layers(), props)
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "true")
-    view.set_config("default-text-size", "0.75")
-    view.set_config("text-color", "#000000")
-    view.max_hier()
     box = db.DBox(-width - 3.0, -2.5, 2 * width + 17.0, top_um + cell_um * ROWS_SHOWN + 0.5)
-    view.zoom_box(box)
+    pixels = 760
+    view, height = view_of(layout, top, box, pixels, 0.75)
 
     # Write the picture at a fixed width
-    pixels = 760
-    height = int(pixels * box.height() / box.width())
     target.parent.mkdir(parents=True, exist_ok=True)
     view.save_image(str(target), pixels, height)
     note_source(target, f"Made by layout/plot_slice.py from the drawing of aurt_slice at {commit()} (layout, not extracted)")
