@@ -29,8 +29,10 @@ xnb mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.
 xnc mid2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.15} as={wn*0.29} pd={2*wn+0.3} ps={2*wn+0.58}
 .ends aurt_dec_nand3
 
-* sae load of one sense amplifier: tail enable, isolation and set-reset gates
-* sizes copied from the sense amplifier, so the lead tracks its load over process
+* sae load of one sense amplifier as first drawn: tail enable, isolation and set-reset gates
+* The drawn bit has since widened its tail-delay inverter and isolation PMOS. The lead that
+* these loads set still matches trip to sae within -2.5 to 6.3 ps at every corner and
+* supply (read bench on 8af7302), so the copy keeps the first sizes.
 .subckt aurt_dec_saeload a vdd vss
 xtailn vss a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xtailp vdd a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26

@@ -57,8 +57,8 @@ xpab sab sa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.285 as=0.285 pd=2.57 
 * The isolation closes on sae itself and the tail follows, so the latch regenerates off the
 * data lines. With both on one edge, the data lines pulled on the latch nodes unevenly while
 * the tail drew them down, and a 100 mV input was lost. On the drawn bit's extraction in the
-* macro's read bench (signoff sim signoff/aurt.toml read) the tail follows sae by 150 to
-* 178 ps at 1.55 V and by 86 to 109 ps at 1.8 and 1.95 V.
+* macro's read bench (signoff sim signoff/aurt.toml read, 8af7302) the tail follows sae by
+* 120 to 171 ps at 1.55 V and by 84 to 106 ps at 1.95 V.
 * first stage kept small for the load on sae
 xsd1_n saedn sae vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2394 as=0.2394 pd=2.25 ps=2.25
 xsd1_p saedn sae vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4788 as=0.4788 pd=3.93 ps=3.93

@@ -170,7 +170,13 @@ the time step to 20 ps in every sense window of the read deck and to 80 ps in th
 pattern deck. `make step-halving` reruns both with the bounds halved. Every measured
 quantity in the read deck has its own name, is preset to -1 and is searched within its
 own clock period, and `tests/test_read_measures.py` runs the generated lines on PWL
-waveforms of known timing. Block benches that no row reads
+waveforms of known timing. The macro decks read aurt_bit and aurt_replica from their
+extractions (their layout keys in `signoff/aurt.toml`), whose netlists are flat, so the
+writer names a node inside a drawn leaf as the extraction does (xmacro.xbit0.xsense_sa),
+and `tests/test_probed_nodes.py` extracts the drawn leaves and finds every probed and
+`.ic` node of every deck in the netlists that its configuration reads. The slice bench is
+written twice: `bench/slice.sp` for `signoff/aurt.toml`, where the leaves are drawn, and
+`bench/slice_drawn.sp` for `signoff/aurt_slice.toml`, where the slice top is. Block benches that no row reads
 (`bench/sense.sp`, `bench/write.sp`, `bench/precharge.sp`, `bench/ctrl_timing.sp`) are
 run with `signoff sim` from a scratch configuration while a block is designed.
 
@@ -225,10 +231,11 @@ their commands are not recorded.
 | aurt_selftime | ports trip rd sae vdd vss, no wl_off | the trip itself ends the wordline enable, one gate shorter than a reset from sae |
 | aurt_decoder | ports ra0..3 acc rd trip rwl wl0..15 vdd vss; the wordline enable is a NOR of the lead-gated acc and the trip; rwl runs in reads only; the lead copies the trip inverter and the sae gates at half size | the wordline must fall within 150 ps of sae, a write needs no replica, and half-size copies keep their delay at half the power |
 | aurt_replica | seven driven cells; one trip inverter on the replica bitline, its NMOS twice its PMOS; the copy buffers on the latch-node copy replaced by gate loads | a trip behind the data-line or latch-node copy came too late to time the read (failure note "Replica trip came too late to time the read") |
-| aurt_sense | one 3 um isolation PMOS a side, gated by sae through a transmission gate in reads and held off otherwise; latch pair 3 x 0.3 um; the tail follows sae through two inverters | the latch followed the bitline too slowly through two isolation devices and a heavy node (failure note "Sense latch lost its input when sae opened the isolation and the tail together", for the tail) |
-| aurt_colmux | 3 um PMOS and 0.84 um NMOS | the data line and latch node lag the bitline by under 100 ps; this puts about 4 fF on the data line against the plan's 3 fF |
+| aurt_sense | one 4 um isolation PMOS a side, gated by sae through a transmission gate in reads and held off otherwise; latch pair 3 x 0.3 um as A A B B B B A A with dummies; minimum latch-node buffers; the tail follows sae through two inverters of 0.84/1.68 and 1.5/3.0 um | the latch followed the bitline too slowly through two isolation devices and a heavy node (failure note "Sense latch lost its input when sae opened the isolation and the tail together", for the tail) |
+| aurt_colmux | 4.5 um PMOS (six fingers) and 0.84 um NMOS | with the drawn data line and latch node, a 3 um PMOS left the latch a third of the bitline differential at sf, 1.55 V (failure note "Read path retuned for the drawn periphery") |
 | aurt_precharge | 0.5 um pull-ups | a lighter pre_n, with the bitline still restored well inside the precharge half |
 | aurt_bitcell, aurt_array | the cell is drawn 2.6 by 3.13 um instead of the assumed 2.6 by 3.6 um, and the array takes 9.54 and 9.23 fF on each bitline and 13.17 fF on each wordline from its extraction instead of 8 and 7 fF | the logic rules allow 3.13 um with in-cell taps (document "Bit cell and replica column layout") |
+| aurt_ctrl, aurt_selftime | rd from a buf_8 and sae from a 12 um driver | both lines cross the four drawn bits; on a buf_2, rd reached the decoder 200 ps late at ss and rwl lost its lead |
 | aurt_ctrl | the select is held in a latch that is transparent while clk is low, and acc = latch & clk & clk delayed by a clkdlybuf4s50 | a select flop cleared while clk is low violates recovery at every access, and a flopped select ANDed with clk pulses acc at a deselected edge |
 
 The bit cell and the replica column are drawn as the document "Bit cell and replica column layout" describes.
