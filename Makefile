@@ -5,6 +5,7 @@ KIT_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.
 VENV ?= .venv
 PYTHON ?= $(VENV)/bin/python
 PACKAGES := numpy scipy pytest klayout
+READY := $(VENV)/ready
 
 # Command benches call python3 from PATH, so signoff runs with the environment's bin first.
 SIGNOFF := PATH="$(abspath $(VENV))/bin:$$PATH" signoff
@@ -14,10 +15,14 @@ export PDK_ROOT
 .PHONY: setup rtl logic layout picture clean
 
 # Make the virtual environment with every Python package the project imports
-setup:
+# Every target that runs Python waits for it, so make test and make signoff set it up.
+setup: $(READY)
+
+$(READY):
 	python3 -m venv $(VENV)
 	$(VENV)/bin/python -m pip install -q --disable-pip-version-check $(PACKAGES)
 	$(VENV)/bin/python -c "import numpy, scipy, pytest, klayout.db"
+	touch $@
 
 rtl: build/rtl/aurt_ctrl.sp
 
@@ -25,10 +30,10 @@ build/rtl/aurt_ctrl.json build/rtl/aurt_ctrl.v &: rtl/aurt_ctrl.sv scripts/synth
 	mkdir -p build/rtl
 	TMPDIR=/tmp yosys -q -l build/rtl/synth.log -c scripts/synth_ctrl.tcl
 
-build/rtl/aurt_ctrl.sp: build/rtl/aurt_ctrl.json scripts/netlist_to_spice.py
+build/rtl/aurt_ctrl.sp: build/rtl/aurt_ctrl.json scripts/netlist_to_spice.py | $(READY)
 	$(PYTHON) scripts/netlist_to_spice.py $< $@ --top aurt_ctrl --cells $(KIT_SPICE)
 
-logic: rtl
+logic: rtl | $(READY)
 	$(PYTHON) bench/logic.py
 
 layout: build/gds/aurt_bitcell.gds build/gds/aurt_replica.gds build/gds/aurt_bit.gds build/gds/aurt_slice.gds
@@ -36,16 +41,16 @@ layout: build/gds/aurt_bitcell.gds build/gds/aurt_replica.gds build/gds/aurt_bit
 PERIPHERY := layout/aurt_bit.py layout/periphery.py
 REPLICA := layout/aurt_replica.py layout/aurt_bitcell.py $(PERIPHERY)
 
-build/gds/aurt_slice.gds: layout/aurt_slice.py $(REPLICA)
+build/gds/aurt_slice.gds: layout/aurt_slice.py $(REPLICA) | $(READY)
 	$(PYTHON) layout/aurt_slice.py $@
 
-build/gds/aurt_bit.gds: $(PERIPHERY)
+build/gds/aurt_bit.gds: $(PERIPHERY) | $(READY)
 	$(PYTHON) layout/aurt_bit.py $@
 
-build/gds/aurt_bitcell.gds build/gds/aurt_bitcell_tile.gds &: layout/aurt_bitcell.py
+build/gds/aurt_bitcell.gds build/gds/aurt_bitcell_tile.gds &: layout/aurt_bitcell.py | $(READY)
 	$(PYTHON) layout/aurt_bitcell.py build/gds
 
-build/gds/aurt_replica.gds: $(REPLICA)
+build/gds/aurt_replica.gds: $(REPLICA) | $(READY)
 	$(PYTHON) layout/aurt_replica.py $@
 
 picture: build/gds/aurt_slice.gds layout/plot_slice.py layout/plot_bit.py layout/plot_cells.py
@@ -60,14 +65,13 @@ clean:
 
 netlists: netlist/aurt_array.sp
 
-netlist/aurt_array.sp: scripts/gen_array.py
+netlist/aurt_array.sp: scripts/gen_array.py | $(READY)
 	$(PYTHON) scripts/gen_array.py $@
 
-benches: netlists
+benches: netlists | $(READY)
 	$(PYTHON) scripts/gen_benches.py bench
 
-test:
-	@test -x $(PYTHON) || { echo "no $(PYTHON): run make setup first"; exit 1; }
+test: $(READY)
 	$(PYTHON) -m pytest -q
 
 # Run as many simulations at once as the cores and the free memory allow.
@@ -75,7 +79,7 @@ test:
 SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ { jobs = int($$2 / 2621440); \
     if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
-signoff: rtl netlists layout
+signoff: rtl netlists layout | $(READY)
 	@for config in signoff/*.toml; do \
 	    case $$config in *.limits.toml) continue ;; esac; \
 	    echo "signoff run $$config"; \

@@ -103,28 +103,24 @@ the ranges, 100 slice mismatch samples, the cost of the pattern run) are in the 
 
 The machine must have ngspice, Yosys, Icarus Verilog (iverilog and vvp), Magic, Netgen,
 KLayout, `signoff`, make and python3 with its venv module, and the PDK under `PDK_ROOT`
-(`/opt/pdk` by default). On a fresh machine one command sets up the project and a second
-runs the tests:
+(`/opt/pdk` by default). On a fresh machine two commands do all the set-up and the
+work. The first passes the tests, and the second builds everything from source and runs
+the sign-off on every configuration under `signoff/`:
 
 ```
-make setup
 make test
-```
-
-`make setup` makes a virtual environment in `.venv` and installs numpy, scipy, pytest and
-klayout into it. Every Python step of the Makefile runs with its Python, and `make test`
-installs nothing. The main job builds everything from source and runs the sign-off on
-every configuration under `signoff/`:
-
-```
 make signoff
 ```
+
+Both first make a virtual environment in `.venv` with numpy, scipy, pytest and klayout
+(`make setup` makes it alone), and every Python step of the Makefile runs with its
+Python. No package is installed outside it.
 
 The command benches of `signoff/aurt.toml` call `python3` from `PATH`, so the Makefile
 runs `signoff` with the virtual environment's `bin` first on `PATH`, and so does
 `.ci/run`. `.ci/run` installs any missing tool with apt-get (the packages make, ngspice,
 yosys, iverilog, magic, netgen-lvs, klayout and python3-venv; `signoff` comes with the
-machine), then runs these three commands and prints `signoff/pending`. A failed apt-get
+machine), then runs these two commands and prints `signoff/pending`. A failed apt-get
 or pip step fails the run.
 
 `signoff` is the project's sign-off tool (`signoff help` describes it). Its last line is
