@@ -107,7 +107,7 @@ Latch core
 .. image:: aurt_bit_latch.png
    :width: 600
 
-The latch pair is one diffusion of 0.75 um fingers, drawn as D A A B B B B A A D,
+The latch pair is one diffusion of 1 um fingers, drawn as D A A B B B B A A D,
 where A is a finger of xnab (drain sab), B one of xna (drain sa) and D a dummy
 whose gate and outer diffusion are on vss. Both latch nodes own two inner drains
 and the same end effect, and both sides have one centroid. The B gates meet in a

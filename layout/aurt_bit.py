@@ -230,7 +230,7 @@ def latch_band(net):
     lower = [
         strip(net, "xsense.left", "n", "vss saed tail saed vss sa ra", "t b d b t c r", [1000, 1000, 420],
               x=405, xs=[0, 215, 430, 645, 860, 1120, 1335], bar_pads=[835]),
-        strip(net, "xsense.pair", "n", terms, PAIR[1], 750, length=300, x=2300,
+        strip(net, "xsense.pair", "n", terms, PAIR[1], 1000, length=300, x=2300,
               bar_pads=[CENTRE - 1160, CENTRE], near_pads=[CENTRE]),
         strip(net, "xsense.right", "n", "rab sab vss saed tail saed vss", "l c t b d b t", [420, 1000, 1000],
               x=8660, xs=[0, 215, 475, 690, 905, 1120, 1335], bar_pads=[9565]),

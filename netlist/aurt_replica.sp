@@ -61,16 +61,16 @@ xisob rdlb vss rsab vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.14 as=0.56 pd=9.
 xpsa rsa pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.07 as=0.1425 pd=0.78 ps=1.57
 xpsab rsab pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.07 as=0.1425 pd=0.78 ps=1.57
 xpseq rsa pre_n rsab vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.07 as=0.07 pd=0.78 ps=0.78
-xna1 rsa rsab rtail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
-xna2 rsa rsab rtail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
-xna3 rsa rsab rtail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
-xna4 rsa rsab rtail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
-xnab1 rsab rsa rtail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
-xnab2 rsab rsa rtail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
-xnab3 rsab rsa rtail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
-xnab4 rsab rsa rtail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
-xdummy1 rtail vss vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.2137 pd=1.03 ps=2.07
-xdummy2 rtail vss vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.2137 pd=1.03 ps=2.07
+xna1 rsa rsab rtail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.14 as=0.14 pd=1.28 ps=1.28
+xna2 rsa rsab rtail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.14 as=0.14 pd=1.28 ps=1.28
+xna3 rsa rsab rtail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.14 as=0.14 pd=1.28 ps=1.28
+xna4 rsa rsab rtail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.14 as=0.14 pd=1.28 ps=1.28
+xnab1 rsab rsa rtail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.14 as=0.14 pd=1.28 ps=1.28
+xnab2 rsab rsa rtail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.14 as=0.14 pd=1.28 ps=1.28
+xnab3 rsab rsa rtail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.14 as=0.14 pd=1.28 ps=1.28
+xnab4 rsab rsa rtail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.14 as=0.14 pd=1.28 ps=1.28
+xdummy1 rtail vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.14 as=0.285 pd=1.28 ps=2.57
+xdummy2 rtail vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.14 as=0.285 pd=1.28 ps=2.57
 xpa rsa rsab vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
 xpab rsab rsa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
 xtail rtail vss vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.56 as=0.883 pd=5.12 ps=7.79

@@ -34,21 +34,22 @@ xpsab sab pre_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.07 as=0.1425 p
 xpseq sa pre_n sab vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.07 as=0.07 pd=0.78 ps=0.78
 
 * cross-coupled latch
-* 3 x 0.3 um holds the pair's threshold mismatch near 6 mV sigma, the largest part of the
-* offset, while its gate is most of the latch-node load that the bitline must pull through
-* the mux. Each side is four 0.75 um fingers, drawn as A A B B B B A A on one diffusion with a
-* dummy at each end, so that both latch nodes own two inner drains.
-xna1 sa sab tail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
-xna2 sa sab tail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
-xna3 sa sab tail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
-xna4 sa sab tail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
-xnab1 sab sa tail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
-xnab2 sab sa tail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
-xnab3 sab sa tail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
-xnab4 sab sa tail vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.105 pd=1.03 ps=1.03
+* Each side is four 1 um fingers at 0.3 um, drawn as A A B B B B A A on one diffusion with
+* a dummy at each end, so that both latch nodes own two inner drains. The kit's mismatch
+* grows for narrow devices, and four 0.75 um fingers a side gave 10.3 mV of offset sigma
+* against 7.96 mV for 1 um (offset bench, 100 samples at tt); the pair's gate is still most
+* of the latch-node load that the bitline pulls through the mux.
+xna1 sa sab tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.14 as=0.14 pd=1.28 ps=1.28
+xna2 sa sab tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.14 as=0.14 pd=1.28 ps=1.28
+xna3 sa sab tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.14 as=0.14 pd=1.28 ps=1.28
+xna4 sa sab tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.14 as=0.14 pd=1.28 ps=1.28
+xnab1 sab sa tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.14 as=0.14 pd=1.28 ps=1.28
+xnab2 sab sa tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.14 as=0.14 pd=1.28 ps=1.28
+xnab3 sab sa tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.14 as=0.14 pd=1.28 ps=1.28
+xnab4 sab sa tail vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.14 as=0.14 pd=1.28 ps=1.28
 * end dummies, gate and outer diffusion on vss
-xdummy1 tail vss vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.2137 pd=1.03 ps=2.07
-xdummy2 tail vss vss vss sky130_fd_pr__nfet_01v8 w=0.75 l=0.3 ad=0.105 as=0.2137 pd=1.03 ps=2.07
+xdummy1 tail vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.14 as=0.285 pd=1.28 ps=2.57
+xdummy2 tail vss vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.3 ad=0.14 as=0.285 pd=1.28 ps=2.57
 * the NMOS pair has amplified the input before these conduct, so 1 x 0.3 um is enough
 xpa sa sab vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57
 xpab sab sa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.3 ad=0.285 as=0.285 pd=2.57 ps=2.57

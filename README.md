@@ -227,7 +227,7 @@ their commands are not recorded.
 | aurt_selftime | ports trip rd sae vdd vss, no wl_off | the trip itself ends the wordline enable, one gate shorter than a reset from sae |
 | aurt_decoder | ports ra0..3 acc rd trip rwl wl0..15 vdd vss; the wordline enable is a NOR of the lead-gated acc and the trip; rwl runs in reads only; the lead copies the trip inverter and the sae gates at half size | the wordline must fall within 150 ps of sae, a write needs no replica, and half-size copies keep their delay at half the power |
 | aurt_replica | seven driven cells; one trip inverter on the replica bitline, its NMOS twice its PMOS; the copy buffers on the latch-node copy replaced by gate loads | a trip behind the data-line or latch-node copy came too late to time the read (failure note "Replica trip came too late to time the read") |
-| aurt_sense | one 4 um isolation PMOS a side, gated by sae through a transmission gate in reads and held off otherwise; latch pair 3 x 0.3 um as A A B B B B A A with dummies; minimum latch-node buffers; the tail follows sae through two inverters of 0.84/1.68 and 1.5/3.0 um | the latch followed the bitline too slowly through two isolation devices and a heavy node (failure note "Sense latch lost its input when sae opened the isolation and the tail together", for the tail) |
+| aurt_sense | one 4 um isolation PMOS a side, gated by sae through a transmission gate in reads and held off otherwise; latch pair 4 x 0.3 um a side as four 1 um fingers, A A B B B B A A with dummies; minimum latch-node buffers; the tail follows sae through two inverters of 0.84/1.68 and 1.5/3.0 um | the latch followed the bitline too slowly through two isolation devices and a heavy node (failure note "Sense latch lost its input when sae opened the isolation and the tail together", for the tail) |
 | aurt_colmux | 4.5 um PMOS (six fingers) and 0.84 um NMOS | with the drawn data line and latch node, a 3 um PMOS left the latch a third of the bitline differential at sf, 1.55 V (failure note "Read path retuned for the drawn periphery") |
 | aurt_precharge | 0.5 um pull-ups | a lighter pre_n, with the bitline still restored well inside the precharge half |
 | aurt_bitcell, aurt_array | the cell is drawn 2.6 by 3.13 um instead of the assumed 2.6 by 3.6 um, and the array takes 9.54 and 9.23 fF on each bitline and 13.17 fF on each wordline from its extraction instead of 8 and 7 fF | the logic rules allow 3.13 um with in-cell taps (document "Bit cell and replica column layout") |
