@@ -300,6 +300,13 @@ configuration (figures in fF):
      - 1.54
      - 10.50, 10.41
      - 2.08 to 2.35
+   * - 643a38e
+     - latch pair four 1 um fingers a side (failure note "Offset above its limit with
+       a fingered latch pair")
+     - 6.39, 5.97
+     - 1.58
+     - 10.50, 10.41
+     - 2.08 to 2.35
 
 What stays missed
 -----------------
