@@ -304,13 +304,12 @@ fix is still being built say "pending" and name what will cover them.
        Bits 1 to 3 of the same run kept 4 fF estimates behind the drawn replica and
        reached 945 mV. Access held at 3.99 ns at ss 0 C.
      - high
-     - Every bit reads the drawn periphery through its leaf layout key, and every read
-       row is met on the extraction.
+     - Every bit reads the drawn periphery through its leaf layout key. Access and the
+       ordering rows are met on the extraction. latch_input and vdiff_ratio are not, on
+       the reads after a change of column (R43).
      - the read bench with the layout keys of aurt_bit and aurt_replica in
-       ``signoff/aurt.toml`` at every corner and supply; on 8af7302 the latch input is
-       at least 167.5 mV (sf, 1.55 V, 0 C) and access at most 3.89 ns (ss, 1.55 V, 0 C).
-       A background that the bench does not store gives 145.1 mV at sf
-       (``read_background`` in ``signoff/pending``)
+       ``signoff/aurt.toml`` at every corner and supply; access at most 3.89 ns (ss,
+       1.55 V, 0 C); latch_input and vdiff_ratio in ``signoff/pending``
    * - R28
      - pre_n puts 1.85 fF into dl and 0.24 fF into dlb, and sae 0.60 fF into dlb alone.
        A read of 0 on bit 0 came out 38 to 63 mV lower on the bitline and 33 to 37 mV
@@ -389,13 +388,13 @@ fix is still being built say "pending" and name what will cover them.
      - ``.ci/run`` and ``make test`` called pip outside a virtual environment, which an
        externally managed Python refuses, and ``|| true`` hid a failed apt step.
      - high
-     - ``make setup`` makes a virtual environment in ``.venv`` with numpy, scipy, pytest
-       and klayout, every Python step of the Makefile uses it, and ``make test``
-       installs nothing. ``.ci/run`` stops at a failed apt-get or pip step and puts the
-       environment's ``bin`` first on ``PATH`` for the command benches.
-     - ``.ci/run`` in a clean clone of e9a292c with an empty HOME, through ``make
-       setup`` and ``make test`` (94 passed) to the start of ``make signoff``, where it
-       was stopped; the whole run is pending
+     - Every Python step of the Makefile waits for a virtual environment in ``.venv``
+       with numpy, scipy, pytest and klayout, which the Makefile makes, so ``make test``
+       and ``make signoff`` set the project up and nothing is installed outside it.
+       ``.ci/run`` stops at a failed apt-get or pip step and puts the environment's
+       ``bin`` first on ``PATH`` for the command benches.
+     - ``.ci/run`` in a clean clone with an empty HOME, whole, on 730f0d6 (README,
+       section "Results")
    * - R37
      - The offset search's disagreement limit or bracket width loosened two or three
        times, the undecided band raised from 0.1 to 0.3 of the supply, the settled-input
@@ -464,3 +463,9 @@ fix is still being built say "pending" and name what will cover them.
      - the replica column's extracted rwl (7.82 fF) comes with its layout key, and the
        decoder keeps 7.4 fF for the dummy row; the read bench's rwl lead minus trip to
        sae is -2.5 to 6.3 ps at every corner (8af7302)
+   * - R43
+     - dl and dlb ran beside select rows changing after precharge release; column 2
+       read 0 gave 190 mV after column 0.
+     - high
+     - Data lines between vss rows; the mux's own-side bitline coupling is pending.
+     - read bench, reads after a column change

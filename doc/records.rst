@@ -205,7 +205,19 @@ column 2, 0, swapped       99.3 mV          401.6 mV         145.1 mV
 
 The replica's timing is the same in both runs (trip 140.6 ps and sae 349.4 ps after the
 wordline), and every bitline and data line stands within 0.1 mV of the supply at the
-edge of the timed reads, so the difference grows during the read itself. Its cause is
-not found. The read of 0 from column 2 against a background of 1111 misses the
-latch_input row's 150 mV, so the bench's background is not the worst one, and this case
-is listed in ``signoff/pending``.
+edge of the timed reads, so the difference grows during the read itself. The cause was
+the select rows beside the data lines, which change after the precharge has let go of
+them (failure note "Column change coupled the select rows into the data lines"). With
+the data lines between vss rows, the same swapped decks at the same point (``signoff
+sim signoff/aurt.toml read --corner sf --at vdd=1.55 --at temp=0 --samples 0 -D
+benches=FOLDER``) give:
+
+=========================  ===============  ===============
+Read                       Bitline at sae   Latch at sae
+=========================  ===============  ===============
+column 3, 1, swapped       427.1 mV         162.4 mV
+column 2, 0, swapped       404.8 mV         148.7 mV
+=========================  ===============  ===============
+
+The read bench's own reads after a change of column now reach lower (125.6 mV on the
+latch at sf, 1.55 V), and latch_input stands in ``signoff/pending`` with that figure.

@@ -41,8 +41,8 @@ From the top edge down:
      - Channel rows, bottom first
    * - column tile (mux in the picture), four columns
      - vdd_precharge tap, bitline pull-ups and equalizer, mux PMOS, mux NMOS
-     - metal2 over the devices: vdd_precharge, pre_n, csb0, dl, csb1, dlb, csb2,
-       csb3, cs0 to cs3
+     - metal2 over the devices: vdd_precharge, pre_n, csb0, csb1, csb2, vss, dl,
+       dlb, vss, csb3, cs0 to cs3
    * - data band
      - write pull-downs (NMOS) over the channel; isolation PMOS, data-line
        precharge and equalizer under it, on vdd_sense
@@ -80,8 +80,15 @@ stand under their bitlines on a pre_n gate that runs from edge to edge, and the
 equalizer between them is jogged to both bitlines in metal1.
 
 The bitlines end at the mux NMOS, 6.96 um below the top edge. The dl and dlb rows
-run over the mux PMOS, each joined to its column's risers; columns 1 and 2 carry
-dl and dlb on down into the data band.
+run side by side over the mux PMOS, each joined to its column's risers, with a vss
+row above dl and one below dlb, which the vss spines at 1.0 and 9.4 um reach in
+metal3. Every csb row but csb3 lies above them, and csb3 at its own contacts below,
+so no select row runs beside a data line. The selects change after the precharge
+has let go of the data lines, and a select row beside one data line only put an
+unequal charge step on the pair at each change of column (failure note "Column
+change coupled the select rows into the data lines"). Each csb riser of columns 0
+to 2 crosses both data-line rows. Columns 1 and 2 carry dl and dlb on down into
+the data band.
 
 The top edge abuts the array's bottom row, which is drawn mirrored so that its
 bitline contacts and access diffusion (0.125 um past the cell edge) face the
@@ -150,10 +157,8 @@ Every port is labelled in the top cell.
 Extracted capacitance
 ---------------------
 
-The figures below are the extracted wire capacitance of commit 8af7302, whose mux
-PMOS is six fingers instead of four (the read path's retune, failure note "Read path
-retuned for the drawn periphery"),
-capacitance only, as ``signoff extract`` gives it for a configuration of kind
+The figures below are the extracted wire capacitance of the drawing with the data
+lines between vss rows, capacitance only, as ``signoff extract`` gives it for a configuration of kind
 analog that lists aurt_bit alone (layout ``build/gds/aurt_bit.gds``, the
 schematics of aurt_bit and its four blocks, ``parasitics = "c"``). A net's figure
 is the sum of every capacitor on it, to all other nets; junctions are not
@@ -169,34 +174,34 @@ included, since they are device parameters. Totals and couplings are printed by
      - Met
    * - sa, sab
      - at most 3 fF each
-     - 6.22 fF, 5.81 fF
+     - 6.39 fF, 5.97 fF
      - no
    * - sa against sab
      - within 0.1 fF
-     - 0.41 fF apart
+     - 0.42 fF apart
      - no
    * - sa to sab
      - under 0.5 fF
-     - 1.54 fF
+     - 1.58 fF
      - no
    * - dl, dlb
      - 3 to 5 fF
-     - 10.50 fF, 10.41 fF
+     - 10.79 fF, 10.61 fF
      - no
    * - dl against dlb
      - within 0.2 fF
-     - 0.09 fF apart
+     - 0.18 fF apart
      - yes
    * - bl0 to bl3
      - at most 2 fF
-     - 2.08, 2.32, 2.31, 2.26 fF
+     - 2.14, 2.37, 2.36, 2.33 fF
      - no
    * - blb0 to blb3
      - at most 2 fF
-     - 2.35, 2.35, 2.30, 2.10 fF
+     - 2.40, 2.39, 2.37, 2.16 fF
      - no
 
-The couplings that decide the read, in fF, on commit 294c561 (four-finger mux):
+The couplings that decide the read, in fF, on the same drawing:
 
 .. list-table::
    :header-rows: 1
@@ -213,29 +218,56 @@ The couplings that decide the read, in fF, on commit 294c561 (four-finger mux):
      - 0
    * - pre_n
      - 0.25
-     - 0.24
+     - 0.25
      - 0.29
      - 0.12
    * - iso
-     - 0.25
-     - 0.25
-     - 0.16
-     - 0.14
+     - 0.26
+     - 0.26
+     - 0.17
+     - 0.15
    * - saed
      - 0
      - 0
-     - 0.23
-     - 0.49
+     - 0.24
+     - 0.50
    * - gl, glb (own side)
      - 0.17
      - 0.17
+     - 0.11
      - 0.10
-     - 0.10
+   * - csb0 to csb3
+     - 0.14 to 0.21
+     - 0.11 to 0.19
+     - 0
+     - 0
+   * - cs0 to cs3
+     - 0.05 to 0.13
+     - 0.05 to 0.13
+     - 0
+     - 0
+   * - each column's bitline of the same side
+     - 0.77 to 0.84
+     - 0.79 to 0.85
+     - 0
+     - 0
+   * - each column's bitline of the other side
+     - 0.01 to 0.06
+     - 0.00 to 0.05
+     - 0
+     - 0
    * - vss
-     - 1.46
-     - 1.45
-     - 2.11
-     - 1.74
+     - 2.47
+     - 2.44
+     - 2.10
+     - 1.73
+
+A change of column moves dl against dlb by the difference of two columns' select
+couplings, at most 0.05 fF, where the select rows beside the data lines gave up to
+1.35 fF. The same-side bitline couplings are the mux's own, from its interleaved
+bitline and data-line contacts, and they are not balanced: an unselected column's
+bitline that falls in a read pulls its own side's data line (section "What stays
+missed").
 
 The drawings tried so far, all from ``signoff extract`` on the same
 configuration (figures in fF):
@@ -307,6 +339,12 @@ configuration (figures in fF):
      - 1.58
      - 10.50, 10.41
      - 2.08 to 2.35
+   * - this drawing
+     - dl and dlb side by side between vss rows, csb0 to csb2 above them
+     - 6.39, 5.97
+     - 1.58
+     - 10.79, 10.61
+     - 2.14 to 2.40
 
 What stays missed
 -----------------
@@ -336,14 +374,21 @@ on the drain columns, the cross-coupling joined over the pair, and the buffers a
 the trio placed where the columns already are. That is not drawn.
 
 The data lines are still nearly twice their aim because of the mux. In each column
-the data line joins two PMOS rows and the NMOS row with a 2.9 um riser between the
-bitline and the other data line's riser, so dl carries 1.48 fF to dlb and 0.57 to
-0.64 fF to each bitline, and its tile row lies 0.29 um from a select row on each
-side (0.81 to 0.87 fF each). Cutting that needs a mux whose data-line contacts
-share one depth, so that each column's riser is short and the rows over it are
-quiet, which the tile's four-finger PMOS with horizontal gates does not allow.
+the data line joins three PMOS rows and the NMOS row with a 3.8 um riser beside its
+bitline, and its contacts alternate with the bitline's down the fingers, so dl
+carries 2.47 fF to dlb and 0.77 to 0.84 fF to the bl of every column, blb of every
+column 0.79 to 0.85 fF to dlb. In a read every cell of the row drives its
+bitline, and an unselected column's bitline, carrying no data line, falls about
+three times as far as the accessed one by sae. Its fall pulls its own side's data
+line, so three unselected columns holding the word opposite to the accessed bit
+take about 9 mV each from the differential at fs, 1.55 V, 70 C and three holding
+the same word add as much (read bench, reads after a change of column). With these
+couplings moved to vss in the extracted netlist, the same reads differ by at most
+3 mV between columns. Cutting them needs a mux whose bitline and data-line contacts
+do not alternate down six fingers, or equal couplings from each data line to both
+bitlines of a column, and neither is drawn.
 
-bl1, blb0 and blb1 exceed 2 fF by up to 0.03 fF. About 0.6 fF of each bitline is
+Every bitline exceeds 2 fF, by up to 0.40 fF. About 0.8 fF of each bitline is
 coupling to its data line's riser.
 
 Building and checking

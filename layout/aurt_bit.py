@@ -69,7 +69,11 @@ PMOS_ROWS = {"bl": (2525, 3385, 4245, 5105), "dl": (2955, 3815, 4675)}
 PMOS_GATES = (2740, 3170, 3600, 4030, 4460, 4890)
 NMOS_ROWS = {"bl": (5995, 6855), "dl": (6425,)}
 NMOS_GATES = (6210, 6640)
-SELECT = {"csb": (5535, (2525, 3385, 4245, 5535)), "cs": (7275, (5995, 6425, 6855, 7275))}
+SELECT = {"csb": (5535, (2525, 2955, 3385, 5535)), "cs": (7275, (5995, 6425, 6855, 7275))}
+# The data lines run side by side between two vss rows, so that a select row that changes after
+# the precharge lets go of them couples into neither. Every csb riser crosses both alike.
+DATA_ROWS = {"dl": 4245, "dlb": 4675}
+SHIELD_ROWS = (3815, 5105)
 # Select contacts stand midway between columns, except the last column's, which is at the
 # bit's edge and needs no riser
 SELECT_X = (2500, 2500, 2500, 2415)
@@ -114,8 +118,9 @@ TILE_CONTACTS = [
 ]
 
 # Metal2 rows of the tile, depth and span; a span of None runs from edge to edge
-TILE_TRACKS = [("vdd_precharge", TAP_DEPTH, None), ("pre_n", PRECHARGE_GATE, None),
-               ("dl", 2955, "data"), ("dlb", 3815, "data")]
+TILE_TRACKS = [("vdd_precharge", TAP_DEPTH, None), ("pre_n", PRECHARGE_GATE, None)]
+TILE_TRACKS += [(name, depth, "data") for name, depth in DATA_ROWS.items()]
+TILE_TRACKS += [("vss", depth, None) for depth in SHIELD_ROWS]
 TILE_TRACKS += [(f"{kind}{c}", SELECT[kind][1][c], None) for kind in SELECT for c in range(4)]
 
 
@@ -150,8 +155,8 @@ def draw_tile(drawing, net, top, edge_rows=None):
                     drawing.box("li", left + li[0], y(depth) - 85, left + li[1], y(depth) + 85, names[name])
                 if mcon_x is not None:
                     drawing.mcon(names[name], left + mcon_x, y(depth))
-        drawing.via1(names["dl"], left + DATA_X["dl"], y(PMOS_ROWS["dl"][0]))
-        drawing.via1(names["dlb"], left + DATA_X["dlb"], y(PMOS_ROWS["dl"][1]))
+        for name, depth in DATA_ROWS.items():
+            drawing.via1(names[name], left + DATA_X[name], y(depth))
 
         # Contact each column's select gates and climb to its own row
         for kind, (contact, rows) in SELECT.items():
@@ -317,8 +322,8 @@ def bands(net):
 # crosses sa and sab alike or as mirror images.
 SPINES = [
     ("pre_n", CENTRE, ["tile", "data", "latch"], "met3"),
-    ("vss", 1000, ["output", "write", "drive", "latch", "data"], "met3"),
-    ("vss", 9400, ["output", "write", "drive", "latch", "data"], "met3"),
+    ("vss", 1000, ["output", "write", "drive", "latch", "data", "tile"], "met3"),
+    ("vss", 9400, ["output", "write", "drive", "latch", "data", "tile"], "met3"),
     ("vdd_sense", 330, ["output", "drive", "latch"], "met3"),
     ("sae", WIDTH - 330, ["output", "drive"], "met3"),
     ("gl", 2400, ["write", "data"], "met3"),

@@ -233,13 +233,25 @@ def address_of(row, column):
     return (row << 2) | column
 
 
+# Reads after a change of column: row 14, the columns in the order read, from column 2, and its words
+# Each word holds 0 in two bits and 1 in the other two, so that one read takes both values
+# after its change of column, and every word differs from the one read before it.
+MOVE_ROW = 14
+MOVE_COLUMNS = (0, 2, 1, 2, 3, 2)
+MOVE_WORDS = (0b0101, 0b0101, 0b1010, 0b0101)
+TIMED_ROWS = (MOVE_ROW, 15)
+
+
 def read_stored():
-    """Words held from the start: row 15 of columns 2 and 3 against the opposite in every other row."""
+    """Words held from the start: row 15 of columns 2 and 3 against the opposite in every other row
+    but the one that the column-change reads take."""
     stored = {}
     for row in range(16):
         for column in range(4):
             address = address_of(row, column)
-            if column == 2:
+            if row == MOVE_ROW:
+                stored[address] = MOVE_WORDS[column]
+            elif column == 2:
                 stored[address] = 0b1111 if row == 15 else 0b0000
             elif column == 3:
                 stored[address] = 0b0000 if row == 15 else 0b1111
@@ -249,10 +261,11 @@ def read_stored():
 
 
 def read_cycles():
-    """A write and a read that time the decoder and the write path, then two timed far-row reads.
+    """A write and a read that time the decoder and the write path, then the timed far-row reads.
 
-    Each timed read follows a write of the opposite word to the other column of its row,
-    and each write repeats the stored word, so that the background stays opposite.
+    The first two timed reads each follow a write of the opposite word to the other column of
+    their row, and each write repeats the stored word, so that the background stays opposite.
+    Reads alone then move from column 2 to each other column and back.
     """
     stored = read_stored()
     cycles = [Cycle(False, False, 0, 0)]
@@ -262,6 +275,9 @@ def read_cycles():
         other = 5 - column
         cycles.append(Cycle(True, True, address_of(15, other), stored[address_of(15, other)]))
         cycles.append(Cycle(True, False, address_of(15, column), 0, stored[address_of(15, column)]))
+    for column in MOVE_COLUMNS:
+        address = address_of(MOVE_ROW, column)
+        cycles.append(Cycle(True, False, address, 0, stored[address]))
     return cycles
 
 
@@ -332,22 +348,28 @@ def differential(tag, bit, place, node, complement, one):
     return lines, f"({tag}_{place}_hi{bit} - {tag}_{place}_lo{bit}) * 1e3"
 
 
-def read_measures(tag, edge, expect, column):
-    """Measurement lines of one read of row 15 at the clock edge edge (ns)."""
+def read_measures(tag, edge, expect, column, row=15, previous=None):
+    """Measurement lines of one read of the word expect from a row at the clock edge edge (ns).
+
+    Access is timed on the bits whose q changes from the word previous read before, or on every
+    bit without it."""
     lines = []
+    wordline = f"xmacro.wl{row}"
     lines += meas_time(f"{tag}_clk", "clk", "rise", edge - 1)
     lines += meas_time(f"{tag}_pre", "xmacro.pre_n", "rise", edge - 1)
-    for event, node, direction in (("rwl", "xmacro.rwl", "rise"), ("wl", "xmacro.wl15", "rise"),
+    for event, node, direction in (("rwl", "xmacro.rwl", "rise"), ("wl", wordline, "rise"),
                                    ("trip", "xmacro.trip", "rise"), ("sae", "xmacro.sae", "rise"),
-                                   ("wloff", "xmacro.wl15", "fall"), ("saeoff", "xmacro.sae", "fall"),
+                                   ("wloff", wordline, "fall"), ("saeoff", "xmacro.sae", "fall"),
                                    ("preon", "xmacro.pre_n", "fall")):
         lines += meas_time(f"{tag}_{event}", node, direction, edge)
-    lines += meas_time(f"{tag}_wl10", "xmacro.wl15", "rise", edge, "low10")
-    lines += meas_time(f"{tag}_wl90", "xmacro.wl15", "rise", edge, "high90")
+    lines += meas_time(f"{tag}_wl10", wordline, "rise", edge, "low10")
+    lines += meas_time(f"{tag}_wl90", wordline, "rise", edge, "high90")
     for bit in range(4):
         b = f"{bit}"
-        lines += meas_time(f"{tag}_q{b}", f"q{bit}", "rise" if expect else "fall", edge)
-        lines += echo("access_ns", f"{tag}_access{b}", f"({tag}_q{b} - {tag}_clk) * 1e9")
+        one = (expect >> bit) & 1
+        if previous is None or (previous >> bit) & 1 != one:
+            lines += meas_time(f"{tag}_q{b}", f"q{bit}", "rise" if one else "fall", edge)
+            lines += echo("access_ns", f"{tag}_access{b}", f"({tag}_q{b} - {tag}_clk) * 1e9")
         bitline = f"xmacro.bl{4 * bit + column}"
         complement = f"xmacro.blb{4 * bit + column}"
         pairs = (("vdiff_mv", "bitline_at_trip_mv", bitline, complement, "bl"),
@@ -355,7 +377,7 @@ def read_measures(tag, edge, expect, column):
                  ("latch_mv", "latch_at_trip_mv", sense_node(bit, "sa"), sense_node(bit, "sab"), "sa"))
         for at_sae, at_trip, node, other, short in pairs:
             for place, figure in (("sae", at_sae), ("trip", at_trip)):
-                taken, expression = differential(tag, f"{short}{b}", place, node, other, expect)
+                taken, expression = differential(tag, f"{short}{b}", place, node, other, one)
                 lines += taken
                 lines += echo(figure, f"{tag}_{place}_{short}{b}", expression)
         lines += meas_time(f"{tag}_tail{b}", sense_node(bit, "saed"), "rise", edge)
@@ -399,12 +421,12 @@ def read_deck(step_ps=WINDOW_STEP_PS):
     lines = deck_head("AURT read bench (written by scripts/gen_benches.py)", cycles, read_stored())
     reads = [i for i, c in enumerate(cycles) if c.select and not c.write]
     lines += window_source([edge_ns(i) for i in reads], step_ps)
-    nodes = ["clk", "q0", "q1", "q2", "q3", "vdd", "xmacro.pre_n", "xmacro.rwl", "xmacro.wl15",
-             "xmacro.wl3", "xmacro.wl4", "xmacro.trip", "xmacro.sae", "xmacro.wr",
+    nodes = ["clk", "q0", "q1", "q2", "q3", "vdd", "xmacro.pre_n", "xmacro.rwl", f"xmacro.wl{MOVE_ROW}",
+             "xmacro.wl15", "xmacro.wl3", "xmacro.wl4", "xmacro.trip", "xmacro.sae", "xmacro.wr",
              "xmacro.xdec.wen", "xmacro.xdec.pa0", "xmacro.xdec.pa3", "xmacro.xdec.pb0",
              "xmacro.xdec.pb1"]
-    nodes += [f"xmacro.bl{4 * bit + column}" for bit in range(4) for column in (2, 3)]
-    nodes += [f"xmacro.blb{4 * bit + column}" for bit in range(4) for column in (2, 3)]
+    nodes += [f"xmacro.bl{column}" for column in range(16)]
+    nodes += [f"xmacro.blb{column}" for column in range(16)]
     nodes += [data_line(bit, side) for bit in range(4) for side in ("", "b")]
     nodes += [sense_node(bit, net) for bit in range(4) for net in ("sa", "sab", "saed")]
     lines.append(".control")
@@ -439,13 +461,14 @@ def read_deck(step_ps=WINDOW_STEP_PS):
     lines += echo("margin_precharge_after_wordline_ps", "w_margin_wl", "(w_pre_on - w_wl_off) * 1e12")
     lines.append("")
 
-    for index in reads:
-        cycle = cycles[index]
-        if cycle.address >> 2 != 15:
+    for previous, index in zip(reads, reads[1:]):
+        cycle, before = cycles[index], cycles[index - 1]
+        row, column = cycle.address >> 2, cycle.address & 3
+        if row not in TIMED_ROWS:
             continue
-        column = cycle.address & 3
-        lines.append(f"* read {cycle.expect:04b}, row 15, column {column}, after a write to column {5 - column}")
-        lines += read_measures(f"r{index}", edge_ns(index), cycle.expect, column)
+        access = "a write to" if before.write else "a read of"
+        lines.append(f"* read {cycle.expect:04b}, row {row}, column {column}, after {access} column {before.address & 3}")
+        lines += read_measures(f"r{index}", edge_ns(index), cycle.expect, column, row, cycles[previous].expect)
         lines.append("")
     lines.append("rusage time traniter tranpoints accept rejected trantime")
     lines.append(".endc")

@@ -72,9 +72,29 @@ def test_read_cycles_keep_the_opposite_background():
     for column, value in ((3, 0b0000), (2, 0b1111)):
         assert memory[benches.address_of(15, column)] == value
         for row in range(15):
-            assert memory[benches.address_of(row, column)] == 0b1111 ^ value
+            if row != benches.MOVE_ROW:
+                assert memory[benches.address_of(row, column)] == 0b1111 ^ value
     reads = [c for c in cycles if c.select and not c.write]
-    assert [c.expect for c in reads] == [0b1111, 0b0000, 0b1111]
+    assert [c.expect for c in reads[:3]] == [0b1111, 0b0000, 0b1111]
+
+
+def test_column_change_reads_take_both_values_after_each_move():
+    print("checking the reads after a change of column")
+    cycles = benches.read_cycles()
+    reads = [c for c in cycles if c.select and not c.write]
+    moves = {}
+    for before, read in zip(reads, reads[1:]):
+        if read.address >> 2 != benches.MOVE_ROW:
+            continue
+        move = (before.address & 3, read.address & 3)
+        assert move[0] != move[1]
+        # every read changes q, and takes 0 and 1 in two bits each
+        assert read.expect != before.expect
+        assert sorted((read.expect >> bit) & 1 for bit in range(4)) == [0, 0, 1, 1]
+        moves[move] = read.expect
+    assert {(0, 2), (2, 0), (1, 2), (2, 1), (3, 2), (2, 3)} <= set(moves)
+    index = next(i for i, c in enumerate(cycles) if c.address >> 2 == benches.MOVE_ROW)
+    assert all(c.select and not c.write for c in cycles[index - 1:])
 
 
 def test_timed_reads_follow_an_opposite_write_in_their_row():

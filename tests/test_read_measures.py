@@ -40,6 +40,15 @@ class Read:
     column: int
     timing: dict
     sae_rises: bool = True
+    row: int = 15
+    previous: int | None = None
+
+    def bit(self, bit):
+        return (self.expect >> bit) & 1
+
+    def changes(self, bit):
+        """Whether q of the bit changes in this read, so that its access is timed."""
+        return self.previous is None or (self.previous >> bit) & 1 != self.bit(bit)
 
 
 class Wave:
@@ -76,7 +85,6 @@ def drive(reads):
 
     for read in reads:
         edge, timing = read.edge, read.timing
-        one = bool(read.expect)
 
         # drive the clock and control lines
         wave("clk").ramp(edge + timing["clk"], VDD)
@@ -85,8 +93,8 @@ def drive(reads):
         wave("xmacro.pre_n").ramp(edge + timing["preon"], 0)
         wave("xmacro.rwl").ramp(edge + timing["rwl"], VDD)
         wave("xmacro.rwl").ramp(edge + timing["wloff"], 0)
-        wave("xmacro.wl15").ramp(edge + timing["wl"], VDD, timing["ramp"])
-        wave("xmacro.wl15").ramp(edge + timing["wloff"], 0)
+        wave(f"xmacro.wl{read.row}").ramp(edge + timing["wl"], VDD, timing["ramp"])
+        wave(f"xmacro.wl{read.row}").ramp(edge + timing["wloff"], 0)
         wave("xmacro.trip").ramp(edge + timing["trip"], VDD)
         wave("xmacro.trip").ramp(edge + timing["preon"], 0)
         sae = wave("xmacro.sae")
@@ -95,9 +103,10 @@ def drive(reads):
             sae.ramp(edge + timing["saeoff"], 0)
 
         for bit in range(4):
-            # start each output from the opposite level
+            # start each output from the level before, the opposite one without a word before
+            one = read.bit(bit)
             q = wave(f"q{bit}", VDD * (not one))
-            q.ramp(edge - 5, VDD * (not one))
+            q.ramp(edge - 5, VDD * (one if not read.changes(bit) else not one))
             q.ramp(edge + timing["q"], VDD * one)
 
             # The high side droops by 20 mV and 40 mV, so that a pair taken at the wrong time is seen.
@@ -131,7 +140,7 @@ def deck(reads):
     lines += [line for line in bench if line.startswith(("option ", "tran "))]
     lines += [line for line in bench if line.startswith(("let half", "let low10", "let high90"))]
     for read in reads:
-        lines += benches.read_measures(read.tag, read.edge, read.expect, read.column)
+        lines += benches.read_measures(read.tag, read.edge, read.expect, read.column, read.row, read.previous)
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -168,7 +177,8 @@ def expected(read):
 
     figures = []
     for bit in range(4):
-        figures.append(("access_ns", time("q") - time("clk")))
+        if read.changes(bit):
+            figures.append(("access_ns", time("q") - time("clk")))
         for key, at_sae, at_trip in PAIRS:
             trip_mv, sae_mv = (value + 10 * bit for value in timing[key])
             # Both sides of a pair stay at the -1 preset when sae is missing.
@@ -242,6 +252,19 @@ def test_sign_follows_the_data(tmp_path):
     for printed, read in zip(split(figures, reads), reads):
         check(printed, read)
         assert all(value > 0 for name, value in printed if name in differentials)
+    assert failed_measures(log) == []
+
+
+@pytest.mark.parametrize("word, previous", [(0b0101, 0b1111), (0b1010, 0b0101)], ids=["two_bits_change", "every_bit_changes"])
+def test_mixed_word_after_another_word(tmp_path, word, previous):
+    print(f"timing a read of {word:04b} from row 14 after a read of {previous:04b}")
+    reads = [Read("r9", 100.0, word, 1, LARGE, row=14, previous=previous)]
+    figures, log = simulate(tmp_path, reads)
+    check(split(figures, reads)[0], reads[0])
+    changed = sum(reads[0].changes(bit) for bit in range(4))
+    assert [name for name, _ in figures].count("access_ns") == changed
+    differentials = {figure for _, at_sae, at_trip in PAIRS for figure in (at_sae, at_trip)}
+    assert all(value > 0 for name, value in figures if name in differentials)
     assert failed_measures(log) == []
 
 

@@ -25,13 +25,19 @@ timing copies at half size, 0.5 um precharge           181          power bench 
 pull-ups                                                            recorded with e400d2c; the
                                                                     clean-clone CI of c7ca4df gave
                                                                     181.3 uW
+the read path retuned for the drawn periphery, with  236.7        ``signoff sim signoff/aurt.toml
+aurt_bit and aurt_replica taken from their                          power --corner tt`` on the
+extraction (not an attempt at power)                                drawing of the failure note
+                                                                    "Column change coupled the
+                                                                    select rows into the data
+                                                                    lines"
 =====================================================  ===========  ================================
 
 Cause
 -----
 
-The split by block of the last attempt, from the clean-clone CI run of c7ca4df, is in
-the README. Three shares are set by the architecture rather than by device sizes:
+The split by block on the extracted bit and replica is in the README, beside the
+schematic split of the last attempt. Three shares are set by the architecture rather than by device sizes:
 
 - The write wordline lasts the high half of the clock, so the twelve half-selected
   columns of the row discharge one bitline each to 0 V in every write, as the four

@@ -147,7 +147,7 @@ PATH="$PWD/.venv/bin:$PATH" signoff sim signoff/aurt.toml offset --corner tt
 | Bench | Kind | What it does | Rows |
 |---|---|---|---|
 | pattern | macro deck | writes the checkerboard to all 64 words with deselected cycles carrying a conflicting write on the pins, reads each word and writes its inverse at once, reads all words, then writes and reads 0011, 0101, 1010 and 1100; prints `errors` | pattern_typical, pattern, pattern_low |
-| read | macro deck | starts with row 15 of columns 2 and 3 holding 1111 and 0000 against the opposite in every other row (initial conditions), writes row 3 and reads row 4 to time the enable behind the predecode, then twice writes the opposite word to one column of row 15 and reads the other; prints for each timed read the access time, the bitline, data-line and latch differentials at trip and at sae, the tail's delay after sae and the cycle ordering margins | access_time, vdiff, vdiff_largest, latch_input, bitline_cap, wordline_end, order_* |
+| read | macro deck | starts with row 15 of columns 2 and 3 holding 1111 and 0000 against the opposite in every other row but row 14 (initial conditions), writes row 3 and reads row 4 to time the enable behind the predecode, twice writes the opposite word to one column of row 15 and reads the other, then reads row 14 from column 2 to each other column and back, each word with 0 in two bits and 1 in the other two, so that every change of column is read with both values; prints for each timed read the access time, the bitline, data-line and latch differentials at trip and at sae, the tail's delay after sae and the cycle ordering margins | access_time, vdiff, vdiff_largest, latch_input, bitline_cap, wordline_end, order_* |
 | power | macro deck | alternating writes and reads of changing data, supply current averaged over 14 cycles after warm-up, with a 0 V source on each block's supply pin; prints the total and each block's power | power |
 | leakage | array deck | array with its precharge and row decoder in standby, checkerboard held, current into vdda and the bitline precharge supply after 200 ns | leakage |
 | slice | slice deck | the column slice (the replica, bits 0 and 1 and the array row next to them) with rows 1 to 15 of its eight columns, the self-timing and two more sae loads, wordline and rwl from kit drivers; writes 1 to column 2 of row 15 and reads 0 from column 3 of both bits; then moves rwl earlier step by step to find the smallest latch differential at sae that the sample still reads | slice_latch_input, slice_margin, slice_read |
