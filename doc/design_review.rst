@@ -393,7 +393,7 @@ fix is still being built say "pending" and name what will cover them.
        and ``make signoff`` set the project up and nothing is installed outside it.
        ``.ci/run`` stops at a failed apt-get or pip step and puts the environment's
        ``bin`` first on ``PATH`` for the command benches.
-     - ``.ci/run`` in a clean clone with an empty HOME, whole, on 730f0d6 (README,
+     - ``.ci/run`` in a clean clone with an empty HOME, whole, on bb399ca (README,
        section "Results")
    * - R37
      - The offset search's disagreement limit or bracket width loosened two or three
@@ -414,10 +414,9 @@ fix is still being built say "pending" and name what will cover them.
        did not name it, and two documents said that the macro with the extraction had
        never been run.
      - medium
-     - Access is taken from the extraction. Until then the row is listed, and the README
-       says where its figure comes from.
-     - access_time from the read bench on the extraction (R27); the README gives its
-       source
+     - Access is taken from the read bench with the extracted bit and replica, and the
+       README says so.
+     - access_time, 3.89 ns at ss, 1.55 V, 0 C in the clean-clone CI of bb399ca
    * - R39
      - The planted circuit fault patches the replica's netlist (it removes the idle
        write driver and the sense-input copy). Once the replica has a layout key, the

@@ -648,9 +648,10 @@ configuration the bit cell is a drawn leaf, so the bench's own cells are simulat
 from the lone cell's extraction and carry their own wire; in ``signoff/aurt.toml``
 they are schematic and take the array's per-cell wire from ``scripts/gen_array.py``.
 
-The whole configuration, ``signoff run signoff/aurt_slice.toml`` on commit 4ef7038,
-ends in ``SIGNOFF PASS``: zero DRC errors and an LVS match for all
-four cells, and these figures from the extracted top at fs, 1.55 V, 70 C:
+The whole configuration, run by the clean-clone CI of bb399ca, ends in ``SIGNOFF
+PASS``: zero DRC errors and an LVS match for all four cells, and these figures from the
+extracted top at fs, 1.55 V, 70 C (``signoff sim signoff/aurt_slice.toml slice --corner
+fs --samples 0`` on the drawing and on a patched copy):
 
 .. list-table::
    :header-rows: 1
@@ -659,21 +660,20 @@ four cells, and these figures from the extracted top at fs, 1.55 V, 70 C:
      - Without a fault
      - With the planted fault
    * - latch_mv, the row slice_latch_input (at least 150 mV)
-     - 168.7
-     - 136.9
+     - 152.3
+     - 135.0
    * - vdiff_mv
-     - 180.7
-     - 147.7
+     - 164.1
+     - 146.1
    * - margin_mv
-     - 163.1
-     - 144.4
+     - 157.4
+     - 139.3
 
-The planted layout fault, ``tests/faults/tile_select_rows_out_of_order.patch``,
-lists the tile's csb rows out of order, so that column 2's row runs beside dl and
-column 3's beside dlb. The read of column 3 after a write to column 2 raises csb2
-and lowers csb3 as the precharge lets go of the data lines, and the latch input
-falls by 32 mV, 13 mV under the row. On the four-finger mux of b3e1800 it fell by 38 mV,
-from 167.2 to 128.8 mV, and a first try that moved only column 2's row beside dl gave
-140.6 mV there, too close to the row to stand as a fault (``signoff sim
-signoff/aurt_slice.toml slice --corner fs --at vdd=1.55 --samples 0`` on a patched
-copy). Neither fault was run at another corner.
+The planted layout fault, ``tests/faults/tile_select_rows_out_of_order.patch``, lists
+the tile's vss rows at the depths of the csb2 and csb3 rows and those rows at the vss
+rows', so that csb2 runs beside dl and csb3 beside dlb. The read of column 3 after a
+write to column 2 raises csb2 and lowers csb3 after the precharge has let go of the data
+lines, and the latch input falls by 17 mV, 15 mV under the row. Before the data lines
+ran between vss rows, the slice bench read 168.7 mV because this read's change of column
+coupled in its favour (failure note "Column change coupled the select rows into the
+data lines"). The fault was not run at another corner.

@@ -15,9 +15,12 @@ trip inverter, custom gates fire sense enable (sae) and end the wordline enable,
 wordline falls one gate after sae. The replica wordline leaves the decoder ahead of the
 array wordlines by a copy of the trip inverter and the sae gates with their loads, so
 that their delay drops out of the differential ("Design Validation of Single Port SRAM
-Compiler", section 4.2.2). In the clean-clone CI run of c7ca4df (schematic) the accessed
-bitline held 259 to 461 mV at sae and the sense latch at least 157 mV, over every corner
-and both ends of the supply range.
+Compiler", section 4.2.2). In the clean-clone CI run of bb399ca, with every bit's periphery and the replica taken
+from their extraction, the accessed bitline held 209.6 to 452.0 mV at sae over every
+corner and both ends of the supply range, reads after each change of column to and from
+column 2 included. That is a ratio of 2.16 against the specification's 2.0, and the
+sense latch held at least 125.6 mV against the project's 150 mV. Both rows are listed in
+`signoff/pending`, and every read was correct.
 
 ## Block diagram
 
@@ -40,59 +43,65 @@ column 4i + a[1:0]. A cell stores its value on the node at the bl side.
 
 ## Results
 
-The table is from `.ci/run` in a clean clone of commit c7ca4df, with an empty HOME:
+The table is from `.ci/run` in a clean clone of commit bb399ca, with an empty HOME:
 exit 0, `SIGNOFF OPEN` for `signoff/aurt.toml` (only rows of `signoff/pending` fail) and
-`SIGNOFF PASS` for `signoff/aurt_slice.toml`, in 35.1 minutes on 8 cores and 170 CPU
-minutes. Every figure of `aurt.toml` comes from the schematic (hand-written netlists with
-junction areas and estimated wire loads, the control as synthesised onto kit cells).
-The drawn slice is judged in `aurt_slice.toml` (DRC 0, LVS match). On the band layout its
-slice-bench row gave 177.0 mV on the extraction at fs, 1.55 V, 70 C (`signoff sim
-signoff/aurt_slice.toml slice --corner fs`, described with commit 1de0ef3), and the
-same figure came back in the review of the drawn slice on 2d4cc7b. The slice top has
-since been redrawn from its leaves (the replica, bits 0 and 1, one row of cells), and
-`signoff run signoff/aurt_slice.toml` on b3e1800 gives `SIGNOFF PASS` with 167.2 mV on
-that row and the planted layout fault caught at 128.8 mV (document "Bit periphery
-layout", section "Slice read"); the whole CI was not rerun. The macro benches do
-not read the extraction, so the access row below is met on the schematic only and stays
-listed in `signoff/pending` until it comes from the extraction.
+`SIGNOFF PASS` for `signoff/aurt_slice.toml`, in 93.0 minutes on 8 cores and 411 CPU
+minutes. `aurt.toml` simulates aurt_bit and aurt_replica from the extraction of their
+drawing (their layout keys) and every other block from its hand-written netlist with
+junction areas and estimated wire loads, the control as synthesised onto kit cells. The
+read, pattern, power and slice figures therefore come from the extracted bit and replica,
+although the tool's table calls every row of a configuration of kind models "on the
+schematic". The offset and noise-margin figures come from the schematic sense amplifier
+and bit cell. `aurt_slice.toml` judges the drawn leaves and the slice top (DRC 0, LVS
+match for each) and reads the extracted slice.
 
 | Row | Limit | Result | Where | Status |
 |---|---|---|---|---|
 | pattern_typical and pattern, every corner | 0 bits | 0 bits | tt, ss, ff, sf, fs | met |
-| access_time, clock to Q | at most 6 ns | 3.30 ns | ss, 1.55 V, 0 C | met on the schematic, pending on the extraction |
-| vdiff, smallest bitline differential at sae | at least 100 mV | 259 mV | fs, 1.55 V | met |
-| vdiff_largest | at most 1950 mV | 461 mV | sf, 1.55 V | met |
-| vdiff_ratio | at most 2.0 | 1.78 | all corners and supplies | met |
-| bitline_cap, the project's own | at most 500 mV | 461 mV | sf, 1.55 V | met |
-| latch_input, the project's own | at least 150 mV | 157 mV | fs, 1.55 V | met |
-| wordline_end, the project's own | at most 150 ps | 125 ps | ss, 1.55 V | met |
-| order_* (eight ordering rows), the project's own | at least 0 ps | 66 ps and more | ff, 1.95 V | met |
-| slice_latch_input, slice_margin (10 samples), slice_read | 150 mV, 0 mV, 0 | 159 mV, 149 mV, 0 | fs, 1.55 V | met |
-| offset_sigma, 100 samples | at most 10 mV | 7.98 mV | tt | met |
+| access_time, clock to Q | at most 6 ns | 3.89 ns | ss, 1.55 V, 0 C (3.71 ns at 70 C) | met |
+| vdiff, smallest bitline differential at sae | at least 100 mV | 209.6 mV | fs, 1.55 V | met |
+| vdiff_largest | at most 1950 mV | 452.0 mV | sf, 1.95 V | met |
+| vdiff_ratio | at most 2.0 | 2.16 | all corners and supplies, reads after each change of column included | missed, pending |
+| bitline_cap, the project's own | at most 500 mV | 452.0 mV | sf, 1.95 V | met |
+| latch_input, the project's own | at least 150 mV | 125.6 mV | sf, 1.55 V | missed, pending |
+| wordline_end, the project's own | at most 150 ps | 89.8 ps | ss, 1.55 V | met |
+| order_* (eight ordering rows), the project's own | at least 0 ps | 47.7 ps and more | ff, 1.95 V | met |
+| slice_latch_input, slice_margin (10 samples), slice_read | 150 mV, 0 mV, 0 | 153.4 mV, 127.4 mV, 0 | fs, 1.55 V | met |
+| slice_latch_input of `aurt_slice.toml`, extracted slice | at least 150 mV | 152.3 mV | fs, 1.55 V | met |
+| offset_sigma, 100 samples | at most 10 mV | 7.96 mV | tt | met |
 | read_snm, worst of 200 samples a corner | at least 80 mV | 349 mV | sf, 1.55 V | met |
 | write_margin, reported only | none | 403 to 619 mV | 1.55 V | reported |
-| power, alternating read and write at 50 MHz | at most 150 uW | 181 uW | tt, 1.8 V | missed, pending |
+| power, alternating write and read at 50 MHz | at most 150 uW | 236.7 uW | tt, 1.8 V | missed, pending |
 | leakage (stretch) | at most 100 nA | 11.0 nA | ff, 70 C | met |
 | pattern_low (stretch) | 0 bits | 0 bits | ss, 1.45 V, 0 C | met |
 | logic_bench and logic_reset | 0 | 0 and 0 | Icarus | met |
 | read_failure, model_agreement, flow rows | | not built | | pending |
 
-Power by block at tt, 1.8 V, from the power bench (schematic), beside the plan's revised
-budget. The first column is the same bench on the circuits before the read path was
-reworked, with the supply pins already split; the commit and command of that run are not
-recorded.
+The bitline figures include the reads after a change of column, which the failure note
+"Column change coupled the select rows into the data lines" describes with their cause.
+The planted faults were caught in the same run: the array cell's longer access devices
+gave 99.5 mV on the slice bench against 150 mV, and the tile's select rows beside the
+data lines gave 135.0 mV on the extracted slice.
 
-| Block | Before the rework (uW) | Now, CI of c7ca4df (uW) | Budget (uW) |
-|---|---|---|---|
-| aurt_decoder | 64.1 | 58.2 | 40 |
-| aurt_ctrl | 51.2 | 50.4 | 45 |
-| aurt_precharge, 16 columns | 37.6 | 31.1 | 25 |
-| aurt_sense, 4 | 27.0 | 23.3 | 15 |
-| aurt_replica | 19.3 | 6.5 | 6 |
-| aurt_selftime | 7.2 | 8.2 | 5 |
-| aurt_write, 4 | 2.9 | 2.9 | 3 |
-| array supply | 0.6 | 0.6 | 1 |
-| Total | 209.9 | 181.3 | 140 |
+Power by block at tt, 1.8 V, from the power bench, beside the plan's revised budget. The
+bench writes a word and reads it back at eight addresses in turn, the words cycling
+through 0101, 1010, 0011 and 1100. The first column is the same bench on the schematic
+circuits before the read path was reworked, whose commit and command are not recorded,
+and the second the clean-clone CI of c7ca4df, also on the schematic. The third has the
+read path retuned for the drawn periphery (failure note "Read path retuned for the drawn
+periphery") and the bit and replica from their extraction.
+
+| Block | Before the rework (uW) | CI of c7ca4df, schematic (uW) | CI of bb399ca, extracted bit and replica (uW) | Budget (uW) |
+|---|---|---|---|---|
+| aurt_ctrl | 51.2 | 50.4 | 65.6 | 45 |
+| aurt_decoder | 64.1 | 58.2 | 59.9 | 40 |
+| aurt_precharge, 16 columns | 37.6 | 31.1 | 41.1 | 25 |
+| aurt_sense, 4 | 27.0 | 23.3 | 39.3 | 15 |
+| aurt_selftime | 7.2 | 8.2 | 15.0 | 5 |
+| aurt_replica | 19.3 | 6.5 | 8.6 | 6 |
+| aurt_write, 4 | 2.9 | 2.9 | 6.7 | 3 |
+| array supply | 0.6 | 0.6 | 0.5 | 1 |
+| Total | 209.9 | 181.3 | 236.7 | 140 |
 
 Why the power row is still missed is in the failure note "Average power above the
 specification's 150 uW". The runs made outside CI (step bound halved, the crossings of
@@ -198,9 +207,20 @@ with solver counts, `make cost` on a39320c at tt, 1.8 V, 25 C, took 40628 accept
 points and 190951 iterations (1845 s on one thread of a loaded machine). With the
 sense windows bounded, the pattern runs of the step-halving record (ddb06fc) took 1247 s
 at fs and 1258 s at ss of analysis with up to eight simulations at once, near the 20
-minutes that the plan allows one pattern run, so that aim stays pending. The clean-clone
-CI run of c7ca4df took 35.1 minutes on 8 cores and 170 CPU minutes in all, past the
-specification's 30-minute aim, which is listed in `signoff/pending`.
+minutes that the plan allows one pattern run, so that aim stays pending. With the bit and
+replica from their extraction, the pattern runs of the clean-clone CI run of bb399ca took
+2325 to 2458 s of analysis with eight simulations at once.
+
+The read bench's six reads after a change of column each hold the time step in a sense
+window of their own, and each window costs about 900 accepted time points, because the
+solver cuts its step after every breakpoint of the bounding source. One read run took
+8661 to 8949 accepted time points and 324 to 391 s of analysis at the twelve points of
+the configuration (`signoff sim signoff/aurt.toml read --samples 0` on bb399ca, up to
+seven at once), against about 3,350 points and 150 to 170 s before those reads were
+added. The clean-clone CI run of bb399ca took 93.0 minutes on 8 cores and 411 CPU
+minutes in all, past the specification's 30-minute aim and the plan's 200 CPU minutes,
+which are listed in `signoff/pending`. The last pattern run to start, the stretch row's at
+ss, 1.45 V, began 41 minutes in and ran alone for most of the last 50.
 
 ## Layout
 
