@@ -364,10 +364,10 @@ def read_measures(tag, edge, expect, column, row=15, previous=None):
         lines += meas_time(f"{tag}_{event}", node, direction, edge)
     lines += meas_time(f"{tag}_wl10", wordline, "rise", edge, "low10")
     lines += meas_time(f"{tag}_wl90", wordline, "rise", edge, "high90")
-    for bit in range(4):
+    before = word_bits(previous) if previous is not None else [None] * 4
+    for bit, one in enumerate(word_bits(expect)):
         b = f"{bit}"
-        one = (expect >> bit) & 1
-        if previous is None or (previous >> bit) & 1 != one:
+        if before[bit] != one:
             lines += meas_time(f"{tag}_q{b}", f"q{bit}", "rise" if one else "fall", edge)
             lines += echo("access_ns", f"{tag}_access{b}", f"({tag}_q{b} - {tag}_clk) * 1e9")
         bitline = f"xmacro.bl{4 * bit + column}"

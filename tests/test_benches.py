@@ -90,7 +90,7 @@ def test_column_change_reads_take_both_values_after_each_move():
         assert move[0] != move[1]
         # every read changes q, and takes 0 and 1 in two bits each
         assert read.expect != before.expect
-        assert sorted((read.expect >> bit) & 1 for bit in range(4)) == [0, 0, 1, 1]
+        assert sorted(benches.word_bits(read.expect)) == [0, 0, 1, 1]
         moves[move] = read.expect
     assert {(0, 2), (2, 0), (1, 2), (2, 1), (3, 2), (2, 3)} <= set(moves)
     index = next(i for i, c in enumerate(cycles) if c.address >> 2 == benches.MOVE_ROW)
