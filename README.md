@@ -218,7 +218,8 @@ solver cuts its step after every breakpoint of the bounding source. One read run
 the configuration (`signoff sim signoff/aurt.toml read --samples 0` on bb399ca, up to
 seven at once), against about 3,350 points and 150 to 170 s before those reads were
 added. The clean-clone CI run of bb399ca took 93.0 minutes on 8 cores and 411 CPU
-minutes in all, past the specification's 30-minute aim and the plan's 200 CPU minutes,
+minutes in all, and that of 92ca288, whose decks are the same, 98.7 minutes and 477 CPU
+minutes, past the specification's 30-minute aim and the plan's 200 CPU minutes,
 which are listed in `signoff/pending`. The last pattern run to start, the stretch row's at
 ss, 1.45 V, began 41 minutes in and ran alone for most of the last 50.
 
