@@ -463,8 +463,9 @@ fix is still being built say "pending" and name what will cover them.
        decoder keeps 7.4 fF for the dummy row; the read bench's rwl lead minus trip to
        sae is -2.5 to 6.3 ps at every corner (8af7302)
    * - R43
-     - dl and dlb ran beside select rows changing after precharge release; column 2
-       read 0 gave 190 mV after column 0.
+     - Select rows beside the data lines, csb risers beside blb and bitline-to-data-line
+       coupling acted after precharge release.
      - high
-     - Data lines between vss rows; the mux's own-side bitline coupling is pending.
-     - read bench, reads after a column change
+     - Data lines between vss rows; mux mirrored about an axis carrying the selects;
+       one licon a finger row.
+     - read bench, column changes

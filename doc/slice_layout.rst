@@ -7,7 +7,7 @@ array columns wide (10.4 um at the 2.6 um column pitch), so that four bits stand
 side by side under the 16 columns of the array, and its eight bitline pins sit on
 its top edge where the bit cell's bitlines land. Neighbouring bits abut left to
 right, and every control line and supply runs from edge to edge to meet the next
-bit's. The cell is 44.11 um tall (458.7 um2) and holds 131 devices as drawn,
+bit's. The cell is 45.93 um tall (477.7 um2) and holds 147 devices as drawn,
 counting each finger and the two latch dummies.
 
 The sensitive nets are kept short by the order of the blocks. The mux hangs from
@@ -70,25 +70,42 @@ Column tile
 Each column's precharge and mux is one tile, drawn from the box table ``TILE``
 and the contact table ``TILE_CONTACTS`` at depths below the top edge. The mux
 devices have horizontal gates shared by the bl and blb devices of a column, the
-bl device under bl and the blb device under blb, so that each bitline's metal1
-comes down straight over its own contacts. The 4.5 um PMOS is six 0.75 um fingers
-and the 0.84 um NMOS two 0.42 um fingers, with the data line on the inner
-diffusions. A poly strap at the column's right end joins its gates, and a
-contact under the strap climbs in metal1 to the column's own select row, so the
-four columns reach four different rows without a jog in metal2. The pull-ups
-stand under their bitlines on a pre_n gate that runs from edge to edge, and the
-equalizer between them is jogged to both bitlines in metal1.
+bl device under bl and the blb device under blb. The 4.5 um PMOS is six 0.75 um
+fingers and the 0.84 um NMOS two 0.42 um fingers, with the data line on the inner
+diffusions. The pull-ups stand under their bitlines on a pre_n gate that runs
+from edge to edge, and the equalizer between them is jogged to both bitlines in
+metal1.
 
-The bitlines end at the mux NMOS, 6.96 um below the top edge. The dl and dlb rows
-run side by side over the mux PMOS, each joined to its column's risers, with a vss
-row above dl and one below dlb, which the vss spines at 1.0 and 9.4 um reach in
-metal3. Every csb row but csb3 lies above them, and csb3 at its own contacts below,
-so no select row runs beside a data line. The selects change after the precharge
-has let go of the data lines, and a select row beside one data line only put an
-unequal charge step on the pair at each change of column (failure note "Column
-change coupled the select rows into the data lines"). Each csb riser of columns 0
-to 2 crosses both data-line rows. Columns 1 and 2 carry dl and dlb on down into
-the data band.
+The mux is one drawing mirrored about an axis 1.18 um into the column, and every
+shape of a select stands on that axis. A poly strap between the two PMOS
+diffusions joins the PMOS gates, and its contact under the PMOS climbs in metal1
+to the column's own csb row, so the four columns reach four different rows
+without a jog in metal2. A strap between the NMOS diffusions joins the NMOS
+gates, with each column's contact on or beside its own cs row. The selects change
+after the precharge has let go of the bitlines and data lines, so a select that
+coupled into one side of a pair more than the other would shift every read
+(failure note "Mux couplings favoured one side of the accessed pair"). Below the
+precharge, bl steps left to 0.35 um to leave the axis room, and blb stays at
+2.01 um, its mirror image.
+
+Each PMOS finger row has one licon, the bitline's at the outer end of the
+diffusion and the data line's at the inner end, so that the bitline's and data
+line's li rows do not run side by side, and the bitline's metal1 stops at the last
+PMOS row, from where an li strap at the column's edge takes it on to the NMOS. An
+unselected bitline falls about three times as far as the accessed one, so its
+coupling into the data line on its side is kept small: 0.37 to 0.41 fF, where two
+licons a row and the metal1 down to the NMOS gave 0.76 to 0.83 fF. At the kit's
+585 ohm a p-diffusion contact, the single licons add about 170 ohm to each 4.5 um
+PMOS, and the strap about 50 ohm to each NMOS, which the extraction does not carry
+(same failure note).
+
+The dl and dlb rows run side by side over the mux PMOS, each joined to its column's
+data-line columns, 0.35 um either side of the axis, with a vss row above dl and one
+below dlb, which the vss spines at 1.0 and 9.4 um reach in metal3. Every csb row but
+csb3 lies above them, and csb3 beside its contacts below, so no select row runs
+beside a data line (failure note "Column change coupled the select rows into the
+data lines"). Each csb riser of columns 0 to 2 crosses both data-line rows. Columns
+1 and 2 carry dl and dlb on down into the data band.
 
 The top edge abuts the array's bottom row, which is drawn mirrored so that its
 bitline contacts and access diffusion (0.125 um past the cell edge) face the
@@ -99,7 +116,7 @@ merge with the cells'.
 Data band
 ---------
 
-dl and dlb arrive from the mux on metal1 at 3.64 and 6.76 um and land on one row,
+dl and dlb arrive from the mux on metal1 at 3.43 and 6.73 um and land on one row,
 dl on the left half and dlb on the right, with a vss row on each side. The
 isolation PMOS stand right under their data line's column, as two 1.5 um fingers
 with the latch node in the middle. The data-line precharge trio is centred, and
@@ -128,7 +145,9 @@ Every PMOS on the latch nodes stands over the pair: the buffer PMOS aligned with
 their NMOS, so that gate and output each run in one straight column, the cross
 pair, and the precharge and equalizer trio centred on the bit, its pre_n bar
 contacted once. The channel has a vss
-row between sa and sab. The rows are ordered so that a column from one half never
+row between sa and sab, and a second vss row between sa and pre_n. pre_n rises at
+the start of every read with the isolation open, and beside sa alone it started
+each read with sa and dl above sab and dlb. The rows are ordered so that a column from one half never
 passes a column of another net from the other half closer than the metal1 pitch:
 sab's row is the lower one, and every column of sab from the PMOS side stands at
 least 0.4 um from the pair's sa and vss columns.
@@ -157,8 +176,8 @@ Every port is labelled in the top cell.
 Extracted capacitance
 ---------------------
 
-The figures below are the extracted wire capacitance of the drawing with the data
-lines between vss rows, capacitance only, as ``signoff extract`` gives it for a configuration of kind
+The figures below are the extracted wire capacitance of the drawing with the mux
+mirrored about its axis, capacitance only, as ``signoff extract`` gives it for a configuration of kind
 analog that lists aurt_bit alone (layout ``build/gds/aurt_bit.gds``, the
 schematics of aurt_bit and its four blocks, ``parasitics = "c"``). A net's figure
 is the sum of every capacitor on it, to all other nets; junctions are not
@@ -174,32 +193,32 @@ included, since they are device parameters. Totals and couplings are printed by
      - Met
    * - sa, sab
      - at most 3 fF each
-     - 6.39 fF, 5.97 fF
+     - 6.93 fF, 6.31 fF
      - no
    * - sa against sab
      - within 0.1 fF
-     - 0.42 fF apart
+     - 0.62 fF apart
      - no
    * - sa to sab
      - under 0.5 fF
-     - 1.58 fF
+     - 1.70 fF
      - no
    * - dl, dlb
      - 3 to 5 fF
-     - 10.79 fF, 10.61 fF
+     - 9.21 fF, 9.14 fF
      - no
    * - dl against dlb
      - within 0.2 fF
-     - 0.18 fF apart
+     - 0.07 fF apart
      - yes
    * - bl0 to bl3
      - at most 2 fF
-     - 2.14, 2.37, 2.36, 2.33 fF
-     - no
+     - 1.70, 1.86, 1.88, 1.85 fF
+     - yes
    * - blb0 to blb3
      - at most 2 fF
-     - 2.40, 2.39, 2.37, 2.16 fF
-     - no
+     - 1.77, 1.78, 1.77, 1.62 fF
+     - yes
 
 The couplings that decide the read, in fF, on the same drawing:
 
@@ -217,14 +236,14 @@ The couplings that decide the read, in fF, on the same drawing:
      - 0
      - 0
    * - pre_n
+     - 0.26
      - 0.25
-     - 0.25
-     - 0.29
-     - 0.12
+     - 0.16
+     - 0.11
    * - iso
      - 0.26
      - 0.26
-     - 0.17
+     - 0.16
      - 0.15
    * - saed
      - 0
@@ -232,42 +251,44 @@ The couplings that decide the read, in fF, on the same drawing:
      - 0.24
      - 0.50
    * - gl, glb (own side)
-     - 0.17
-     - 0.17
-     - 0.11
+     - 0.18
+     - 0.18
+     - 0.10
      - 0.10
    * - csb0 to csb3
-     - 0.14 to 0.21
-     - 0.11 to 0.19
+     - 0.19 to 0.47
+     - 0.20 to 0.46
      - 0
      - 0
    * - cs0 to cs3
-     - 0.05 to 0.13
-     - 0.05 to 0.13
+     - 0.05 to 0.18
+     - 0.06 to 0.17
      - 0
      - 0
    * - each column's bitline of the same side
-     - 0.77 to 0.84
-     - 0.79 to 0.85
+     - 0.38 to 0.41
+     - 0.37 to 0.40
      - 0
      - 0
    * - each column's bitline of the other side
-     - 0.01 to 0.06
-     - 0.00 to 0.05
+     - 0.00 to 0.04
+     - 0.00 to 0.04
      - 0
      - 0
    * - vss
-     - 2.47
-     - 2.44
-     - 2.10
-     - 1.73
+     - 2.52
+     - 2.49
+     - 2.77
+     - 1.90
 
-A change of column moves dl against dlb by the difference of two columns' select
-couplings, at most 0.05 fF, where the select rows beside the data lines gave up to
-1.35 fF. The same-side bitline couplings are the mux's own, from its interleaved
-bitline and data-line contacts, and they are not balanced: an unselected column's
-bitline that falls in a read pulls its own side's data line (section "What stays
-missed").
+The csb risers climb between the two data-line columns, so each select couples
+into dl and dlb alike, within 0.02 fF but for cs2 (0.04 fF, where only dlb goes on
+down into the data band), and a change of column moves dl against dlb by at most
+0.05 fF. A column's csb couples 0.09 to 0.15 fF into its bl and within 0.02 fF as
+much into its blb, and at most 0.05 fF into the next column's bl. The same-side
+bitline couplings are the mux's own, from its interleaved bitline and data-line
+fingers, and they are not balanced: an unselected column's bitline that falls in a
+read pulls its own side's data line (section "What stays missed").
 
 The drawings tried so far, all from ``signoff extract`` on the same
 configuration (figures in fF):
@@ -339,26 +360,33 @@ configuration (figures in fF):
      - 1.58
      - 10.50, 10.41
      - 2.08 to 2.35
-   * - this drawing
+   * - bb399ca
      - dl and dlb side by side between vss rows, csb0 to csb2 above them
      - 6.39, 5.97
      - 1.58
      - 10.79, 10.61
      - 2.14 to 2.40
+   * - this drawing
+     - mux mirrored about its axis with the selects on it, bl stepped left and on
+       to the NMOS in li, one licon a PMOS finger row, vss between sa and pre_n,
+       45.93 um
+     - 6.93, 6.31
+     - 1.70
+     - 9.21, 9.14
+     - 1.62 to 1.88
 
 What stays missed
 -----------------
 
-The latch nodes are still about twice their aim, and sa is 0.41 fF heavier than
+The latch nodes are still about twice their aim, and sa is 0.62 fF heavier than
 sab. Each node carries about 19 um of metal1 columns, 5 um of metal2 row, 7 um of
 li and its gate poly, and the columns cross a channel of six rows. sa to sab is
 mostly those columns passing each other 0.4 to 0.5 um apart across the channel.
 The pair's order sets the rest. sa owns the inner drains and the A gates' far bar
 (3.17 to 7.23 um), sab the outer drains and the shorter near bar, so the two
 nodes are each symmetric about the bit's centre but never mirror images of each
-other. sa has more columns from the pair into the channel, and its row lies beside
-pre_n's, which accounts for most of its 0.37 fF more to vss and 0.17 fF more to
-pre_n.
+other. sa has more columns from the pair into the channel, and its row lies between two
+vss rows, which accounts for most of its 0.87 fF more to vss.
 
 Moving the isolation devices into the latch band's PMOS row, as mirror images
 beside the buffers, made both nodes heavier (the attempt not kept above). Their
@@ -374,22 +402,19 @@ on the drain columns, the cross-coupling joined over the pair, and the buffers a
 the trio placed where the columns already are. That is not drawn.
 
 The data lines are still nearly twice their aim because of the mux. In each column
-the data line joins three PMOS rows and the NMOS row with a 3.8 um riser beside its
+the data line joins three PMOS rows and the NMOS row with a 3.8 um column beside its
 bitline, and its contacts alternate with the bitline's down the fingers, so dl
-carries 2.47 fF to dlb and 0.77 to 0.84 fF to the bl of every column, blb of every
-column 0.79 to 0.85 fF to dlb. In a read every cell of the row drives its
+carries 1.66 fF to dlb and 0.38 to 0.41 fF to the bl of every column, and blb of
+every column 0.37 to 0.40 fF to dlb. In a read every cell of the row drives its
 bitline, and an unselected column's bitline, carrying no data line, falls about
 three times as far as the accessed one by sae. Its fall pulls its own side's data
-line, so three unselected columns holding the word opposite to the accessed bit
-take about 9 mV each from the differential at fs, 1.55 V, 70 C and three holding
-the same word add as much (read bench, reads after a change of column). With these
-couplings moved to vss in the extracted netlist, the same reads differ by at most
-3 mV between columns. Cutting them needs a mux whose bitline and data-line contacts
-do not alternate down six fingers, or equal couplings from each data line to both
-bitlines of a column, and neither is drawn.
+line, so the differential depends on the word that the other three columns hold
+(read bench, reads after a change of column; failure note "Mux couplings favoured
+one side of the accessed pair"). Cutting it further needs a mux whose bitline and
+data-line contacts do not alternate down six fingers, or equal couplings from each
+data line to both bitlines of a column, and neither is drawn.
 
-Every bitline exceeds 2 fF, by up to 0.40 fF. About 0.8 fF of each bitline is
-coupling to its data line's riser.
+pre_n still couples 0.16 fF into sa against 0.11 fF into sab.
 
 Building and checking
 ---------------------
@@ -443,7 +468,7 @@ function and the column tile take a net map, ``REPLICA`` in
 ``layout/aurt_replica.py``, so the copy's devices, diffusions, rows and spines are
 the bit's own. The replica draws the column tile, the data band and the latch band,
 and leaves out the write, drive and output bands. One more band below the latch
-band holds the trip inverter. The periphery is 10.4 um wide and 26.99 um tall,
+band holds the trip inverter. The periphery is 10.4 um wide and 28.81 um tall,
 and its top three bands stand at the same heights as the bit's.
 
 It is placed mirrored in x, so that its column 0 stands at its right edge under the

@@ -37,6 +37,14 @@ def bitline_x(name, column):
     return column * COLUMN + offset
 
 
+def mux_x(name, column):
+    """x of bitline name of column below the mux's jog."""
+    offset = MUX_X[name]
+    if MIRRORED_COLUMNS and column % 2:
+        offset = COLUMN - MUX_X["blb" if name == "bl" else "bl"]
+    return column * COLUMN + offset
+
+
 # Nets of one bit; the replica's periphery maps them to its own
 BIT = {name: name for name in "din wr rd pre_n sae q dl dlb vss".split()}
 BIT |= {f"cs{c}": f"cs{c}" for c in range(4)} | {f"csb{c}": f"csb{c}" for c in range(4)}
@@ -59,7 +67,7 @@ def rows_of(net, rows):
 
 
 # Column tile: precharge and mux of one column, depths below the top edge in nm. The bl devices
-# stand under bl and the blb devices under blb, on horizontal gates shared by both; the 3 um
+# stand under bl and the blb devices under blb, on horizontal gates shared by both; the 4.5 um
 # PMOS is six 0.75 um fingers and the 0.84 um NMOS two 0.42 um fingers.
 TAP_DEPTH = 885
 WELL_TOP = 500
@@ -69,15 +77,31 @@ PMOS_ROWS = {"bl": (2525, 3385, 4245, 5105), "dl": (2955, 3815, 4675)}
 PMOS_GATES = (2740, 3170, 3600, 4030, 4460, 4890)
 NMOS_ROWS = {"bl": (5995, 6855), "dl": (6425,)}
 NMOS_GATES = (6210, 6640)
-SELECT = {"csb": (5535, (2525, 2955, 3385, 5535)), "cs": (7275, (5995, 6425, 6855, 7275))}
+# Select gate contacts and rows by column. The PMOS contacts stand below the PMOS, and the NMOS
+# contacts on or beside their own rows, so that cs needs no riser past the data lines' entries.
+SELECT = {"csb": ((5570, 5570, 5570, 5570), (2525, 2955, 3385, 5535)),
+          "cs": ((6210, 6425, 6855, 7275), (6070, 6425, 6855, 7275))}
 # The data lines run side by side between two vss rows, so that a select row that changes after
 # the precharge lets go of them couples into neither. Every csb riser crosses both alike.
 DATA_ROWS = {"dl": 4245, "dlb": 4675}
 SHIELD_ROWS = (3815, 5105)
-# Select contacts stand midway between columns, except the last column's, which is at the
-# bit's edge and needs no riser
-SELECT_X = (2500, 2500, 2500, 2415)
-DATA_X = {"dl": 1040, "dlb": 1560}
+# The mux is one drawing mirrored about MUX_AXIS. The selects change after the precharge has let
+# go of the bitlines, so their straps, contacts and risers stand on the axis, where they couple
+# into both sides alike. Below the precharge bl steps left to MUX_X to leave the axis room.
+# Each PMOS finger row has one licon, the bitline's at the outer end and the data line's at the
+# inner end, so that their li rows do not run side by side: an unselected bitline, which falls
+# about three times as far as the accessed one, couples 0.4 fF into its data line against 0.8 fF
+# with two licons a row. The single licons add about 170 ohm of contact resistance to the PMOS.
+# The bitline's metal1 stops at the PMOS, and an li strap takes it on to the NMOS, so that less
+# of it runs beside the data line's column. The strap adds about 50 ohm to the NMOS, which
+# finishes a write.
+MUX_AXIS = 1180
+MUX_X = {"bl": 350, "blb": 2 * MUX_AXIS - 350}
+JOG_DEPTH = 2265
+DATA_X = {"dl": 830, "dlb": 2 * MUX_AXIS - 830}
+# The data lines' contacts stand outside their columns' centres, clear of the select vias
+DATA_MCON_X = {"dl": 780, "dlb": 2 * MUX_AXIS - 780}
+GATE_ENDS = {"pmos": (105, 2255), "nmos": (250, 2110)}
 PRE_N_X = (2620, 5220, 7820)
 TILE_DEPTH = 7475
 
@@ -87,17 +111,19 @@ pullup_bl    diff  -     340 1390  840 2110
 equalizer    diff  -    1110 1390 1530 2110
 pullup_blb   diff  -    1800 1390 2300 2110
 pmos_bl      diff  -     235 2380  985 5250
-pmos_blb     diff  -    1455 2380 2205 5250
+pmos_blb     diff  -    1375 2380 2125 5250
 nmos_bl      diff  -     380 5850  800 7000
-nmos_blb     diff  -    1800 5850 2220 7000
-pmos_strap   poly  -    2345 2665 2495 5535
-nmos_strap   poly  -    2345 6135 2495 7275
+nmos_blb     diff  -    1560 5850 1980 7000
+pmos_strap   poly  -    1105 2665 1255 5570
+nmos_strap   poly  -    1045 6135 1315 7275
 up_bl        li    vdd_precharge  380  885  550 1700
 up_blb       li    vdd_precharge 2090  885 2260 1700
 jog_bl       met1  bl    590 1405 1450 1665
 jog_blb      met1  blb  1190 1835 2010 2095
-dl_column    met1  dl    970 2810 1110 6570
-dlb_column   met1  dlb  1490 2810 1630 6570
+dl_column    met1  dl    760 2810  900 6570
+dlb_column   met1  dlb  1460 2810 1600 6570
+bl_strap     li    bl    170 5020  340 6940
+blb_strap    li    blb  2020 5020 2190 6940
 """
 
 # Contacts: licon x, li span, mcon x, row depths
@@ -107,14 +133,14 @@ TILE_CONTACTS = [
     ("blb", (2050,), (1885, 2215), 2010, PRECHARGE_ROWS[1:]),
     ("bl", (1320,), (1150, 1490), 1320, PRECHARGE_ROWS[:1]),
     ("blb", (1320,), (1150, 1490), 1320, PRECHARGE_ROWS[1:]),
-    ("bl", (440, 780), (275, 945), 590, PMOS_ROWS["bl"]),
-    ("blb", (1660, 2000), (1495, 2165), 2010, PMOS_ROWS["bl"]),
-    ("dl", (440, 780), (275, 1125), DATA_X["dl"], PMOS_ROWS["dl"]),
-    ("dlb", (1660, 2000), (1475, 2165), DATA_X["dlb"], PMOS_ROWS["dl"]),
-    ("bl", (590,), (420, 760), 590, NMOS_ROWS["bl"]),
-    ("blb", (2010,), (1840, 2180), 2010, NMOS_ROWS["bl"]),
-    ("dl", (590,), (420, 1125), DATA_X["dl"], NMOS_ROWS["dl"]),
-    ("dlb", (2010,), (1475, 2180), DATA_X["dlb"], NMOS_ROWS["dl"]),
+    ("bl", (380,), (215, 545), MUX_X["bl"], PMOS_ROWS["bl"]),
+    ("blb", (1980,), (1815, 2145), MUX_X["blb"], PMOS_ROWS["bl"]),
+    ("dl", (820,), (655, 985), DATA_MCON_X["dl"], PMOS_ROWS["dl"]),
+    ("dlb", (1540,), (1375, 1705), DATA_MCON_X["dlb"], PMOS_ROWS["dl"]),
+    ("bl", (505,), (170, 670), None, NMOS_ROWS["bl"]),
+    ("blb", (1855,), (1690, 2190), None, NMOS_ROWS["bl"]),
+    ("dl", (675,), (510, 915), DATA_MCON_X["dl"], NMOS_ROWS["dl"]),
+    ("dlb", (1685,), (1445, 1850), DATA_MCON_X["dlb"], NMOS_ROWS["dl"]),
 ]
 
 # Metal2 rows of the tile, depth and span; a span of None runs from edge to edge
@@ -144,9 +170,9 @@ def draw_tile(drawing, net, top, edge_rows=None):
         for line in TILE.strip().splitlines():
             _, layer, name, x0, d0, x1, d1 = line.split()
             drawing.box(layer, left + int(x0), y(int(d0)), left + int(x1), y(int(d1)), None if name == "-" else names[name])
-        for gates, start in ((PMOS_GATES, 105), (NMOS_GATES, 250)):
+        for gates, (start, end) in ((PMOS_GATES, GATE_ENDS["pmos"]), (NMOS_GATES, GATE_ENDS["nmos"])):
             for gate in gates:
-                drawing.box("poly", left + start, y(gate - 75), left + 2495, y(gate + 75))
+                drawing.box("poly", left + start, y(gate - 75), left + end, y(gate + 75))
         for name, licons, li, mcon_x, depths in TILE_CONTACTS:
             for depth in depths:
                 for x in licons:
@@ -159,9 +185,10 @@ def draw_tile(drawing, net, top, edge_rows=None):
             drawing.via1(names[name], left + DATA_X[name], y(depth))
 
         # Contact each column's select gates and climb to its own row
-        for kind, (contact, rows) in SELECT.items():
+        for kind, (contacts, rows) in SELECT.items():
             select = net[f"{kind}{c}"]
-            x = left + SELECT_X[c]
+            x = left + MUX_AXIS
+            contact = contacts[c]
             drawing.poly_contact(select, x, y(contact))
             drawing.mcon(select, x, y(contact))
             drawing.box("met1", x - COLUMN_HALF, y(rows[c]) + 160, x + COLUMN_HALF, y(contact) - 145, select)
@@ -248,7 +275,8 @@ def latch_band(net):
         strip(net, "xsense.pab", "p", "vdd_sense sa sab", "t c r", 1000, length=300, x=6470),
         strip(net, "xsense.bab_p", "p", "rab sab vdd_sense", "l c t", 420, x=8660),
     ]
-    rows = ["saed", "ra rab", "sab", "vss", "sa", "pre_n"]
+    # pre_n rises at the start of a read with the isolation open, so vss keeps it off sa
+    rows = ["saed", "ra rab", "sab", "vss", "sa", "vss", "pre_n"]
     entries = [(net.get(name, name), x, "top") for name, x in LATCH_ENTRIES]
     return Band("latch", Half("n", net["vss"], lower, tap_gap=900), Half("p", net["vdd_sense"], upper, rail="met2", rail_vias=[600, 9800]),
                 rows_of(net, rows), channel=len(rows) * TRACK_PITCH + CHANNEL_TOP, entries=entries)
@@ -402,20 +430,25 @@ def draw_periphery(drawing, net, band_list, spine_table, edge_rows=None, bitline
     for (spine_net, x), ys in drawing.landings.items():
         drawing.spine(spine_net, x, min(ys), max(ys), layers[(spine_net, x)])
 
-    # Draw the bitlines from the top edge to their lowest contact, a stub only up to the supply row
+    # Draw the bitlines from the top edge to the mux's jog, and on from there at the mux's x to their
+    # lowest contact; a stub only up to the supply row
     supply = net["vdd_precharge"]
+    jog = top_edge - JOG_DEPTH
     for c in range(4):
         for side in ("bl", "blb"):
             bitline = net[f"{side}{c}"]
-            x = bitline_x(side, c)
+            x, x_mux = bitline_x(side, c), mux_x(side, c)
             mcons = [shape.bbox().center().y for shape in drawing.nets["mcon"][bitline].each()
-                     if abs(shape.bbox().center().x - x) < 100 and shape.bbox().center().y > top_edge - TILE_DEPTH]
+                     if abs(shape.bbox().center().x - x_mux) < 100 and shape.bbox().center().y > top_edge - TILE_DEPTH]
+            drawing.box("met1", x_mux - BITLINE_HALF, min(mcons) - 145, x_mux + BITLINE_HALF, jog, bitline)
+            drawing.box("met1", min(x, x_mux) - BITLINE_HALF, jog - BITLINE_HALF, max(x, x_mux) + BITLINE_HALF,
+                        jog + BITLINE_HALF, bitline)
             if bitline == supply:
                 row = top_edge - TAP_DEPTH
-                drawing.box("met1", x - BITLINE_HALF, min(mcons) - 145, x + BITLINE_HALF, row, bitline)
+                drawing.box("met1", x - BITLINE_HALF, jog, x + BITLINE_HALF, row, bitline)
                 drawing.via1(bitline, x, row)
             else:
-                drawing.box("met1", x - BITLINE_HALF, min(mcons) - 145, x + BITLINE_HALF, top_edge, bitline)
+                drawing.box("met1", x - BITLINE_HALF, jog, x + BITLINE_HALF, top_edge, bitline)
     return placed, tile_levels, top_edge
 
 

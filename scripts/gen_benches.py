@@ -239,18 +239,24 @@ def address_of(row, column):
 MOVE_ROW = 14
 MOVE_COLUMNS = (0, 2, 1, 2, 3, 2)
 MOVE_WORDS = (0b0101, 0b0101, 0b1010, 0b0101)
-TIMED_ROWS = (MOVE_ROW, 15)
+# Row 13 holds one word in every column and is read last, after a change of column, so that
+# every unselected column holds the bit that is read
+SAME_ROW = 13
+SAME_WORD = 0b0101
+TIMED_ROWS = (MOVE_ROW, SAME_ROW, 15)
 
 
 def read_stored():
     """Words held from the start: row 15 of columns 2 and 3 against the opposite in every other row
-    but the one that the column-change reads take."""
+    but the two that the column-change reads take."""
     stored = {}
     for row in range(16):
         for column in range(4):
             address = address_of(row, column)
             if row == MOVE_ROW:
                 stored[address] = MOVE_WORDS[column]
+            elif row == SAME_ROW:
+                stored[address] = SAME_WORD
             elif column == 2:
                 stored[address] = 0b1111 if row == 15 else 0b0000
             elif column == 3:
@@ -265,7 +271,8 @@ def read_cycles():
 
     The first two timed reads each follow a write of the opposite word to the other column of
     their row, and each write repeats the stored word, so that the background stays opposite.
-    Reads alone then move from column 2 to each other column and back.
+    Reads alone then move from column 2 to each other column and back, and on to column 0 of
+    the row that holds one word throughout.
     """
     stored = read_stored()
     cycles = [Cycle(False, False, 0, 0)]
@@ -278,6 +285,8 @@ def read_cycles():
     for column in MOVE_COLUMNS:
         address = address_of(MOVE_ROW, column)
         cycles.append(Cycle(True, False, address, 0, stored[address]))
+    address = address_of(SAME_ROW, 0)
+    cycles.append(Cycle(True, False, address, 0, stored[address]))
     return cycles
 
 
@@ -421,7 +430,7 @@ def read_deck(step_ps=WINDOW_STEP_PS):
     lines = deck_head("AURT read bench (written by scripts/gen_benches.py)", cycles, read_stored())
     reads = [i for i, c in enumerate(cycles) if c.select and not c.write]
     lines += window_source([edge_ns(i) for i in reads], step_ps)
-    nodes = ["clk", "q0", "q1", "q2", "q3", "vdd", "xmacro.pre_n", "xmacro.rwl", f"xmacro.wl{MOVE_ROW}",
+    nodes = ["clk", "q0", "q1", "q2", "q3", "vdd", "xmacro.pre_n", "xmacro.rwl", f"xmacro.wl{MOVE_ROW}", f"xmacro.wl{SAME_ROW}",
              "xmacro.wl15", "xmacro.wl3", "xmacro.wl4", "xmacro.trip", "xmacro.sae", "xmacro.wr",
              "xmacro.xdec.wen", "xmacro.xdec.pa0", "xmacro.xdec.pa3", "xmacro.xdec.pb0",
              "xmacro.xdec.pb1"]

@@ -72,7 +72,7 @@ def test_read_cycles_keep_the_opposite_background():
     for column, value in ((3, 0b0000), (2, 0b1111)):
         assert memory[benches.address_of(15, column)] == value
         for row in range(15):
-            if row != benches.MOVE_ROW:
+            if row not in (benches.MOVE_ROW, benches.SAME_ROW):
                 assert memory[benches.address_of(row, column)] == 0b1111 ^ value
     reads = [c for c in cycles if c.select and not c.write]
     assert [c.expect for c in reads[:3]] == [0b1111, 0b0000, 0b1111]
@@ -95,6 +95,17 @@ def test_column_change_reads_take_both_values_after_each_move():
     assert {(0, 2), (2, 0), (1, 2), (2, 1), (3, 2), (2, 3)} <= set(moves)
     index = next(i for i, c in enumerate(cycles) if c.address >> 2 == benches.MOVE_ROW)
     assert all(c.select and not c.write for c in cycles[index - 1:])
+
+
+def test_last_read_finds_its_word_in_every_column():
+    print("checking the read of the row that holds one word")
+    stored = benches.read_stored()
+    reads = [c for c in benches.read_cycles() if c.select and not c.write]
+    before, read = reads[-2], reads[-1]
+    assert read.address >> 2 == benches.SAME_ROW
+    assert before.address & 3 != read.address & 3
+    assert sorted(benches.word_bits(read.expect)) == [0, 0, 1, 1]
+    assert [stored[benches.address_of(benches.SAME_ROW, c)] for c in range(4)] == [read.expect] * 4
 
 
 def test_timed_reads_follow_an_opposite_write_in_their_row():

@@ -80,8 +80,10 @@ at least 156.5 mV. Moving the select-to-bitline couplings to vss as well changed
 figures by at most 4 mV.
 
 The remaining spread between a read of 1 and a read of 0 (about 15 mV at fs and 23 mV
-at sf) is the heavier bl side: 0.31 fF more bitline in the array, 0.18 fF more on dl
-and 0.42 fF more on sa.
+at sf) was first put down to the heavier bl side (0.31 fF more bitline in the array,
+0.18 fF more on dl and 0.42 fF more on sa). Adding that difference to the blb side in
+a copy of the extracted netlist later changed the reads by at most 2 mV, so it is not
+the cause (failure note "Mux couplings favoured one side of the accessed pair").
 
 With the select rows moved off the data lines, the read of 0 after a write, which
 they had helped, gives 147.2 mV on the latch at sf, 1.55 V, and 149.1 mV at ss, 0 C,
@@ -90,7 +92,5 @@ against the project's 150 mV. The background that the read bench does not store
 145.1 mV before the fix (``signoff sim ... -D benches=FOLDER`` with decks written from
 the bench writer with those words swapped).
 
-Neither the mux's own-side coupling nor the heavier bl side is mended yet. The first
-needs a mux whose bitline and data-line contacts do not alternate down six fingers, or
-equal couplings from each data line to both bitlines of a column. vdiff_ratio and
-latch_input stand in ``signoff/pending`` with these figures.
+The mux's own-side coupling and the spread between the values are taken up in the
+failure note "Mux couplings favoured one side of the accessed pair".
