@@ -304,12 +304,13 @@ fix is still being built say "pending" and name what will cover them.
        Bits 1 to 3 of the same run kept 4 fF estimates behind the drawn replica and
        reached 945 mV. Access held at 3.99 ns at ss 0 C.
      - high
-     - Every bit reads the drawn periphery through its leaf layout key. Access and the
-       ordering rows are met on the extraction. latch_input and vdiff_ratio are not, on
+     - Every bit reads the drawn periphery through its leaf layout key. Access, the
+       ordering rows and vdiff_ratio are met on the extraction. latch_input is not, on
        the reads after a change of column (R43).
      - the read bench with the layout keys of aurt_bit and aurt_replica in
-       ``signoff/aurt.toml`` at every corner and supply; access at most 3.89 ns (ss,
-       1.55 V, 0 C); latch_input and vdiff_ratio in ``signoff/pending``
+       ``signoff/aurt.toml`` at every corner and supply (clean-clone CI of fa00f0f);
+       access at most 3.89 ns (ss, 1.55 V, 0 C), ratio 1.95; latch_input, 148.2 mV,
+       in ``signoff/pending``
    * - R28
      - pre_n puts 1.85 fF into dl and 0.24 fF into dlb, and sae 0.60 fF into dlb alone.
        A read of 0 on bit 0 came out 38 to 63 mV lower on the bitline and 33 to 37 mV
@@ -393,7 +394,7 @@ fix is still being built say "pending" and name what will cover them.
        and ``make signoff`` set the project up and nothing is installed outside it.
        ``.ci/run`` stops at a failed apt-get or pip step and puts the environment's
        ``bin`` first on ``PATH`` for the command benches.
-     - ``.ci/run`` in a clean clone with an empty HOME, whole, on bb399ca (README,
+     - ``.ci/run`` in a clean clone with an empty HOME, whole, on fa00f0f (README,
        section "Results")
    * - R37
      - The offset search's disagreement limit or bracket width loosened two or three
@@ -416,7 +417,7 @@ fix is still being built say "pending" and name what will cover them.
      - medium
      - Access is taken from the read bench with the extracted bit and replica, and the
        README says so.
-     - access_time, 3.89 ns at ss, 1.55 V, 0 C in the clean-clone CI of bb399ca
+     - access_time, 3.89 ns at ss, 1.55 V, 0 C in the clean-clone CI of fa00f0f
    * - R39
      - The planted circuit fault patches the replica's netlist (it removes the idle
        write driver and the sense-input copy). Once the replica has a layout key, the

@@ -219,5 +219,6 @@ column 3, 1, swapped       427.1 mV         162.4 mV
 column 2, 0, swapped       404.8 mV         148.7 mV
 =========================  ===============  ===============
 
-The read bench's own reads after a change of column now reach lower (125.6 mV on the
-latch at sf, 1.55 V), and latch_input stands in ``signoff/pending`` with that figure.
+The read bench's own reads after a change of column reached lower on that drawing
+(125.6 mV on the latch at sf, 1.55 V, clean-clone CI of bb399ca). These swapped decks
+were not run on the mirrored mux of fa00f0f.

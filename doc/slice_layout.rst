@@ -673,7 +673,7 @@ configuration the bit cell is a drawn leaf, so the bench's own cells are simulat
 from the lone cell's extraction and carry their own wire; in ``signoff/aurt.toml``
 they are schematic and take the array's per-cell wire from ``scripts/gen_array.py``.
 
-The whole configuration, run by the clean-clone CI of bb399ca, ends in ``SIGNOFF
+The whole configuration, run by the clean-clone CI of fa00f0f, ends in ``SIGNOFF
 PASS``: zero DRC errors and an LVS match for all four cells, and these figures from the
 extracted top at fs, 1.55 V, 70 C (``signoff sim signoff/aurt_slice.toml slice --corner
 fs --samples 0`` on the drawing and on a patched copy):
@@ -685,20 +685,20 @@ fs --samples 0`` on the drawing and on a patched copy):
      - Without a fault
      - With the planted fault
    * - latch_mv, the row slice_latch_input (at least 150 mV)
-     - 152.3
-     - 135.0
+     - 161.1
+     - 144.3
    * - vdiff_mv
-     - 164.1
-     - 146.1
+     - 172.8
+     - 155.4
    * - margin_mv
-     - 157.4
-     - 139.3
+     - 163.1
+     - 145.0
 
 The planted layout fault, ``tests/faults/tile_select_rows_out_of_order.patch``, lists
 the tile's vss rows at the depths of the csb2 and csb3 rows and those rows at the vss
 rows', so that csb2 runs beside dl and csb3 beside dlb. The read of column 3 after a
 write to column 2 raises csb2 and lowers csb3 after the precharge has let go of the data
-lines, and the latch input falls by 17 mV, 15 mV under the row. Before the data lines
+lines, and the latch input falls by 17 mV, 6 mV under the row. Before the data lines
 ran between vss rows, the slice bench read 168.7 mV because this read's change of column
 coupled in its favour (failure note "Column change coupled the select rows into the
 data lines"). The fault was not run at another corner.

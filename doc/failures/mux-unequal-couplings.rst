@@ -110,6 +110,7 @@ What remains
 An unselected column still moves the differential by 5 to 6 mV at fs between
 holding the bit read and holding the other (row 13 against column 2 of row 14), and
 a read of 1 still comes out 8 to 11 mV above a read of 0 at fs and 10 to 17 mV at
-sf, 1.95 V. The latch input at sf,
-1.55 V stays under the project's 150 mV. The figures of every corner are those of
-the clean-clone CI run named in the README.
+sf, 1.95 V. Over every corner and supply in the clean-clone CI run of fa00f0f the
+differential spans 232.2 mV (fs, 1.55 V) to 453.2 mV (sf, 1.95 V), a ratio of 1.95,
+and the latch input falls to 148.2 mV at sf, 1.55 V, 0 C, under the project's 150 mV,
+where latch_input stays in ``signoff/pending``.

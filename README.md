@@ -15,12 +15,13 @@ trip inverter, custom gates fire sense enable (sae) and end the wordline enable,
 wordline falls one gate after sae. The replica wordline leaves the decoder ahead of the
 array wordlines by a copy of the trip inverter and the sae gates with their loads, so
 that their delay drops out of the differential ("Design Validation of Single Port SRAM
-Compiler", section 4.2.2). In the clean-clone CI run of bb399ca, with every bit's periphery and the replica taken
-from their extraction, the accessed bitline held 209.6 to 452.0 mV at sae over every
-corner and both ends of the supply range, reads after each change of column to and from
-column 2 included. That is a ratio of 2.16 against the specification's 2.0, and the
-sense latch held at least 125.6 mV against the project's 150 mV. Both rows are listed in
-`signoff/pending`, and every read was correct.
+Compiler", section 4.2.2). In the clean-clone CI run of fa00f0f, with every bit's
+periphery and the replica taken from their extraction, the accessed bitline held 232.2
+to 453.2 mV at sae over every corner and both ends of the supply range, reads after each
+change of column to and from column 2 and a read with the same word in every column
+included. That is a ratio of 1.95 against the specification's 2.0. The sense latch held
+at least 148.2 mV against the project's 150 mV, which is listed in `signoff/pending`,
+and every read was correct.
 
 ## Block diagram
 
@@ -43,9 +44,9 @@ column 4i + a[1:0]. A cell stores its value on the node at the bl side.
 
 ## Results
 
-The table is from `.ci/run` in a clean clone of commit bb399ca, with an empty HOME:
+The table is from `.ci/run` in a clean clone of commit fa00f0f, with an empty HOME:
 exit 0, `SIGNOFF OPEN` for `signoff/aurt.toml` (only rows of `signoff/pending` fail) and
-`SIGNOFF PASS` for `signoff/aurt_slice.toml`, in 93.0 minutes on 8 cores and 411 CPU
+`SIGNOFF PASS` for `signoff/aurt_slice.toml`, in 82.5 minutes on 8 cores and 394 CPU
 minutes. `aurt.toml` simulates aurt_bit and aurt_replica from the extraction of their
 drawing (their layout keys) and every other block from its hand-written netlist with
 junction areas and estimated wire loads, the control as synthesised onto kit cells. The
@@ -59,29 +60,30 @@ match for each) and reads the extracted slice.
 |---|---|---|---|---|
 | pattern_typical and pattern, every corner | 0 bits | 0 bits | tt, ss, ff, sf, fs | met |
 | access_time, clock to Q | at most 6 ns | 3.89 ns | ss, 1.55 V, 0 C (3.71 ns at 70 C) | met |
-| vdiff, smallest bitline differential at sae | at least 100 mV | 209.6 mV | fs, 1.55 V | met |
-| vdiff_largest | at most 1950 mV | 452.0 mV | sf, 1.95 V | met |
-| vdiff_ratio | at most 2.0 | 2.16 | all corners and supplies, reads after each change of column included | missed, pending |
-| bitline_cap, the project's own | at most 500 mV | 452.0 mV | sf, 1.95 V | met |
-| latch_input, the project's own | at least 150 mV | 125.6 mV | sf, 1.55 V | missed, pending |
-| wordline_end, the project's own | at most 150 ps | 89.8 ps | ss, 1.55 V | met |
+| vdiff, smallest bitline differential at sae | at least 100 mV | 232.2 mV | fs, 1.55 V | met |
+| vdiff_largest | at most 1950 mV | 453.2 mV | sf, 1.95 V | met |
+| vdiff_ratio | at most 2.0 | 1.95 | all corners and supplies, reads after each change of column included | met |
+| bitline_cap, the project's own | at most 500 mV | 453.2 mV | sf, 1.95 V | met |
+| latch_input, the project's own | at least 150 mV | 148.2 mV | sf, 1.55 V | missed, pending |
+| wordline_end, the project's own | at most 150 ps | 89.7 ps | ss, 1.55 V | met |
 | order_* (eight ordering rows), the project's own | at least 0 ps | 47.7 ps and more | ff, 1.95 V | met |
-| slice_latch_input, slice_margin (10 samples), slice_read | 150 mV, 0 mV, 0 | 153.4 mV, 127.4 mV, 0 | fs, 1.55 V | met |
-| slice_latch_input of `aurt_slice.toml`, extracted slice | at least 150 mV | 152.3 mV | fs, 1.55 V | met |
+| slice_latch_input, slice_margin (10 samples), slice_read | 150 mV, 0 mV, 0 | 163.2 mV, 147.5 mV, 0 | fs, 1.55 V | met |
+| slice_latch_input of `aurt_slice.toml`, extracted slice | at least 150 mV | 161.1 mV | fs, 1.55 V | met |
 | offset_sigma, 100 samples | at most 10 mV | 7.96 mV | tt | met |
 | read_snm, worst of 200 samples a corner | at least 80 mV | 349 mV | sf, 1.55 V | met |
 | write_margin, reported only | none | 403 to 619 mV | 1.55 V | reported |
-| power, alternating write and read at 50 MHz | at most 150 uW | 236.7 uW | tt, 1.8 V | missed, pending |
+| power, alternating write and read at 50 MHz | at most 150 uW | 236.4 uW | tt, 1.8 V | missed, pending |
 | leakage (stretch) | at most 100 nA | 11.0 nA | ff, 70 C | met |
 | pattern_low (stretch) | 0 bits | 0 bits | ss, 1.45 V, 0 C | met |
 | logic_bench and logic_reset | 0 | 0 and 0 | Icarus | met |
 | read_failure, model_agreement, flow rows | | not built | | pending |
 
-The bitline figures include the reads after a change of column, which the failure note
-"Column change coupled the select rows into the data lines" describes with their cause.
-The planted faults were caught in the same run: the array cell's longer access devices
-gave 99.5 mV on the slice bench against 150 mV, and the tile's select rows beside the
-data lines gave 135.0 mV on the extracted slice.
+The bitline figures include the reads after a change of column, which the failure notes
+"Column change coupled the select rows into the data lines" and "Mux couplings favoured
+one side of the accessed pair" describe with their causes. The planted faults were
+caught in the same run: the array cell's longer access devices gave 106.9 mV on the
+slice bench against 150 mV, and the tile's select rows beside the data lines gave
+144.3 mV on the extracted slice.
 
 Power by block at tt, 1.8 V, from the power bench, beside the plan's revised budget. The
 bench writes a word and reads it back at eight addresses in turn, the words cycling
@@ -91,17 +93,17 @@ and the second the clean-clone CI of c7ca4df, also on the schematic. The third h
 read path retuned for the drawn periphery (failure note "Read path retuned for the drawn
 periphery") and the bit and replica from their extraction.
 
-| Block | Before the rework (uW) | CI of c7ca4df, schematic (uW) | CI of bb399ca, extracted bit and replica (uW) | Budget (uW) |
+| Block | Before the rework (uW) | CI of c7ca4df, schematic (uW) | CI of fa00f0f, extracted bit and replica (uW) | Budget (uW) |
 |---|---|---|---|---|
-| aurt_ctrl | 51.2 | 50.4 | 65.6 | 45 |
-| aurt_decoder | 64.1 | 58.2 | 59.9 | 40 |
-| aurt_precharge, 16 columns | 37.6 | 31.1 | 41.1 | 25 |
-| aurt_sense, 4 | 27.0 | 23.3 | 39.3 | 15 |
-| aurt_selftime | 7.2 | 8.2 | 15.0 | 5 |
-| aurt_replica | 19.3 | 6.5 | 8.6 | 6 |
-| aurt_write, 4 | 2.9 | 2.9 | 6.7 | 3 |
+| aurt_ctrl | 51.2 | 50.4 | 65.5 | 45 |
+| aurt_decoder | 64.1 | 58.2 | 60.0 | 40 |
+| aurt_precharge, 16 columns | 37.6 | 31.1 | 40.6 | 25 |
+| aurt_sense, 4 | 27.0 | 23.3 | 39.5 | 15 |
+| aurt_selftime | 7.2 | 8.2 | 15.1 | 5 |
+| aurt_replica | 19.3 | 6.5 | 8.5 | 6 |
+| aurt_write, 4 | 2.9 | 2.9 | 6.8 | 3 |
 | array supply | 0.6 | 0.6 | 0.5 | 1 |
-| Total | 209.9 | 181.3 | 236.7 | 140 |
+| Total | 209.9 | 181.3 | 236.4 | 140 |
 
 Why the power row is still missed is in the failure note "Average power above the
 specification's 150 uW". The runs made outside CI (step bound halved, the crossings of
@@ -156,7 +158,7 @@ PATH="$PWD/.venv/bin:$PATH" signoff sim signoff/aurt.toml offset --corner tt
 | Bench | Kind | What it does | Rows |
 |---|---|---|---|
 | pattern | macro deck | writes the checkerboard to all 64 words with deselected cycles carrying a conflicting write on the pins, reads each word and writes its inverse at once, reads all words, then writes and reads 0011, 0101, 1010 and 1100; prints `errors` | pattern_typical, pattern, pattern_low |
-| read | macro deck | starts with row 15 of columns 2 and 3 holding 1111 and 0000 against the opposite in every other row but row 14 (initial conditions), writes row 3 and reads row 4 to time the enable behind the predecode, twice writes the opposite word to one column of row 15 and reads the other, then reads row 14 from column 2 to each other column and back, each word with 0 in two bits and 1 in the other two, so that every change of column is read with both values; prints for each timed read the access time, the bitline, data-line and latch differentials at trip and at sae, the tail's delay after sae and the cycle ordering margins | access_time, vdiff, vdiff_largest, latch_input, bitline_cap, wordline_end, order_* |
+| read | macro deck | starts with row 15 of columns 2 and 3 holding 1111 and 0000 against the opposite in every other row but rows 13 and 14 (initial conditions), writes row 3 and reads row 4 to time the enable behind the predecode, twice writes the opposite word to one column of row 15 and reads the other, then reads row 14 from column 2 to each other column and back, each word with 0 in two bits and 1 in the other two, so that every change of column is read with both values, and last reads column 0 of row 13, which holds 0101 in every column; prints for each timed read the access time, the bitline, data-line and latch differentials at trip and at sae, the tail's delay after sae and the cycle ordering margins | access_time, vdiff, vdiff_largest, latch_input, bitline_cap, wordline_end, order_* |
 | power | macro deck | alternating writes and reads of changing data, supply current averaged over 14 cycles after warm-up, with a 0 V source on each block's supply pin; prints the total and each block's power | power |
 | leakage | array deck | array with its precharge and row decoder in standby, checkerboard held, current into vdda and the bitline precharge supply after 200 ns | leakage |
 | slice | slice deck | the column slice (the replica, bits 0 and 1 and the array row next to them) with rows 1 to 15 of its eight columns, the self-timing and two more sae loads, wordline and rwl from kit drivers; writes 1 to column 2 of row 15 and reads 0 from column 3 of both bits; then moves rwl earlier step by step to find the smallest latch differential at sae that the sample still reads | slice_latch_input, slice_margin, slice_read |
@@ -208,20 +210,17 @@ points and 190951 iterations (1845 s on one thread of a loaded machine). With th
 sense windows bounded, the pattern runs of the step-halving record (ddb06fc) took 1247 s
 at fs and 1258 s at ss of analysis with up to eight simulations at once, near the 20
 minutes that the plan allows one pattern run, so that aim stays pending. With the bit and
-replica from their extraction, the pattern runs of the clean-clone CI run of bb399ca took
-2325 to 2458 s of analysis with eight simulations at once.
+replica from their extraction, the pattern runs of the clean-clone CI run of fa00f0f took
+2106 to 2388 s of analysis with eight simulations at once.
 
-The read bench's six reads after a change of column each hold the time step in a sense
+The read bench's seven reads after a change of column each hold the time step in a sense
 window of their own, and each window costs about 900 accepted time points, because the
-solver cuts its step after every breakpoint of the bounding source. One read run took
-8661 to 8949 accepted time points and 324 to 391 s of analysis at the twelve points of
-the configuration (`signoff sim signoff/aurt.toml read --samples 0` on bb399ca, up to
-seven at once), against about 3,350 points and 150 to 170 s before those reads were
-added. The clean-clone CI run of bb399ca took 93.0 minutes on 8 cores and 411 CPU
-minutes in all, and that of 92ca288, whose decks are the same, 98.7 minutes and 477 CPU
-minutes, past the specification's 30-minute aim and the plan's 200 CPU minutes,
-which are listed in `signoff/pending`. The last pattern run to start, the stretch row's at
-ss, 1.45 V, began 41 minutes in and ran alone for most of the last 50.
+solver cuts its step after every breakpoint of the bounding source. In the clean-clone CI
+run of fa00f0f one read run took 9542 to 9880 accepted time points and 434 to 480 s of
+analysis at the twelve points of the configuration, against about 3,350 points and 150 to
+170 s before those reads were added. That CI run took 82.5 minutes on 8 cores and 394 CPU
+minutes in all, past the specification's 30-minute aim and the plan's 200 CPU minutes,
+which are listed in `signoff/pending`.
 
 ## Layout
 
