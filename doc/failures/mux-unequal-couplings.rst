@@ -82,9 +82,10 @@ line, and takes 2 to 4 mV from the latch input.
 
 The read bench now also reads row 13, which holds 0101 in every column, from
 column 0 right after column 2, so that every unselected column holds the bit read.
-Before the fix that read gave 462 mV at sf, 1.95 V, 0 C. The reads of the fixed
-drawing (``signoff sim signoff/aurt.toml read --corner fs --at vdd=1.55 --at
-temp=70 --samples 0``, and sf at 0 C), in mV:
+Before the li strap and the vss row were drawn, that read gave 462 mV at sf, 1.95 V,
+0 C, a ratio of 2.02 against 229 mV at fs. The reads of the drawing of fa00f0f
+(``signoff sim signoff/aurt.toml read --corner fs --at vdd=1.55 --at temp=70
+--samples 0``, and sf at 0 C), in mV:
 
 =========================================  ==============  ==============
 Read (bits that read 0, bits that read 1)  fs, 1.55 V      sf, 1.95 V

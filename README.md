@@ -219,7 +219,8 @@ solver cuts its step after every breakpoint of the bounding source. In the clean
 run of fa00f0f one read run took 9542 to 9880 accepted time points and 434 to 480 s of
 analysis at the twelve points of the configuration, against about 3,350 points and 150 to
 170 s before those reads were added. That CI run took 82.5 minutes on 8 cores and 394 CPU
-minutes in all, past the specification's 30-minute aim and the plan's 200 CPU minutes,
+minutes in all, and that of c1a862a, whose decks and figures are the same, 64.7 minutes
+and 313 CPU minutes, past the specification's 30-minute aim and the plan's 200 CPU minutes,
 which are listed in `signoff/pending`.
 
 ## Layout
