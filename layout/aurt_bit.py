@@ -29,20 +29,18 @@ def contact(j):
     return CENTRE + 430 * j
 
 
-def bitline_x(name, column):
-    """x of bitline name of column, as the bit cell places it."""
-    offset = BITLINE_X[name]
+def bitline_x(name, column, offsets=None):
+    """x of bitline name of column, as the bit cell places it, or by the column offsets given."""
+    offsets = offsets or BITLINE_X
+    offset = offsets[name]
     if MIRRORED_COLUMNS and column % 2:
-        offset = COLUMN - BITLINE_X["blb" if name == "bl" else "bl"]
+        offset = COLUMN - offsets["blb" if name == "bl" else "bl"]
     return column * COLUMN + offset
 
 
 def mux_x(name, column):
     """x of bitline name of column below the mux's jog."""
-    offset = MUX_X[name]
-    if MIRRORED_COLUMNS and column % 2:
-        offset = COLUMN - MUX_X["blb" if name == "bl" else "bl"]
-    return column * COLUMN + offset
+    return bitline_x(name, column, MUX_X)
 
 
 # Nets of one bit; the replica's periphery maps them to its own
@@ -441,8 +439,9 @@ def draw_periphery(drawing, net, band_list, spine_table, edge_rows=None, bitline
             mcons = [shape.bbox().center().y for shape in drawing.nets["mcon"][bitline].each()
                      if abs(shape.bbox().center().x - x_mux) < 100 and shape.bbox().center().y > top_edge - TILE_DEPTH]
             drawing.box("met1", x_mux - BITLINE_HALF, min(mcons) - 145, x_mux + BITLINE_HALF, jog, bitline)
-            drawing.box("met1", min(x, x_mux) - BITLINE_HALF, jog - BITLINE_HALF, max(x, x_mux) + BITLINE_HALF,
-                        jog + BITLINE_HALF, bitline)
+            if x != x_mux:
+                drawing.box("met1", min(x, x_mux) - BITLINE_HALF, jog - BITLINE_HALF, max(x, x_mux) + BITLINE_HALF,
+                            jog + BITLINE_HALF, bitline)
             if bitline == supply:
                 row = top_edge - TAP_DEPTH
                 drawing.box("met1", x - BITLINE_HALF, jog, x + BITLINE_HALF, row, bitline)
