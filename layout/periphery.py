@@ -43,7 +43,8 @@ TAP_GAP = 400          # diffusion to tap
 TAP_HEIGHT = 410
 WELL_OVER = 300        # nwell beyond diffusion or tap
 IMPLANT_OVER = 125
-WELL_TAP = 200         # n-tap inside the well's edge
+TAP_INSET = 200        # a tap's ends inside its band's: an n-tap within the well, a p-tap 0.125 um within its
+                       # implant and 0.4 um from the abutted cell's tap, over the 0.27 um tap spacing
 
 SPACE = {"li": 170, "met1": 140, "met2": 140, "met3": 300, "met4": 300, "mcon": 190, "via1": 170, "via2": 200,
          "via3": 200}
@@ -300,15 +301,17 @@ def mcon_places(cuts):
 def draw_tap(drawing, kind, net, x0, x1, y, rail="met1"):
     """A tap strip centred at y with its li, its implant, and a rail in metal1 or none.
 
-    An n-tap stops short of the cell's edges by the well's overlap, since the well ends there."""
+    The tap stops short of x0 and x1, where the cell's edge or the band's end cuts the well and the
+    implants: an n-tap stays inside the well, and a p-tap inside its psdm, which runs on to x0 and x1."""
     rail_x0, rail_x1 = x0, x1
-    if kind == "p":
-        x0, x1 = x0 + WELL_TAP, x1 - WELL_TAP
+    implant_x0, implant_x1 = (x0, x1) if kind == "n" else (x0 + TAP_INSET, x1 - TAP_INSET)
+    x0, x1 = x0 + TAP_INSET, x1 - TAP_INSET
     drawing.box("tap", x0, y - TAP_HEIGHT / 2, x1, y + TAP_HEIGHT / 2)
     for x in spread(x0 + 120, x1 - 120, CUT, CUT + CUT_SPACE):
         drawing.square("licon", x, y, CUT)
     drawing.box("li", x0, y - LI_HALF, x1, y + LI_HALF, net)
-    drawing.box("psdm" if kind == "n" else "nsdm", x0, y - TAP_HEIGHT / 2 - IMPLANT_OVER, x1, y + TAP_HEIGHT / 2 + IMPLANT_OVER)
+    drawing.box("psdm" if kind == "n" else "nsdm", implant_x0, y - TAP_HEIGHT / 2 - IMPLANT_OVER, implant_x1,
+                y + TAP_HEIGHT / 2 + IMPLANT_OVER)
     if rail == "met1":
         for x in spread(x0 + 100, x1 - 100, CUT, CUT + 190):
             drawing.square("mcon", x, y, CUT, net)

@@ -13,7 +13,8 @@ alone had passed.
 Cause
 -----
 
-The band engine draws a band's taps, tap rails and implants from edge to edge.
+The band engine draws a band's tap rails and implants from edge to edge, and its
+taps to within 0.2 um of the edges.
 The replica's trip band has no counterpart in a bit, so at the joint its vss tap
 rail and its p-tap implant met bit 0's drive band, whose n-implant and first
 metal1 columns start within 0.4 um of the edge.
