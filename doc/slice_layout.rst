@@ -25,9 +25,9 @@ are 0.14 um wide between their cuts and 0.26 um at them. Before the check, gaps
 under the spacing rule between shapes of one net are filled, because a narrow
 column between two close pads of its net would otherwise leave a notch.
 A band's implants, wells and tap rails run to the cell's edges, but its taps stop
-0.2 um short of them: an n-tap stays inside the well, and a p-tap keeps 0.125 um
-of its psdm around it at the edge of an array and 0.4 um from the abutted cell's
-tap.
+0.2 um short of them: an n-tap stays inside the well, and a p-tap keeps more
+than the kit's 0.125 um of psdm beyond its ends at the edge of an array, and
+0.4 um from the abutted cell's tap.
 
 .. image:: aurt_bit.png
    :width: 300

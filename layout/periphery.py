@@ -43,8 +43,8 @@ TAP_GAP = 400          # diffusion to tap
 TAP_HEIGHT = 410
 WELL_OVER = 300        # nwell beyond diffusion or tap
 IMPLANT_OVER = 125
-TAP_INSET = 200        # a tap's ends inside its band's: an n-tap within the well, a p-tap 0.125 um within its
-                       # implant and 0.4 um from the abutted cell's tap, over the 0.27 um tap spacing
+TAP_INSET = 200        # a tap's ends inside its band's: an n-tap within the well, a p-tap within its psdm by
+                       # more than the kit's 0.125 um and 0.4 um from the abutted cell's tap, over the 0.27 um spacing
 
 SPACE = {"li": 170, "met1": 140, "met2": 140, "met3": 300, "met4": 300, "mcon": 190, "via1": 170, "via2": 200,
          "via3": 200}
