@@ -301,21 +301,19 @@ def mcon_places(cuts):
 def draw_tap(drawing, kind, net, x0, x1, y, rail="met1"):
     """A tap strip centred at y with its li, its implant, and a rail in metal1 or none.
 
-    The tap stops short of x0 and x1, where the cell's edge or the band's end cuts the well and the
-    implants: an n-tap stays inside the well, and a p-tap inside its psdm, which runs on to x0 and x1."""
-    rail_x0, rail_x1 = x0, x1
-    implant_x0, implant_x1 = (x0, x1) if kind == "n" else (x0 + TAP_INSET, x1 - TAP_INSET)
-    x0, x1 = x0 + TAP_INSET, x1 - TAP_INSET
-    drawing.box("tap", x0, y - TAP_HEIGHT / 2, x1, y + TAP_HEIGHT / 2)
-    for x in spread(x0 + 120, x1 - 120, CUT, CUT + CUT_SPACE):
+    The implant and the rail run from x0 to x1, where the cell's edge or the band's end cuts the
+    well and the implants; the tap stops short of them, an n-tap inside the well and a p-tap inside
+    its psdm."""
+    tap_x0, tap_x1 = x0 + TAP_INSET, x1 - TAP_INSET
+    drawing.box("tap", tap_x0, y - TAP_HEIGHT / 2, tap_x1, y + TAP_HEIGHT / 2)
+    for x in spread(tap_x0 + 120, tap_x1 - 120, CUT, CUT + CUT_SPACE):
         drawing.square("licon", x, y, CUT)
-    drawing.box("li", x0, y - LI_HALF, x1, y + LI_HALF, net)
-    drawing.box("psdm" if kind == "n" else "nsdm", implant_x0, y - TAP_HEIGHT / 2 - IMPLANT_OVER, implant_x1,
-                y + TAP_HEIGHT / 2 + IMPLANT_OVER)
+    drawing.box("li", tap_x0, y - LI_HALF, tap_x1, y + LI_HALF, net)
+    drawing.box("psdm" if kind == "n" else "nsdm", x0, y - TAP_HEIGHT / 2 - IMPLANT_OVER, x1, y + TAP_HEIGHT / 2 + IMPLANT_OVER)
     if rail == "met1":
-        for x in spread(x0 + 100, x1 - 100, CUT, CUT + 190):
+        for x in spread(tap_x0 + 100, tap_x1 - 100, CUT, CUT + 190):
             drawing.square("mcon", x, y, CUT, net)
-        drawing.box("met1", rail_x0, y - 150, rail_x1, y + 150, net)
+        drawing.box("met1", x0, y - 150, x1, y + 150, net)
 
 
 def fill_notches(drawing, layer):
