@@ -79,17 +79,33 @@ test: $(READY)
 SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) '/MemAvailable/ { jobs = int($$2 / 2621440); \
     if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
 
+# Run every configuration at once. Each one but the macro's runs one simulation at a time and
+# prints its log when the macro's ends; the macro's takes the remaining simulations. The
+# slice's checks and runs then share the cores that the macro's last pattern run leaves idle.
+MACRO_CONFIG := signoff/aurt.toml
+OTHER_CONFIGS := $(filter-out $(MACRO_CONFIG) %.limits.toml,$(sort $(wildcard signoff/*.toml)))
+MACRO_JOBS = $(shell jobs=$$(( $(SIGNOFF_JOBS) - $(words $(OTHER_CONFIGS)) )); echo $$(( jobs < 1 ? 1 : jobs )))
+
 signoff: rtl netlists layout | $(READY)
-	@for config in signoff/*.toml; do \
-	    case $$config in *.limits.toml) continue ;; esac; \
-	    echo "signoff run $$config"; \
-	    $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$config || exit 1; \
-	done
+	@mkdir -p build/signoff; pids=""; \
+	for config in $(OTHER_CONFIGS); do \
+	    log=build/signoff/$$(basename $$config .toml).log; \
+	    echo "signoff run $$config, one simulation at a time, log in $$log"; \
+	    $(SIGNOFF) run -j 1 $$config > $$log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	echo "signoff run $(MACRO_CONFIG), $(MACRO_JOBS) simulations at a time"; \
+	status=0; $(SIGNOFF) run -j $(MACRO_JOBS) $(MACRO_CONFIG) || status=1; \
+	set -- $$pids; \
+	for config in $(OTHER_CONFIGS); do \
+	    wait $$1 || status=1; shift; \
+	    echo "signoff run $$config"; cat build/signoff/$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # Records outside CI; each writes its runs under build/records and prints a summary
 .PHONY: step-halving crossings slice-mismatch cost
 
-# Halve every sense-window step bound, at ss 1.55 V 0 C and fs 1.55 V 70 C
+# Halve every step bound of the read and pattern decks, at ss 1.55 V 0 C and fs 1.55 V 70 C
 step-halving: rtl netlists
 	$(PYTHON) scripts/gen_benches.py build/records/halved --halved
 	@mkdir -p build/records/halving

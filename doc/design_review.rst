@@ -103,13 +103,15 @@ while the fix is pending.
        ps.
      - high
      - The read bench tightens the truncation tolerance to ``trtol=1``. A breakpoint
-       source holds the time step to 20 ps in every sense window of the read deck (0.5
-       to 4.0 ns after the clock edge) and to 80 ps in the pattern deck (0.8 to 3.6 ns).
-       ``make step-halving`` reruns both decks with the bounds halved, to 10 and 40 ps,
-       at ss 1.55 V 0 C and fs 1.55 V 70 C.
-     - the failure note "Read timing that moved with the solver's truncation tolerance";
-       ``make step-halving``, recorded in "Records outside CI", section "Step bound
-       halved" (one diagnostic figure of 89 moved by 2.1 percent)
+       every 20 ps bounds the time step in every sense window of the read deck (0.5 to
+       4.0 ns after the clock edge). The pattern deck runs at ``trtol=20`` and holds its
+       sense windows (0.5 to 3.6 ns) to steps of about 80 ps with a sine pair of 3.6 GHz.
+       ``make step-halving`` reruns both decks with the bounds halved (breakpoints every
+       10 ps; trtol 5 and 3.2 GHz) at ss 1.55 V 0 C and fs 1.55 V 70 C.
+     - the failure notes "Read timing that moved with the solver's truncation tolerance"
+       and "Pattern runs past the bench's time-out"; ``make step-halving``, recorded in
+       "Records outside CI", section "Step bound halved" (one diagnostic figure of 89
+       moved by 2.1 percent, on the earlier pattern bound)
    * - R17
      - A whole CI run took about 270 CPU minutes, 151 of them in six pattern runs, so a
        2-core machine would need more than the 120 minutes that CI allows.

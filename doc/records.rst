@@ -1,19 +1,25 @@
 Records outside CI
 ==================
 
-These runs are too long for CI and are made by make targets. Every figure below is from
-the schematic (hand-written netlists with estimated wire loads, control as synthesised).
-The step-halving, crossing and slice-mismatch runs were made with the make target named in
+These runs are too long for CI. Most are made by make targets, and a section says so where
+a run was not. The figures are from the schematic (hand-written netlists with estimated wire
+loads, control as synthesised) unless a section names the extracted bit and replica. The
+step-halving, crossing and slice-mismatch tables were made with the make target named in
 their section on the circuits of commit ddb06fc.
 
 Step bound halved
 -----------------
 
-``make step-halving`` writes the read and pattern decks with every sense-window step bound
-halved (10 ps in the read deck, 40 ps in the pattern deck) and runs both decks, as
-committed and halved, at ss 1.55 V 0 C and fs 1.55 V 70 C. ``scripts/compare_runs.py``
-then compares every printed figure, with a limit of 10 ps for times and 2 percent for the
-rest, and requires equal error counts.
+``make step-halving`` writes the read and pattern decks with every step bound halved and
+runs both decks, as committed and halved, at ss 1.55 V 0 C and fs 1.55 V 70 C. The read
+deck's breakpoints come every 10 ps instead of 20 ps. The pattern deck runs at trtol=5
+instead of 20, which halves its steps outside the sense windows, and bounds its windows
+with 3.2 GHz instead of 3.6 GHz, which holds their steps to about 35 ps instead of 80 ps.
+``scripts/compare_runs.py`` then compares every printed figure, with a limit of 10 ps for
+times and 2 percent for the rest, and requires equal error counts.
+
+The table below was made on ddb06fc, when the pattern deck bounded its windows with a
+breakpoint every 80 ps (40 ps halved) at the default trtol of 7.
 
 =======================  =========  ======================================================
 Point                    Bench      Result
@@ -32,6 +38,28 @@ written down here as a miss of the 2 percent rule. The pattern runs took 1247 s 
 1258 s at ss of analysis with the committed bound, and 1653 and 1673 s with the halved
 one, with up to eight simulations at once. The pattern deck printed ``rusage time`` only,
 so these runs have seconds and no time points or iterations.
+
+The pattern deck with its present bound was run whole on 5a0843b's circuits (extracted bit
+and replica) with ``signoff sim signoff/aurt.toml pattern --corner C --at vdd=V --at
+temp=T --samples 0 -j 1 -D benches=FOLDER``, four runs at once, at the points where the
+read bench finds the least latch input and at the lowest supply. The earlier deck's runs
+are those of the clean-clone CI of f52f07e, run by hand without a time-out, six at once:
+
+=================  ==================  ========  ==========  ========  ======
+Point              Deck                Accepted  Iterations  Analysis  Errors
+                                       points                (s)
+=================  ==================  ========  ==========  ========  ======
+sf, 1.55 V, 0 C    earlier             40413     199914      3601      0
+sf, 1.55 V, 0 C    committed           20377     127639      2160      0
+fs, 1.55 V, 70 C   earlier             39158     183574      3358      0
+fs, 1.55 V, 70 C   committed           20266     112476      1987      0
+ss, 1.45 V, 0 C    earlier             41345     208846      3675      0
+ss, 1.45 V, 0 C    committed           20594     125307      2100      0
+=================  ==================  ========  ==========  ========  ======
+
+The halved deck was started at sf, 1.55 V, 0 C beside them and stopped unfinished after
+38 minutes, to leave the machine to a clean-clone CI run, so the present bound has no
+step-halving record yet.
 
 Crossings of the ranges
 -----------------------
@@ -156,6 +184,56 @@ about 20 to 30 s a run, and from deck written to log closed the pattern runs too
 1023 s at tt (a run of 4ab9ade whose command is not recorded). A read run took 60 to
 73 s of analysis in the run of 9f27d78 and 74 to 91 s from deck to log in the run of
 4ab9ade.
+
+Settings of the pattern deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The failure note "Pattern runs past the bench's time-out" tells how the settings of the
+pattern deck were chosen. Each was tried on a 66-cycle cut of the bench (the first 18 write
+cycles, 32 cycles of reads each followed by a write of the inverse, and 16 reads) at tt,
+1.8 V, 25 C, on the netlist that signoff wrote for the tt pattern run of the clean-clone CI
+of f52f07e, with the bit and the replica extracted. The cut decks were written by a one-off
+script from the functions of ``scripts/gen_benches.py`` and run with ngspice directly; they
+are not committed. Two to six of them ran at once on 8 cores, so their seconds are a guide
+only. Every run read all 32 words correctly.
+
+===============================================  ========  ========  ==========  ========
+Setting                                          Accepted  Rejected  Iterations  Analysis
+                                                 points    points                (s)
+===============================================  ========  ========  ==========  ========
+breakpoint every 80 ps in the windows, trtol 7   9786      883       45075       944
+breakpoint every 40 ps                           14462     847       58670       1208
+breakpoint every 200 ps                          7184      1114      38931       810
+no window                                        5386      1238      33833       698
+no window, bypass off                            5386      1238      34121       729
+no window, itl4 6 or 20                          5386      1238      33833       686
+no window, abstol 1e-10 and vntol 1e-5           5375      1234      33645       590
+no window, largest step 1 ns instead of 2 ns     5753      1246      35145       670
+no window, largest step 0.5 ns                   6642      1242      37869       745
+no window, Gear                                  8063      2479      49464       836
+no window, trtol 1                               12773     4878      72312       1410
+sine pair of 1.6 GHz, trtol 7                    6594      1440      38879       765
+sine pair of 3.2 GHz, trtol 7                    7565      1620      41461       828
+sine pair of 2.0 GHz, trtol 12                   5617      778       33473       655
+sine pair of 3.6 GHz, trtol 20                   4975      325       28111       543
+the same, windows from 0.5 ns (as committed)     5046      244       28694       544
+===============================================  ========  ========  ==========  ========
+
+The windows ran from 0.8 to 3.6 ns after the clock edge in all but the last run. The
+matrix load took 73 percent of the analysis in the first one, and about as much in the
+others. In the read cycles' windows, the steps had a median of 14 ps and reached at most
+43 ps with the breakpoint every 80 ps, and a median of 78 ps and at most 93 ps in the
+last run.
+
+The read deck's bound was tried on the whole read deck at ss, 1.55 V, 0 C (``signoff sim
+signoff/aurt.toml read --corner ss --at vdd=1.55 --at temp=0 --samples 0 -j 1 -D
+benches=FOLDER`` on 5a0843b, two or three runs at once), against the committed deck's
+9844 points and 35,486 iterations. With a breakpoint every 50 ps instead of 20 ps it took
+5414 points and 22,831 iterations, but 18 of its 388 figures moved past the limits of
+``scripts/compare_runs.py``, the latch differential at trip by up to 4 percent and at sae
+by 1 percent. With a sine pair of 8 GHz in place of the breakpoints it took 8166 points
+and 36,956 iterations, and 16 figures moved, the latch differential at trip by up to 5.6
+percent. The read deck keeps its breakpoints.
 
 Comparing two versions
 ~~~~~~~~~~~~~~~~~~~~~~

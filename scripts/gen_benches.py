@@ -22,8 +22,14 @@ BLOCKS = ("control", "decoder", "precharge", "sense", "write", "replica", "selft
 # Sense windows, from the clock edge: every read's wordline, trip and sae fall inside.
 WINDOW_NS = (0.5, 4.0)
 WINDOW_STEP_PS = 20
-PATTERN_WINDOW_NS = (0.8, 3.6)
-PATTERN_STEP_PS = 80
+# The pattern bench checks data alone, so it runs at trtol=20 and holds its sense windows to
+# steps of about 80 ps with a sine pair of 3.6 GHz. Its halved deck runs at trtol=5, which
+# halves the steps outside the windows, with 3.2 GHz, which holds the window steps to 35 ps.
+PATTERN_WINDOW_NS = (0.5, 3.6)
+PATTERN_WINDOW_GHZ = 3.6
+PATTERN_TRTOL = 20
+PATTERN_HALVED_GHZ = 3.2
+PATTERN_HALVED_TRTOL = 5
 # Outside its sense windows the pattern bench lets the solver take up to 2 ns, a fifth
 # less CPU than 1 ns at tt.
 PATTERN_MAX_STEP_NS = 2.0
@@ -209,15 +215,15 @@ def pattern_cycles():
     return cycles
 
 
-def pattern_deck(step_ps=PATTERN_STEP_PS):
+def pattern_deck(ghz=PATTERN_WINDOW_GHZ, trtol=PATTERN_TRTOL):
     cycles = pattern_cycles()
     lines = deck_head("AURT pattern bench (written by scripts/gen_benches.py)", cycles)
     reads = [edge_ns(i) for i, c in enumerate(cycles) if c.select and not c.write]
-    lines += window_source(reads, step_ps, PATTERN_WINDOW_NS)
+    lines += sine_window(reads, ghz, PATTERN_WINDOW_NS)
     lines.append(".control")
     lines.append("set num_threads=1")
     lines.append("save clk q0 q1 q2 q3 vdd")
-    lines.append(tran_line(cycles, max_step_ns=PATTERN_MAX_STEP_NS))
+    lines.append(tran_line(cycles, trtol=trtol, max_step_ns=PATTERN_MAX_STEP_NS))
     lines.append("let half = v(vdd)[length(v(vdd)) - 1] / 2")
     lines.append("")
     lines += data_checks(cycles)
@@ -410,7 +416,11 @@ def read_measures(tag, edge, expect, column, row=15, previous=None):
 
 
 def window_source(edges, step_ps, window=WINDOW_NS):
-    """A source whose breakpoints hold the time step to step_ps in each sense window."""
+    """A source with a breakpoint every step_ps in each sense window.
+
+    ngspice cuts its step to a tenth of the gap after each breakpoint and doubles it back, so
+    the steps in a window average about a quarter of step_ps.
+    """
     points = ["0 0"]
     for edge in edges:
         start, stop = edge + window[0], edge + window[1]
@@ -423,6 +433,30 @@ def window_source(edges, step_ps, window=WINDOW_NS):
         lines.append("+ " + " ".join(points[start:start + 8]))
     lines[-1] += ")"
     return lines + ["rwindow window 0 1k", ""]
+
+
+def sine_window(edges, ghz, window=WINDOW_NS):
+    """Sources whose truncation error holds the time step in each sense window.
+
+    A PWL envelope switches a sine and a cosine of ghz on in each window, each across 1 pF.
+    The solver keeps the charge of both within its truncation error, which bounds the step to
+    a near-constant fraction of the period. Only the envelope's corners are breakpoints. A
+    breakpoint every step instead cuts the step tenfold after each one, to a quarter of the
+    bound on average.
+    """
+    points = ["0 0"]
+    for edge in edges:
+        start, stop = edge + window[0], edge + window[1]
+        points += [f"{start - 0.1:.3f}n 0", f"{start:.3f}n 1", f"{stop:.3f}n 1", f"{stop + 0.1:.3f}n 0"]
+    lines = ["* time-step bound in each sense window", "venvelope envelope 0 pwl("]
+    for start in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[start:start + 8]))
+    lines[-1] += ")"
+    lines.append(f"bsine sine 0 v = v(envelope) * sin(2 * pi * {ghz:g}e9 * time)")
+    lines.append(f"bcosine cosine 0 v = v(envelope) * cos(2 * pi * {ghz:g}e9 * time)")
+    lines.append("csine sine 0 1p")
+    lines.append("ccosine cosine 0 1p")
+    return lines + [""]
 
 
 def read_deck(step_ps=WINDOW_STEP_PS):
@@ -782,11 +816,14 @@ def slice_deck(drawn):
 
 
 def main(folder, halved=False):
-    """Write the decks; halved writes them with every sense-window step bound halved."""
+    """Write the decks; halved writes them with every step bound halved."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    scale = 0.5 if halved else 1.0
-    decks = (("pattern.sp", pattern_deck(PATTERN_STEP_PS * scale)), ("read.sp", read_deck(WINDOW_STEP_PS * scale)),
+    if halved:
+        pattern, read = pattern_deck(PATTERN_HALVED_GHZ, PATTERN_HALVED_TRTOL), read_deck(WINDOW_STEP_PS / 2)
+    else:
+        pattern, read = pattern_deck(), read_deck()
+    decks = (("pattern.sp", pattern), ("read.sp", read),
              ("power.sp", power_deck()), ("leakage.sp", leakage_deck()), ("slice.sp", slice_deck(MACRO_DRAWN)),
              ("slice_drawn.sp", slice_deck(SLICE_DRAWN)))
     for name, text in decks:

@@ -172,9 +172,14 @@ edge, 10 ns ahead of the rising edge that takes them. The read deck runs with
 `trtol=1`, because at ngspice's default the access came out 269 ps late in the first
 landing's read bench at ss, 1.55 V, 0 C (failure note "Read timing that moved with the
 solver's truncation tolerance"), and the same default had made reads after a write fail
-(failure note "Reads right after a write of 1 failed at sf"). A breakpoint source holds
-the time step to 20 ps in every sense window of the read deck and to 80 ps in the
-pattern deck. `make step-halving` reruns both with the bounds halved. Every measured
+(failure note "Reads right after a write of 1 failed at sf"). A source with a breakpoint
+every 20 ps bounds the time step in every sense window of the read deck; the solver cuts
+its step to a tenth after each breakpoint, so the steps there average about 5 ps. The
+pattern deck checks the data bits alone and runs at `trtol=20`. In each of its sense
+windows a sine and a cosine of 3.6 GHz, each across 1 pF and switched on by a PWL
+envelope, hold the step to about 80 ps through the truncation error, with breakpoints
+only at the envelope's corners (failure note "Pattern runs past the bench's time-out").
+`make step-halving` reruns both decks with the bounds halved. Every measured
 quantity in the read deck has its own name, is preset to -1 and is searched within its
 own clock period, and `tests/test_read_measures.py` runs the generated lines on PWL
 waveforms of known timing. The macro decks read aurt_bit and aurt_replica from their
@@ -189,16 +194,22 @@ run with `signoff sim` from a scratch configuration while a block is designed.
 
 ## Simulation time
 
-One pattern run simulates 5.5 us of the whole macro (about 2,900 transistors) and is the
-longest bench. It runs with KLU and device bypass (`option klu bypass=1`), its inputs
-change on the falling clock edge, so that the solver restarts its step twice a cycle
-instead of three times, and the column is decoded behind two flops instead of eight.
-Looser tolerances (reltol 2e-3, trtol 12, chgtol 1e-13) were faster but gave wrong read
-data, and Gear integration was slower, so none is used. The runs that compared these
-settings (56 minutes of one thread at tt without KLU and bypass, about 23 with them, and
-a sixth less after the last two changes) are not recorded beyond these figures. Each
-macro simulation holds about 2.5 GB, so `make signoff` runs as many at once as the cores
-and the free memory allow (`SIGNOFF_JOBS` overrides it).
+One pattern run simulates 5.5 us of the whole macro (about 3,150 transistors with the
+bit and replica extracted) and is the longest bench. Evaluating the transistors takes
+about three quarters of its analysis, so its time follows its iterations. It runs with
+KLU and device bypass (`option klu bypass=1`), its inputs change on the falling clock
+edge, so that the solver restarts its step twice a cycle instead of three times, and the
+column is decoded behind two flops instead of eight. Before its sense windows were
+bounded, looser tolerances (reltol 2e-3, trtol 12, chgtol 1e-13) were faster but gave
+wrong read data. With the windows held to about 80 ps, the deck runs at trtol=20, which
+took 36 percent fewer iterations than the breakpoint windows at the default trtol on a
+66-cycle cut of the bench, with every bit read correctly (failure note "Pattern runs past
+the bench's time-out", and "Records outside CI", section "Settings of the pattern deck",
+for every setting that was tried). Each macro simulation holds about 2.5 GB, so
+`make signoff` runs as many at once as the cores and the free memory allow
+(`SIGNOFF_JOBS` overrides it). It runs every configuration at once: the slice's runs one
+simulation at a time beside the macro's, which takes one fewer, and its log is printed
+when the macro's run ends.
 
 The seconds of a run move with the load on the machine. The same decks took about 10
 percent longer in the clean-clone CI run of 9f27d78 than in that of 4ab9ade, which is as
