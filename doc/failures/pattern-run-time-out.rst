@@ -21,8 +21,8 @@ iteration limit, the current and voltage tolerances or device bypass.
 
 The breakpoint source that bounded the step in each sense window put a breakpoint every
 80 ps. After each breakpoint ngspice cuts its step to a tenth of the gap and doubles it
-back, so the steps in a window had a median of 17 ps, not 80 ps, and the windows held 61
-percent of the accepted points. Without the windows the cut took 5386 points instead of
+back, so the steps in a read window had a median of 14 ps, not 80 ps, and the windows held
+53 percent of the accepted points. Without the windows the cut took 5386 points instead of
 9786 and 25 percent fewer iterations. Of the steps it then tried, 19 percent were rejected
 by the truncation-error test at ngspice's default trtol of 7.
 
@@ -49,4 +49,7 @@ the inverse, and 16 reads) was written from the functions of ``scripts/gen_bench
 by a one-off script that was not committed, and run with ngspice on the netlist that
 signoff wrote for the tt pattern run of the clean-clone CI of f52f07e, with the bit and
 the replica extracted. Each setting is in "Records outside CI", section "Pattern run
-cost", with its counts.
+cost", with its counts. The whole deck was then run at three points before the CI run
+("Records outside CI", section "Step bound halved"). In the clean-clone CI run of 35f15be
+on the slower machine, the six pattern runs took 1906 to 2094 s with 0 wrong bits, and
+the whole run 89.8 minutes.

@@ -44,10 +44,11 @@ column 4i + a[1:0]. A cell stores its value on the node at the bl side.
 
 ## Results
 
-The table is from `.ci/run` in a clean clone of commit fa00f0f, with an empty HOME:
+The table is from `.ci/run` in a clean clone of commit 35f15be, with an empty HOME:
 exit 0, `SIGNOFF OPEN` for `signoff/aurt.toml` (only rows of `signoff/pending` fail) and
-`SIGNOFF PASS` for `signoff/aurt_slice.toml`, in 82.5 minutes on 8 cores and 394 CPU
-minutes. `aurt.toml` simulates aurt_bit and aurt_replica from the extraction of their
+`SIGNOFF PASS` for `signoff/aurt_slice.toml`, in 89.8 minutes on 8 cores and 462 CPU
+minutes, on a machine that runs the decks about 1.65 times slower than the one of the
+earlier records. `aurt.toml` simulates aurt_bit and aurt_replica from the extraction of their
 drawing (their layout keys) and every other block from its hand-written netlist with
 junction areas and estimated wire loads, the control as synthesised onto kit cells. The
 read, pattern, power and slice figures therefore come from the extracted bit and replica,
@@ -222,7 +223,10 @@ sense windows bounded, the pattern runs of the step-halving record (ddb06fc) too
 at fs and 1258 s at ss of analysis with up to eight simulations at once, near the 20
 minutes that the plan allows one pattern run, so that aim stays pending. With the bit and
 replica from their extraction, the pattern runs of the clean-clone CI run of fa00f0f took
-2106 to 2388 s of analysis with eight simulations at once.
+2106 to 2388 s of analysis with eight simulations at once. The same deck took 3670 to
+3986 s a run on the slower machine, past the bench's 60-minute time-out. With the sine
+pair and trtol=20, the pattern runs of the clean-clone CI run of 35f15be on that machine
+took 1906 to 2094 s with seven simulations at once, and 0 bits were wrong at every point.
 
 The read bench's seven reads after a change of column each hold the time step in a sense
 window of their own, and each window costs about 900 accepted time points, because the
@@ -231,8 +235,10 @@ run of fa00f0f one read run took 9542 to 9880 accepted time points and 434 to 48
 analysis at the twelve points of the configuration, against about 3,350 points and 150 to
 170 s before those reads were added. That CI run took 82.5 minutes on 8 cores and 394 CPU
 minutes in all, and that of c1a862a, whose decks and figures are the same, 64.7 minutes
-and 313 CPU minutes, past the specification's 30-minute aim and the plan's 200 CPU minutes,
-which are listed in `signoff/pending`.
+and 313 CPU minutes. On the slower machine the read runs of the clean-clone CI run of
+35f15be took 635 to 679 s, and the whole run 89.8 minutes and 462 CPU minutes. All are
+past the specification's 30-minute aim and the plan's 200 CPU minutes, which are listed
+in `signoff/pending`.
 
 ## Layout
 
