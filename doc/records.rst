@@ -58,8 +58,9 @@ ss, 1.45 V, 0 C    committed           20594     125307      2100      0
 =================  ==================  ========  ==========  ========  ======
 
 The halved deck was started at sf, 1.55 V, 0 C beside them and stopped unfinished after
-38 minutes, to leave the machine to a clean-clone CI run, so the present bound has no
-step-halving record yet.
+38 minutes, to leave the machine to a clean-clone CI run. Started again beside the last
+pattern run of that CI run, it had not finished after 83 minutes when this was written, so
+the present bound has no step-halving record yet.
 
 Crossings of the ranges
 -----------------------
