@@ -415,6 +415,15 @@ def read_measures(tag, edge, expect, column, row=15, previous=None):
     return lines
 
 
+def pwl_lines(source, points):
+    """A PWL source's lines, eight points to a continuation line."""
+    lines = [f"{source} pwl("]
+    for start in range(0, len(points), 8):
+        lines.append("+ " + " ".join(points[start:start + 8]))
+    lines[-1] += ")"
+    return lines
+
+
 def window_source(edges, step_ps, window=WINDOW_NS):
     """A source with a breakpoint every step_ps in each sense window.
 
@@ -428,10 +437,7 @@ def window_source(edges, step_ps, window=WINDOW_NS):
         for index in range(count + 1):
             time = start + index * step_ps / 1000
             points.append(f"{time:.3f}n {'1m' if index % 2 else '0'}")
-    lines = ["* time-step bound in each sense window", "vwindow window 0 pwl("]
-    for start in range(0, len(points), 8):
-        lines.append("+ " + " ".join(points[start:start + 8]))
-    lines[-1] += ")"
+    lines = ["* time-step bound in each sense window"] + pwl_lines("vwindow window 0", points)
     return lines + ["rwindow window 0 1k", ""]
 
 
@@ -448,10 +454,7 @@ def sine_window(edges, ghz, window=WINDOW_NS):
     for edge in edges:
         start, stop = edge + window[0], edge + window[1]
         points += [f"{start - 0.1:.3f}n 0", f"{start:.3f}n 1", f"{stop:.3f}n 1", f"{stop + 0.1:.3f}n 0"]
-    lines = ["* time-step bound in each sense window", "venvelope envelope 0 pwl("]
-    for start in range(0, len(points), 8):
-        lines.append("+ " + " ".join(points[start:start + 8]))
-    lines[-1] += ")"
+    lines = ["* time-step bound in each sense window"] + pwl_lines("venvelope envelope 0", points)
     lines.append(f"bsine sine 0 v = v(envelope) * sin(2 * pi * {ghz:g}e9 * time)")
     lines.append(f"bcosine cosine 0 v = v(envelope) * cos(2 * pi * {ghz:g}e9 * time)")
     lines.append("csine sine 0 1p")
